@@ -1,0 +1,56 @@
+# Library build, tests and sign-off
+
+PYTHON ?= .venv/bin/python
+CELLS = ahv_inv_1 ahv_cmp32_1 ahv_tap_1 ahv_fill_1
+SITE = ahv_site
+
+VENV = .venv/.installed
+SOURCES = $(shell find src/ahv -type f -not -path '*/__pycache__/*')
+GDS_DONE = build/gds/.built
+LEF = $(CELLS:%=build/lef/%.lef) build/lef/$(SITE).lef
+
+.PHONY: all views test check clean
+
+all: $(GDS_DONE) $(LEF)
+
+# Virtual environment
+$(VENV): pyproject.toml
+	test -x .venv/bin/python || python3 -m venv .venv
+	.venv/bin/pip install -e '.[test]'
+	touch $@
+
+# Layouts; one generator run writes every cell
+$(GDS_DONE): $(SOURCES) | $(VENV)
+	$(PYTHON) -m ahv.cells build/gds
+	for cell in $(CELLS); do \
+	    test -f build/gds/$$cell.gds || { echo "error: the generator wrote no build/gds/$$cell.gds"; exit 1; }; \
+	done
+	touch $@
+
+# LEF views
+build/lef/$(SITE).lef: src/ahv/views/site.py src/ahv/views/lef.py src/ahv/tech.py | $(VENV)
+	$(PYTHON) -m ahv.views.site $@
+
+build/lef/%.lef: $(GDS_DONE) verilog/%.v src/ahv/views/lef.py | $(VENV)
+	$(PYTHON) -m ahv.views.lef build/gds build/lef $*
+
+# Committed views
+views: all
+	mkdir -p lef
+	cp $(LEF) lef/
+	@echo "copied $(words $(LEF)) LEF files into lef/"
+
+test: | $(VENV)
+	$(PYTHON) -m pytest
+
+# Sign-off; the pending list is printed whatever the verdict
+check:
+	$(MAKE) all
+	$(MAKE) test
+	status=0; signoff run signoff/ahv.toml || status=$$?; \
+	echo "== signoff/pending"; \
+	if [ -f signoff/pending ]; then cat signoff/pending; else echo "no signoff/pending file"; fi; \
+	exit $$status
+
+clean:
+	rm -rf build

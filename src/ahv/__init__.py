@@ -1,0 +1,1 @@
+"""AssortedHvAdders: thick-oxide adder and compressor cells for SKY130."""

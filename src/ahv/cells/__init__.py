@@ -1,0 +1,10 @@
+"""Cell generators"""
+
+from ahv.cells import cmp32, fill, inv, tap
+
+GENERATORS = {
+    "ahv_inv_1": inv.build,
+    "ahv_cmp32_1": cmp32.build,
+    "ahv_tap_1": tap.build,
+    "ahv_fill_1": fill.build,
+}

@@ -1,0 +1,1 @@
+"""Layout technology: layers, templates, grids and GDS export."""

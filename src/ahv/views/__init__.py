@@ -1,0 +1,1 @@
+"""Abstract views of the cells"""

@@ -1,0 +1,9 @@
+// Inverter model
+module ahv_inv_1 (A, Y, VPWR, VGND);
+    input A;
+    output Y;
+    inout VPWR;
+    inout VGND;
+
+    assign Y = !A;
+endmodule
