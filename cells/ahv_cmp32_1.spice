@@ -22,13 +22,13 @@ XMP5 x3b X3 VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
 
 * SUM multiplexer
 XMN6 SUM xor12 x3b VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
-XMP6 SUM xnor12 x3b VPWR sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMP6 SUM xnor12 x3b VPWR sky130_fd_pr__pfet_g5v0d10v5 w=1.0 l=0.5
 XMN7 SUM xnor12 X3 VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
-XMP7 SUM xor12 X3 VPWR sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMP7 SUM xor12 X3 VPWR sky130_fd_pr__pfet_g5v0d10v5 w=1.0 l=0.5
 
 * CARRY multiplexer
 XMN8 CARRY xor12 X3 VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
-XMP8 CARRY xnor12 X3 VPWR sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMP8 CARRY xnor12 X3 VPWR sky130_fd_pr__pfet_g5v0d10v5 w=1.0 l=0.5
 XMN9 CARRY xnor12 X1 VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
-XMP9 CARRY xor12 X1 VPWR sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMP9 CARRY xor12 X1 VPWR sky130_fd_pr__pfet_g5v0d10v5 w=1.0 l=0.5
 .ends
