@@ -194,7 +194,7 @@ def build():
     cell.signal_pin("X2", 7, GAP_PAD[0], I + 85)
     cell.signal_pin("X1", 8, n_low, NDIFF_TOP - 40)
     cell.rect("li1", c3p + OFFSET - 85, n_low, c3p + OFFSET + 85, NDIFF_TOP - 40)
-    mux_top = stub(p_mux, 0)[3]
+    mux_top = stub(p_mux, 0)[3] + 85
     cell.signal_pin("X3", 12, 2570, mux_top)
     cell.rect("li1", c5 + OFFSET - 85, 2570, c5 + OFFSET + 85, mux_top)
     cell.signal_pin("SUM", 11, 2570, mux_top)

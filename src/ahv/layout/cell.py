@@ -22,8 +22,8 @@ class CellLayout:
     """One row cell: the frame, its devices and wires, and its pins."""
 
     def __init__(self, name, sites):
-        if sites != int(sites) or sites < 1:
-            raise LayoutError(f"{name}: width of {sites} sites is not a whole number of sites")
+        if not isinstance(sites, (int, float)) or sites != int(sites) or sites < 1:
+            raise LayoutError(f"{name}: width of {sites} sites is not a whole, positive number of sites")
         self.name = name
         self.sites = int(sites)
         self.width = int(grids.placement[self.sites, 0][0])

@@ -46,8 +46,9 @@ def is_li1_track(x):
 
 
 def crossings(x0, y0, x1, y1):
-    """Count the met1 tracks that cross an li1 track inside a rectangle (nm)."""
+    """Count the met1 tracks whose mcon on an li1 track fits inside a rectangle (nm)."""
     tracks_x = [x for x in range(nm(tech.LI1_OFFSET), x1 + 1, nm(tech.LI1_PITCH))
                 if x0 + 85 <= x <= x1 - 85]
-    tracks_y = [met1_track_y(i) for i in range(tech.MET1_TRACKS) if y0 <= met1_track_y(i) <= y1]
+    tracks_y = [y for y in (met1_track_y(i) for i in range(tech.MET1_TRACKS))
+                if y0 <= y - 85 and y + 85 <= y1]
     return len(tracks_y) if tracks_x else 0

@@ -1,0 +1,286 @@
+"""Library guide writer"""
+
+import argparse
+import json
+import math
+import sys
+from pathlib import Path
+
+from ahv import tech
+from ahv.cells import GENERATORS
+
+DEVICES = (tech.NFET.lower(), tech.PFET.lower())
+CONFIG = "signoff/{name}.toml"
+
+# Area slack in um2, which only absorbs rounding in the report
+AREA_SLACK = 0.001
+
+
+class LibraryDocError(Exception):
+    """A report or schematic the guide can't be written from."""
+
+
+def length(value):
+    """Format a length in micrometres."""
+    return f"{value:g} um"
+
+
+def shown(path):
+    """Return a path as written in the guide: relative to here, else its name alone."""
+    path = Path(path)
+    if not path.is_absolute():
+        return path.as_posix()
+    try:
+        return path.relative_to(Path.cwd()).as_posix()
+    except ValueError:
+        return path.name
+
+
+# Report
+def read_report(path):
+    """Read the sign-off report and check the fields the guide uses."""
+    path = Path(path)
+    if not path.is_file():
+        raise LibraryDocError(f"no report {path}; run signoff first")
+    try:
+        report = json.loads(path.read_text())
+    except (UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise LibraryDocError(f"can't read the report {path}: {error}") from None
+    if not isinstance(report, dict):
+        raise LibraryDocError(f"the report {path} is not a JSON object")
+    for key in ("version", "name", "verdict"):
+        if not isinstance(report.get(key), str) or not report[key]:
+            raise LibraryDocError(f"the report {path} has no {key}")
+    for key in ("figures", "checks"):
+        if not isinstance(report.get(key, {}), dict):
+            raise LibraryDocError(f"the report {path} has garbled {key}")
+    if not isinstance(report.get("not_run", []), list):
+        raise LibraryDocError(f"the report {path} has a garbled not_run list")
+    return report
+
+
+def cell_area(report, cell, sites):
+    """Return a cell's area figure, checked against its drawn width."""
+    key = f"{cell}.area_um2"
+    value = report.get("figures", {}).get(key)
+    if value is None:
+        raise LibraryDocError(f"{cell}: the report has no figure {key}")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise LibraryDocError(f"{cell}: the report's figure {key} is {value!r}, not a number")
+    drawn = sites * tech.SITE_WIDTH * tech.ROW_HEIGHT
+    if abs(value - drawn) > AREA_SLACK:
+        raise LibraryDocError(f"{cell}: the report's area of {value:g} um2 is not the drawn {sites} sites "
+                              f"({drawn:.4f} um2); run signoff again")
+    return value
+
+
+def provenance(report, cells):
+    """Return the lines that name the run the figures come from."""
+    name = report["name"]
+    checks = report.get("checks", {})
+    command = f"signoff run {CONFIG.format(name=name)}"
+    if report.get("not_run"):
+        command += f" --only {','.join(checks)}"
+    lines = [f"Areas come from ``{command}`` (signoff {report['version']}, "
+             f"library {name}, verdict {report['verdict']})."]
+
+    # Checks that recorded the areas, and checks that did not pass
+    keys = {f"{cell}.area_um2" for cell in cells}
+    sources = []
+    failed = []
+    for check, result in checks.items():
+        if not isinstance(result, dict) or not isinstance(result.get("figures", {}), dict):
+            raise LibraryDocError(f"the report's check {check} is garbled")
+        status = result.get("status", "unknown")
+        if keys & set(result.get("figures", {})):
+            sources.append(f"The {check} check recorded the areas and gave {status}.")
+        if status not in ("pass", "n/a"):
+            failed.append(f"{check} ({status})")
+    lines.extend(sources)
+    if failed:
+        lines.append(f"The checks that did not pass in that run are {', '.join(failed)}.")
+    return lines
+
+
+# Schematics
+def read_schematic(path, cell):
+    """Return a cell's title and its count of thick-oxide transistors."""
+    path = Path(path)
+    if not path.is_file():
+        raise LibraryDocError(f"{cell}: no schematic {path}")
+    lines = []
+    for line in path.read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    # Title comment
+    title = None
+    for line in lines:
+        words = line.lstrip("*").split()
+        if line.startswith("*") and len(words) >= 2 and words[0] == cell:
+            title = " ".join(words[1:])
+            break
+    if title is None:
+        raise LibraryDocError(f"{cell}: {path} has no title line '* {cell} FUNCTION'")
+
+    # Devices inside the subcircuit
+    inside = False
+    found = False
+    count = 0
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) >= 2 and words[1] == cell:
+            inside = found = True
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword.startswith("x"):
+            names = [word for word in words if "=" not in word]
+            if names[-1].lower() in DEVICES:
+                count += 1
+    if not found:
+        raise LibraryDocError(f"{cell}: {path} has no .subckt {cell}")
+    return title, count
+
+
+# Document
+def table(header, rows):
+    """Return an reStructuredText simple table."""
+    widths = [max(len(str(row[column])) for row in [header] + rows) for column in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+
+    def line(row):
+        return "  ".join(str(text).ljust(width) for text, width in zip(row, widths)).rstrip()
+
+    return [rule, line(header), rule] + [line(row) for row in rows] + [rule]
+
+
+def row_rows():
+    """Return the row numbers as built, from ahv.tech."""
+    signal = tech.signal_tracks()
+    tap_width = tech.TAP_SITES * tech.SITE_WIDTH
+    return [
+        ["Site", f"{tech.SITE_NAME}, {tech.SITE_WIDTH:g} x {tech.ROW_HEIGHT:g} um"],
+        ["Row height", length(tech.ROW_HEIGHT)],
+        ["met1 tracks in a row", f"{tech.MET1_TRACKS}, pitch {length(tech.MET1_PITCH)}, "
+                                 f"offset {length(tech.MET1_OFFSET)}"],
+        ["met1 signal tracks", f"{len(signal)}, from {signal[0]:g} to {length(signal[-1])}"],
+        ["Supply rails", f"met1 {length(tech.RAIL_WIDTH)} wide on li1 {length(tech.RAIL_LI1_WIDTH)} wide, "
+                         "centred on the row edges"],
+        ["hvi", f"whole row, {length(tech.HVI_PAST_SIDE)} past each side"],
+        ["n-well", f"from {length(tech.NWELL_BOTTOM)} to the top edge, "
+                   f"{length(tech.NWELL_PAST_SIDE)} past each side"],
+        ["p implant (psdm)", f"from {length(tech.PSDM_BOTTOM)} to the top edge, "
+                             f"and {length(tech.PSDM_GROUND_STRIP)} each side of the bottom edge"],
+        ["n implant (nsdm)", f"from {tech.NSDM_BOTTOM:g} to {length(tech.NSDM_TOP)}"],
+        ["hvntm", f"from {tech.HVNTM_BOTTOM:g} to {length(tech.HVNTM_TOP)}, "
+                  f"{length(tech.HVNTM_PAST_SIDE)} past each side"],
+        ["n device row", f"diffusion from {length(tech.NDIFF_BOTTOM)} up, at most {length(tech.NDIFF_MAX_WIDTH)} wide"],
+        ["p device row", f"diffusion up to {length(tech.PDIFF_TOP)}, at most {length(tech.PDIFF_MAX_WIDTH)} wide"],
+        ["Diffusion to cell side", length(tech.DIFF_TO_SIDE)],
+        ["Gate pitch, contacted", length(tech.GATE_PITCH_CONTACTED)],
+        ["Gate pitch, stacked", length(tech.GATE_PITCH_STACKED)],
+        ["Tap cell", f"{tech.TAP_CELL}, {tech.TAP_SITES} sites ({length(tap_width)})"],
+        ["Tapcell distance", length(tech.TAPCELL_DISTANCE)],
+    ]
+
+
+def track_rows():
+    """Return the routing track pitches and offsets, from ahv.tech."""
+    return [
+        ["li1", "vertical", f"{tech.LI1_PITCH:g}", f"{tech.LI1_OFFSET:g}"],
+        ["met1", "horizontal", f"{tech.MET1_PITCH:g}", f"{tech.MET1_OFFSET:g}"],
+        ["met2", "", f"{tech.MET2_PITCH:g}", f"{tech.MET2_OFFSET:g}"],
+        ["met3", "", f"{tech.MET3_PITCH:g}", f"{tech.MET3_OFFSET:g}"],
+        ["met4", "", f"{tech.MET4_PITCH:g}", f"{tech.MET4_OFFSET:g}"],
+    ]
+
+
+def cell_rows(report, schematics):
+    """Return one row a cell: name, function, sites, area and transistors."""
+    rows = []
+    for cell, build in GENERATORS.items():
+        sites = build().sites
+        area = cell_area(report, cell, sites)
+        title, transistors = read_schematic(Path(schematics) / f"{cell}.spice", cell)
+        rows.append([cell, title, str(sites), f"{area:g}", str(transistors)])
+    return rows
+
+
+def library_doc(report_path, out_path, schematics="cells"):
+    """Return the text of the library guide."""
+    report = read_report(report_path)
+    cells = cell_rows(report, schematics)
+    tap_width = tech.TAP_SITES * tech.SITE_WIDTH
+    lines = [
+        f".. Generated by python -m ahv.views.library_doc {shown(report_path)} {shown(out_path)}, "
+        "do not edit.",
+        "",
+        "AssortedHvAdders library",
+        "========================",
+        "",
+        "AssortedHvAdders is a SKY130 standard-cell library of adders and compressors for 3.3 V. "
+        f"Every transistor is a thick-oxide g5v0d10v5 device, {tech.NFET} or {tech.PFET}, "
+        f"with a gate length of {length(tech.MIN_LENGTH)} or more.",
+        "",
+        f"You place the cells on rows {length(tech.ROW_HEIGHT)} high, on the site {tech.SITE_NAME} "
+        f"{length(tech.SITE_WIDTH)} wide. Each cell has VGND along its bottom edge and VPWR along its top edge. "
+        "The n devices sit in the lower half of the row and the p devices in the n-well of the upper half.",
+        "",
+        "Row",
+        "---",
+        "",
+        "The table gives the row as built. Heights are measured from the bottom edge of the row.",
+        "",
+        *table(["Quantity", "Value"], row_rows()),
+        "",
+        f"The tap cell is {tech.TAP_SITES} sites ({length(tap_width)}) wide rather than one, because a contacted "
+        f"tap in a single {length(tech.SITE_WIDTH)} site cannot keep 0.27 um from a neighbour's diffusion "
+        "and 0.33 um inside the n-well at once.",
+        "",
+        "Routing tracks",
+        "--------------",
+        "",
+        "Pitches and offsets are in um. Offsets are measured from the left or bottom edge of the cell.",
+        "",
+        *table(["Layer", "Direction", "Pitch", "Offset"], track_rows()),
+        "",
+        "Cells",
+        "-----",
+        "",
+        "Widths come from the layout generators and transistor counts from the schematics.",
+        "",
+        *table(["Cell", "Function", "Width (sites)", "Area (um2)", "Transistors"], cells),
+        "",
+        *provenance(report, GENERATORS),
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def main(arguments=None):
+    """Write the library guide from a sign-off report."""
+    parser = argparse.ArgumentParser(prog="python -m ahv.views.library_doc", description=__doc__)
+    parser.add_argument("report", help="sign-off report, build/signoff/ahv/report.json")
+    parser.add_argument("out", help="reStructuredText file to write")
+    parser.add_argument("--cells", default="cells", help="folder of the cell schematics")
+    options = parser.parse_args(arguments)
+
+    try:
+        text = library_doc(options.report, options.out, options.cells)
+    except LibraryDocError as error:
+        print(f"library_doc: {error}", file=sys.stderr)
+        return 1
+    out = Path(options.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    print(f"library_doc: wrote {out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

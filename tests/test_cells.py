@@ -1,0 +1,180 @@
+"""Drawn cell tests"""
+
+from pathlib import Path
+
+import gdstk
+import pytest
+
+from ahv import tech
+from ahv.cells import GENERATORS
+from ahv.layout.layers import LABELS, LAYERS
+
+SCHEMATICS = Path(__file__).resolve().parents[1] / "cells"
+METALS = ("li1", "met1")
+SITE = round(tech.SITE_WIDTH * 1000)
+ROW = round(tech.ROW_HEIGHT * 1000)
+GRID = round(tech.GRID * 1000)
+
+# Off-grid slack in nm; it only absorbs the float rounding of the GDS units
+SLACK = 1e-3
+
+
+class CellCheckError(Exception):
+    """A drawn cell that breaks a library rule."""
+
+
+def read_ports(schematic, cell):
+    """Return the ports on a schematic's .subckt line for the cell."""
+    if not schematic.is_file():
+        raise CellCheckError(f"{cell}: no schematic {schematic}")
+    lines = []
+    for line in schematic.read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    for line in lines:
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            return [word for word in words[2:] if "=" not in word]
+    raise CellCheckError(f"{cell}: {schematic} has no .subckt {cell} line")
+
+
+def read_top(path, cell):
+    """Return the cell's top cell from its GDS."""
+    if not path.is_file():
+        raise CellCheckError(f"{cell}: no layout {path}")
+    try:
+        library = gdstk.read_gds(str(path), unit=1e-6)
+    except Exception as error:
+        raise CellCheckError(f"{cell}: can't read {path}: {error}") from None
+    for top in library.top_level():
+        if top.name == cell:
+            return top
+    raise CellCheckError(f"{cell}: {path} has no top cell {cell}")
+
+
+def check_labels(top, ports):
+    """Check that every port has a label lying on drawn metal of its layer."""
+    polygons = top.get_polygons()
+    metals = {LABELS[metal]: metal for metal in METALS}
+    for port in ports:
+        placed = []
+        for label in top.labels:
+            metal = metals.get((label.layer, label.texttype))
+            if label.text != port or metal is None:
+                continue
+            drawn = [polygon for polygon in polygons if (polygon.layer, polygon.datatype) == LAYERS[metal]]
+            if gdstk.inside([label.origin], drawn)[0]:
+                break
+            placed.append(f"{metal} {label.origin[0]:.3f},{label.origin[1]:.3f}")
+        else:
+            where = ", ".join(placed) if placed else "nowhere"
+            raise CellCheckError(f"{top.name}: port {port} has no label on its metal (labels at {where})")
+
+
+def check_frame(top):
+    """Check that the prBoundary starts at the origin, spans whole sites and is one row high."""
+    boxes = [polygon for polygon in top.get_polygons() if (polygon.layer, polygon.datatype) == LAYERS["prboundary"]]
+    if len(boxes) != 1:
+        raise CellCheckError(f"{top.name}: {len(boxes)} prBoundary shapes, not one")
+    (x0, y0), (x1, y1) = boxes[0].bounding_box()
+    x0, y0, x1, y1 = (round(value * 1000) for value in (x0, y0, x1, y1))
+    if (x0, y0) != (0, 0):
+        raise CellCheckError(f"{top.name}: prBoundary starts at {x0},{y0} nm, not the origin")
+    if x1 <= 0 or x1 % SITE:
+        raise CellCheckError(f"{top.name}: width of {x1} nm is not a whole number of {SITE} nm sites")
+    if y1 != ROW:
+        raise CellCheckError(f"{top.name}: height of {y1} nm is not the row height of {ROW} nm")
+    return x1 // SITE
+
+
+def check_grid(top):
+    """Check that every polygon vertex lies on the manufacturing grid."""
+    for polygon in top.get_polygons():
+        for x, y in polygon.points:
+            for value in (x * 1000, y * 1000):
+                if abs(value - round(value)) > SLACK or round(value) % GRID:
+                    raise CellCheckError(f"{top.name}: vertex {x:.4f},{y:.4f} on layer "
+                                         f"{polygon.layer}/{polygon.datatype} is off the {GRID} nm grid")
+
+
+def write_tiny(path, label=(0.24, 2.0), label_metal="li1", width=0.96, height=tech.ROW_HEIGHT, corner=(0.155, 1.0)):
+    """Write a tiny cell with one li1 wire, its label A and a prBoundary."""
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    cell = library.new_cell("tiny")
+    number, datatype = LAYERS["prboundary"]
+    cell.add(gdstk.rectangle((0, 0), (width, height), layer=number, datatype=datatype))
+    number, datatype = LAYERS["li1"]
+    cell.add(gdstk.rectangle(corner, (0.325, 3.0), layer=number, datatype=datatype))
+    number, texttype = LABELS[label_metal]
+    cell.add(gdstk.Label("A", label, layer=number, texttype=texttype))
+    library.write_gds(str(path))
+    return read_top(path, "tiny")
+
+
+@pytest.mark.parametrize("cell", list(GENERATORS))
+def test_drawn_cell(tmp_path, cell):
+    print(f"{cell}: drawn labels, frame and grid")
+    path = tmp_path / f"{cell}.gds"
+    GENERATORS[cell]().write(path)
+    top = read_top(path, cell)
+
+    ports = read_ports(SCHEMATICS / f"{cell}.spice", cell)
+    print(f"  ports {' '.join(ports)}")
+    assert "VPWR" in ports and "VGND" in ports
+    check_labels(top, ports)
+
+    sites = check_frame(top)
+    print(f"  width {sites} x {SITE} nm, {len(top.polygons)} polygons on the grid")
+    check_grid(top)
+
+
+def test_label_off_metal(tmp_path):
+    print("a label one grid step off the metal fails, one on its edge passes")
+    with pytest.raises(CellCheckError, match=r"tiny: port A has no label on its metal \(labels at li1 0.330,2.000\)"):
+        check_labels(write_tiny(tmp_path / "off.gds", label=(0.33, 2.0)), ["A"])
+    check_labels(write_tiny(tmp_path / "edge.gds", label=(0.325, 2.0)), ["A"])
+
+    print("a label on the wrong metal fails")
+    with pytest.raises(CellCheckError, match="port A has no label on its metal"):
+        check_labels(write_tiny(tmp_path / "met1.gds", label_metal="met1"), ["A"])
+
+    print("a port with no label fails")
+    with pytest.raises(CellCheckError, match=r"port Y has no label on its metal \(labels at nowhere\)"):
+        check_labels(write_tiny(tmp_path / "tiny.gds"), ["A", "Y"])
+
+
+def test_frame_limits(tmp_path):
+    print("a width off whole sites or a wrong height fails, whole sites pass")
+    assert check_frame(write_tiny(tmp_path / "good.gds")) == 2
+    with pytest.raises(CellCheckError, match="width of 965 nm is not a whole number"):
+        check_frame(write_tiny(tmp_path / "wide.gds", width=0.96 + tech.GRID))
+    with pytest.raises(CellCheckError, match="height of 4065 nm is not the row height"):
+        check_frame(write_tiny(tmp_path / "low.gds", height=tech.ROW_HEIGHT - tech.GRID))
+
+
+def test_grid_limits(tmp_path):
+    print("a vertex one nanometre off the grid fails")
+    check_grid(write_tiny(tmp_path / "good.gds"))
+    with pytest.raises(CellCheckError, match=r"vertex 0.1560,1.0000 on layer 67/20 is off the 5 nm grid"):
+        check_grid(write_tiny(tmp_path / "off.gds", corner=(0.156, 1.0)))
+
+
+def test_missing_inputs(tmp_path):
+    print("a missing or garbled schematic fails")
+    with pytest.raises(CellCheckError, match="ahv_try_1: no schematic"):
+        read_ports(tmp_path / "ahv_try_1.spice", "ahv_try_1")
+    garbled = tmp_path / "ahv_try_1.spice"
+    garbled.write_text("* ahv_try_1\n.subckt ahv_other_1 A Y VPWR VGND\n.ends\n")
+    with pytest.raises(CellCheckError, match="has no .subckt ahv_try_1 line"):
+        read_ports(garbled, "ahv_try_1")
+    garbled.write_text("* ahv_try_1\n.subckt ahv_try_1 A\n+ Y VPWR VGND w=1\n.ends\n")
+    assert read_ports(garbled, "ahv_try_1") == ["A", "Y", "VPWR", "VGND"]
+
+    print("a missing or garbled GDS fails")
+    with pytest.raises(CellCheckError, match="tiny: no layout"):
+        read_top(tmp_path / "tiny.gds", "tiny")
+    (tmp_path / "tiny.gds").write_bytes(b"this is no stream file\n")
+    with pytest.raises(CellCheckError, match="tiny: can't read"):
+        read_top(tmp_path / "tiny.gds", "tiny")
