@@ -1,11 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and who were
-given only the requirements and the plan. Each finding below names a failing case, the fix taken
+Before any design work, readers who had no part in the plan were given only the requirements
+and the plan, and asked to break it. Each finding below names a failing case, the fix taken
 into the plan and the test or run that covers it. Where the part does not exist yet, the row of
-``signoff/pending`` that stands for it is named instead. A second review of the plan added case
-R2-1.
+``signoff/pending`` that stands for it is named instead. A second reading of the plan added case R2-1.
 
 .. list-table::
    :header-rows: 1
@@ -50,7 +49,9 @@ R2-1.
      - medium
      - ``truth`` counts any output settling outside 10% of a rail as a mismatch and runs from two
        power-up states.
-     - not built yet: ``library:bench:truth``, ``library:fault:xor_cut_design``
+     - ``truth`` bench row ``truth_ahv_cmp32_1`` at every corner, and the ``[[fault]]``
+       ``xor_cut_design``, which fails that row (50 to 56 mismatches over the four corners in
+       the ``signoff run`` of this release)
    * - DR5
      - ngspice's default gmin of 1e-12 S puts thousands of times the device leakage across every
        junction.

@@ -1,0 +1,160 @@
+"""Second simulation of the compressor"""
+
+import importlib.util
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = "signoff/ahv.toml"
+CELL = "ahv_cmp32_1"
+CORNER = "tt_025C_3v30"
+VDD = 3.3
+TEMP = 25
+
+# X1 X2 X3 = 1 1 0, where SUM is low and CARRY high
+STATE = 6
+INPUTS = (1, 1, 0)
+
+# Levels as a share of VDD must agree to this many percentage points
+LEVEL_TOLERANCE_PCT = 2.0
+
+# The static current of the operating point and of the settled transient must agree within this factor
+CURRENT_FACTOR = 2.0
+
+TIMEOUT = 120
+
+
+def load_truth():
+    spec = importlib.util.spec_from_file_location("truth_post", ROOT / "benches" / "truth_post.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def need_tool(name):
+    path = shutil.which(name)
+    assert path, f"{name} is not on PATH; the second simulation cannot run"
+    return path
+
+
+def run(command, cwd):
+    print(f"second simulation: running {' '.join(command)}")
+    result = subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=TIMEOUT)
+    assert result.returncode == 0, f"{' '.join(command)} exited {result.returncode}:\n{result.stdout}\n{result.stderr}"
+    return result.stdout
+
+
+def bench_figures(bench):
+    output = run(["signoff", "sim", CONFIG, bench, "--corner", CORNER], ROOT)
+    prefix = f"{bench} {CORNER}: "
+    lines = [line for line in output.splitlines() if line.startswith(prefix)]
+    assert len(lines) == 1, f"signoff sim printed {len(lines)} figure lines for {bench} at {CORNER}:\n{output}"
+    figures = {}
+    for item in lines[0][len(prefix):].split(", "):
+        name, separator, value = item.partition("=")
+        assert separator, f"unreadable figure '{item}' from bench {bench}"
+        figures[name.strip().lower()] = float(value)
+    return figures
+
+
+def operating_point_deck(netlist, models):
+    sources = "\n".join(f"Vx{number} X{number} 0 {bit * VDD}" for number, bit in enumerate(INPUTS, start=1))
+    return f"""second simulation of {CELL}
+.lib {models} tt
+.include {netlist}
+.option gmin=1e-15
+.temp {TEMP}
+
+* Power and inputs
+Vsupply VPWR 0 {VDD}
+{sources}
+xdut X1 X2 X3 SUM CARRY VPWR 0 {CELL}
+
+.control
+set num_threads=1
+op
+let level_sum = v(sum)
+let level_carry = v(carry)
+let level_vpwr = v(vpwr)
+let current = -i(vsupply)
+echo "point_sum = $&level_sum"
+echo "point_carry = $&level_carry"
+echo "point_vpwr = $&level_vpwr"
+echo "point_idd = $&current"
+.endc
+
+.end
+"""
+
+
+def operating_point_figures(output):
+    figures = {}
+    for match in re.finditer(r"^(point_\w+) = (\S+)$", output, re.MULTILINE):
+        figures[match.group(1)] = float(match.group(2))
+    for name in ("point_sum", "point_carry", "point_vpwr", "point_idd"):
+        assert name in figures, f"the operating point printed no {name}:\n{output}"
+    return figures
+
+
+def test_operating_point_matches_benches(tmp_path):
+    need_tool("ngspice")
+    need_tool("signoff")
+    pdk_root = os.environ.get("PDK_ROOT")
+    assert pdk_root, "PDK_ROOT is not set"
+    models = Path(pdk_root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    assert models.is_file(), f"no model library at {models}"
+    assert (ROOT / "build" / "gds" / f"{CELL}.gds").is_file(), "no layout of the compressor; run make first"
+
+    # Extract the layout
+    netlist = ROOT / "build" / "extracted" / f"{CELL}.spice"
+    run(["signoff", "extract", CONFIG, CELL], ROOT)
+    assert netlist.is_file(), f"signoff extract wrote no {netlist.name}"
+
+    # Operating point at one vector
+    deck = tmp_path / "operating_point.sp"
+    deck.write_text(operating_point_deck(netlist, models))
+    point = operating_point_figures(run(["ngspice", "-b", str(deck)], tmp_path))
+    assert abs(point["point_vpwr"] - VDD) < 1e-6
+    sum_pct = 100 * point["point_sum"] / point["point_vpwr"]
+    carry_pct = 100 * point["point_carry"] / point["point_vpwr"]
+    idd_na = point["point_idd"] * 1e9
+    print(f"second simulation: operating point SUM {sum_pct:.4f} %, CARRY {carry_pct:.4f} %, idd {idd_na:.6g} nA")
+
+    # Bench figures at the same corner
+    swing = bench_figures("swing")
+    truth = bench_figures("truth")
+    names = {
+        "sum": f"level_pct_{CELL}_s{STATE}_sum",
+        "carry": f"level_pct_{CELL}_s{STATE}_carry",
+        "state": f"mismatches_{CELL}_s{STATE}",
+        "total": f"mismatches_{CELL}",
+        "idd": f"idd_s{STATE}_na",
+    }
+    for key in ("sum", "carry", "state", "total"):
+        assert names[key] in truth, f"bench truth printed no {names[key]}"
+    assert names["idd"] in swing, f"bench swing printed no {names['idd']}"
+    print(f"second simulation: truth bench SUM {truth[names['sum']]:g} %, CARRY {truth[names['carry']]:g} %, "
+          f"mismatches at state {STATE} {truth[names['state']]:g}, in all {truth[names['total']]:g}")
+    print(f"second simulation: swing bench idd {swing[names['idd']]:g} nA")
+
+    # Levels agree
+    assert abs(sum_pct - truth[names["sum"]]) <= LEVEL_TOLERANCE_PCT
+    assert abs(carry_pct - truth[names["carry"]]) <= LEVEL_TOLERANCE_PCT
+
+    # Truth outcome agrees
+    truth_post = load_truth()
+    expected = truth_post.expected_table(truth_post.CELLS[CELL])[INPUTS]
+    assert expected["SUM"] != expected["CARRY"]
+    assert abs(sum_pct / 100 - expected["SUM"]) <= truth_post.RAIL_TOLERANCE
+    assert abs(carry_pct / 100 - expected["CARRY"]) <= truth_post.RAIL_TOLERANCE
+    assert truth[names["state"]] == 0
+
+    # Static current agrees
+    bench_idd = swing[names["idd"]]
+    assert idd_na > 0 and bench_idd > 0, f"currents {idd_na} nA and {bench_idd} nA"
+    ratio = idd_na / bench_idd
+    print(f"second simulation: idd ratio operating point to swing {ratio:.4f}")
+    assert 1 / CURRENT_FACTOR <= ratio <= CURRENT_FACTOR

@@ -1,0 +1,396 @@
+"""Truth post script tests"""
+
+import importlib.util
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "benches" / "truth_post.py"
+TOOL = ROOT / "tools" / "take_truth_table.py"
+FIXTURE = ROOT / "tests" / "fixtures" / "compressor32_truth_table.tsv"
+HEADER = "run step x1 x2 x3 sum carry vpwr"
+SEQUENCE = [0, 1, 2, 3, 4, 5, 6, 7, 0, 2, 4, 6, 1, 3, 5, 7, 0, 1, 3, 2, 6, 7, 5, 4, 0]
+OTHER_ORDER = [0, 4, 5, 7, 6, 2, 3, 1, 0, 7, 5, 3, 1, 6, 4, 2, 0, 7, 6, 5, 4, 3, 2, 1, 0]
+VDD = 3.3
+
+
+def load(name, path):
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+truth = load("truth_post", SCRIPT)
+take = load("take_truth_table", TOOL)
+
+
+# Levels files
+
+def ideal_row(run, step, state):
+    x1, x2, x3 = (state >> 2) & 1, (state >> 1) & 1, state & 1
+    count = x1 + x2 + x3
+    return {"run": run, "step": step, "x1": x1 * VDD, "x2": x2 * VDD, "x3": x3 * VDD,
+            "sum": (count & 1) * VDD, "carry": (count >> 1) * VDD, "vpwr": VDD}
+
+
+def ideal_rows(sequence=SEQUENCE):
+    rows = [ideal_row("low", step, state) for step, state in enumerate(sequence)]
+    rows += [ideal_row("high", step, 7 - state) for step, state in enumerate(sequence)]
+    return rows
+
+
+def write_levels(folder, rows, header=HEADER, name="truth_ahv_cmp32_1.txt"):
+    lines = [header]
+    for row in rows:
+        lines.append(" ".join(str(row[column]) for column in header.split()))
+    (folder / name).write_text("\n".join(lines) + "\n")
+
+
+def run_post(folder, vdd=None):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    environment.pop("SIGNOFF_VDD", None)
+    if vdd is not None:
+        environment["SIGNOFF_VDD"] = str(vdd)
+    result = subprocess.run([sys.executable, str(SCRIPT)], env=environment,
+                            capture_output=True, text=True, timeout=60)
+    figures = {}
+    for line in result.stdout.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            figures[name] = float(value)
+    return result, figures
+
+
+def figures_of(folder, rows):
+    write_levels(folder, rows)
+    result, figures = run_post(folder)
+    assert result.returncode == 0, result.stderr
+    return figures
+
+
+def index_of(rows, run, state, visit=0):
+    x1, x2, x3 = (state >> 2) & 1, (state >> 1) & 1, state & 1
+    places = [number for number, row in enumerate(rows)
+              if row["run"] == run and (row["x1"], row["x2"], row["x3"]) == (x1 * VDD, x2 * VDD, x3 * VDD)]
+    return places[visit]
+
+
+# Fixture reader
+
+def fixture_lines():
+    return FIXTURE.read_text().splitlines()
+
+
+def write_table(folder, lines):
+    path = folder / "table.tsv"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def cell_with_table(path):
+    spec = dict(truth.CELLS["ahv_cmp32_1"])
+    spec["table"] = dict(spec["table"], file=str(path))
+    return spec
+
+
+def test_fixture_reads_and_agrees_with_equation_1():
+    print("checking the fixture: 8 rows, each agreeing with equation (1)")
+    table = truth.expected_table(truth.CELLS["ahv_cmp32_1"])
+    assert len(table) == 8
+    assert table[(0, 1, 1)] == {"SUM": 0, "CARRY": 1}
+    assert table[(1, 0, 0)] == {"SUM": 1, "CARRY": 0}
+    assert fixture_lines()[0].startswith("# generated")
+
+
+def test_fixture_reader_fails_on_missing_file(tmp_path):
+    print("checking a missing table file")
+    with pytest.raises(truth.TruthError, match="no table file"):
+        truth.expected_table(cell_with_table(tmp_path / "absent.tsv"), tmp_path)
+
+
+def test_fixture_reader_fails_on_missing_row(tmp_path):
+    print("checking a table with its last row removed")
+    path = write_table(tmp_path, fixture_lines()[:-1])
+    with pytest.raises(truth.TruthError, match="no row for input vector 1 1 1"):
+        truth.expected_table(cell_with_table(path), tmp_path)
+
+
+@pytest.mark.parametrize("damage", ["letter", "spaces", "short", "two", "header", "duplicate"])
+def test_fixture_reader_fails_on_garbled_row(tmp_path, damage):
+    print(f"checking a table with a garbled row: {damage}")
+    lines = fixture_lines()
+    if damage == "letter":
+        lines[4] = lines[4][:-1] + "l"
+    elif damage == "spaces":
+        lines[4] = lines[4].replace("\t", " ")
+    elif damage == "short":
+        lines[4] = lines[4].rsplit("\t", 1)[0]
+    elif damage == "two":
+        lines[4] = lines[4][:-1] + "2"
+    elif damage == "header":
+        lines[1] = lines[1].replace("Cin", "X3")
+    elif damage == "duplicate":
+        lines[4] = lines[3]
+    path = write_table(tmp_path, lines)
+    with pytest.raises(truth.TruthError):
+        truth.expected_table(cell_with_table(path), tmp_path)
+
+
+@pytest.mark.parametrize("column", [3, 4])
+def test_fixture_against_equation_1(tmp_path, column):
+    name = {3: "Sum", 4: "Carry"}[column]
+    print(f"checking a table whose {name} alone is flipped in one row")
+    lines = fixture_lines()
+    fields = lines[6].split("\t")
+    fields[column] = str(1 - int(fields[column]))
+    lines[6] = "\t".join(fields)
+    path = write_table(tmp_path, lines)
+    with pytest.raises(truth.TruthError, match="equation \\(1\\)"):
+        truth.expected_table(cell_with_table(path), tmp_path)
+
+
+# Mismatch rule
+
+def test_ideal_levels(tmp_path):
+    print("checking ideal levels in both runs")
+    figures = figures_of(tmp_path, ideal_rows())
+    assert figures["mismatches_ahv_cmp32_1"] == 0
+    assert figures["mismatches_ahv_cmp32_1_run_low"] == 0
+    assert figures["mismatches_ahv_cmp32_1_run_high"] == 0
+    assert figures["level_pct_ahv_cmp32_1_s6_sum"] == 0
+    assert figures["level_pct_ahv_cmp32_1_s6_carry"] == 100
+
+
+@pytest.mark.parametrize("output", ["sum", "carry"])
+@pytest.mark.parametrize("expected, share, count", [
+    (0, 0.101, 1), (0, 0.099, 0), (1, 0.899, 1), (1, 0.901, 0),
+])
+def test_mismatch_near_limit(tmp_path, output, expected, share, count):
+    print(f"checking {output} expected {expected} read at {share} of VDD")
+    state = {("sum", 0): 3, ("sum", 1): 4, ("carry", 0): 4, ("carry", 1): 3}[(output, expected)]
+    rows = ideal_rows()
+    rows[index_of(rows, "low", state)][output] = share * VDD
+    figures = figures_of(tmp_path, rows)
+    assert figures["mismatches_ahv_cmp32_1"] == count
+    assert figures["mismatches_ahv_cmp32_1_run_low"] == count
+    assert figures[f"mismatches_ahv_cmp32_1_s{state}"] == count
+    assert figures[f"level_pct_ahv_cmp32_1_s{state}_{output}"] == pytest.approx(100 * share)
+
+
+@pytest.mark.parametrize("output, state", [("sum", 1), ("sum", 6), ("carry", 3), ("carry", 4)])
+def test_one_output_wrong_alone(tmp_path, output, state):
+    print(f"checking {output} alone on the wrong rail at state {state}")
+    rows = ideal_rows()
+    place = index_of(rows, "high", state)
+    rows[place][output] = VDD - rows[place][output]
+    figures = figures_of(tmp_path, rows)
+    assert figures["mismatches_ahv_cmp32_1"] == 1
+    assert figures["mismatches_ahv_cmp32_1_run_high"] == 1
+    assert figures["mismatches_ahv_cmp32_1_run_low"] == 0
+
+
+def test_orders_give_the_same_count(tmp_path):
+    print("checking the same faults in two vector orders")
+    counts = []
+    for sequence in (SEQUENCE, OTHER_ORDER):
+        folder = tmp_path / str(len(counts))
+        folder.mkdir()
+        rows = ideal_rows(sequence)
+        rows[index_of(rows, "low", 5, 1)]["sum"] = 0.5 * VDD
+        rows[index_of(rows, "high", 2)]["carry"] = 0.2 * VDD
+        counts.append(figures_of(folder, rows)["mismatches_ahv_cmp32_1"])
+    assert counts == [2, 2]
+
+
+@pytest.mark.parametrize("first, second", [(0.95, 0.97), (0.97, 0.95)])
+def test_worst_high_level_in_either_order(tmp_path, first, second):
+    print(f"checking the worst high level with visits at {first} and {second} of VDD")
+    rows = ideal_rows()
+    rows[index_of(rows, "low", 6)]["carry"] = first * VDD
+    rows[index_of(rows, "high", 6)]["carry"] = second * VDD
+    figures = figures_of(tmp_path, rows)
+    assert figures["level_pct_ahv_cmp32_1_s6_carry"] == pytest.approx(95)
+
+
+@pytest.mark.parametrize("first, second", [(0.03, 0.06), (0.06, 0.03)])
+def test_worst_low_level_in_either_order(tmp_path, first, second):
+    print(f"checking the worst low level with visits at {first} and {second} of VDD")
+    rows = ideal_rows()
+    rows[index_of(rows, "low", 6, 0)]["sum"] = first * VDD
+    rows[index_of(rows, "low", 6, 1)]["sum"] = second * VDD
+    figures = figures_of(tmp_path, rows)
+    assert figures["level_pct_ahv_cmp32_1_s6_sum"] == pytest.approx(6)
+
+
+# Broken levels files
+
+def test_missing_levels_file_fails(tmp_path):
+    print("checking a missing levels file")
+    result, figures = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "truth: error" in result.stderr
+    assert "mismatches_ahv_cmp32_1" not in figures
+
+
+def test_missing_run_folder_fails():
+    print("checking a run without SIGNOFF_DIR")
+    environment = dict(os.environ)
+    environment.pop("SIGNOFF_DIR", None)
+    result = subprocess.run([sys.executable, str(SCRIPT)], env=environment,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+
+
+@pytest.mark.parametrize("damage", [
+    "header", "letters", "short line", "nan", "no rows", "unknown run", "run missing",
+    "steps out of order", "input off rail", "no supply", "state missing", "one predecessor",
+    "wrong start",
+])
+def test_garbled_levels_fail(tmp_path, damage):
+    print(f"checking a levels file with {damage}")
+    rows = ideal_rows()
+    if damage == "no rows":
+        rows = []
+    elif damage == "unknown run":
+        rows[30]["run"] = "middle"
+    elif damage == "run missing":
+        rows = [row for row in rows if row["run"] == "low"]
+    elif damage == "steps out of order":
+        rows[3], rows[4] = rows[4], rows[3]
+    elif damage == "input off rail":
+        rows[4]["x2"] = 0.5 * VDD
+    elif damage == "no supply":
+        rows[4]["vpwr"] = 0.0
+    elif damage == "state missing":
+        low = [state for state in SEQUENCE if state != 7]
+        rows = ideal_rows(low)
+    elif damage == "one predecessor":
+        rows = ideal_rows(SEQUENCE[:8] + [0, 2, 4, 6, 1, 3, 5])
+    elif damage == "wrong start":
+        rows = ideal_rows(SEQUENCE[1:])
+    write_levels(tmp_path, rows)
+
+    path = tmp_path / "truth_ahv_cmp32_1.txt"
+    lines = path.read_text().splitlines()
+    if damage == "header":
+        lines[0] = lines[0].replace("carry", "cout")
+    elif damage == "letters":
+        lines[3] = lines[3].replace("3.3", "3.3V", 1)
+    elif damage == "short line":
+        lines[3] = " ".join(lines[3].split()[:-1])
+    elif damage == "nan":
+        lines[3] = lines[3].replace("3.3", "nan", 1)
+    path.write_text("\n".join(lines) + "\n")
+
+    result, figures = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "truth: error" in result.stderr
+    assert "mismatches_ahv_cmp32_1" not in figures
+
+
+@pytest.mark.parametrize("vdd, passes", [(3.3, True), (1.8, False)])
+def test_supply_against_corner(tmp_path, vdd, passes):
+    print(f"checking a 3.3 V run against a {vdd} V corner")
+    write_levels(tmp_path, ideal_rows())
+    result, _ = run_post(tmp_path, vdd=vdd)
+    assert (result.returncode == 0) == passes
+
+
+# Another cell by a table entry
+
+HALF_ADDER = {
+    "ahv_ha_1": {
+        "inputs": {"A": 1, "B": 1},
+        "outputs": {"SUM": 1, "COUT": 2},
+        "table": {"rule": lambda bits: {"SUM": bits["A"] ^ bits["B"], "COUT": bits["A"] & bits["B"]}},
+    },
+}
+HALF_SEQUENCE = [0, 1, 2, 3, 0, 2, 1, 3, 0]
+
+
+def half_adder_rows(cout_at_3=1.0):
+    rows = []
+    for run, flip in (("low", 0), ("high", 3)):
+        for step, state in enumerate(HALF_SEQUENCE):
+            state ^= flip
+            a, b = state >> 1, state & 1
+            cout = cout_at_3 if state == 3 else a & b
+            rows.append({"run": run, "step": step, "a": a * VDD, "b": b * VDD,
+                         "sum": (a ^ b) * VDD, "cout": cout * VDD, "vpwr": VDD})
+    return rows
+
+
+@pytest.mark.parametrize("cout_share, count", [(1.0, 0), (0.5, 5)])
+def test_half_adder_by_table_entry(tmp_path, capsys, cout_share, count):
+    print(f"checking a half adder entry with COUT at {cout_share} of VDD in state 11, visited 5 times")
+    write_levels(tmp_path, half_adder_rows(cout_share), header="run step a b sum cout vpwr",
+                 name="truth_ahv_ha_1.txt")
+    assert truth.main(["truth_post.py", str(tmp_path)], cells=HALF_ADDER) == 0
+    output = capsys.readouterr().out
+    print(output.splitlines()[-1])
+    assert f"mismatches_ahv_ha_1 = {count}" in output.splitlines()
+
+
+def test_half_adder_rule_against_equation_1(tmp_path):
+    print("checking a half adder rule that breaks equation (1)")
+    broken = {"ahv_ha_1": dict(HALF_ADDER["ahv_ha_1"],
+                               table={"rule": lambda bits: {"SUM": bits["A"] | bits["B"], "COUT": 0}})}
+    write_levels(tmp_path, half_adder_rows(), header="run step a b sum cout vpwr",
+                 name="truth_ahv_ha_1.txt")
+    assert truth.main(["truth_post.py", str(tmp_path)], cells=broken) != 0
+
+
+# Fixture writer
+
+def document(table_lines, panel="(b)"):
+    return "\n".join(["Low Power High Speed 3-2 Compressor", "", "1. INTRODUCTION", "", "(a)", ""]
+                     + table_lines
+                     + ["", panel, "", "Figure 1: (a) A 3-2 compressor (b) 3-2 compressor truth table", ""])
+
+
+def run_tool(folder, text):
+    source = folder / "copy.txt"
+    if text is not None:
+        source.write_text(text)
+    output = folder / "out.tsv"
+    result = subprocess.run([sys.executable, str(TOOL), str(source), str(output)],
+                            capture_output=True, text=True, timeout=60)
+    return result, output
+
+
+def test_tool_writes_the_fixture_again(tmp_path):
+    print("checking the fixture writer on a document holding the fixture's table")
+    result, output = run_tool(tmp_path, document(fixture_lines()[1:]))
+    assert result.returncode == 0, result.stderr
+    assert output.read_text() == FIXTURE.read_text()
+
+
+@pytest.mark.parametrize("damage", ["missing file", "missing row", "garbled row", "spaces", "no caption",
+                                    "two tables", "extra column"])
+def test_tool_fails(tmp_path, damage):
+    print(f"checking the fixture writer with {damage}")
+    table = fixture_lines()[1:]
+    text = document(table)
+    if damage == "missing file":
+        text = None
+    elif damage == "missing row":
+        text = document(table[:5] + table[6:])
+    elif damage == "garbled row":
+        text = document(table[:5] + [table[5].replace("1", "I", 1)] + table[6:])
+    elif damage == "spaces":
+        text = document(table[:5] + [table[5].replace("\t", " ")] + table[6:])
+    elif damage == "no caption":
+        text = document(table, panel="(c)")
+    elif damage == "two tables":
+        text = document(table) + document(table)
+    elif damage == "extra column":
+        text = document(table[:5] + [table[5] + "\t1"] + table[6:])
+    result, output = run_tool(tmp_path, text)
+    assert result.returncode != 0
+    assert "take_truth_table: error" in result.stderr
+    assert not output.exists()
