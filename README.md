@@ -9,6 +9,7 @@ The central cell is the 3-2 compressor of "Low Power High Speed 3-2 Compressor",
 | cell | ports | function |
 |---|---|---|
 | `ahv_inv_1` | A Y VPWR VGND | Y = !A |
+| `ahv_inv_4` | A Y VPWR VGND | Y = !A, four fingers, the driver for pass-through inputs |
 | `ahv_cmp32_1` | X1 X2 X3 SUM CARRY VPWR VGND | SUM = X1 ^ X2 ^ X3, CARRY = majority(X1, X2, X3) |
 | `ahv_tap_1` | VPWR VGND | n-well and substrate tap, 2 sites wide |
 | `ahv_fill_1` | VPWR VGND | filler, 1 site wide |
