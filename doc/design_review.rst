@@ -34,8 +34,9 @@ into the plan and the test or run that covers it. Where the part does not exist 
      - Drive rule taken from the schematic (every input that reaches a source or drain needs an
        x4 restoring driver), ``max_capacitance`` on SUM and CARRY, and a one-sided ``chain``
        bound (OpenSTA at most 2% faster, at most 25% slower than ngspice).
-     - not built yet: ``library:bench:chain``, ``library:block:drive_rule``,
-       ``library:cell:ahv_inv_4``
+     - the drive-rule netlist check (``src/ahv/block/drive_rule.py``) and ``ahv_inv_4`` exist;
+       not built yet: ``library:bench:chain``, and the check's run on the routed block
+       (``library:block:drive_rule``)
    * - DR3
      - Characterising ``ahv_cmp42_1`` over every side state in one process takes 12,000 to
        14,000 transients a corner, past the CI limit.
@@ -89,4 +90,6 @@ into the plan and the test or run that covers it. Where the part does not exist 
        nothing else that reaches a source or drain, and the block's netlist check must enforce
        that count. A larger count may only be stated together with a ``chain`` case that
        switches that many cells at once.
-     - not built yet: ``library:block:fanout_case``, ``library:block:drive_rule``
+     - ``tests/test_drive_rule.py`` (an x4 output on two pass-through inputs, and on one
+       pass-through input and an inverter gate, each fail the check); the run on the routed
+       block is not built yet (``library:block:drive_rule``)

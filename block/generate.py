@@ -1,0 +1,271 @@
+"""Column compression block generator"""
+
+import argparse
+import importlib.util
+import re
+import sys
+from pathlib import Path
+
+from ahv.block.drive_rule import DriveError, read_schematic
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = "block/generate.py"
+
+# Pins of each role
+ROLES = {
+    "inverter": (["A"], ["Y"]),
+    "driver": (["A"], ["Y"]),
+    "compressor": (["X1", "X2", "X3"], ["SUM", "CARRY"]),
+}
+SUPPLIES = ["VPWR", "VGND"]
+PARTIAL_PRODUCT = re.compile(r"pp(\d+)_(\d+)")
+
+
+class PlanError(Exception):
+    """A plan the generator can't build."""
+
+
+# Plan
+
+def load_plan(path):
+    """Read a plan file and return its module name, cells, columns and height."""
+    path = Path(path)
+    if not path.is_file():
+        raise PlanError(f"no plan {path}")
+    spec = importlib.util.spec_from_file_location("plan", path)
+    plan = importlib.util.module_from_spec(spec)
+    try:
+        spec.loader.exec_module(plan)
+    except Exception as error:
+        raise PlanError(f"{path}: can't read the plan: {error}") from error
+    missing = [name for name in ("MODULE", "CELLS", "COLUMNS", "HEIGHT") if not hasattr(plan, name)]
+    if missing:
+        raise PlanError(f"{path}: the plan lacks {', '.join(missing)}")
+    return plan.MODULE, plan.CELLS, plan.COLUMNS, plan.HEIGHT
+
+
+def check_plan(module, cells, columns, height, cells_dir):
+    """Check a plan against the library; return each role's cell."""
+    if not isinstance(module, str) or not re.fullmatch(r"[A-Za-z_]\w*", module):
+        raise PlanError(f"module name {module!r} is no Verilog name")
+    if not isinstance(cells, dict) or sorted(cells) != sorted(ROLES):
+        raise PlanError(f"CELLS must name a cell for each role {', '.join(ROLES)}")
+
+    # Cells of the library with the pins of their role
+    for role, cell in cells.items():
+        path = Path(cells_dir) / f"{cell}.spice"
+        if not path.is_file():
+            raise PlanError(f"the plan uses cell {cell} as {role}, but the library has no {path}")
+        try:
+            ports, _terminals = read_schematic(path, cell)
+        except DriveError as error:
+            raise PlanError(str(error)) from error
+        inputs, outputs = ROLES[role]
+        absent = [pin for pin in inputs + outputs + SUPPLIES if pin not in ports]
+        if absent:
+            raise PlanError(f"cell {cell} as {role} lacks pins {' '.join(absent)}")
+
+    # Columns of partial products
+    if not isinstance(height, int) or isinstance(height, bool) or height < 2:
+        raise PlanError(f"HEIGHT {height!r} must be an integer of at least 2, as a 3-2 compressor can't reduce 2 bits to 1")
+    if not isinstance(columns, dict) or not columns:
+        raise PlanError("COLUMNS must map weights to lists of partial products")
+    seen = set()
+    for weight, bits in columns.items():
+        if not isinstance(weight, int) or weight < 1 or weight & (weight - 1):
+            raise PlanError(f"column weight {weight!r} is no power of two")
+        if not isinstance(bits, list) or not bits:
+            raise PlanError(f"column {weight} holds no list of partial products")
+        for bit in bits:
+            match = PARTIAL_PRODUCT.fullmatch(str(bit))
+            if match is None:
+                raise PlanError(f"column {weight}: {bit!r} is no partial product ppI_J")
+            if 2 ** (int(match.group(1)) + int(match.group(2))) != weight:
+                raise PlanError(f"column {weight}: {bit} has weight 2^({match.group(1)}+{match.group(2)})")
+            if bit in seen:
+                raise PlanError(f"partial product {bit} is in the plan twice")
+            seen.add(bit)
+    return cells
+
+
+# Reduction
+
+def reduce_columns(columns, height):
+    """Compress each column to the height; return the compressors and the bits left by weight."""
+    left = {weight: [("input", bit) for bit in bits] for weight, bits in columns.items()}
+    compressors = []
+    weight = min(left)
+    while weight <= max(left):
+        column = left.get(weight, [])
+        while len(column) > height:
+            taken, column[:3] = column[:3], []
+            index = len(compressors)
+            compressors.append((weight, taken))
+            column.append(("compressor", index, "SUM"))
+            left.setdefault(weight * 2, []).append(("compressor", index, "CARRY"))
+        weight *= 2
+    return compressors, {weight: bits for weight, bits in sorted(left.items()) if bits}
+
+
+def build(module, cells, columns, height, command):
+    """Return the netlist text of the block and its port list with weights."""
+    compressors, left = reduce_columns(columns, height)
+
+    # Output names
+    names = {}
+    outputs = []
+    for weight, bits in left.items():
+        for position, bit in enumerate(bits):
+            if bit[0] == "input":
+                raise PlanError(f"partial product {bit[1]} reaches an output uncompressed; "
+                                f"column {weight} needs more than {height} bits to start")
+            names[bit] = f"w{weight}_{position}"
+            outputs.append((names[bit], weight))
+    inputs = [(bit, weight) for weight, bits in sorted(columns.items()) for bit in bits]
+
+    def net(bit):
+        if bit[0] == "input":
+            return bit[1]
+        return names.get(bit, f"cmp{bit[1]}_{bit[2].lower()}")
+
+    def instance(cell, label, pins):
+        connections = ", ".join(f".{pin}({value})" for pin, value in list(pins.items()) + [(s, s) for s in SUPPLIES])
+        return f"    {cell} {label} ({connections});"
+
+    # Instances
+    wires = []
+    body = []
+    for index, (weight, taken) in enumerate(compressors):
+        body.append(f"    // cmp{index}: column {weight}, bits {' '.join(net(bit) for bit in taken)}; "
+                    f"each through {cells['inverter']} and {cells['driver']}, which restores the polarity")
+        pins = {}
+        for pin, bit in zip(ROLES["compressor"][0], taken):
+            source = net(bit)
+            inverted, driven = f"{source}_n", f"{source}_x4"
+            wires += [inverted, driven]
+            body.append(instance(cells["inverter"], f"inv_{source}", {"A": source, "Y": inverted}))
+            body.append(instance(cells["driver"], f"drv_{source}", {"A": inverted, "Y": driven}))
+            pins[pin] = driven
+        for pin in ROLES["compressor"][1]:
+            pins[pin] = net(("compressor", index, pin))
+            if pins[pin] not in names.values():
+                wires.append(pins[pin])
+        body.append(instance(cells["compressor"], f"cmp{index}", pins))
+        body.append("")
+    body = body[:-1]
+
+    # Identity of the weighted sums
+    def weighted(ports):
+        groups = {}
+        for name, weight in ports:
+            groups.setdefault(weight, []).append(name)
+        return " + ".join(f"{weight}*({' + '.join(group)})" if len(group) > 1 else f"{weight}*{group[0]}"
+                          for weight, group in sorted(groups.items()))
+
+    identity = f"{weighted(outputs)} = {weighted(inputs)}"
+    port_names = [name for name, _ in inputs] + [name for name, _ in outputs] + SUPPLIES
+    counts = {cell: sum(1 for line in body if line.startswith(f"    {cell} ")) for cell in cells.values()}
+    lines = [
+        f"// Generated by python {command}; change the plan and run it again",
+        f"// Column compression slice {module}: columns {', '.join(str(weight) for weight in sorted(columns))}",
+        f"// Identity, sum over outputs of bit x weight = sum over inputs of bit x weight:",
+        f"//   {identity}",
+        f"// Cells: {', '.join(f'{count} {cell}' for cell, count in counts.items())}",
+        "",
+        f"module {module} ({', '.join(port_names)});",
+        *[f"    input {name};  // weight {weight}" for name, weight in inputs],
+        *[f"    output {name};  // weight {weight}" for name, weight in outputs],
+        *[f"    inout {name};" for name in SUPPLIES],
+        "",
+        *[f"    wire {name};" for name in wires],
+        "",
+        *body,
+        "endmodule",
+        "",
+    ]
+    return "\n".join(lines), inputs, outputs, identity, counts
+
+
+def testbench(module, inputs, outputs, command):
+    """Return an exhaustive testbench comparing the weighted sums."""
+    count = len(inputs)
+    total = 2 ** count
+    expected = " + ".join(f"{weight} * vector[{position}]" for position, (_name, weight) in enumerate(inputs))
+    got = " + ".join(f"{weight} * {name}" for name, weight in outputs)
+    connections = [f".{name}(vector[{position}])" for position, (name, _weight) in enumerate(inputs)]
+    connections += [f".{name}({name})" for name, _weight in outputs] + [f".{s}({s})" for s in SUPPLIES]
+    every = max(1, total // 8)
+    lines = [
+        f"// Generated by python {command}; change the plan and run it again",
+        f"// Exhaustive testbench of {module}: every input vector, weighted sums compared",
+        "`timescale 1ns/1ps",
+        "",
+        f"module {module}_tb;",
+        "    supply1 VPWR;",
+        "    supply0 VGND;",
+        f"    reg [{count - 1}:0] vector;",
+        *[f"    wire {name};" for name, _weight in outputs],
+        "    integer index, expected, got, passed, failed;",
+        "",
+        f"    {module} block ({', '.join(connections)});",
+        "",
+        "    initial begin",
+        "        passed = 0;",
+        "        failed = 0;",
+        f"        $display(\"{module}: applying {total} input vectors\");",
+        f"        for (index = 0; index < {total}; index = index + 1) begin",
+        "            vector = index;",
+        "            #10;",
+        f"            expected = {expected};",
+        f"            got = {got};",
+        "            // An unknown or floating output counts as a mismatch",
+        f"            if (^{{{', '.join(name for name, _weight in outputs)}}} === 1'bx || got !== expected) begin",
+        "                failed = failed + 1;",
+        "                $display(\"FAIL vector %b: inputs weigh %0d, outputs weigh %0d\", vector, expected, got);",
+        "            end else begin",
+        "                passed = passed + 1;",
+        "            end",
+        f"            if ((index + 1) % {every} == 0)",
+        f"                $display(\"%0d of {total} vectors applied\", index + 1);",
+        "        end",
+        "        $display(\"%0d passed, %0d failed\", passed, failed);",
+        f"        if (failed != 0 || passed != {total})",
+        f"            $fatal(1, \"{module}: weighted sums differ\");",
+        "        $finish;",
+        "    end",
+        "endmodule",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def main(arguments=None):
+    """Write the block netlist of a plan, and optionally its testbench."""
+    parser = argparse.ArgumentParser(prog=f"python {SCRIPT}", description=__doc__)
+    parser.add_argument("plan")
+    parser.add_argument("out")
+    parser.add_argument("--testbench", help="also write an exhaustive testbench to this file")
+    parser.add_argument("--cells", default=str(ROOT / "cells"), help="folder of the cell schematics")
+    options = parser.parse_args(arguments)
+
+    command = " ".join([SCRIPT, options.plan, options.out] + (["--testbench", options.testbench] if options.testbench else []))
+    try:
+        module, cells, columns, height = load_plan(options.plan)
+        print(f"generate: plan {options.plan}, module {module}", flush=True)
+        check_plan(module, cells, columns, height, options.cells)
+        text, inputs, outputs, identity, counts = build(module, cells, columns, height, command)
+    except PlanError as error:
+        print(f"generate: error: {error}", file=sys.stderr)
+        return 1
+
+    Path(options.out).write_text(text)
+    print(f"generate: wrote {options.out}: {', '.join(f'{count} {cell}' for cell, count in counts.items())}", flush=True)
+    print(f"generate: {len(inputs)} inputs, {len(outputs)} outputs; {identity}", flush=True)
+    if options.testbench:
+        Path(options.testbench).write_text(testbench(module, inputs, outputs, command))
+        print(f"generate: wrote {options.testbench}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

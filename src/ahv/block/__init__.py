@@ -1,0 +1,1 @@
+"""Blocks built from the cells"""

@@ -1,0 +1,15 @@
+// Compressor sum straight on the next compressor
+module chained (a, b, c, d, e, s, c1, c2, VPWR, VGND);
+    input a, b, c, d, e;
+    output s, c1, c2;
+    inout VPWR, VGND;
+    wire an, bn, cn, dn, en, s1;
+
+    ahv_inv_4 drv_a (.A(a), .Y(an), .VPWR(VPWR), .VGND(VGND));
+    ahv_inv_4 drv_b (.A(b), .Y(bn), .VPWR(VPWR), .VGND(VGND));
+    ahv_inv_4 drv_c (.A(c), .Y(cn), .VPWR(VPWR), .VGND(VGND));
+    ahv_inv_4 drv_d (.A(d), .Y(dn), .VPWR(VPWR), .VGND(VGND));
+    ahv_inv_4 drv_e (.A(e), .Y(en), .VPWR(VPWR), .VGND(VGND));
+    ahv_cmp32_1 cmp1 (.X1(an), .X2(bn), .X3(cn), .SUM(s1), .CARRY(c1), .VPWR(VPWR), .VGND(VGND));
+    ahv_cmp32_1 cmp2 (.X1(s1), .X2(dn), .X3(en), .SUM(s), .CARRY(c2), .VPWR(VPWR), .VGND(VGND));
+endmodule
