@@ -9,7 +9,7 @@ SOURCES = $(shell find src/ahv -type f -not -path '*/__pycache__/*')
 GDS_DONE = build/gds/.built
 LEF = $(CELLS:%=build/lef/%.lef) build/lef/$(SITE).lef
 
-.PHONY: all views test check clean
+.PHONY: all views test check clean block block-check
 
 all: $(GDS_DONE) $(LEF)
 
@@ -46,11 +46,33 @@ test: | $(VENV)
 # Sign-off; the pending list is printed whatever the verdict
 check:
 	$(MAKE) all
+	$(MAKE) block-check
 	$(MAKE) test
 	status=0; signoff run signoff/ahv.toml || status=$$?; \
 	echo "== signoff/pending"; \
 	if [ -f signoff/pending ]; then cat signoff/pending; else echo "no signoff/pending file"; fi; \
 	exit $$status
+
+# Routed slice
+BLOCK_LEF = $(CELLS:%=lef/%.lef) lef/$(SITE).lef
+
+block: build/block/slice.gds
+
+build/block/tech.tcl: block/tech_tcl.py src/ahv/tech.py | $(VENV)
+	mkdir -p build/block
+	$(PYTHON) block/tech_tcl.py $@
+
+build/block/slice.odb: block/flow.tcl block/slice.v build/block/tech.tcl $(BLOCK_LEF)
+	openroad -exit -no_init -log build/block/flow.log block/flow.tcl
+
+build/block/slice.gds: block/stream.py build/block/slice.odb $(GDS_DONE)
+	klayout -b -r block/stream.py -rd def=build/block/slice.def -rd out=$@
+
+# Routed netlist against the drive rule and, gate by gate, against the arithmetic
+block-check: block
+	$(PYTHON) -m ahv.block.drive_rule build/block/slice.v --cells cells
+	iverilog -g2012 -o build/block/slice_tb.vvp block/slice_tb.v build/block/slice.v $(CELLS:%=verilog/%.v)
+	vvp -n build/block/slice_tb.vvp
 
 clean:
 	rm -rf build

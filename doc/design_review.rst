@@ -34,9 +34,8 @@ into the plan and the test or run that covers it. Where the part does not exist 
      - Drive rule taken from the schematic (every input that reaches a source or drain needs an
        x4 restoring driver), ``max_capacitance`` on SUM and CARRY, and a one-sided ``chain``
        bound (OpenSTA at most 2% faster, at most 25% slower than ngspice).
-     - the drive-rule netlist check (``src/ahv/block/drive_rule.py``) and ``ahv_inv_4`` exist;
-       not built yet: ``library:bench:chain``, and the check's run on the routed block
-       (``library:block:drive_rule``)
+     - the drive-rule netlist check (``src/ahv/block/drive_rule.py``), run on the routed slice
+       by ``make block-check``; not built yet: ``library:bench:chain``
    * - DR3
      - Characterising ``ahv_cmp42_1`` over every side state in one process takes 12,000 to
        14,000 transients a corner, past the CI limit.
@@ -64,15 +63,16 @@ into the plan and the test or run that covers it. Where the part does not exist 
      - ``tapcell -distance 28`` gives a tap every 55.68 um, and a block narrower than 28.32 um
        gets none, so latch-up rules fail in the routed GDS.
      - medium
-     - ``tapcell -distance 14``, stated in ``src/ahv/tech.py``. Note that the tap cell is two
-       sites wide, so the tap positions of the plan must be measured again on the routed block.
-     - not built yet: ``ahv:routed``
+     - ``tapcell -distance 14``, stated in ``src/ahv/tech.py``. The tap cell is two sites
+       wide, so the tap positions differ from the plan's by up to one site.
+     - ``routed`` DRC of the slice (``block/flow.tcl``, core 26.88 um wide), whose Magic rules
+       include the latch-up distances LU.2 and LU.3
    * - DR7
      - With met1 rails only, a block of five rows has three VPWR pieces, which LVS rejects.
      - medium
      - Vertical straps with vias to every rail, and VPWR and VGND block pins, pitch in
        ``src/ahv/tech.py``.
-     - not built yet: ``ahv:routed``
+     - ``routed`` LVS of the slice
    * - DR8
      - Datasheets generated before any bench values exist, or left stale after a resize, would
        pass CI.
@@ -91,5 +91,5 @@ into the plan and the test or run that covers it. Where the part does not exist 
        that count. A larger count may only be stated together with a ``chain`` case that
        switches that many cells at once.
      - ``tests/test_drive_rule.py`` (an x4 output on two pass-through inputs, and on one
-       pass-through input and an inverter gate, each fail the check); the run on the routed
-       block is not built yet (``library:block:drive_rule``)
+       pass-through input and an inverter gate, each fail the check), and ``make block-check``,
+       which runs the check on the routed slice

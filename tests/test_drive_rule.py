@@ -153,3 +153,22 @@ def test_unconnected_pin_fails(tmp_path):
     code, output = run(netlist)
     assert code == 1
     assert "pin X3 of instance cmp" in output
+
+
+# Routed netlists
+
+def test_unconnected_taps_and_fillers_pass(tmp_path):
+    netlist = tmp_path / "routed.v"
+    text = (CASES / "compliant.v").read_text()
+    netlist.write_text(text.replace("endmodule", "    ahv_tap_1 TAP_0 ();\n    ahv_fill_1 FILLER_0 ();\nendmodule"))
+    code, output = run(netlist)
+    assert code == 0
+
+
+def test_unconnected_logic_cell_fails(tmp_path):
+    netlist = tmp_path / "routed.v"
+    text = (CASES / "compliant.v").read_text()
+    netlist.write_text(text.replace("endmodule", "    ahv_inv_1 loose ();\nendmodule"))
+    code, output = run(netlist)
+    assert code == 1
+    assert "of instance loose" in output

@@ -129,7 +129,7 @@ def read_netlist(path):
             if label in instances:
                 raise DriveError(f"{where}: instance {label} declared twice")
             pins = {}
-            for connection in connections.split(","):
+            for connection in connections.split(",") if connections.strip() else ():
                 pin = re.fullmatch(rf"\s*\.({NAME})\s*\(\s*({NAME})\s*\)\s*", connection)
                 if pin is None:
                     raise DriveError(f"{where}: unparsed connection {connection.strip()!r} of instance {label}")
@@ -177,6 +177,10 @@ def check(netlist, cells_dir, models_dir, x4_inputs=()):
     passing = {}
     for label, (cell, pins, where) in instances.items():
         directions, through = cells[cell]
+
+        # Taps and fillers of a routed netlist reach the rails by abutment alone
+        if not pins and set(directions) <= set(SUPPLIES):
+            continue
         for port in directions:
             if port not in pins:
                 raise DriveError(f"{where}: pin {port} of instance {label} ({cell}) is not connected")

@@ -1,0 +1,94 @@
+# Slice place and route
+
+set cells {ahv_inv_1 ahv_inv_4 ahv_cmp32_1 ahv_tap_1 ahv_fill_1}
+set out build/block
+# block/tech_tcl.py writes this file from ahv.tech, so no number of the row is typed twice.
+source $out/tech.tcl
+
+# Core size in sites and rows
+# The core stays narrower than 28 um, the case of design review DR6, where tapcell places one tap
+# every other row and the rows between are tied through the wells they share.
+set core_sites 56
+set core_rows 6
+set margin_x [expr {4 * $tech_site_width}]
+# The floorplan snaps the core's lower edge to a whole row, so the margin is one row.
+set margin_y $tech_row_height
+
+proc step {text} {
+    puts "flow: $text"
+}
+
+# Libraries
+step "reading LEF"
+read_lef $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
+read_lef lef/ahv_site.lef
+foreach cell $cells {
+    read_lef lef/$cell.lef
+}
+
+# Netlist
+step "reading block/slice.v"
+read_verilog block/slice.v
+link_design ahv_slice_c2_c3
+
+# Floorplan
+step "floorplan"
+set core_width [expr {$core_sites * $tech_site_width}]
+set core_height [expr {$core_rows * $tech_row_height}]
+set die_width [expr {$core_width + 2 * $margin_x}]
+set die_height [expr {$core_height + 2 * $margin_y}]
+initialize_floorplan -site $tech_site \
+    -die_area [list 0 0 $die_width $die_height] \
+    -core_area [list $margin_x $margin_y [expr {$margin_x + $core_width}] [expr {$margin_y + $core_height}]]
+
+# Tracks
+# Each layer's pitch across its direction is that of the layer that crosses it.
+step "tracks"
+make_tracks li1 -x_offset $tech_li1_offset -x_pitch $tech_li1_pitch -y_offset $tech_met1_offset -y_pitch $tech_met1_pitch
+make_tracks met1 -x_offset $tech_met2_offset -x_pitch $tech_met2_pitch -y_offset $tech_met1_offset -y_pitch $tech_met1_pitch
+make_tracks met2 -x_offset $tech_met2_offset -x_pitch $tech_met2_pitch -y_offset $tech_met1_offset -y_pitch $tech_met1_pitch
+make_tracks met3 -x_offset $tech_met4_offset -x_pitch $tech_met4_pitch -y_offset $tech_met3_offset -y_pitch $tech_met3_pitch
+make_tracks met4 -x_offset $tech_met4_offset -x_pitch $tech_met4_pitch -y_offset $tech_met3_offset -y_pitch $tech_met3_pitch
+
+# Taps
+step "taps every $tech_tap_distance um"
+tapcell -distance $tech_tap_distance -tapcell_master $tech_tap_cell
+
+# Supply nets
+step "supply network"
+add_global_connection -net VPWR -pin_pattern {^VPWR$} -power
+add_global_connection -net VGND -pin_pattern {^VGND$} -ground
+global_connect
+set_voltage_domain -power VPWR -ground VGND
+define_pdn_grid -name rows -pins $tech_strap_layer
+add_pdn_stripe -grid rows -layer met1 -width $tech_rail_width -followpins
+# Each net gets one strap in every pitch, half a pitch from the other net's; the 2 um offset keeps the first strap clear of the core's edge.
+add_pdn_stripe -grid rows -layer $tech_strap_layer -width $tech_strap_width -pitch $tech_strap_pitch \
+    -offset 2.0 -spacing [expr {$tech_strap_pitch / 2 - $tech_strap_width}] -extend_to_boundary
+add_pdn_connect -grid rows -layers [list met1 $tech_strap_layer]
+pdngen
+
+# Block pins
+step "placing pins"
+place_pins -hor_layers met3 -ver_layers met2
+
+# Placement
+step "placement"
+global_placement
+detailed_placement
+filler_placement ahv_fill_1
+check_placement -verbose
+
+# Routing
+step "routing"
+set_routing_layers -signal met1-met3
+global_route
+detailed_route -output_drc $out/route_drc.rpt
+
+# Results
+step "writing $out/slice.odb, slice.def and slice.v"
+write_db $out/slice.odb
+write_def $out/slice.def
+write_verilog -include_pwr_gnd $out/slice.v
+report_design_area
+step "done"

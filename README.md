@@ -26,8 +26,10 @@ You get the layouts from Python: each cell is drawn with laygo2 templates and gr
 |---|---|
 | `make` | creates `.venv` if it is missing, then writes the layouts to `build/gds` and the LEF views to `build/lef` |
 | `make views` | copies the LEF views from `build/lef` into `lef`, the committed views |
+| `make block` | places and routes the first column-compression slice (`block/slice.v`, written by `block/generate.py`) with OpenROAD and streams its GDS to `build/block` |
+| `make block-check` | runs the drive-rule check and the gate-level testbench on the routed netlist |
 | `make test` | runs the tests |
-| `make check` | runs `make` and `make test`, then signs off the library and prints `signoff/pending` |
+| `make check` | runs `make`, `make block-check` and `make test`, then signs off the library and prints `signoff/pending` |
 | `make clean` | removes `build` |
 
 `make` never writes into `lef`: the sign-off compares the committed views with the ones just built, so you run `make views` when you mean to change them.
