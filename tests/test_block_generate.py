@@ -43,7 +43,9 @@ def simulate(folder, netlist, testbench=TESTBENCH):
     print(compiled.stdout + compiled.stderr)
     assert compiled.returncode == 0, "iverilog failed to compile the slice"
     result = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=120)
-    print(result.stdout + result.stderr)
+
+    # Indent the testbench's tally, so that a log reader never takes it for the suite's own
+    print("\n".join(f"  testbench: {line}" for line in (result.stdout + result.stderr).splitlines()))
     return result.returncode, result.stdout + result.stderr
 
 
