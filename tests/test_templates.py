@@ -87,6 +87,18 @@ def test_contact_near_gate():
     assert strip(contact_x={1: 1210}, **two_gates) is not None
 
 
+def test_contact_in_end_region():
+    print("a contact placed in an end region keeps 40 nm to the diffusion's end and 55 nm to the gate")
+
+    # End regions from 0.205 to 0.47 um and from 0.97 to 1.235 um
+    one_gate = {"gates": [720], "contacts": [True, True]}
+    refused(r"contact at 325 nm is too near a gate or the diffusion's end", contact_x={0: 325}, **one_gate)
+    refused(r"contact at 335 nm is too near a gate or the diffusion's end", contact_x={0: 335}, **one_gate)
+    refused(r"contact at 1105 nm is too near a gate or the diffusion's end", contact_x={1: 1105}, **one_gate)
+    refused(r"contact at 1115 nm is too near a gate or the diffusion's end", contact_x={1: 1115}, **one_gate)
+    assert strip(contact_x={0: 330, 1: 1110}, **one_gate) is not None
+
+
 def test_cell_width_in_sites():
     print("a cell width that is not a whole number of sites fails")
     for sites in (2.5, 0):

@@ -93,8 +93,10 @@ def contact_x(params, regions, index):
     placed = params.get("contact_x", {})
     if index in placed:
         x = placed[index]
-        if x - LICON // 2 - LICON_TO_GATE < x0 or x + LICON // 2 + LICON_TO_GATE > x1:
-            raise LayoutError(f"{params['device']}: contact at {x} nm is too near a gate")
+        left = DIFF_ENCLOSE_LICON if index == 0 else LICON_TO_GATE
+        right = DIFF_ENCLOSE_LICON if index == len(regions) - 1 else LICON_TO_GATE
+        if x - LICON // 2 - left < x0 or x + LICON // 2 + right > x1:
+            raise LayoutError(f"{params['device']}: contact at {x} nm is too near a gate or the diffusion's end")
         return x
     if index == 0:
         return x1 - LICON_TO_GATE - LICON // 2
