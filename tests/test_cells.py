@@ -8,6 +8,7 @@ import pytest
 from ahv import tech
 from ahv.cells import GENERATORS
 from ahv.layout.layers import LABELS, LAYERS
+from ahv.schematic import SchematicError, read_subckt
 
 SCHEMATICS = Path(__file__).resolve().parents[1] / "cells"
 METALS = ("li1", "met1")
@@ -25,19 +26,10 @@ class CellCheckError(Exception):
 
 def read_ports(schematic, cell):
     """Return the ports on a schematic's .subckt line for the cell."""
-    if not schematic.is_file():
-        raise CellCheckError(f"{cell}: no schematic {schematic}")
-    lines = []
-    for line in schematic.read_text().splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    for line in lines:
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
-            return [word for word in words[2:] if "=" not in word]
-    raise CellCheckError(f"{cell}: {schematic} has no .subckt {cell} line")
+    try:
+        return read_subckt(schematic, cell).ports
+    except SchematicError as error:
+        raise CellCheckError(str(error)) from error
 
 
 def read_top(path, cell):

@@ -5,6 +5,7 @@ import re
 import sys
 from pathlib import Path
 
+from ahv.schematic import SchematicError, read_subckt
 from ahv.views.lef import LefError, read_directions
 
 # Restoring outputs of x4 strength
@@ -19,55 +20,13 @@ class DriveError(Exception):
 
 # Schematics
 
-def spice_lines(path):
-    """Return the numbered lines of a SPICE file without comments and blank lines."""
-    lines = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        line = line.split("$", 1)[0].strip()
-        if line and not line.startswith("*"):
-            lines.append((number, line))
-    return lines
-
-
 def read_schematic(path, cell):
     """Return the subckt ports of a cell and the ports that reach a source or drain."""
-    if not path.is_file():
-        raise DriveError(f"cell {cell}: no schematic {path}")
-    ports = None
-    terminals = set()
-    ended = False
-    for number, line in spice_lines(path):
-        words = line.split()
-        head = words[0].lower()
-        where = f"{path}:{number}"
-        if ended:
-            raise DriveError(f"{where}: line after .ends: {line}")
-
-        # Subcircuit header and end
-        if head == ".subckt":
-            if ports is not None or len(words) < 2 or words[1] != cell:
-                raise DriveError(f"{where}: expected one .subckt {cell}, read: {line}")
-            ports = words[2:]
-            continue
-        if head == ".ends":
-            if ports is None:
-                raise DriveError(f"{where}: .ends before .subckt {cell}")
-            ended = True
-            continue
-        if ports is None:
-            raise DriveError(f"{where}: line before .subckt {cell}: {line}")
-
-        # Transistors: name, drain, gate, source, bulk, model, parameters
-        if head[0] not in "xm":
-            raise DriveError(f"{where}: unparsed schematic line: {line}")
-        nodes = [word for word in words[1:] if "=" not in word]
-        if len(nodes) != 5 or "fet" not in nodes[4].lower():
-            raise DriveError(f"{where}: not a transistor with drain, gate, source, bulk and model: {line}")
-        drain, _gate, source, _bulk, _model = nodes
-        terminals.update((drain, source))
-
-    if ports is None or not ended:
-        raise DriveError(f"{path}: no complete .subckt {cell}")
+    try:
+        ports, devices = read_subckt(path, cell)[1:]
+    except SchematicError as error:
+        raise DriveError(f"cell {error}") from error
+    terminals = {node for device in devices for node in (device.drain, device.source)}
     return ports, [port for port in ports if port in terminals]
 
 
