@@ -62,9 +62,9 @@ global_connect
 set_voltage_domain -power VPWR -ground VGND
 define_pdn_grid -name rows -pins $tech_strap_layer
 add_pdn_stripe -grid rows -layer met1 -width $tech_rail_width -followpins
-# Each net gets one strap in every pitch, half a pitch from the other net's; the 2 um offset keeps the first strap clear of the core's edge.
+# Each net gets one strap in every pitch, half a pitch from the other net's; the offset keeps the first strap clear of the core's edge.
 add_pdn_stripe -grid rows -layer $tech_strap_layer -width $tech_strap_width -pitch $tech_strap_pitch \
-    -offset 2.0 -spacing [expr {$tech_strap_pitch / 2 - $tech_strap_width}] -extend_to_boundary
+    -offset $tech_strap_offset -spacing [expr {$tech_strap_pitch / 2 - $tech_strap_width}] -extend_to_boundary
 add_pdn_connect -grid rows -layers [list met1 $tech_strap_layer]
 pdngen
 

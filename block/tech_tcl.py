@@ -27,6 +27,7 @@ def main(path):
         "strap_layer": tech.STRAP_LAYER,
         "strap_width": tech.STRAP_WIDTH,
         "strap_pitch": tech.STRAP_PITCH,
+        "strap_offset": tech.STRAP_OFFSET,
     }
     with open(path, "w") as out:
         out.write("# Flow numbers written from ahv.tech\n")
