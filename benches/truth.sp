@@ -46,6 +46,7 @@ foreach start 0 1
   else
     set run = low
   end
+  echo "truth: run from all inputs $run"
   alterparam flip = $start
   reset
   tran 0.5n 5000n 0 0.5n
@@ -64,6 +65,7 @@ foreach start 0 1
     echo "$run $&row $&level_x1 $&level_x2 $&level_x3 $&level_sum $&level_carry $&level_vpwr" >> truth_ahv_cmp32_1.txt
     let row = row + 1
   end
+  echo "truth: wrote 25 settled rows of the run from all inputs $run"
 end
 .endc
 

@@ -4,7 +4,8 @@ Design review
 Before any design work, readers who had no part in the plan were given only the requirements
 and the plan, and asked to break it. Each finding below names a failing case, the fix taken
 into the plan and the test or run that covers it. Where the part does not exist yet, the row of
-``signoff/pending`` that stands for it is named instead. A second reading of the plan added case R2-1.
+``signoff/pending`` that stands for it is named instead. A second reading of the plan added case R2-1, and a review of the revised plan, worked on the
+extracted netlists of the 21-site compressor, added cases R3-1 to R3-4.
 
 .. list-table::
    :header-rows: 1
@@ -93,3 +94,47 @@ into the plan and the test or run that covers it. Where the part does not exist 
      - ``tests/test_drive_rule.py`` (an x4 output on two pass-through inputs, and on one
        pass-through input and an inverter gate, each fail the check), and ``make block-check``,
        which runs the check on the routed slice
+   * - R3-1
+     - X1 falls from 111 (111 to 011) on ``ahv_cmp32_1`` with every input driven through
+       ``ahv_inv_4`` and CARRY loading one ``ahv_inv_4``. CARRY follows X1 through the multiplexer
+       until xor12 switches it to X3, dips past half VDD at every corner, and the next inverter
+       passes the pulse on. X1 to CARRY is positive-unate, so no Liberty arc covers CARRY rising
+       after X1 falls, and at tt_025C_1v80 the recovery (1.30 ns) came after the slowest X1 rise
+       to CARRY rise (1.25 ns).
+     - medium
+     - The ``hazard`` bench measures the dip, its time past half VDD and its recovery for every
+       single-input change at every corner, with the library's drivers and loads. Until the
+       characteriser exists the rows are stretch rows. With Liberty, either an arc covers the
+       recovery or the recovery rows bind against the slowest arc from that input to that output.
+       No circuit change was made, for the reason given in the library document.
+     - ``hazard`` bench rows HAZARD_ROWS at every corner; the binding bound waits for
+       ``ahv:liberty``
+   * - R3-2
+     - The area goals sat below what can be drawn. 31.3 um2 for ``ahv_cmp32_1`` allows 16 sites,
+       against a floor of 17 (33.2112 um2), and 5.86 um2 for ``ahv_inv_1`` is three sites
+       (5.8608 um2) rounded down, so neither could be met and no release could pass. A bound
+       written at an exact number of sites can also fail on rounding.
+     - medium
+     - Each goal is a whole number of sites with its bound just above: ``ahv_inv_1`` 5.87 um2
+       (3 sites), ``ahv_cmp32_1`` 33.22 um2 (17 sites).
+     - signoff ``goals`` in ``signoff/ahv.limits.toml``
+   * - R3-3
+     - A comparison report that sets the kit's Liberty energy and leakage beside the library's
+       compares unlike figures. For ``sky130_fd_sc_hd__fa_1``, COUT from A, the kit's Liberty
+       gives 2.82 fJ against about 56 fJ from ngspice on its extracted layout by the definition
+       used here, and ``sky130_fd_sc_hd__inv_1`` leakage differs by 4x. The kit's delay tables
+       also lie about 8% (median) from ngspice, close to the 10% bar of the reference check.
+     - medium
+     - Every kit figure but area is taken from the project's own characteriser run on the kit's
+       extracted cells. The kit's Liberty is shown for delay only, with its gap stated. A kit
+       cell that still misses the reference bar after its cause is fixed in the characteriser is
+       left out of the reference configuration and listed.
+     - not built yet: ``library:report:kit_comparison``
+   * - R3-4
+     - The polarity tracking of the block generator assumed that every cell is self-dual. A half
+       adder is not: with both inputs inverted its SUM is unchanged and its carry becomes
+       NOR(a, b), so a net tagged inverted reads a = 1, b = 0 as carry 1.
+     - low
+     - The generator restores true polarity in front of every cell that is not self-dual.
+     - GENERATOR_TEST, and the exhaustive gate-level testbench of the routed slice
+       (``make block-check``)
