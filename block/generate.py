@@ -4,21 +4,29 @@ import argparse
 import importlib.util
 import re
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 from ahv.block.drive_rule import DriveError, read_schematic
+from ahv.block.model import ModelError, read_function, self_dual
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = "block/generate.py"
 
-# Pins of each role
+# Pins of each role; a plan may leave out the half adder
 ROLES = {
     "inverter": (["A"], ["Y"]),
     "driver": (["A"], ["Y"]),
     "compressor": (["X1", "X2", "X3"], ["SUM", "CARRY"]),
+    "half_adder": (["A", "B"], ["SUM", "CARRY"]),
 }
+OPTIONAL = {"half_adder"}
+LABELS = {"compressor": "cmp", "half_adder": "ha"}
 SUPPLIES = ["VPWR", "VGND"]
 PARTIAL_PRODUCT = re.compile(r"pp(\d+)_(\d+)")
+
+# Cell of a role, its pass-through inputs, and whether inverting every input inverts every output
+Cell = namedtuple("Cell", "name passing self_dual")
 
 
 class PlanError(Exception):
@@ -44,26 +52,46 @@ def load_plan(path):
     return plan.MODULE, plan.CELLS, plan.COLUMNS, plan.HEIGHT
 
 
-def check_plan(module, cells, columns, height, cells_dir):
-    """Check a plan against the library; return each role's cell."""
+def read_role(role, cell, cells_dir, models_dir):
+    """Check a cell against its role; return its pass-through inputs and self-duality."""
+    path = Path(cells_dir) / f"{cell}.spice"
+    if not path.is_file():
+        raise PlanError(f"the plan uses cell {cell} as {role}, but the library has no {path}")
+    try:
+        ports, terminals = read_schematic(path, cell)
+    except DriveError as error:
+        raise PlanError(str(error)) from error
+    inputs, outputs = ROLES[role]
+    absent = [pin for pin in inputs + outputs + SUPPLIES if pin not in ports]
+    if absent:
+        raise PlanError(f"cell {cell} as {role} lacks pins {' '.join(absent)}")
+
+    # Function of the Verilog model
+    try:
+        function = read_function(Path(models_dir) / f"{cell}.v", cell)
+    except ModelError as error:
+        raise PlanError(str(error)) from error
+    if function.inputs != inputs or not set(outputs) <= set(function.outputs):
+        raise PlanError(f"cell {cell} as {role}: the model has inputs {' '.join(function.inputs)} and outputs "
+                        f"{' '.join(function.outputs)}, the role needs {' '.join(inputs)} and {' '.join(outputs)}")
+    for vector, result in function.table.items():
+        values = dict(zip(function.outputs, result))
+        if role in LABELS and values["SUM"] + 2 * values["CARRY"] != sum(vector):
+            raise PlanError(f"cell {cell} as {role}: SUM + 2 CARRY is not the count of ones at inputs {vector}")
+        if role not in LABELS and values["Y"] == vector[0]:
+            raise PlanError(f"cell {cell} as {role} is no inverter")
+    return Cell(cell, [pin for pin in inputs if pin in terminals], self_dual(function))
+
+
+def check_plan(module, cells, columns, height, cells_dir, models_dir):
+    """Check a plan against the library; return the cell of each role."""
     if not isinstance(module, str) or not re.fullmatch(r"[A-Za-z_]\w*", module):
         raise PlanError(f"module name {module!r} is no Verilog name")
-    if not isinstance(cells, dict) or sorted(cells) != sorted(ROLES):
-        raise PlanError(f"CELLS must name a cell for each role {', '.join(ROLES)}")
-
-    # Cells of the library with the pins of their role
-    for role, cell in cells.items():
-        path = Path(cells_dir) / f"{cell}.spice"
-        if not path.is_file():
-            raise PlanError(f"the plan uses cell {cell} as {role}, but the library has no {path}")
-        try:
-            ports, _terminals = read_schematic(path, cell)
-        except DriveError as error:
-            raise PlanError(str(error)) from error
-        inputs, outputs = ROLES[role]
-        absent = [pin for pin in inputs + outputs + SUPPLIES if pin not in ports]
-        if absent:
-            raise PlanError(f"cell {cell} as {role} lacks pins {' '.join(absent)}")
+    required = sorted(set(ROLES) - OPTIONAL)
+    if not isinstance(cells, dict) or not set(required) <= set(cells) <= set(ROLES):
+        raise PlanError(f"CELLS must name a cell for each role {', '.join(required)}, "
+                        f"and may name one for {', '.join(sorted(OPTIONAL))}")
+    roles = {role: read_role(role, cell, cells_dir, models_dir) for role, cell in cells.items()}
 
     # Columns of partial products
     if not isinstance(height, int) or isinstance(height, bool) or height < 2:
@@ -85,31 +113,52 @@ def check_plan(module, cells, columns, height, cells_dir):
             if bit in seen:
                 raise PlanError(f"partial product {bit} is in the plan twice")
             seen.add(bit)
-    return cells
+    return roles
 
 
 # Reduction
 
-def reduce_columns(columns, height):
-    """Compress each column to the height; return the compressors and the bits left by weight."""
+def reduce_columns(columns, height, half_adder=False):
+    """Compress each column to the height; return the adders and the bits left by weight."""
     left = {weight: [("input", bit) for bit in bits] for weight, bits in columns.items()}
-    compressors = []
+    adders = []
     weight = min(left)
     while weight <= max(left):
         column = left.get(weight, [])
         while len(column) > height:
-            taken, column[:3] = column[:3], []
-            index = len(compressors)
-            compressors.append((weight, taken))
-            column.append(("compressor", index, "SUM"))
-            left.setdefault(weight * 2, []).append(("compressor", index, "CARRY"))
+            # Use a half adder where one bit too many is left, as a compressor would take the column below the height
+            role = "half_adder" if half_adder and len(column) == height + 1 else "compressor"
+            size = len(ROLES[role][0])
+            taken, column[:size] = column[:size], []
+            index = len(adders)
+            adders.append((role, weight, taken))
+            column.append((role, index, "SUM"))
+            left.setdefault(weight * 2, []).append((role, index, "CARRY"))
         weight *= 2
-    return compressors, {weight: bits for weight, bits in sorted(left.items()) if bits}
+    return adders, {weight: bits for weight, bits in sorted(left.items()) if bits}
 
 
-def build(module, cells, columns, height, command):
+# Polarity
+
+def inverters(source, target, passing):
+    """Count the inverters between a net and an input pin that needs the target polarity."""
+    if passing:
+        return 1 if source != target else 2
+    return 0 if source == target else 1
+
+
+def choose_polarity(cell, pins, sources):
+    """Return the input polarity of an adder that needs the fewest inverters, and their count."""
+    choices = (True, False) if cell.self_dual else (True,)
+    counts = {target: sum(inverters(source, target, pin in cell.passing) for pin, source in zip(pins, sources))
+              for target in choices}
+    target = min(choices, key=counts.get)
+    return target, counts[target]
+
+
+def build(module, roles, columns, height, command):
     """Return the netlist text of the block and its port list with weights."""
-    compressors, left = reduce_columns(columns, height)
+    adders, left = reduce_columns(columns, height, "half_adder" in roles)
 
     # Output names
     names = {}
@@ -123,36 +172,61 @@ def build(module, cells, columns, height, command):
             outputs.append((names[bit], weight))
     inputs = [(bit, weight) for weight, bits in sorted(columns.items()) for bit in bits]
 
-    def net(bit):
+    def base(bit):
         if bit[0] == "input":
             return bit[1]
-        return names.get(bit, f"cmp{bit[1]}_{bit[2].lower()}")
+        return names.get(bit, f"{LABELS[bit[0]]}{bit[1]}_{bit[2].lower()}")
 
-    def instance(cell, label, pins):
-        connections = ", ".join(f".{pin}({value})" for pin, value in list(pins.items()) + [(s, s) for s in SUPPLIES])
-        return f"    {cell} {label} ({connections});"
+    def net(bit, true):
+        return base(bit) if true else f"{base(bit)}_n"
 
-    # Instances
+    ports = {name for name, _weight in inputs + outputs}
     wires = []
+
+    def instance(role, label, pins):
+        wires.extend(value for value in pins.values() if value not in ports and value not in wires)
+        connections = ", ".join(f".{pin}({value})" for pin, value in list(pins.items()) + [(s, s) for s in SUPPLIES])
+        return f"    {roles[role].name} {label} ({connections});"
+
+    # Adders, each fed at the polarity that needs the fewest inverters
+    # A self-dual cell fed inverted inputs gives inverted outputs, so one x4 inverter both drives a pass-through
+    # input and flips its polarity. A cell that is not self-dual, such as a half adder, is fed true inputs.
+    polarity = {("input", bit): True for bit, _weight in inputs}
     body = []
-    for index, (weight, taken) in enumerate(compressors):
-        body.append(f"    // cmp{index}: column {weight}, bits {' '.join(net(bit) for bit in taken)}; "
-                    f"each through {cells['inverter']} and {cells['driver']}, which restores the polarity")
+    for index, (role, weight, taken) in enumerate(adders):
+        cell = roles[role]
+        label = f"{LABELS[role]}{index}"
+        pins_in, pins_out = ROLES[role]
+        target, count = choose_polarity(cell, pins_in, [polarity[bit] for bit in taken])
+        body.append(f"    // {label}: column {weight}, bits {' '.join(base(bit) for bit in taken)}, "
+                    f"taken {'true' if target else 'inverted'} through {count} inverters")
         pins = {}
-        for pin, bit in zip(ROLES["compressor"][0], taken):
-            source = net(bit)
-            inverted, driven = f"{source}_n", f"{source}_x4"
-            wires += [inverted, driven]
-            body.append(instance(cells["inverter"], f"inv_{source}", {"A": source, "Y": inverted}))
-            body.append(instance(cells["driver"], f"drv_{source}", {"A": inverted, "Y": driven}))
-            pins[pin] = driven
-        for pin in ROLES["compressor"][1]:
-            pins[pin] = net(("compressor", index, pin))
-            if pins[pin] not in names.values():
-                wires.append(pins[pin])
-        body.append(instance(cells["compressor"], f"cmp{index}", pins))
+        for pin, bit in zip(pins_in, taken):
+            source = net(bit, polarity[bit])
+            if pin in cell.passing:
+                if polarity[bit] == target:
+                    body.append(instance("inverter", f"inv_{base(bit)}", {"A": source, "Y": net(bit, not target)}))
+                    source = net(bit, not target)
+                pins[pin] = f"{net(bit, target)}_x4"
+                body.append(instance("driver", f"drv_{base(bit)}", {"A": source, "Y": pins[pin]}))
+            else:
+                if polarity[bit] != target:
+                    body.append(instance("inverter", f"inv_{base(bit)}", {"A": source, "Y": net(bit, target)}))
+                pins[pin] = net(bit, target)
+        for pin in pins_out:
+            polarity[(role, index, pin)] = target
+            pins[pin] = net((role, index, pin), target)
+        body.append(instance(role, label, pins))
         body.append("")
-    body = body[:-1]
+
+    # Block outputs in true polarity
+    restored = [bit for bits in left.values() for bit in bits if not polarity[bit]]
+    if restored:
+        body.append("    // Inverted outputs restored")
+        for bit in restored:
+            body.append(instance("inverter", f"inv_{base(bit)}", {"A": net(bit, False), "Y": net(bit, True)}))
+    else:
+        body = body[:-1]
 
     # Identity of the weighted sums
     def weighted(ports):
@@ -164,7 +238,7 @@ def build(module, cells, columns, height, command):
 
     identity = f"{weighted(outputs)} = {weighted(inputs)}"
     port_names = [name for name, _ in inputs] + [name for name, _ in outputs] + SUPPLIES
-    counts = {cell: sum(1 for line in body if line.startswith(f"    {cell} ")) for cell in cells.values()}
+    counts = {cell.name: sum(1 for line in body if line.startswith(f"    {cell.name} ")) for cell in roles.values()}
     lines = [
         f"// Generated by python {command}; change the plan and run it again",
         f"// Column compression slice {module}: columns {', '.join(str(weight) for weight in sorted(columns))}",
@@ -246,14 +320,15 @@ def main(arguments=None):
     parser.add_argument("out")
     parser.add_argument("--testbench", help="also write an exhaustive testbench to this file")
     parser.add_argument("--cells", default=str(ROOT / "cells"), help="folder of the cell schematics")
+    parser.add_argument("--models", default=str(ROOT / "verilog"), help="folder of the cell Verilog models")
     options = parser.parse_args(arguments)
 
     command = " ".join([SCRIPT, options.plan, options.out] + (["--testbench", options.testbench] if options.testbench else []))
     try:
         module, cells, columns, height = load_plan(options.plan)
         print(f"generate: plan {options.plan}, module {module}", flush=True)
-        check_plan(module, cells, columns, height, options.cells)
-        text, inputs, outputs, identity, counts = build(module, cells, columns, height, command)
+        roles = check_plan(module, cells, columns, height, options.cells, options.models)
+        text, inputs, outputs, identity, counts = build(module, roles, columns, height, command)
     except PlanError as error:
         print(f"generate: error: {error}", file=sys.stderr)
         return 1

@@ -2,7 +2,7 @@
 // Column compression slice ahv_slice_c2_c3: columns 4, 8
 // Identity, sum over outputs of bit x weight = sum over inputs of bit x weight:
 //   4*w4_0 + 8*w8_0 + 16*(w16_0 + w16_1) = 4*(pp0_2 + pp1_1 + pp2_0) + 8*(pp0_3 + pp1_2 + pp2_1 + pp3_0)
-// Cells: 9 ahv_inv_1, 9 ahv_inv_4, 3 ahv_cmp32_1
+// Cells: 3 ahv_inv_1, 9 ahv_inv_4, 3 ahv_cmp32_1
 
 module ahv_slice_c2_c3 (pp0_2, pp1_1, pp2_0, pp0_3, pp1_2, pp2_1, pp3_0, w4_0, w8_0, w16_0, w16_1, VPWR, VGND);
     input pp0_2;  // weight 4
@@ -19,51 +19,41 @@ module ahv_slice_c2_c3 (pp0_2, pp1_1, pp2_0, pp0_3, pp1_2, pp2_1, pp3_0, w4_0, w
     inout VPWR;
     inout VGND;
 
-    wire pp0_2_n;
-    wire pp0_2_x4;
-    wire pp1_1_n;
-    wire pp1_1_x4;
-    wire pp2_0_n;
-    wire pp2_0_x4;
-    wire cmp0_carry;
-    wire pp0_3_n;
-    wire pp0_3_x4;
-    wire pp1_2_n;
-    wire pp1_2_x4;
-    wire pp2_1_n;
-    wire pp2_1_x4;
-    wire cmp1_sum;
+    wire pp0_2_n_x4;
+    wire pp1_1_n_x4;
+    wire pp2_0_n_x4;
+    wire w4_0_n;
+    wire cmp0_carry_n;
+    wire pp0_3_n_x4;
+    wire pp1_2_n_x4;
+    wire pp2_1_n_x4;
+    wire cmp1_sum_n;
+    wire w16_0_n;
     wire pp3_0_n;
     wire pp3_0_x4;
-    wire cmp0_carry_n;
     wire cmp0_carry_x4;
-    wire cmp1_sum_n;
     wire cmp1_sum_x4;
 
-    // cmp0: column 4, bits pp0_2 pp1_1 pp2_0; each through ahv_inv_1 and ahv_inv_4, which restores the polarity
-    ahv_inv_1 inv_pp0_2 (.A(pp0_2), .Y(pp0_2_n), .VPWR(VPWR), .VGND(VGND));
-    ahv_inv_4 drv_pp0_2 (.A(pp0_2_n), .Y(pp0_2_x4), .VPWR(VPWR), .VGND(VGND));
-    ahv_inv_1 inv_pp1_1 (.A(pp1_1), .Y(pp1_1_n), .VPWR(VPWR), .VGND(VGND));
-    ahv_inv_4 drv_pp1_1 (.A(pp1_1_n), .Y(pp1_1_x4), .VPWR(VPWR), .VGND(VGND));
-    ahv_inv_1 inv_pp2_0 (.A(pp2_0), .Y(pp2_0_n), .VPWR(VPWR), .VGND(VGND));
-    ahv_inv_4 drv_pp2_0 (.A(pp2_0_n), .Y(pp2_0_x4), .VPWR(VPWR), .VGND(VGND));
-    ahv_cmp32_1 cmp0 (.X1(pp0_2_x4), .X2(pp1_1_x4), .X3(pp2_0_x4), .SUM(w4_0), .CARRY(cmp0_carry), .VPWR(VPWR), .VGND(VGND));
+    // cmp0: column 4, bits pp0_2 pp1_1 pp2_0, taken inverted through 3 inverters
+    ahv_inv_4 drv_pp0_2 (.A(pp0_2), .Y(pp0_2_n_x4), .VPWR(VPWR), .VGND(VGND));
+    ahv_inv_4 drv_pp1_1 (.A(pp1_1), .Y(pp1_1_n_x4), .VPWR(VPWR), .VGND(VGND));
+    ahv_inv_4 drv_pp2_0 (.A(pp2_0), .Y(pp2_0_n_x4), .VPWR(VPWR), .VGND(VGND));
+    ahv_cmp32_1 cmp0 (.X1(pp0_2_n_x4), .X2(pp1_1_n_x4), .X3(pp2_0_n_x4), .SUM(w4_0_n), .CARRY(cmp0_carry_n), .VPWR(VPWR), .VGND(VGND));
 
-    // cmp1: column 8, bits pp0_3 pp1_2 pp2_1; each through ahv_inv_1 and ahv_inv_4, which restores the polarity
-    ahv_inv_1 inv_pp0_3 (.A(pp0_3), .Y(pp0_3_n), .VPWR(VPWR), .VGND(VGND));
-    ahv_inv_4 drv_pp0_3 (.A(pp0_3_n), .Y(pp0_3_x4), .VPWR(VPWR), .VGND(VGND));
-    ahv_inv_1 inv_pp1_2 (.A(pp1_2), .Y(pp1_2_n), .VPWR(VPWR), .VGND(VGND));
-    ahv_inv_4 drv_pp1_2 (.A(pp1_2_n), .Y(pp1_2_x4), .VPWR(VPWR), .VGND(VGND));
-    ahv_inv_1 inv_pp2_1 (.A(pp2_1), .Y(pp2_1_n), .VPWR(VPWR), .VGND(VGND));
-    ahv_inv_4 drv_pp2_1 (.A(pp2_1_n), .Y(pp2_1_x4), .VPWR(VPWR), .VGND(VGND));
-    ahv_cmp32_1 cmp1 (.X1(pp0_3_x4), .X2(pp1_2_x4), .X3(pp2_1_x4), .SUM(cmp1_sum), .CARRY(w16_0), .VPWR(VPWR), .VGND(VGND));
+    // cmp1: column 8, bits pp0_3 pp1_2 pp2_1, taken inverted through 3 inverters
+    ahv_inv_4 drv_pp0_3 (.A(pp0_3), .Y(pp0_3_n_x4), .VPWR(VPWR), .VGND(VGND));
+    ahv_inv_4 drv_pp1_2 (.A(pp1_2), .Y(pp1_2_n_x4), .VPWR(VPWR), .VGND(VGND));
+    ahv_inv_4 drv_pp2_1 (.A(pp2_1), .Y(pp2_1_n_x4), .VPWR(VPWR), .VGND(VGND));
+    ahv_cmp32_1 cmp1 (.X1(pp0_3_n_x4), .X2(pp1_2_n_x4), .X3(pp2_1_n_x4), .SUM(cmp1_sum_n), .CARRY(w16_0_n), .VPWR(VPWR), .VGND(VGND));
 
-    // cmp2: column 8, bits pp3_0 cmp0_carry cmp1_sum; each through ahv_inv_1 and ahv_inv_4, which restores the polarity
+    // cmp2: column 8, bits pp3_0 cmp0_carry cmp1_sum, taken true through 4 inverters
     ahv_inv_1 inv_pp3_0 (.A(pp3_0), .Y(pp3_0_n), .VPWR(VPWR), .VGND(VGND));
     ahv_inv_4 drv_pp3_0 (.A(pp3_0_n), .Y(pp3_0_x4), .VPWR(VPWR), .VGND(VGND));
-    ahv_inv_1 inv_cmp0_carry (.A(cmp0_carry), .Y(cmp0_carry_n), .VPWR(VPWR), .VGND(VGND));
     ahv_inv_4 drv_cmp0_carry (.A(cmp0_carry_n), .Y(cmp0_carry_x4), .VPWR(VPWR), .VGND(VGND));
-    ahv_inv_1 inv_cmp1_sum (.A(cmp1_sum), .Y(cmp1_sum_n), .VPWR(VPWR), .VGND(VGND));
     ahv_inv_4 drv_cmp1_sum (.A(cmp1_sum_n), .Y(cmp1_sum_x4), .VPWR(VPWR), .VGND(VGND));
     ahv_cmp32_1 cmp2 (.X1(pp3_0_x4), .X2(cmp0_carry_x4), .X3(cmp1_sum_x4), .SUM(w8_0), .CARRY(w16_1), .VPWR(VPWR), .VGND(VGND));
+
+    // Inverted outputs restored
+    ahv_inv_1 inv_w4_0 (.A(w4_0_n), .Y(w4_0), .VPWR(VPWR), .VGND(VGND));
+    ahv_inv_1 inv_w16_0 (.A(w16_0_n), .Y(w16_0), .VPWR(VPWR), .VGND(VGND));
 endmodule

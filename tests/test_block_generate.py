@@ -9,12 +9,18 @@ from pathlib import Path
 
 import pytest
 
+from ahv.block import drive_rule
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "block" / "generate.py"
 PLAN = ROOT / "block" / "plans" / "slice.py"
 NETLIST = ROOT / "block" / "slice.v"
 TESTBENCH = ROOT / "block" / "slice_tb.v"
 MODELS = sorted((ROOT / "verilog").glob("*.v"))
+CASES = ROOT / "tests" / "cases" / "block"
+HALF_ADDER_CELLS = ('{"inverter": "ahv_inv_1", "driver": "ahv_inv_4", "compressor": "ahv_cmp32_1", '
+                    '"half_adder": "case_half_adder"}')
+WIDE_COLUMN = '{64: ["pp0_6", "pp1_5", "pp2_4", "pp3_3", "pp4_2", "pp5_1", "pp6_0"]}'
 
 
 def load(name, path):
@@ -35,10 +41,10 @@ def run_generator(plan, out, *extra):
     return result.returncode, result.stdout + result.stderr
 
 
-def simulate(folder, netlist, testbench=TESTBENCH):
+def simulate(folder, netlist, testbench=TESTBENCH, models=MODELS):
     """Compile and run the testbench; return the exit code and the output."""
     binary = folder / "slice.vvp"
-    compiled = subprocess.run(["iverilog", "-o", str(binary), str(testbench), str(netlist), *map(str, MODELS)],
+    compiled = subprocess.run(["iverilog", "-o", str(binary), str(testbench), str(netlist), *map(str, models)],
                               capture_output=True, text=True, timeout=120)
     print(compiled.stdout + compiled.stderr)
     assert compiled.returncode == 0, "iverilog failed to compile the slice"
@@ -58,6 +64,15 @@ def write_plan(folder, **changes):
     return path
 
 
+def case_library(folder):
+    """Copy the library's views and the half adder case into a folder of schematics and one of models."""
+    for kind, source, pattern in (("cells", ROOT / "cells", "*.spice"), ("models", ROOT / "verilog", "*.v")):
+        (folder / kind).mkdir()
+        for path in [*source.glob(pattern), *CASES.glob(pattern)]:
+            shutil.copy(path, folder / kind)
+    return folder / "cells", folder / "models"
+
+
 # Committed files
 
 def test_committed_slice_matches_the_plan(tmp_path):
@@ -74,10 +89,10 @@ def test_slice_contents():
     text = NETLIST.read_text()
     counts = {cell: len(re.findall(rf"^\s+{cell} ", text, re.M)) for cell in ("ahv_inv_1", "ahv_inv_4", "ahv_cmp32_1")}
     print("cells:", counts)
-    assert counts == {"ahv_inv_1": 9, "ahv_inv_4": 9, "ahv_cmp32_1": 3}
+    assert counts == {"ahv_inv_1": 3, "ahv_inv_4": 9, "ahv_cmp32_1": 3}
     assert "4*w4_0 + 8*w8_0 + 16*(w16_0 + w16_1) = 4*(pp0_2 + pp1_1 + pp2_0) + 8*(pp0_3 + pp1_2 + pp2_1 + pp3_0)" in text
     instances = re.findall(r"^\s+ahv_\w+ \w+ \((.*)\);$", text, re.M)
-    assert len(instances) == 21
+    assert len(instances) == 15
     assert all(".VPWR(VPWR), .VGND(VGND)" in line for line in instances)
 
 
@@ -91,7 +106,7 @@ def test_slice_testbench_passes(tmp_path):
 
 def test_swapped_sum_and_carry_fails_the_testbench(tmp_path):
     text = NETLIST.read_text()
-    bugged = text.replace(".SUM(w4_0), .CARRY(cmp0_carry)", ".SUM(cmp0_carry), .CARRY(w4_0)")
+    bugged = text.replace(".SUM(w4_0_n), .CARRY(cmp0_carry_n)", ".SUM(cmp0_carry_n), .CARRY(w4_0_n)")
     assert bugged != text
     lines = bugged.splitlines()
     lines[0] = "// Deliberate test bug: SUM and CARRY of cmp0 swapped, so the testbench must fail"
@@ -101,6 +116,64 @@ def test_swapped_sum_and_carry_fails_the_testbench(tmp_path):
     assert code != 0
     passed, failed = map(int, re.search(r"(\d+) passed, (\d+) failed", output).groups())
     assert failed > 0 and passed + failed == 128
+
+
+# Polarity
+
+def test_self_duality_comes_from_the_models(tmp_path):
+    cells, models = case_library(tmp_path)
+    compressor = generate.read_role("compressor", "ahv_cmp32_1", cells, models)
+    half_adder = generate.read_role("half_adder", "case_half_adder", cells, models)
+    print(compressor, half_adder, sep="\n")
+    assert compressor == generate.Cell("ahv_cmp32_1", ["X1", "X2", "X3"], True)
+    assert half_adder == generate.Cell("case_half_adder", ["A"], False)
+
+
+@pytest.mark.parametrize("sources, target, count", [
+    ((True, True, True), False, 3),
+    ((True, True, False), False, 4),
+    ((True, False, False), True, 4),
+    ((False, False, False), True, 3),
+])
+def test_compressor_takes_the_polarity_with_fewest_inverters(sources, target, count):
+    compressor = generate.Cell("ahv_cmp32_1", ["X1", "X2", "X3"], True)
+    assert generate.choose_polarity(compressor, ["X1", "X2", "X3"], sources) == (target, count)
+
+
+def test_cell_that_is_not_self_dual_takes_true_inputs():
+    gates = generate.Cell("gate_only", [], True)
+    assert generate.choose_polarity(gates, ["A", "B"], (False, False)) == (False, 0)
+    assert generate.choose_polarity(gates._replace(self_dual=False), ["A", "B"], (False, False)) == (True, 2)
+
+
+def test_half_adder_block_restores_its_inputs(tmp_path):
+    cells, models = case_library(tmp_path)
+    plan = write_plan(tmp_path, MODULE='"case_slice"', CELLS=HALF_ADDER_CELLS, COLUMNS=WIDE_COLUMN)
+    netlist, testbench = tmp_path / "case_slice.v", tmp_path / "case_slice_tb.v"
+    code, _output = run_generator(plan, netlist, "--testbench", str(testbench), "--cells", str(cells),
+                                  "--models", str(models))
+    assert code == 0
+
+    # True nets on both pins; A passes through, so it has its own x4 driver
+    text = netlist.read_text()
+    adders = re.findall(r"^\s+case_half_adder (\w+) \(\.A\((\w+)\), \.B\((\w+)\),", text, re.M)
+    print("half adders:", adders)
+    assert adders == [("ha2", "pp6_0_x4", "cmp0_sum"), ("ha3", "cmp0_carry_x4", "cmp1_carry")]
+    for restored in ("inv_pp6_0 (.A(pp6_0), .Y(pp6_0_n)", "drv_pp6_0 (.A(pp6_0_n), .Y(pp6_0_x4)",
+                     "inv_cmp0_sum (.A(cmp0_sum_n), .Y(cmp0_sum)", "drv_cmp0_carry (.A(cmp0_carry_n), .Y(cmp0_carry_x4)",
+                     "inv_cmp1_carry (.A(cmp1_carry_n), .Y(cmp1_carry)"):
+        assert restored in text
+    assert drive_rule.check(netlist, cells, models) == []
+    code, output = simulate(tmp_path, netlist, testbench, sorted(models.glob("*.v")))
+    assert code == 0 and "128 passed, 0 failed" in output
+
+    # Inverted input left on ha3
+    lines = text.replace(".B(cmp1_carry)", ".B(cmp1_carry_n)").splitlines()
+    lines[0] = "// Deliberate test bug: ha3 takes the inverted carry of cmp1, so the testbench must fail"
+    bugged = tmp_path / "case_slice_bug.v"
+    bugged.write_text("\n".join(lines) + "\n")
+    code, output = simulate(tmp_path, bugged, testbench, sorted(models.glob("*.v")))
+    assert code != 0 and re.search(r"[1-9]\d* failed", output)
 
 
 # Plans
@@ -118,6 +191,20 @@ def test_cell_without_role_pins_fails(tmp_path):
     code, output = run_generator(plan, tmp_path / "out.v")
     assert code == 1
     assert "ahv_tap_1" in output and "lacks pins" in output
+
+
+@pytest.mark.parametrize("cell, old, new, message", [
+    ("ahv_inv_1", "assign Y = !A;", "assign Y = A;", "ahv_inv_1 as inverter is no inverter"),
+    ("ahv_cmp32_1", "(X1 & X3) | ", "", "ahv_cmp32_1 as compressor: SUM + 2 CARRY is not the count of ones"),
+])
+def test_cell_with_the_wrong_function_fails(tmp_path, cell, old, new, message):
+    cells, models = case_library(tmp_path)
+    model = models / f"{cell}.v"
+    assert old in model.read_text()
+    model.write_text(model.read_text().replace(old, new))
+    code, output = run_generator(PLAN, tmp_path / "out.v", "--cells", str(cells), "--models", str(models))
+    assert code == 1
+    assert message in output
 
 
 def test_partial_product_in_the_wrong_column_fails(tmp_path):
@@ -155,17 +242,17 @@ def test_missing_and_garbled_plans_fail(tmp_path):
 def test_reduction_keeps_the_identity():
     columns = {2: ["pp0_1", "pp1_0"], 4: ["pp0_2", "pp1_1", "pp2_0"], 8: ["pp0_3", "pp1_2", "pp2_1", "pp3_0"],
                16: ["pp1_3", "pp2_2", "pp3_1"]}
-    compressors, left = generate.reduce_columns(columns, 2)
-    print(f"{len(compressors)} compressors, bits left by weight:", {weight: len(bits) for weight, bits in left.items()})
+    adders, left = generate.reduce_columns(columns, 2)
+    print(f"{len(adders)} compressors, bits left by weight:", {weight: len(bits) for weight, bits in left.items()})
     assert all(len(bits) <= 2 for bits in left.values())
-    assert all(len(taken) == 3 for _weight, taken in compressors)
+    assert all(role == "compressor" and len(taken) == 3 for role, _weight, taken in adders)
 
     # Weighted sums over every input vector
     names = [bit for bits in columns.values() for bit in bits]
     weights = {bit: weight for weight, bits in columns.items() for bit in bits}
     for vector in range(2 ** len(names)):
         values = {("input", bit): (vector >> position) & 1 for position, bit in enumerate(names)}
-        for index, (_weight, taken) in enumerate(compressors):
+        for index, (_role, _weight, taken) in enumerate(adders):
             count = sum(values[bit] for bit in taken)
             values[("compressor", index, "SUM")] = count & 1
             values[("compressor", index, "CARRY")] = count >> 1
