@@ -2,6 +2,7 @@
 
 import glob
 import os
+import sys
 
 import pya
 
@@ -9,6 +10,15 @@ CELLS = ["ahv_inv_1", "ahv_inv_4", "ahv_cmp32_1", "ahv_tap_1", "ahv_fill_1"]
 KIT = os.path.join(os.environ["PDK_ROOT"], "sky130A")
 TECH_LEF = os.path.join(KIT, "libs.ref", "sky130_fd_sc_hd", "techlef", "sky130_fd_sc_hd__nom.tlef")
 LAYER_MAP = os.path.join(KIT, "libs.tech", "klayout", "tech", "sky130A.map")
+
+
+# Stop with an exit code
+# KLayout ends a script that raises SystemExit with a message with status 0 and prints nothing, so errors go
+# through sys.exit with a number.
+def fail(message):
+    print(f"stream: error: {message}", file=sys.stderr, flush=True)
+    sys.exit(1)
+
 
 # Arguments from klayout -rd, paths from the project root
 def_path = globals().get("def", "build/block/slice.def")
@@ -44,7 +54,7 @@ layout = pya.Layout()
 layout.read(def_path, options)
 tops = layout.top_cells()
 if len(tops) != 1:
-    raise SystemExit(f"stream: expected one top cell, found {[top.name for top in tops]}")
+    fail(f"expected one top cell, found {[top.name for top in tops]}")
 top = tops[0]
 
 # Cell check
@@ -53,7 +63,7 @@ if missing:
     print(f"stream: the block uses no {', '.join(missing)}")
 for cell in layout.each_cell():
     if cell.name in CELLS and cell.is_empty():
-        raise SystemExit(f"stream: {cell.name} is empty, so its GDS was not merged")
+        fail(f"{cell.name} is empty, so its GDS was not merged")
 
 # Writing
 save = pya.SaveLayoutOptions()
