@@ -62,11 +62,12 @@ build/block/tech.tcl: block/tech_tcl.py src/ahv/tech.py | $(VENV)
 	mkdir -p build/block
 	$(PYTHON) block/tech_tcl.py $@
 
-build/block/slice.odb: block/flow.tcl block/slice.v build/block/tech.tcl $(BLOCK_LEF)
-	openroad -exit -no_init -log build/block/flow.log block/flow.tcl
+# The flow and the stream script take CELLS, so the Makefile holds the one list of cells
+build/block/slice.odb: Makefile block/flow.tcl block/slice.v build/block/tech.tcl $(BLOCK_LEF)
+	AHV_CELLS="$(CELLS)" openroad -exit -no_init -log build/block/flow.log block/flow.tcl
 
-build/block/slice.gds: block/stream.py build/block/slice.odb $(GDS_DONE)
-	klayout -b -r block/stream.py -rd def=build/block/slice.def -rd out=$@
+build/block/slice.gds: Makefile block/stream.py build/block/slice.odb $(GDS_DONE)
+	klayout -b -r block/stream.py -rd cells="$(CELLS)" -rd def=build/block/slice.def -rd out=$@
 
 # Routed netlist against the drive rule and, gate by gate, against the arithmetic
 block-check: block

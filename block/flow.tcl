@@ -1,7 +1,14 @@
 # Slice place and route
 
-set cells {ahv_inv_1 ahv_inv_4 ahv_cmp32_1 ahv_tap_1 ahv_fill_1}
 set out build/block
+
+# Cells of the library
+# make block sets AHV_CELLS from the Makefile's CELLS, the one list of the cells.
+if {![info exists ::env(AHV_CELLS)] || [llength $::env(AHV_CELLS)] == 0} {
+    error "flow: no cell list; run the flow through make block, which sets AHV_CELLS from the Makefile's CELLS"
+}
+set cells $::env(AHV_CELLS)
+
 # block/tech_tcl.py writes this file from ahv.tech, so no number of the row is typed twice.
 source $out/tech.tcl
 

@@ -6,7 +6,6 @@ import sys
 
 import pya
 
-CELLS = ["ahv_inv_1", "ahv_inv_4", "ahv_cmp32_1", "ahv_tap_1", "ahv_fill_1"]
 KIT = os.path.join(os.environ["PDK_ROOT"], "sky130A")
 TECH_LEF = os.path.join(KIT, "libs.ref", "sky130_fd_sc_hd", "techlef", "sky130_fd_sc_hd__nom.tlef")
 LAYER_MAP = os.path.join(KIT, "libs.tech", "klayout", "tech", "sky130A.map")
@@ -24,12 +23,15 @@ def fail(message):
 def_path = globals().get("def", "build/block/slice.def")
 out_path = globals().get("out", "build/block/slice.gds")
 gds_folder = globals().get("gds", "build/gds")
+cells = globals().get("cells", "").split()
+if not cells:
+    fail("no cell list; pass -rd cells=..., as make block does from the Makefile's CELLS")
 
 # Reader options
 options = pya.LoadLayoutOptions()
 config = options.lefdef_config
 # Relative LEF paths would be taken from the DEF's folder.
-config.lef_files = [TECH_LEF] + [os.path.abspath(f"lef/{name}.lef") for name in ["ahv_site"] + CELLS]
+config.lef_files = [TECH_LEF] + [os.path.abspath(f"lef/{name}.lef") for name in ["ahv_site"] + cells]
 config.read_lef_with_def = False
 config.map_file = LAYER_MAP
 # The cells are taken whole from their built GDS, never from the LEF abstracts.
@@ -58,11 +60,11 @@ if len(tops) != 1:
 top = tops[0]
 
 # Cell check
-missing = [cell for cell in CELLS if not layout.has_cell(cell)]
+missing = [cell for cell in cells if not layout.has_cell(cell)]
 if missing:
     print(f"stream: the block uses no {', '.join(missing)}")
 for cell in layout.each_cell():
-    if cell.name in CELLS and cell.is_empty():
+    if cell.name in cells and cell.is_empty():
         fail(f"{cell.name} is empty, so its GDS was not merged")
 
 # Writing
