@@ -34,6 +34,8 @@ You get the layouts from Python: each cell is drawn with laygo2 templates and gr
 
 `make` never writes into `lef`: the sign-off compares the committed views with the ones just built, so you run `make views` when you mean to change them.
 
+The cells are listed once, as `CELLS` in the Makefile. `make block` passes that list to the flow (`AHV_CELLS`) and to the stream script (`-rd cells=`), and both stop without it. The `[library]` cells of `signoff/ahv.toml` and the layout generators must name the same cells, which `make test` checks.
+
 ## Sign-off
 
 You need the installed `signoff` command, which judges what the project has built. Only a run whose last line reads SIGNOFF PASS counts as signed off. SIGNOFF OPEN means that every check that failed is an open item listed in `signoff/pending`.
