@@ -2,24 +2,36 @@
 
 import glob
 import os
+import sys
 
 import pya
 
-CELLS = ["ahv_inv_1", "ahv_inv_4", "ahv_cmp32_1", "ahv_tap_1", "ahv_fill_1"]
 KIT = os.path.join(os.environ["PDK_ROOT"], "sky130A")
 TECH_LEF = os.path.join(KIT, "libs.ref", "sky130_fd_sc_hd", "techlef", "sky130_fd_sc_hd__nom.tlef")
 LAYER_MAP = os.path.join(KIT, "libs.tech", "klayout", "tech", "sky130A.map")
+
+
+# Stop with an exit code
+# KLayout ends a script that raises SystemExit with a message with status 0 and prints nothing, so errors go
+# through sys.exit with a number.
+def fail(message):
+    print(f"stream: error: {message}", file=sys.stderr, flush=True)
+    sys.exit(1)
+
 
 # Arguments from klayout -rd, paths from the project root
 def_path = globals().get("def", "build/block/slice.def")
 out_path = globals().get("out", "build/block/slice.gds")
 gds_folder = globals().get("gds", "build/gds")
+cells = globals().get("cells", "").split()
+if not cells:
+    fail("no cell list; pass -rd cells=..., as make block does from the Makefile's CELLS")
 
 # Reader options
 options = pya.LoadLayoutOptions()
 config = options.lefdef_config
 # Relative LEF paths would be taken from the DEF's folder.
-config.lef_files = [TECH_LEF] + [os.path.abspath(f"lef/{name}.lef") for name in ["ahv_site"] + CELLS]
+config.lef_files = [TECH_LEF] + [os.path.abspath(f"lef/{name}.lef") for name in ["ahv_site"] + cells]
 config.read_lef_with_def = False
 config.map_file = LAYER_MAP
 # The cells are taken whole from their built GDS, never from the LEF abstracts.
@@ -44,16 +56,16 @@ layout = pya.Layout()
 layout.read(def_path, options)
 tops = layout.top_cells()
 if len(tops) != 1:
-    raise SystemExit(f"stream: expected one top cell, found {[top.name for top in tops]}")
+    fail(f"expected one top cell, found {[top.name for top in tops]}")
 top = tops[0]
 
 # Cell check
-missing = [cell for cell in CELLS if not layout.has_cell(cell)]
+missing = [cell for cell in cells if not layout.has_cell(cell)]
 if missing:
     print(f"stream: the block uses no {', '.join(missing)}")
 for cell in layout.each_cell():
-    if cell.name in CELLS and cell.is_empty():
-        raise SystemExit(f"stream: {cell.name} is empty, so its GDS was not merged")
+    if cell.name in cells and cell.is_empty():
+        fail(f"{cell.name} is empty, so its GDS was not merged")
 
 # Writing
 save = pya.SaveLayoutOptions()
