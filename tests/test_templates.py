@@ -135,3 +135,59 @@ def test_signal_pin_crossings():
     cell.signal_pin("A", 1, 1580, 2120)
     cell.signal_pin("B", 2, 1580, 2120)
     assert [pin[0] for pin in cell.pins] == ["A", "B"]
+
+
+def drawn(cell, layer):
+    """List a cell's rectangles on one layer."""
+    return sorted(shape[1:] for shape in cell.shapes() if shape[0] == layer)
+
+
+def test_gate_contact():
+    print("a gate contact draws its licon and an li1 pad 80 nm past it above and below")
+    cell = CellLayout("ahv_try_1", 3)
+    assert cell.gate_contact(720, 1750) == (1670, 2000)
+    assert drawn(cell, "licon1") == [(635, 1750, 805, 1920)]
+    assert drawn(cell, "li1") == [(635, 1670, 805, 2000)]
+    assert drawn(cell, "npc") == []
+
+    print("  stretched over the mcon of track 4, below the pad, and of track 5, above it")
+    assert cell.gate_contact(720, 1750, track=4) == (1580, 2000)
+    assert cell.gate_contact(720, 1750, track=5) == (1670, 2120)
+
+    print("  with its own nitride cut, 100 nm past the licon")
+    cell = CellLayout("ahv_try_1", 3)
+    cell.gate_contact(720, 430, npc=True)
+    assert drawn(cell, "npc") == [(535, 330, 905, 700)]
+
+
+def test_reach():
+    print("a wire is stretched only where a track's mcon lies past its ends")
+    cell = CellLayout("ahv_try_1", 3)
+
+    # Track 2 at 0.925 um, its mcon from 0.84 to 1.01 um
+    assert cell.reach((720, (840, 1010)), 2) == 720
+    assert drawn(cell, "li1") == []
+    cell.reach((720, (845, 1010)), 2)
+    cell.reach((1200, (840, 1005)), 2)
+    assert drawn(cell, "li1") == [(635, 840, 805, 1010), (1115, 840, 1285, 1010)]
+
+
+def test_route():
+    print("a route joins its wires on a signal track with one mcon each")
+    cell = CellLayout("ahv_try_1", 3)
+    cell.route(1, [(240, (300, 700)), (1200, (300, 700)), (720, (300, 700))])
+    assert drawn(cell, "mcon")[-3:] == [(155, 470, 325, 640), (635, 470, 805, 640), (1115, 470, 1285, 640)]
+    assert drawn(cell, "met1")[-1] == (95, 440, 1345, 670)
+    cell.route(9, [(240, (3000, 3700)), (720, (3000, 3700))])
+
+    print("  a track under a rail fails")
+    for track in (0, 10):
+        with pytest.raises(LayoutError, match=f"ahv_try_1: met1 track {track} is not a signal track") as caught:
+            cell.route(track, [(240, (0, 4070)), (720, (0, 4070))])
+        print(f"  refused: {caught.value}")
+
+    print("  a route of one wire, or of two on the same x, fails")
+    for wires in ([(240, (300, 700))], [(240, (300, 700)), (240, (400, 800))]):
+        with pytest.raises(LayoutError, match="ahv_try_1: a route on met1 track 1 needs two wires or more") as caught:
+            cell.route(1, wires)
+        print(f"  refused: {caught.value}")

@@ -8,14 +8,17 @@ from laygo2.object.physical import Rect, VirtualInstance
 from ahv import tech
 from ahv.layout import grids
 from ahv.layout.layers import LABELS, PINS, gds_layer
-from ahv.layout.templates import LayoutError, nm
+from ahv.layout.templates import LI_ENCLOSE_LICON, LICON, LayoutError, nm
 
 MCON = 170
 MET1_ENCLOSE_MCON = 60
 MET1_WIRE = 230
 NPC_BOTTOM = 1650
 NPC_TOP = 2020
+NPC_ENCLOSE_LICON = 100
 POLY_CONTACT_BOTTOM = 1750
+SIGNAL_TRACKS = [index for index in range(tech.MET1_TRACKS)
+                 if grids.met1_track_y(index) in {nm(y) for y in tech.signal_tracks()}]
 
 
 class CellLayout:
@@ -91,6 +94,24 @@ class CellLayout:
         """Contact a 0.5 um gate column at x from li1, in the gap between the rows."""
         self.rect("licon1", x - 85, bottom, x + 85, bottom + 170)
 
+    def gate_contact(self, x, bottom, track=None, npc=False):
+        """Contact a gate column at x with an li1 pad, stretched over the mcon of a met1 track if one is
+        named, and with its own nitride cut if asked; return the pad's y span."""
+        self.poly_contact(x, bottom)
+        low, high = bottom - LI_ENCLOSE_LICON, bottom + LICON + LI_ENCLOSE_LICON
+        if track is not None:
+            y = grids.met1_track_y(track)
+            low, high = min(low, y - MCON // 2), max(high, y + MCON // 2)
+        self.li1(x, low, high)
+        if npc:
+            self.rect("npc", x - LICON // 2 - NPC_ENCLOSE_LICON, bottom - NPC_ENCLOSE_LICON,
+                      x + LICON // 2 + NPC_ENCLOSE_LICON, bottom + LICON + NPC_ENCLOSE_LICON)
+        return low, high
+
+    def li1(self, x, y0, y1):
+        """Run a vertical li1 wire on x from y0 to y1 (nm)."""
+        self.rect("li1", x - LICON // 2, y0, x + LICON // 2, y1)
+
     def mcon(self, x, y):
         """Join li1 to met1 at a point, with the met1 pad."""
         self.rect("mcon", x - MCON // 2, y - MCON // 2, x + MCON // 2, y + MCON // 2)
@@ -100,6 +121,27 @@ class CellLayout:
         half = MET1_WIRE // 2
         self.rect("met1", x0 - MCON // 2 - MET1_ENCLOSE_MCON, y - half,
                   x1 + MCON // 2 + MET1_ENCLOSE_MCON, y + half)
+
+    def reach(self, wire, track):
+        """Stretch a vertical li1 wire (x, (y0, y1)) over the mcon of met1 track `track`; return its x."""
+        x, (y0, y1) = wire
+        y = grids.met1_track_y(track)
+        low, high = min(y0, y - MCON // 2), max(y1, y + MCON // 2)
+        if (low, high) != (y0, y1):
+            self.li1(x, low, high)
+        return x
+
+    def route(self, track, wires):
+        """Join vertical li1 wires (x, (y0, y1)) along met1 track `track`, one mcon each."""
+        if track not in SIGNAL_TRACKS:
+            raise LayoutError(f"{self.name}: met1 track {track} is not a signal track clear of the rails")
+        points = sorted({self.reach(wire, track) for wire in wires})
+        if len(points) < 2:
+            raise LayoutError(f"{self.name}: a route on met1 track {track} needs two wires or more")
+        y = grids.met1_track_y(track)
+        for x in points:
+            self.mcon(x, y)
+        self.met1(points[0], points[-1], y)
 
     def pin(self, net, layer, x0, y0, x1, y1):
         """Mark a port on metal with a pin shape and a label."""
