@@ -1,11 +1,16 @@
 """Inverter"""
 
 from ahv import tech
-from ahv.layout.cell import CellLayout
-from ahv.layout.templates import mos_strip, nm
+from ahv.layout import grids
+from ahv.layout.cell import MCON, POLY_CONTACT_BOTTOM, CellLayout
+from ahv.layout.templates import LICON, mos_strip, nm
 
 GATE_X = 720
-LENGTH = 500
+LENGTH = nm(tech.MIN_LENGTH)
+STEP = nm(tech.GATE_PITCH_CONTACTED)
+
+# Input pin over the two met1 tracks of the gap
+INPUT_PIN = (grids.met1_track_y(4) - MCON // 2, grids.met1_track_y(5) + MCON // 2)
 
 
 def build(name="ahv_inv_1", nwidth=0.75, pwidth=1.5):
@@ -15,7 +20,7 @@ def build(name="ahv_inv_1", nwidth=0.75, pwidth=1.5):
     cell.implants()
     cell.npc()
 
-    # Devices
+    # Place the devices
     nmos = cell.place(mos_strip.generate(params={
         "device": tech.NFET, "width": nm(nwidth), "length": LENGTH,
         "gates": [GATE_X], "contacts": [True, True]}))
@@ -26,20 +31,20 @@ def build(name="ahv_inv_1", nwidth=0.75, pwidth=1.5):
               GATE_X + LENGTH // 2, int(pmos.pins["G0"].xy[0][1]))
     cell.poly_contact(GATE_X)
 
-    # Sources to the rails
+    # Tie the sources to the rails
     source = nmos.pins["S0"].xy
     cell.rect("li1", int(source[0][0]), 0, int(source[1][0]), int(source[1][1]))
     source = pmos.pins["S0"].xy
     cell.rect("li1", int(source[0][0]), int(source[0][1]), int(source[1][0]), cell.height)
 
-    # Drains joined on the Y track
+    # Join the drains on the Y track
     low = nmos.pins["S1"].xy
     high = pmos.pins["S1"].xy
     cell.rect("li1", int(low[0][0]), int(low[0][1]), int(high[1][0]), int(high[1][1]))
     cell.signal_pin("Y", 2, int(low[0][1]), int(high[1][1]))
 
-    # Input on the gate track
-    cell.signal_pin("A", 1, 1580, 2120)
+    # Put the input on the gate track
+    cell.signal_pin("A", 1, *INPUT_PIN)
     return cell
 
 
@@ -49,41 +54,41 @@ def build_x4(name="ahv_inv_4", nwidth=0.75, pwidth=1.5):
     cell.frame()
     cell.implants()
     cell.npc()
-    gates = [GATE_X + index * 780 for index in range(4)]
+    gates = [GATE_X + index * STEP for index in range(4)]
 
-    # Devices, sources at the ends and in the middle
+    # Place the devices, sources at the ends and in the middle
     strips = []
     for device, width in ((tech.NFET, nwidth), (tech.PFET, pwidth)):
         strips.append(cell.place(mos_strip.generate(params={
             "device": device, "width": nm(width), "length": LENGTH,
             "gates": gates, "contacts": [True] * 5})))
     nmos, pmos = strips
+    pads = []
     for gate in gates:
         cell.rect("poly", gate - LENGTH // 2, int(nmos.pins["G0"].xy[1][1]),
                   gate + LENGTH // 2, int(pmos.pins["G0"].xy[0][1]))
-        cell.poly_contact(gate)
-        cell.rect("li1", gate - 85, 1580, gate + 85, 2000)
-        cell.mcon(gate, 1665)
-    cell.met1(gates[0], gates[-1], 1665)
+        pads.append((gate, cell.gate_contact(gate, POLY_CONTACT_BOTTOM, track=4)))
+    cell.route(4, pads)
 
-    # Sources to the rails
+    # Tie the sources to the rails
     for index in (0, 2, 4):
         (x0, _), (x1, y1) = nmos.pins[f"S{index}"].xy
         cell.rect("li1", int(x0), 0, int(x1), int(y1))
         (x0, y0), (x1, _) = pmos.pins[f"S{index}"].xy
         cell.rect("li1", int(x0), int(y0), int(x1), cell.height)
 
-    # Drains joined across the rows and along track C
+    # Join the drains across the rows and along track 3
+    drains = []
     for index in (1, 3):
         low = nmos.pins[f"S{index}"].xy
         high = pmos.pins[f"S{index}"].xy
         cell.rect("li1", int(low[0][0]), int(low[0][1]), int(high[1][0]), int(high[1][1]))
-        cell.mcon(int(low[0][0]) + 85, 1295)
-    cell.met1(int(nmos.pins["S1"].xy[0][0]) + 85, int(nmos.pins["S3"].xy[0][0]) + 85, 1295)
+        drains.append((int(low[0][0]) + LICON // 2, (int(low[0][1]), int(high[1][1]))))
+    cell.route(3, drains)
 
-    # Ports on li1 tracks
+    # Place the ports on li1 tracks
     low = nmos.pins["S1"].xy
-    cell.rect("li1", int(low[0][0]), int(low[0][1]), 1285, 1400)
+    cell.rect("li1", int(low[0][0]), int(low[0][1]), grids.li1_track_x(2) + LICON // 2, 1400)
     cell.signal_pin("Y", 2, int(low[0][1]), 1400)
-    cell.signal_pin("A", 1, 1580, 2120)
+    cell.signal_pin("A", 1, *INPUT_PIN)
     return cell

@@ -20,7 +20,7 @@ def build():
     cell.frame(hvntm=False)
     width, height = cell.width, cell.height
 
-    # Implants around the taps
+    # Draw the implants around the taps
     strip = nm(tech.PSDM_GROUND_STRIP)
     psdm_top = PTAP[1] + IMPLANT_PAST_TAP
     cell.rect("psdm", 0, -strip, width, psdm_top)
@@ -29,13 +29,13 @@ def build():
     cell.rect("nsdm", 0, NTAP[0] - IMPLANT_PAST_TAP, width, NTAP[1] + IMPLANT_PAST_TAP)
     cell.rect("psdm", 0, NTAP[1] + IMPLANT_PAST_TAP, width, height)
 
-    # Substrate tap joined down to the VGND rail
+    # Join the substrate tap down to the VGND rail
     ptap = cell.place(tap.generate(params={"kind": "ptap", "box": (TAP_LEFT, PTAP[0], TAP_RIGHT, PTAP[1])}))
     x0, y0 = ptap.pins["T"].xy[0]
     x1, _ = ptap.pins["T"].xy[1]
     cell.rect("li1", int(x0), 0, int(x1), int(y0))
 
-    # Well tap joined up to the VPWR rail
+    # Join the well tap up to the VPWR rail
     ntap = cell.place(tap.generate(params={"kind": "ntap", "box": (TAP_LEFT, NTAP[0], TAP_RIGHT, NTAP[1])}))
     x0, _ = ntap.pins["T"].xy[0]
     x1, y1 = ntap.pins["T"].xy[1]
