@@ -91,6 +91,28 @@ def check_grid(top):
                                          f"{polygon.layer}/{polygon.datatype} is off the {GRID} nm grid")
 
 
+def check_sides(top, width):
+    """Check that every diffusion keeps its distance from both sides of the cell."""
+    least = round(tech.DIFF_TO_SIDE * 1000)
+    for polygon in top.get_polygons():
+        if (polygon.layer, polygon.datatype) != LAYERS["diff"]:
+            continue
+        (x0, _), (x1, _) = polygon.bounding_box()
+        for gap in (round(x0 * 1000), width - round(x1 * 1000)):
+            if gap < least:
+                raise CellCheckError(f"{top.name}: diffusion {gap} nm from a side, under {least} nm")
+
+
+def write_diffusion(path, x0, x1, width=0.96):
+    """Write a tiny cell with one diffusion from x0 to x1 (um)."""
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    cell = library.new_cell("tiny")
+    number, datatype = LAYERS["diff"]
+    cell.add(gdstk.rectangle((x0, 1.0), (x1, 1.75), layer=number, datatype=datatype))
+    library.write_gds(str(path))
+    return read_top(path, "tiny")
+
+
 def write_tiny(path, label=(0.24, 2.0), label_metal="li1", width=0.96, height=tech.ROW_HEIGHT, corner=(0.155, 1.0)):
     """Write a tiny cell with one li1 wire, its label A and a prBoundary."""
     library = gdstk.Library(unit=1e-6, precision=1e-9)
@@ -120,6 +142,7 @@ def test_drawn_cell(tmp_path, cell):
     sites = check_frame(top)
     print(f"  width {sites} x {SITE} nm, {len(top.polygons)} polygons on the grid")
     check_grid(top)
+    check_sides(top, sites * SITE)
 
 
 def test_label_off_metal(tmp_path):
@@ -144,6 +167,15 @@ def test_frame_limits(tmp_path):
         check_frame(write_tiny(tmp_path / "wide.gds", width=0.96 + tech.GRID))
     with pytest.raises(CellCheckError, match="height of 4065 nm is not the row height"):
         check_frame(write_tiny(tmp_path / "low.gds", height=tech.ROW_HEIGHT - tech.GRID))
+
+
+def test_side_limits(tmp_path):
+    print("a diffusion 5 nm nearer a side than 0.15 um fails on either side, one at 0.15 um passes")
+    check_sides(write_diffusion(tmp_path / "good.gds", 0.15, 0.81), 960)
+    with pytest.raises(CellCheckError, match="tiny: diffusion 145 nm from a side, under 150 nm"):
+        check_sides(write_diffusion(tmp_path / "left.gds", 0.145, 0.81), 960)
+    with pytest.raises(CellCheckError, match="tiny: diffusion 145 nm from a side, under 150 nm"):
+        check_sides(write_diffusion(tmp_path / "right.gds", 0.15, 0.815), 960)
 
 
 def test_grid_limits(tmp_path):

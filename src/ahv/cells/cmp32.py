@@ -1,52 +1,69 @@
 """3-2 compressor"""
 
 from ahv import tech
-from ahv.layout.cell import CellLayout
-from ahv.layout.grids import met1_track_y
-from ahv.layout.templates import mos_strip, nm
+from ahv.layout import grids
+from ahv.layout.cell import POLY_CONTACT_BOTTOM, CellLayout
+from ahv.layout.templates import (CONTACTED_REGION, DIFF_SPACE, END_REGION, LICON, POLY_ENCLOSE_LICON,
+                                  POLY_ENDCAP, POLY_LICON_TO_NDIFF, POLY_LICON_TO_PDIFF, POLY_SPACE,
+                                  mos_strip, nm)
 
-SITES = 21
-LENGTH = 500
-NWIDTH = 750
-PWIDTH = 1500
-MUX_PWIDTH = 1000
-STEP = 780
-BREAK = 1330
-OFFSET = 390
+SITES = 17
+LENGTH = nm(tech.MIN_LENGTH)
+NWIDTH = nm(tech.NDIFF_MAX_WIDTH)
+PWIDTH = nm(tech.PDIFF_MAX_WIDTH)
 
-# Gate columns, left to right: gate net, rows that hold a device, where the gate is contacted
-COLUMNS = [
-    ("X2", "np", "gap"),
-    ("X1", "np", "gap"),
-    ("x2b", "n", "gap"),
-    ("X2", "p", "gap"),
-    ("xnor12", "np", "above"),
-    ("xor12", "np", "below"),
-    ("xnor12", "np", "above"),
-    ("xor12", "np", "below"),
-    ("X3", "np", "gap"),
-    ("xor12", "np", "below"),
-]
-PITCHES = [BREAK, STEP, STEP, BREAK, STEP, STEP, STEP, BREAK, STEP]
-FIRST = 710
+# Gate columns, left to right: what the column holds, NMOS gate net, PMOS gate net
+COLUMNS = (
+    ("x2_inverter", "X2", "X2"),
+    ("xor_x1", "X1", "X1"),
+    ("xor_x2", "x2b", "X2"),
+    ("carry_x1", "xnor12", "xor12"),
+    ("carry_x3", "xor12", "xnor12"),
+    ("sum_x3", "xnor12", "xor12"),
+    ("sum_x3b", "xor12", "xnor12"),
+    ("x3_inverter", "X3", "X3"),
+    ("xnor_inverter", "xor12", "xor12"),
+)
 
-# met1 tracks inside the cell
-A, B, C, D, E, F, G, H, I = (met1_track_y(index) for index in range(1, 10))
+# Diffusion nets beside the gates, the same in both rows. The PMOS row breaks
+# after the X2 inverter, whose drain is x2b; the strip to the right starts on X2.
+REGIONS = ("supply", "x2b", "xor12", "X1", "CARRY", "X3", "SUM", "x3b", "supply", "xnor12")
 
+# Gate pitches, the wider one across the PMOS break
+STEP = nm(tech.GATE_PITCH_CONTACTED)
+BREAK = STEP - CONTACTED_REGION + 2 * END_REGION + DIFF_SPACE
+
+# The first gate sits 15 nm further from the cell's side than it must, which
+# puts the SUM strap on li1 track 11 and keeps the X2 pin on track 1 clear of
+# the x2b strap.
+FIRST = 680
+
+# Split columns: the NMOS gate is contacted below its row and the PMOS gate in
+# the gap above the poly cut, which leaves the PMOS strip 1.375 um of width.
 NDIFF_TOP = nm(tech.NDIFF_BOTTOM) + NWIDTH
-PDIFF_TOP = nm(tech.PDIFF_TOP)
-MUX_PDIFF_TOP = nm(tech.PDIFF_TOP) - PWIDTH + MUX_PWIDTH
-GAP_PAD = (1670, 2000)
-BELOW_LICON = 430
-ABOVE_LICON = MUX_PDIFF_TOP + 235
+BELOW_LICON = nm(tech.NDIFF_BOTTOM) - POLY_LICON_TO_NDIFF - LICON
+CUT_LICON = NDIFF_TOP + POLY_ENDCAP + POLY_SPACE + POLY_ENCLOSE_LICON
+SPLIT_PWIDTH = nm(tech.PDIFF_TOP) - CUT_LICON - LICON - POLY_LICON_TO_PDIFF
+
+# Pins cover the three upper met1 tracks, which the cell leaves free
+PIN_TRACKS = (7, 9)
 
 
-def columns():
-    """Return the centre x (nm) of every gate column."""
-    found = [FIRST]
-    for pitch in PITCHES:
-        found.append(found[-1] + pitch)
+def gate_columns():
+    """Return the centre x (nm) of every gate column, by what it holds."""
+    pitches = [0, BREAK] + [STEP] * (len(COLUMNS) - 2)
+    found = {}
+    x = FIRST
+    for (name, _, _), pitch in zip(COLUMNS, pitches):
+        x += pitch
+        found[name] = x
     return found
+
+
+def contact(instance, index):
+    """Return a strip contact's li1 as (x, (y0, y1))."""
+    (x0, y0), (x1, y1) = instance.pins[f"S{index}"].xy
+    return (int(x0) + int(x1)) // 2, (int(y0), int(y1))
 
 
 def build():
@@ -55,153 +72,85 @@ def build():
     cell.frame()
     cell.implants()
     cell.npc()
-    x = columns()
-    c1, c2, c3n, c3p, c4, c5, c6, c7, c8, c9 = x
+    gate = gate_columns()
+    xs = list(gate.values())
 
-    # NMOS row, one diffusion
-    ngates = [c1, c2, c3n, c4, c5, c6, c7, c8, c9]
+    # Place the NMOS row, one diffusion
     nmos = cell.place(mos_strip.generate(params={
-        "device": tech.NFET, "width": NWIDTH, "length": LENGTH, "gates": ngates,
-        "contacts": [True] * 10,
-        "contact_x": {1: c1 + OFFSET, 3: c3p + OFFSET, 7: c8 - OFFSET}}))
+        "device": tech.NFET, "width": NWIDTH, "length": LENGTH, "gates": xs,
+        "contacts": [True] * len(REGIONS), "contact_x": {1: gate["x2_inverter"] + STEP // 2}}))
 
-    # PMOS row, four diffusions
-    p_inverter = cell.place(mos_strip.generate(params={
-        "device": tech.PFET, "width": PWIDTH, "length": LENGTH, "gates": [c1],
+    # Place the PMOS row, broken after the X2 inverter
+    inverter = cell.place(mos_strip.generate(params={
+        "device": tech.PFET, "width": PWIDTH, "length": LENGTH, "gates": xs[:1],
         "contacts": [True, True]}))
-    p_xor = cell.place(mos_strip.generate(params={
-        "device": tech.PFET, "width": PWIDTH, "length": LENGTH, "gates": [c2, c3p],
-        "contacts": [True, True, True], "contact_x": {1: c2 + OFFSET}}))
-    p_mux = cell.place(mos_strip.generate(params={
-        "device": tech.PFET, "width": MUX_PWIDTH, "length": LENGTH, "gates": [c4, c5, c6, c7],
-        "contacts": [True] * 5, "bottom": MUX_PDIFF_TOP - MUX_PWIDTH}))
-    p_tail = cell.place(mos_strip.generate(params={
-        "device": tech.PFET, "width": PWIDTH, "length": LENGTH, "gates": [c8, c9],
-        "contacts": [True] * 3}))
+    pmos = cell.place(mos_strip.generate(params={
+        "device": tech.PFET, "width": SPLIT_PWIDTH, "length": LENGTH, "gates": xs[1:],
+        "contacts": [True] * (len(REGIONS) - 1)}))
 
-    # Gate poly and contacts
+    # Join each region across the gap, or tie it to its rail
+    lower = [contact(nmos, index) for index in range(len(REGIONS))]
+    upper = [contact(inverter, 0), contact(inverter, 1)]
+    upper += [contact(pmos, index) for index in range(1, len(REGIONS) - 1)]
+    strap = {}
+    for net, (x, (low, top)), (_, (bottom, high)) in zip(REGIONS, lower, upper):
+        if net == "supply":
+            cell.li1(x, 0, top)
+            cell.li1(x, bottom, cell.height)
+        else:
+            cell.li1(x, low, high)
+            strap[net] = (x, (low, high))
+    x2_source = contact(pmos, 0)
+
+    # Draw the gate poly and contacts; split columns are cut in the gap
     half = LENGTH // 2
-    n_top = NDIFF_TOP + 130
-    for (net, rows, contact), gate in zip(COLUMNS, x):
-        p_bottom = (MUX_PDIFF_TOP - MUX_PWIDTH if c4 <= gate <= c7 else PDIFF_TOP - PWIDTH) - 130
-        if rows == "np":
-            cell.rect("poly", gate - half, n_top - 130, gate + half, p_bottom + 130)
-        elif rows == "n":
-            cell.rect("poly", gate - half, n_top - 130, gate + half, GAP_PAD[1])
+    lower_pad, upper_pad = {}, {}
+    for index, (name, n_net, p_net) in enumerate(COLUMNS):
+        x = xs[index]
+        n_top = int(nmos.pins[f"G{index}"].xy[1][1])
+        n_bottom = int(nmos.pins[f"G{index}"].xy[0][1])
+        p_strip, p_index = (inverter, 0) if index == 0 else (pmos, index - 1)
+        p_bottom = int(p_strip.pins[f"G{p_index}"].xy[0][1])
+        if n_net == p_net:
+            cell.rect("poly", x - half, n_top, x + half, p_bottom)
+            lower_pad[name] = upper_pad[name] = (x, cell.gate_contact(x, POLY_CONTACT_BOTTOM))
         else:
-            cell.rect("poly", gate - half, GAP_PAD[0], gate + half, p_bottom + 130)
-        if contact == "gap":
-            cell.poly_contact(gate)
-            cell.rect("li1", gate - 85, *GAP_PAD[:1], gate + 85, GAP_PAD[1])
-        elif contact == "below":
-            cell.rect("poly", gate - half, BELOW_LICON - 80, gate + half, n_top)
-            cell.poly_contact(gate, BELOW_LICON)
-            cell.rect("li1", gate - 85, BELOW_LICON - 80, gate + 85, BELOW_LICON + 250)
-            cell.rect("npc", gate - 185, BELOW_LICON - 100, gate + 185, BELOW_LICON + 270)
-        else:
-            cell.rect("poly", gate - half, MUX_PDIFF_TOP, gate + half, ABOVE_LICON + 250)
-            cell.poly_contact(gate, ABOVE_LICON)
-            cell.rect("li1", gate - 85, ABOVE_LICON - 80, gate + 85, ABOVE_LICON + 250)
-            cell.rect("npc", gate - 185, ABOVE_LICON - 100, gate + 185, ABOVE_LICON + 270)
+            cell.rect("poly", x - half, BELOW_LICON - POLY_ENCLOSE_LICON, x + half, n_bottom)
+            cell.rect("poly", x - half, CUT_LICON - POLY_ENCLOSE_LICON, x + half, p_bottom)
+            lower_pad[name] = (x, cell.gate_contact(x, BELOW_LICON, npc=True))
+            upper_pad[name] = (x, cell.gate_contact(x, CUT_LICON, npc=True))
 
-    def stub(instance, index):
-        (x0, y0), (x1, y1) = instance.pins[f"S{index}"].xy
-        return int(x0), int(y0), int(x1), int(y1)
+    # Route x2b and the lower xnor12 gates on track 1
+    cell.route(1, [strap["x2b"], lower_pad["xor_x2"]])
+    cell.route(1, [lower_pad["carry_x1"], lower_pad["sum_x3"], strap["xnor12"]])
 
-    def li(xc, y0, y1):
-        cell.rect("li1", xc - 85, y0, xc + 85, y1)
+    # Route the lower xor12 gates on track 2
+    cell.route(2, [strap["xor12"], lower_pad["carry_x3"], lower_pad["sum_x3b"], lower_pad["xnor_inverter"]])
 
-    def via(xc, yc):
-        cell.mcon(xc, yc)
+    # Route X1 and X3 to their gates on track 4
+    cell.route(4, [lower_pad["xor_x1"], strap["X1"]])
+    cell.route(4, [strap["X3"], lower_pad["x3_inverter"]])
 
-    # Supplies
-    for instance, index in ((nmos, 0), (nmos, 8)):
-        x0, _, x1, y1 = stub(instance, index)
-        cell.rect("li1", x0, 0, x1, y1)
-    for instance, index in ((p_inverter, 0), (p_tail, 1)):
-        x0, y0, x1, _ = stub(instance, index)
-        cell.rect("li1", x0, y0, x1, cell.height)
+    # Route X2 and the upper xnor12 gates on track 5
+    cell.route(5, [upper_pad["x2_inverter"], x2_source, upper_pad["xor_x2"]])
+    cell.route(5, [upper_pad["carry_x3"], upper_pad["sum_x3b"], strap["xnor12"]])
 
-    # Straight joins between the rows
-    n_low = stub(nmos, 0)[1]
-    for xc, p_top in ((c1 + OFFSET, stub(p_inverter, 1)[3]), (c2 + OFFSET, stub(p_xor, 1)[3]),
-                      (c3p + OFFSET, stub(p_xor, 2)[3]), (c5 + OFFSET, stub(p_mux, 2)[3]),
-                      (c8 - OFFSET, stub(p_tail, 0)[3]), (c9 + OFFSET, stub(p_tail, 2)[3])):
-        li(xc, n_low, p_top)
+    # Route the upper xor12 gates on track 6
+    cell.route(6, [strap["xor12"], upper_pad["carry_x1"], upper_pad["sum_x3"]])
 
-    # xor12 on track A, from the module to the three lower gate contacts
-    li(c2 + OFFSET, A - 85, n_low)
-    for gate in (c5, c7, c9):
-        via(gate, A)
-    via(c2 + OFFSET, A)
-    cell.met1(c2 + OFFSET, c9, A)
+    # Place the ports on li1 tracks
+    low = grids.met1_track_y(PIN_TRACKS[0]) - LICON // 2
+    high = grids.met1_track_y(PIN_TRACKS[1]) + LICON // 2
+    for net, track, (x, span) in (("X2", 1, upper_pad["x2_inverter"]), ("X1", 6, strap["X1"]),
+                                  ("CARRY", 8, strap["CARRY"]), ("X3", 9, strap["X3"]),
+                                  ("SUM", 11, strap["SUM"])):
+        cell.li1(x, min(span[0], low), max(span[1], high))
+        cell.rect("li1", min(x, grids.li1_track_x(track)) - LICON // 2, low,
+                  max(x, grids.li1_track_x(track)) + LICON // 2, high)
+        cell.signal_pin(net, track, low, high)
 
-    # x3b on track B
-    p_mux_low = stub(p_mux, 0)
-    li(c4 - OFFSET, B - 85, p_mux_low[1])
-    via(c4 - OFFSET, B)
-    via(c8 - OFFSET, B)
-    cell.met1(c4 - OFFSET, c8 - OFFSET, B)
-
-    # CARRY on track C, crossing X3 in met1 and SUM in li1
-    mux_low = stub(p_mux, 0)[1]
-    via(c4 + OFFSET, C)
-    li(c6, C - 85, mux_low + 195)
-    cell.rect("li1", c6 - 85, mux_low + 25, c6 + OFFSET + 85, mux_low + 195)
-    via(c6, C)
-    cell.met1(c4 + OFFSET, c6, C)
-
-    # SUM on track D, crossing X3 in met1 and CARRY in li1
-    li(c5, D - 85, mux_low + 195)
-    cell.rect("li1", c4 + OFFSET - 85, mux_low + 25, c5 + 85, mux_low + 195)
-    li(c6 + OFFSET, n_low, D + 85)
-    via(c5, D)
-    via(c6 + OFFSET, D)
-    cell.met1(c5, c6 + OFFSET, D)
-
-    # X1 gate to its diffusion on track D
-    li(c2, D - 85, GAP_PAD[1])
-    via(c2, D)
-    via(c3p + OFFSET, D)
-    cell.met1(c2, c3p + OFFSET, D)
-
-    # x2b gate and X3 gate on track E
-    li(c3n, GAP_PAD[0], E + 85)
-    via(c1 + OFFSET, E)
-    via(c3n, E)
-    cell.met1(c1 + OFFSET, c3n, E)
-    li(c8, GAP_PAD[0], E + 85)
-    via(c5 + OFFSET, E)
-    via(c8, E)
-    cell.met1(c5 + OFFSET, c8, E)
-
-    # X1 to the CARRY multiplexer on track F
-    via(c3p + OFFSET, F)
-    via(c7 + OFFSET, F)
-    cell.met1(c3p + OFFSET, c7 + OFFSET, F)
-
-    # X2 and xnor12 on track I
-    li(c1, GAP_PAD[0], I + 85)
-    li(c3p, GAP_PAD[0], I + 85)
-    for xc in (c1, c2 - OFFSET, c3p):
-        via(xc, I)
-    cell.met1(c1, c3p, I)
-    for xc in (c4, c6, c9 + OFFSET):
-        via(xc, I)
-    cell.met1(c4, c9 + OFFSET, I)
-
-    # Ports on li1 tracks
-    cell.signal_pin("X2", 7, GAP_PAD[0], I + 85)
-    cell.signal_pin("X1", 8, n_low, NDIFF_TOP - 40)
-    cell.rect("li1", c3p + OFFSET - 85, n_low, c3p + OFFSET + 85, NDIFF_TOP - 40)
-    mux_top = stub(p_mux, 0)[3] + 85
-    cell.signal_pin("X3", 12, 2570, mux_top)
-    cell.rect("li1", c5 + OFFSET - 85, 2570, c5 + OFFSET + 85, mux_top)
-    cell.signal_pin("SUM", 11, 2570, mux_top)
-    cell.rect("li1", c4 + OFFSET - 85, 2570, 5605, mux_top)
-    cell.signal_pin("CARRY", 14, 2570, mux_top)
-
-    # Inner nets named for the benches
-    cell.label("xor12", "li1", c2 + OFFSET, (A + n_low) // 2)
-    cell.label("xnor12", "li1", c9 + OFFSET, (n_low + NDIFF_TOP) // 2)
+    # Name the inner nets for the benches
+    for net in ("xor12", "xnor12"):
+        x, _ = strap[net]
+        cell.label(net, "li1", x, (NDIFF_TOP + CUT_LICON) // 2)
     return cell
