@@ -139,15 +139,17 @@ def build():
     cell.route(6, [strap["xor12"], upper_pad["carry_x1"], upper_pad["sum_x3"]])
 
     # Place the ports on li1 tracks
-    low = grids.met1_track_y(PIN_TRACKS[0]) - LICON // 2
-    high = grids.met1_track_y(PIN_TRACKS[1]) + LICON // 2
-    for net, track, (x, span) in (("X2", 1, upper_pad["x2_inverter"]), ("X1", 6, strap["X1"]),
-                                  ("CARRY", 8, strap["CARRY"]), ("X3", 9, strap["X3"]),
-                                  ("SUM", 11, strap["SUM"])):
-        cell.li1(x, min(span[0], low), max(span[1], high))
-        cell.rect("li1", min(x, grids.li1_track_x(track)) - LICON // 2, low,
-                  max(x, grids.li1_track_x(track)) + LICON // 2, high)
-        cell.signal_pin(net, track, low, high)
+    pin_low = grids.met1_track_y(PIN_TRACKS[0]) - LICON // 2
+    pin_high = grids.met1_track_y(PIN_TRACKS[1]) + LICON // 2
+    for net, track, (x, (y0, y1)) in (("X2", 1, upper_pad["x2_inverter"]), ("X1", 6, strap["X1"]),
+                                      ("CARRY", 8, strap["CARRY"]), ("X3", 9, strap["X3"]),
+                                      ("SUM", 11, strap["SUM"])):
+        pin_x = grids.li1_track_x(track)
+        if y0 > pin_low or y1 < pin_high:
+            cell.li1(x, min(y0, pin_low), max(y1, pin_high))
+        if x != pin_x:
+            cell.rect("li1", min(x, pin_x) - LICON // 2, pin_low, max(x, pin_x) + LICON // 2, pin_high)
+        cell.signal_pin(net, track, pin_low, pin_high)
 
     # Name the inner nets for the benches
     for net in ("xor12", "xnor12"):
