@@ -1,0 +1,299 @@
+"""Hazards of ahv_cmp32_1"""
+
+import math
+import os
+import sys
+from bisect import bisect_left, bisect_right
+from itertools import product
+from pathlib import Path
+
+import truth_post
+
+CELL = "ahv_cmp32_1"
+WAVES_FILE = "hazard_waves.txt"
+TABLE_FILE = "hazard_transitions.txt"
+INPUTS = ["X1", "X2", "X3"]
+OUTPUTS = ["SUM", "CARRY"]
+COLUMNS = ["time"] + [f"v({port.lower()})" for port in INPUTS + OUTPUTS] + ["v(vpwr)"]
+TABLE_COLUMNS = ["from", "to", "input", "output", "dip_pct", "past_half_ns", "recovery_ns"]
+
+# An output is back once it is within this share of VDD from its rail
+RAIL_BAND = 0.10
+HALF = 0.5
+
+# Pins settle long before the next change, so a pin off its rail between changes is a broken deck
+INPUT_TOLERANCE = 0.01
+
+# The supply comes from an ideal source
+SUPPLY_TOLERANCE = 0.01
+
+
+class HazardError(Exception):
+    pass
+
+
+def bits_of(state):
+    return tuple((state >> (len(INPUTS) - 1 - place)) & 1 for place in range(len(INPUTS)))
+
+
+def label(bits):
+    return "".join(str(bit) for bit in bits)
+
+
+def read_waves(path):
+    path = Path(path)
+    if not path.is_file():
+        raise HazardError(f"no waveform file at {path}")
+    lines = path.read_text().splitlines()
+    if not lines or [word.lower() for word in lines[0].split()] != COLUMNS:
+        raise HazardError(f"{path}: first line is not the column header {' '.join(COLUMNS)}")
+
+    # Parse every row
+    waves = {column: [] for column in COLUMNS}
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(COLUMNS):
+            raise HazardError(f"{path} line {number}: {len(fields)} fields, expected {len(COLUMNS)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise HazardError(f"{path} line {number}: unreadable number in '{line.strip()}'") from None
+        if not all(math.isfinite(value) for value in values):
+            raise HazardError(f"{path} line {number}: value not finite in '{line.strip()}'")
+        if waves["time"] and values[0] <= waves["time"][-1]:
+            raise HazardError(f"{path} line {number}: time {values[0]:g} s does not follow {waves['time'][-1]:g} s")
+        for column, value in zip(COLUMNS, values):
+            waves[column].append(value)
+    if len(waves["time"]) < 2:
+        raise HazardError(f"{path}: fewer than two time points")
+    return waves
+
+
+def supply_of(waves, nominal_vdd=None):
+    levels = waves["v(vpwr)"]
+    supply = levels[0]
+    if supply <= 0:
+        raise HazardError(f"supply reads {supply:g} V")
+    if any(abs(level / supply - 1) > SUPPLY_TOLERANCE for level in levels):
+        raise HazardError(f"supply moves from {min(levels):g} V to {max(levels):g} V")
+    if nominal_vdd is not None and abs(supply / nominal_vdd - 1) > SUPPLY_TOLERANCE:
+        raise HazardError(f"supply {supply:g} V, corner {nominal_vdd:g} V")
+    return supply
+
+
+def value_at(times, values, moment):
+    index = bisect_left(times, moment)
+    if index == 0:
+        return values[0]
+    if index == len(times):
+        return values[-1]
+    start, end = times[index - 1], times[index]
+    return values[index - 1] + (values[index] - values[index - 1]) * (moment - start) / (end - start)
+
+
+def crossing(times, values, index, level):
+    """Time at which the segment from index to index + 1 meets level."""
+    start, end = values[index], values[index + 1]
+    return times[index] + (level - start) * (times[index + 1] - times[index]) / (end - start)
+
+
+def input_changes(waves, supply):
+    times = waves["time"]
+    changes = []
+    for port in INPUTS:
+        values = waves[f"v({port.lower()})"]
+        level = HALF * supply
+        for index in range(len(times) - 1):
+            before, after = values[index] >= level, values[index + 1] >= level
+            if before != after:
+                changes.append((crossing(times, values, index, level), port, int(after)))
+    changes.sort()
+    if not changes:
+        raise HazardError("no input crosses half VDD")
+    return changes
+
+
+def decode_inputs(waves, supply, moment):
+    bits = []
+    for port in INPUTS:
+        share = value_at(waves["time"], waves[f"v({port.lower()})"], moment) / supply
+        if abs(share) <= INPUT_TOLERANCE:
+            bits.append(0)
+        elif abs(share - 1) <= INPUT_TOLERANCE:
+            bits.append(1)
+        else:
+            raise HazardError(f"input {port} at {share:.1%} of VDD at {moment * 1e9:.4f} ns, between changes")
+    return tuple(bits)
+
+
+def excursion(times, values, rail, supply, start, moment, end, name):
+    """Deepest share of VDD away from rail, time past half VDD and recovery after moment, in seconds."""
+    first = bisect_left(times, start)
+    last = bisect_right(times, end) - 1
+    if last - first < 1:
+        raise HazardError(f"{name}: fewer than two time points")
+    away = [(values[index] - rail * supply) / supply * (-1 if rail else 1) for index in range(first, last + 1)]
+    span = times[first:last + 1]
+    if away[0] > RAIL_BAND:
+        raise HazardError(f"{name}: output {away[0]:.1%} of VDD from its rail before the change")
+
+    # Add up the time past half VDD
+    past_half = 0.0
+    for index in range(len(span) - 1):
+        beyond, next_beyond = away[index] > HALF, away[index + 1] > HALF
+        if beyond and next_beyond:
+            past_half += span[index + 1] - span[index]
+        elif beyond != next_beyond:
+            meet = crossing(span, away, index, HALF)
+            past_half += (span[index + 1] - meet) if next_beyond else (meet - span[index])
+
+    # Find the return within the band
+    outside = [index for index, share in enumerate(away) if share > RAIL_BAND]
+    if not outside:
+        recovery = 0.0
+    elif outside[-1] == len(away) - 1:
+        raise HazardError(f"{name}: output still {away[-1]:.1%} of VDD from its rail at the next change")
+    else:
+        recovery = crossing(span, away, outside[-1], RAIL_BAND) - moment
+    return max(away), past_half, recovery
+
+
+def measure(waves, table, nominal_vdd=None):
+    supply = supply_of(waves, nominal_vdd)
+    times = waves["time"]
+    changes = input_changes(waves, supply)
+    bounds = [times[0]] + [(changes[index][0] + changes[index + 1][0]) / 2
+                           for index in range(len(changes) - 1)] + [times[-1]]
+
+    # Measure each change on every output that must hold
+    records = {}
+    changed = set()
+    for index, (moment, port, rises) in enumerate(changes):
+        before = decode_inputs(waves, supply, bounds[index])
+        after = decode_inputs(waves, supply, bounds[index + 1])
+        if before[INPUTS.index(port)] == rises or after != after_change(before, port):
+            raise HazardError(f"{port} {'rises' if rises else 'falls'} at {moment * 1e9:.4f} ns, "
+                              f"but the pins go from {label(before)} to {label(after)}")
+        changed.add((before, port))
+        for output in OUTPUTS:
+            rail = table[before][output]
+            if table[after][output] != rail:
+                continue
+            name = f"{label(before)} -> {label(after)} {output}"
+            values = waves[f"v({output.lower()})"]
+            dip, past_half, recovery = excursion(times, values, rail, supply, bounds[index], moment,
+                                                 bounds[index + 1], name)
+            record = (100 * dip, 1e9 * past_half, 1e9 * recovery)
+            # Keep the worst of each figure over repeated visits
+            key = (before, port, output)
+            if key in records:
+                record = tuple(max(old, new) for old, new in zip(records[key], record))
+            records[key] = record
+
+    # Check that every change from every state is there
+    for state, port in product(range(2 ** len(INPUTS)), INPUTS):
+        before = bits_of(state)
+        if (before, port) not in changed:
+            raise HazardError(f"no change of {port} from state {label(before)} in the waveforms")
+    if not records:
+        raise HazardError("no change leaves any output unchanged")
+    return records
+
+
+def ordered(records):
+    return sorted(records, key=lambda key: (key[0], INPUTS.index(key[1]), OUTPUTS.index(key[2])))
+
+
+def after_change(before, port):
+    place = INPUTS.index(port)
+    return tuple(bit ^ (other == place) for other, bit in enumerate(before))
+
+
+def worst(records, figure, output=None):
+    """The record with the greatest figure; the first in order of state and input on a tie."""
+    best = None
+    for key in ordered(records):
+        if output is not None and key[2] != output:
+            continue
+        if best is None or records[key][figure] > records[best][figure]:
+            best = key
+    return best
+
+
+def change(before, port):
+    rises = not before[INPUTS.index(port)]
+    return f"{label(before)} -> {label(after_change(before, port))} ({port} {'rises' if rises else 'falls'})"
+
+
+def describe(key):
+    before, port, output = key
+    return f"{change(before, port)} on {output}"
+
+
+def table_lines(records, corner):
+    lines = [f"# {CELL} hazards at {corner}, written by benches/hazard_post.py", "\t".join(TABLE_COLUMNS)]
+    for key in ordered(records):
+        before, port, output = key
+        dip, past_half, recovery = records[key]
+        lines.append("\t".join([label(before), label(after_change(before, port)), port, output,
+                                f"{dip:.4f}", f"{past_half:.4f}", f"{recovery:.4f}"]))
+    return lines
+
+
+def report(records):
+    lines = []
+    names = [("dip", "pct", "dip"), ("past_half", "ns", "time past half VDD"), ("recovery", "ns", "recovery")]
+
+    # Report every change
+    for key in ordered(records):
+        dip, past_half, recovery = records[key]
+        lines.append(f"hazard: {describe(key)}: {dip:.2f} % of VDD, {past_half:.4f} ns past half, "
+                     f"back within 10% {recovery:.4f} ns after the input")
+
+    # Report the worst of each output, then of all
+    held = [output for output in OUTPUTS if any(key[2] == output for key in records)]
+    for output in OUTPUTS:
+        if output not in held:
+            lines.append(f"hazard: {output} changes on every single-input change, so it has no hazard to measure")
+    for figure, (name, unit, words) in enumerate(names):
+        for output in held:
+            key = worst(records, figure, output)
+            lines.append(f"hazard: worst {words} on {output} at {change(key[0], key[1])}")
+            lines.append(f"{name}_{output.lower()}_{unit} = {records[key][figure]:.4f}")
+        key = worst(records, figure)
+        lines.append(f"hazard: worst {words} at {describe(key)}")
+        lines.append(f"{name}_{unit} = {records[key][figure]:.4f}")
+    return lines
+
+
+def main(argv):
+    directory = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
+    if not directory:
+        print("hazard: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    nominal_vdd = os.environ.get("SIGNOFF_VDD")
+    corner = os.environ.get("SIGNOFF_CORNER", "an unnamed corner")
+    path = Path(directory) / WAVES_FILE
+    print(f"hazard: reading {path}")
+
+    try:
+        table = truth_post.expected_table(truth_post.CELLS[CELL])
+        waves = read_waves(path)
+        print(f"hazard: {len(waves['time'])} time points to {waves['time'][-1] * 1e9:g} ns")
+        records = measure(waves, table, float(nominal_vdd) if nominal_vdd else None)
+    except (HazardError, truth_post.TruthError, ValueError) as error:
+        print(f"hazard: error: {error}", file=sys.stderr)
+        return 1
+    print(f"hazard: all {len(INPUTS) * 2 ** len(INPUTS)} single-input changes found, "
+          f"{len(records)} with an output that must hold")
+
+    # Write the table, then the figures
+    out = Path(directory) / TABLE_FILE
+    out.write_text("\n".join(table_lines(records, corner)) + "\n")
+    print(f"hazard: wrote {out}")
+    print("\n".join(report(records)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

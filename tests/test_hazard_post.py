@@ -1,0 +1,286 @@
+"""Hazard post script tests"""
+
+import os
+import subprocess
+import sys
+from bisect import bisect_left
+from pathlib import Path
+
+import pytest
+
+SCRIPT = Path(__file__).resolve().parents[1] / "benches" / "hazard_post.py"
+HEADER = "time v(x1) v(x2) v(x3) v(sum) v(carry) v(vpwr)"
+SEQUENCE = [0, 4, 0, 2, 6, 2, 0, 1, 5, 1, 3, 7, 5, 7, 6, 4, 5, 4, 6, 7, 3, 2, 3, 1, 0]
+VDD = 3.3
+HOLD = 10.0
+EDGE = 0.2
+OUTPUT_DELAY = 0.3
+
+# A trapezoid dip in ns from the input's 50% crossing, and its depth as a share of VDD
+DIP_SHAPE = [(-0.05, 0.0), (0.2, 1.0), (0.4, 1.0), (0.8, 0.0)]
+
+
+def bits(state):
+    return [(state >> 2) & 1, (state >> 1) & 1, state & 1]
+
+
+def outputs(state):
+    count = sum(bits(state))
+    return {"sum": count & 1, "carry": count >> 1}
+
+
+def step_of(before, after, sequence=SEQUENCE):
+    for step in range(1, len(sequence)):
+        if (sequence[step - 1], sequence[step]) == (before, after):
+            return step
+    raise AssertionError(f"no change from {before} to {after}")
+
+
+def past_half_ns(depth):
+    if depth <= 0.5:
+        return 0.0
+    start = -0.05 + 0.25 * 0.5 / depth
+    end = 0.4 + 0.4 * (1 - 0.5 / depth)
+    return end - start
+
+
+def recovery_ns(depth):
+    return 0.4 + 0.4 * (1 - 0.1 / depth) if depth > 0.1 else 0.0
+
+
+def waveforms(sequence=SEQUENCE, dips=None, vdd=VDD):
+    """Piecewise-linear pins and outputs in ns and V; dips maps (step, output) to a depth."""
+    dips = dips or {}
+    points = {"x1": [], "x2": [], "x3": [], "sum": [], "carry": []}
+    for place, name in enumerate(("x1", "x2", "x3")):
+        points[name].append((0.0, bits(sequence[0])[place] * vdd))
+    for name in ("sum", "carry"):
+        points[name].append((0.0, outputs(sequence[0])[name] * vdd))
+
+    # Ramp each change, then each output that follows it
+    for step in range(1, len(sequence)):
+        start = step * HOLD
+        old, new = sequence[step - 1], sequence[step]
+        for place, name in enumerate(("x1", "x2", "x3")):
+            if bits(old)[place] != bits(new)[place]:
+                points[name] += [(start, bits(old)[place] * vdd), (start + EDGE, bits(new)[place] * vdd)]
+        for name in ("sum", "carry"):
+            rail = outputs(old)[name]
+            if outputs(new)[name] != rail:
+                points[name] += [(start + OUTPUT_DELAY, rail * vdd), (start + OUTPUT_DELAY + EDGE, (1 - rail) * vdd)]
+            elif (step, name) in dips:
+                depth = dips[(step, name)]
+                middle = start + EDGE / 2
+                for offset, share in DIP_SHAPE:
+                    away = share * depth * vdd
+                    points[name].append((middle + offset, vdd - away if rail else away))
+    end = len(sequence) * HOLD
+    for name in points:
+        points[name].append((end, points[name][-1][1]))
+
+    # Sample every signal at every corner of any
+    times = sorted({time for series in points.values() for time, _ in series})
+    rows = []
+    for time in times:
+        row = [time * 1e-9]
+        for name in ("x1", "x2", "x3", "sum", "carry"):
+            series = points[name]
+            corners = [point[0] for point in series]
+            index = bisect_left(corners, time)
+            if index < len(series) and corners[index] == time:
+                row.append(series[index][1])
+            else:
+                (start, low), (stop, high) = series[index - 1], series[index]
+                row.append(low + (high - low) * (time - start) / (stop - start))
+        rows.append(row + [vdd])
+    return rows
+
+
+def write_waves(folder, rows, header=HEADER):
+    lines = [header] + [" ".join(repr(value) for value in row) for row in rows]
+    (folder / "hazard_waves.txt").write_text("\n".join(lines) + "\n")
+
+
+def run_post(folder, vdd=None):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_CORNER="tt_test")
+    environment.pop("SIGNOFF_VDD", None)
+    if vdd is not None:
+        environment["SIGNOFF_VDD"] = str(vdd)
+    result = subprocess.run([sys.executable, str(SCRIPT)], env=environment,
+                            capture_output=True, text=True, timeout=60)
+    figures = {}
+    for line in result.stdout.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            figures[name] = float(value)
+    return result, figures
+
+
+def figures_of(folder, rows):
+    write_waves(folder, rows)
+    result, figures = run_post(folder)
+    assert result.returncode == 0, result.stderr
+    return result.stdout, figures
+
+
+def table_of(folder):
+    lines = (folder / "hazard_transitions.txt").read_text().splitlines()
+    assert lines[0] == "# ahv_cmp32_1 hazards at tt_test, written by benches/hazard_post.py"
+    header = lines[1].split("\t")
+    rows = [dict(zip(header, line.split("\t"))) for line in lines[2:]]
+    return {(row["from"], row["to"], row["output"]): row for row in rows}
+
+
+def test_clean_outputs(tmp_path):
+    print("checking clean outputs: every change found, no dip")
+    output, figures = figures_of(tmp_path, waveforms())
+    assert "all 24 single-input changes found, 12 with an output that must hold" in output
+    assert figures["dip_pct"] == 0
+    assert figures["past_half_ns"] == 0
+    assert figures["recovery_ns"] == 0
+    assert figures["dip_carry_pct"] == 0
+    assert "dip_sum_pct" not in figures
+    table = table_of(tmp_path)
+    assert len(table) == 12
+    assert ("111", "011", "CARRY") in table
+    assert ("110", "010", "CARRY") not in table
+
+
+@pytest.mark.parametrize("depth", [0.501, 0.499])
+def test_dip_near_half(tmp_path, depth):
+    print(f"checking a dip of {depth} of VDD on CARRY at 111 -> 011")
+    step = step_of(7, 3)
+    _, figures = figures_of(tmp_path, waveforms(dips={(step, "carry"): depth}))
+    assert figures["dip_pct"] == pytest.approx(100 * depth, abs=1e-4)
+    assert figures["past_half_ns"] == pytest.approx(past_half_ns(depth), abs=1e-4)
+    assert (figures["past_half_ns"] > 0) == (depth > 0.5)
+    assert figures["recovery_ns"] == pytest.approx(recovery_ns(depth), abs=1e-4)
+    row = table_of(tmp_path)[("111", "011", "CARRY")]
+    assert row["input"] == "X1"
+    assert float(row["dip_pct"]) == pytest.approx(100 * depth, abs=1e-4)
+
+
+@pytest.mark.parametrize("depth", [0.101, 0.099])
+def test_recovery_near_band(tmp_path, depth):
+    print(f"checking a dip of {depth} of VDD on CARRY at 000 -> 100, against the 10% band")
+    step = step_of(0, 4)
+    _, figures = figures_of(tmp_path, waveforms(dips={(step, "carry"): depth}))
+    assert figures["recovery_ns"] == pytest.approx(recovery_ns(depth), abs=1e-4)
+    assert (figures["recovery_ns"] > 0) == (depth > 0.1)
+    assert figures["past_half_ns"] == 0
+
+
+@pytest.mark.parametrize("first, second", [(0.8, 0.3), (0.3, 0.8)])
+def test_worst_in_either_order(tmp_path, first, second):
+    print(f"checking the worst of dips of {first} at 111 -> 011 and {second} at 000 -> 100")
+    dips = {(step_of(7, 3), "carry"): first, (step_of(0, 4), "carry"): second}
+    output, figures = figures_of(tmp_path, waveforms(dips=dips))
+    deepest = max(first, second)
+    assert figures["dip_pct"] == pytest.approx(100 * deepest, abs=1e-4)
+    assert figures["dip_carry_pct"] == pytest.approx(100 * deepest, abs=1e-4)
+    assert figures["past_half_ns"] == pytest.approx(past_half_ns(deepest), abs=1e-4)
+    assert figures["recovery_ns"] == pytest.approx(recovery_ns(deepest), abs=1e-4)
+    where = "111 -> 011 (X1 falls)" if first > second else "000 -> 100 (X1 rises)"
+    assert f"hazard: worst dip at {where} on CARRY" in output.splitlines()
+
+
+@pytest.mark.parametrize("first, second", [(0.6, 0.7), (0.7, 0.6)])
+def test_repeated_change_keeps_the_worst(tmp_path, first, second):
+    print(f"checking 111 -> 011 visited twice, with dips of {first} and {second}")
+    sequence = SEQUENCE[:-1] + [3, 7, 3, 1, 0]
+    visits = [step for step in range(1, len(sequence)) if (sequence[step - 1], sequence[step]) == (7, 3)]
+    assert len(visits) == 2
+    dips = {(visits[0], "carry"): first, (visits[1], "carry"): second}
+    _, figures = figures_of(tmp_path, waveforms(sequence, dips=dips))
+    assert figures["dip_pct"] == pytest.approx(70, abs=1e-4)
+    assert figures["recovery_ns"] == pytest.approx(recovery_ns(0.7), abs=1e-4)
+
+
+def test_output_not_back_fails(tmp_path):
+    print("checking a dip that lasts past the next change")
+    rows = waveforms()
+    step = step_of(7, 3)
+    for row in rows:
+        if (step * HOLD + 0.2) * 1e-9 <= row[0] <= (step * HOLD + 7) * 1e-9:
+            row[5] = 0.5 * VDD
+    write_waves(tmp_path, rows)
+    result, figures = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "111 -> 011 CARRY: output still" in result.stderr
+    assert "dip_pct" not in figures
+
+
+def test_missing_file_fails(tmp_path):
+    print("checking a missing waveform file")
+    result, figures = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "hazard: error: no waveform file" in result.stderr
+    assert not figures
+
+
+def test_missing_run_folder_fails():
+    print("checking a run without SIGNOFF_DIR")
+    environment = dict(os.environ)
+    environment.pop("SIGNOFF_DIR", None)
+    result = subprocess.run([sys.executable, str(SCRIPT)], env=environment,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("header", "column header"),
+    ("letters", "unreadable number"),
+    ("short line", "fields, expected 7"),
+    ("nan", "value not finite"),
+    ("time backwards", "does not follow"),
+    ("change missing", "no change of X3 from state 001"),
+    ("two inputs at once", "between changes"),
+    ("input off rail", "between changes"),
+    ("no rows", "fewer than two time points"),
+])
+def test_garbled_file_fails(tmp_path, damage, message):
+    print(f"checking a waveform file with {damage}")
+    rows = waveforms()
+    if damage == "change missing":
+        rows = waveforms(SEQUENCE[:-1])
+    elif damage == "two inputs at once":
+        rows = waveforms(SEQUENCE[:-2] + [0])
+    elif damage == "input off rail":
+        rows = [row for row in rows if not 14e-9 < row[0] < 16e-9]
+        rows.insert(next(index for index, row in enumerate(rows) if row[0] > 16e-9),
+                    [15e-9, 0.6 * VDD, 0.0, 0.0, VDD, 0.0, VDD])
+    elif damage == "no rows":
+        rows = []
+    write_waves(tmp_path, rows)
+
+    path = tmp_path / "hazard_waves.txt"
+    lines = path.read_text().splitlines()
+    if damage == "header":
+        lines[0] = lines[0].replace("v(carry)", "v(cout)")
+    elif damage == "letters":
+        lines[5] = lines[5].replace("3.3", "3.3V", 1)
+    elif damage == "short line":
+        lines[5] = " ".join(lines[5].split()[:-1])
+    elif damage == "nan":
+        fields = lines[40].split()
+        fields[5] = "nan"
+        lines[40] = " ".join(fields)
+    elif damage == "time backwards":
+        lines[5], lines[6] = lines[6], lines[5]
+    path.write_text("\n".join(lines) + "\n")
+
+    result, figures = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "hazard: error" in result.stderr
+    assert message in result.stderr
+    assert not figures
+    assert not (tmp_path / "hazard_transitions.txt").exists()
+
+
+@pytest.mark.parametrize("vdd, passes", [(3.3, True), (1.8, False)])
+def test_supply_against_corner(tmp_path, vdd, passes):
+    print(f"checking a 3.3 V run against a {vdd} V corner")
+    write_waves(tmp_path, waveforms())
+    result, _ = run_post(tmp_path, vdd=vdd)
+    assert (result.returncode == 0) == passes
+    assert ("hazard: error" in result.stderr) != passes
