@@ -26,6 +26,14 @@ CURRENT_FACTOR = 2.0
 
 TIMEOUT = 120
 
+# One change of the hazard bench, 111 -> 011 as X1 falls, where CARRY must stay high
+HAZARD_FROM = "111"
+HAZARD_TO = "011"
+DRIVERS = ("ahv_inv_1", "ahv_inv_4")
+
+# Dip, time past half VDD and recovery must agree within this share
+HAZARD_TOLERANCE = 0.03
+
 
 def load_truth():
     spec = importlib.util.spec_from_file_location("truth_post", ROOT / "benches" / "truth_post.py")
@@ -158,3 +166,102 @@ def test_operating_point_matches_benches(tmp_path):
     ratio = idd_na / bench_idd
     print(f"second simulation: idd ratio operating point to swing {ratio:.4f}")
     assert 1 / CURRENT_FACTOR <= ratio <= CURRENT_FACTOR
+
+
+def hazard_deck(netlists, models):
+    includes = "\n".join(f".include {netlist}" for netlist in netlists)
+    return f"""second simulation of the {CELL} hazard
+.lib {models} tt
+{includes}
+.option gmin=1e-15
+.temp {TEMP}
+.param vdd={VDD}
+
+* Power, drivers and loads
+Vsupply VPWR 0 {{vdd}}
+Vs1 S1 0 PWL(0 {{vdd}} 5n {{vdd}} 5.1n 0)
+Vs2 S2 0 {{vdd}}
+Vs3 S3 0 {{vdd}}
+xa1 S1 D1 VPWR 0 ahv_inv_1
+xb1 D1 X1 VPWR 0 ahv_inv_4
+xa2 S2 D2 VPWR 0 ahv_inv_1
+xb2 D2 X2 VPWR 0 ahv_inv_4
+xa3 S3 D3 VPWR 0 ahv_inv_1
+xb3 D3 X3 VPWR 0 ahv_inv_4
+xdut X1 X2 X3 SUM CARRY VPWR 0 {CELL}
+xls SUM SUMB VPWR 0 ahv_inv_4
+xlc CARRY CARRYB VPWR 0 ahv_inv_4
+
+.control
+set num_threads=1
+tran 1p 15n 0 2p
+meas tran input_fall WHEN v(x1)={VDD / 2} FALL=1
+meas tran carry_least MIN v(carry) FROM=4n TO=15n
+meas tran carry_down WHEN v(carry)={VDD / 2} FALL=1
+meas tran carry_up WHEN v(carry)={VDD / 2} RISE=1
+meas tran carry_back WHEN v(carry)={0.9 * VDD} RISE=LAST
+let dip = 100 * ({VDD} - carry_least) / {VDD}
+let past_half = 1e9 * (carry_up - carry_down)
+let recovery = 1e9 * (carry_back - input_fall)
+echo "point_dip_pct = $&dip"
+echo "point_past_half_ns = $&past_half"
+echo "point_recovery_ns = $&recovery"
+.endc
+
+.end
+"""
+
+
+def hazard_row(folder):
+    path = folder / "spec" / "hazard" / CORNER / "hazard_transitions.txt"
+    assert path.is_file(), f"the hazard bench wrote no {path}"
+    lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
+    header = lines[0].split("\t")
+    for line in lines[1:]:
+        row = dict(zip(header, line.split("\t")))
+        if (row["from"], row["to"], row["output"]) == (HAZARD_FROM, HAZARD_TO, "CARRY"):
+            return row
+    raise AssertionError(f"{path} has no row for {HAZARD_FROM} -> {HAZARD_TO} on CARRY")
+
+
+def test_hazard_matches_bench(tmp_path):
+    need_tool("ngspice")
+    need_tool("signoff")
+    pdk_root = os.environ.get("PDK_ROOT")
+    assert pdk_root, "PDK_ROOT is not set"
+    models = Path(pdk_root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    assert models.is_file(), f"no model library at {models}"
+    for cell in (CELL,) + DRIVERS:
+        assert (ROOT / "build" / "gds" / f"{cell}.gds").is_file(), f"no layout of {cell}; run make first"
+
+    # Extract the layouts
+    run(["signoff", "extract", CONFIG, CELL, *DRIVERS, "--out", str(tmp_path / "extract")], ROOT)
+    netlists = [ROOT / "build" / "extracted" / f"{cell}.spice" for cell in (CELL,) + DRIVERS]
+    for netlist in netlists:
+        assert netlist.is_file(), f"signoff extract wrote no {netlist.name}"
+
+    # Simulate the one change with ngspice's own measures
+    deck = tmp_path / "hazard.sp"
+    deck.write_text(hazard_deck(netlists, models))
+    output = run(["ngspice", "-b", str(deck)], tmp_path)
+    point = {}
+    for match in re.finditer(r"^point_(\w+) = (\S+)$", output, re.MULTILINE):
+        point[match.group(1)] = float(match.group(2))
+    for name in ("dip_pct", "past_half_ns", "recovery_ns"):
+        assert name in point, f"the second simulation printed no point_{name}:\n{output}"
+    print(f"second simulation: {HAZARD_FROM} -> {HAZARD_TO} CARRY dip {point['dip_pct']:.4f} %, "
+          f"{point['past_half_ns']:.4f} ns past half, recovery {point['recovery_ns']:.4f} ns")
+
+    # Bench figures for the same change
+    run(["signoff", "sim", CONFIG, "hazard", "--corner", CORNER, "--out", str(tmp_path / "sim")], ROOT)
+    row = hazard_row(tmp_path / "sim")
+    print(f"second simulation: hazard bench dip {row['dip_pct']} %, {row['past_half_ns']} ns past half, "
+          f"recovery {row['recovery_ns']} ns")
+
+    # Figures agree
+    for name in ("dip_pct", "past_half_ns", "recovery_ns"):
+        bench = float(row[name])
+        assert bench > 0, f"the hazard bench gives {name} {bench}"
+        ratio = point[name] / bench
+        print(f"second simulation: {name} ratio second simulation to bench {ratio:.4f}")
+        assert abs(ratio - 1) <= HAZARD_TOLERANCE
