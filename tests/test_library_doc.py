@@ -19,18 +19,69 @@ def areas():
     return {f"{cell}.area_um2": round(sites * tech.SITE_WIDTH * tech.ROW_HEIGHT, 4) for cell, sites in SITES.items()}
 
 
-def write_report(folder, figures=None, **changes):
-    """Write a tiny sign-off report; return its path."""
+CORNERS = ["tt_025C_3v30", "tt_025C_1v80"]
+HAZARD_HEADER = "from\tto\tinput\toutput\tdip_pct\tpast_half_ns\trecovery_ns"
+
+
+def hazard_tables():
+    """Return each corner's hazard table rows: from, to, input, output, dip, past half, recovery."""
+    return {
+        "tt_025C_3v30": [["000", "100", "X1", "CARRY", 33.3745, 0.0, 0.2655],
+                         ["111", "011", "X1", "CARRY", 79.7472, 0.3639, 0.8245],
+                         ["111", "101", "X2", "CARRY", 3.3708, 0.0, 0.0]],
+        "tt_025C_1v80": [["000", "100", "X1", "CARRY", 38.3907, 0.0, 0.6982],
+                         ["111", "011", "X1", "CARRY", 92.0758, 1.0963, 2.1834],
+                         ["111", "101", "X2", "CARRY", 2.611, 0.0, 0.0]],
+    }
+
+
+def hazard_values(tables):
+    """Return the rows of spec/values.csv that the tables give."""
+    lines = []
+    for row, column in (("hazard_dip", 4), ("hazard_past_half", 5), ("hazard_recovery", 6)):
+        unit = "%" if column == 4 else "ns"
+        for corner, rows in tables.items():
+            lines.append(f"{row},{corner},{max(entry[column] for entry in rows):g},{unit},layout")
+    return lines
+
+
+def write_hazard(folder, tables=None, values=None):
+    """Write spec/values.csv and each corner's hazard table; return the least of each row."""
+    tables = hazard_tables() if tables is None else tables
+    values = hazard_values(tables) if values is None else values
+    spec = folder / "spec"
+    spec.mkdir(exist_ok=True)
+    (spec / "values.csv").write_text("\n".join(["row,where,value,unit,netlist",
+                                                "swing_high,tt_025C_3v30,100.0,%,layout"] + values) + "\n")
+    for corner, rows in tables.items():
+        path = spec / "hazard" / corner / "hazard_transitions.txt"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        lines = [f"# ahv_cmp32_1 hazards at {corner}, written by benches/hazard_post.py", HAZARD_HEADER]
+        lines += ["\t".join(str(field) if index < 4 else f"{field:.4f}" for index, field in enumerate(entry))
+                  for entry in rows]
+        path.write_text("\n".join(lines) + "\n")
+    least = {}
+    for row, column in (("hazard_dip", 4), ("hazard_past_half", 5), ("hazard_recovery", 6)):
+        least[f"spec.{row}"] = min(max(entry[column] for entry in rows) for rows in tables.values())
+    return least
+
+
+def write_report(folder, figures=None, hazard=None, **changes):
+    """Write a tiny sign-off report and its hazard files; return the report's path."""
     figures = areas() if figures is None else figures
+    hazard = write_hazard(folder) if hazard is None else hazard
     report = {
         "version": "9.9z",
         "name": "ahv",
         "verdict": "PASS",
         "not_run": [],
-        "figures": figures,
+        "figures": {**figures, **hazard},
         "checks": {
             "drc": {"status": "pass", "figures": {}},
             "lvs": {"status": "pass", "figures": {key: {"value": value} for key, value in figures.items()}},
+            "spec": {"status": "pass", "figures": {}, "items": [{"name": "swing_high", "status": "pass"}],
+                     "notes": [f"stretch row {row}, met: 1 (at least 0)"
+                               for row in ("hazard_dip", "hazard_past_half", "hazard_recovery")]},
         },
     }
     report.update(changes)
@@ -80,15 +131,22 @@ def test_good_report(tmp_path):
     assert "The lvs check recorded the areas and gave pass." in lines
     assert "did not pass" not in text
 
+    print("  hazard rows")
+    assert "tt_025C_3v30  79.7         0.364           0.825          111 to 011 (X1 falls) on CARRY" in lines
+    assert "tt_025C_1v80  92.1         1.096           2.183          111 to 011 (X1 falls) on CARRY" in lines
+    assert "000 to 100 (X1 rises) on CARRY  33.4          38.4" in lines
+    assert "111 to 101" not in text
+    assert "from ``signoff run signoff/ahv.toml`` (signoff 9.9z, library ahv, verdict PASS). They are stretch rows" in text
+
 
 def test_partial_run(tmp_path):
     print("a partial run is named with its checks and what did not pass")
-    report = write_report(tmp_path, verdict="PARTIAL", not_run=["spec", "goals"])
+    report = write_report(tmp_path, verdict="PARTIAL", not_run=["goals"])
     data = json.loads(report.read_text())
     data["checks"]["routed"] = {"status": "open", "figures": {}}
     report.write_text(json.dumps(data))
     text = library_doc.library_doc(report, tmp_path / "library.rst")
-    assert "``signoff run signoff/ahv.toml --only drc,lvs,routed`` (signoff 9.9z, library ahv, verdict PARTIAL)" in text
+    assert "``signoff run signoff/ahv.toml --only drc,lvs,spec,routed`` (signoff 9.9z, library ahv, verdict PARTIAL)" in text
     assert "The checks that did not pass in that run are routed (open)." in text
 
 
@@ -181,4 +239,140 @@ def test_missing_or_garbled_schematic(tmp_path):
     with pytest.raises(library_doc.LibraryDocError, match="ahv_inv_1: no schematic"):
         library_doc.library_doc(report, out, cells)
     assert run(report, out, cells) == 1
+    assert not out.exists()
+
+
+def hazard_text(folder, **changes):
+    """Write the guide from a tiny report and return its hazard section."""
+    text = library_doc.library_doc(write_report(folder, **changes), folder / "library.rst")
+    return text[text.index("CARRY hazard"):]
+
+
+@pytest.mark.parametrize("first, second", [(80.0, 60.0), (60.0, 80.0)])
+def test_hazard_worst_in_either_order(tmp_path, first, second):
+    print(f"the worst dip is found with dips of {first} and {second} in that order")
+    tables = {"tt_025C_3v30": [["111", "011", "X1", "CARRY", first, first / 200, first / 100],
+                               ["000", "100", "X1", "CARRY", second, second / 200, second / 100]]}
+    section = hazard_text(tmp_path, hazard=write_hazard(tmp_path, tables))
+    cause = "111 to 011 (X1 falls)" if first > second else "000 to 100 (X1 rises)"
+    assert f"tt_025C_3v30  80.0         0.400           0.800          {cause} on CARRY" in section.splitlines()
+
+
+def test_hazard_causes_apart(tmp_path):
+    print("figures caused by different changes name each change")
+    tables = {"tt_025C_3v30": [["111", "011", "X1", "CARRY", 80.0, 0.2, 0.8],
+                               ["000", "100", "X1", "CARRY", 60.0, 0.3, 0.9]]}
+    section = hazard_text(tmp_path, hazard=write_hazard(tmp_path, tables))
+    assert ("dip at 111 to 011 (X1 falls) on CARRY, past half at 000 to 100 (X1 rises) on CARRY, "
+            "recovery at 000 to 100 (X1 rises) on CARRY") in section
+
+
+@pytest.mark.parametrize("dip, listed", [(10.01, True), (9.99, False)])
+def test_hazard_band(tmp_path, dip, listed):
+    print(f"a change with a dip of {dip}% of VDD is listed only past the 10% band")
+    tables = {"tt_025C_3v30": [["111", "011", "X1", "CARRY", 80.0, 0.2, 0.8],
+                               ["111", "101", "X2", "CARRY", dip, 0.0, 0.1]]}
+    section = hazard_text(tmp_path, hazard=write_hazard(tmp_path, tables))
+    assert ("111 to 101 (X2 falls) on CARRY" in section) == listed
+
+
+def test_hazard_binding_rows(tmp_path):
+    print("binding hazard rows are named as such, rows neither judged nor noted fail")
+    report = write_report(tmp_path)
+    data = json.loads(report.read_text())
+    data["checks"]["spec"]["items"] += [{"name": row, "status": "pass"}
+                                        for row in ("hazard_dip", "hazard_past_half", "hazard_recovery")]
+    data["checks"]["spec"]["notes"] = []
+    report.write_text(json.dumps(data))
+    assert "They are binding rows of the specification." in library_doc.library_doc(report, tmp_path / "out.rst")
+    data["checks"]["spec"]["items"] = data["checks"]["spec"]["items"][:2]
+    report.write_text(json.dumps(data))
+    with pytest.raises(library_doc.LibraryDocError, match="neither judges nor notes"):
+        library_doc.library_doc(report, tmp_path / "out.rst")
+
+
+@pytest.mark.parametrize("shift, passes", [(0.00009, True), (0.00011, False)])
+def test_hazard_table_against_values(tmp_path, shift, passes):
+    print(f"a table {shift} away from spec/values.csv {'passes' if passes else 'fails'}")
+    tables = hazard_tables()
+    values = hazard_values(tables)
+    values[1] = f"hazard_dip,tt_025C_1v80,{92.0758 + shift:.5f},%,layout"
+    report = write_report(tmp_path, hazard=write_hazard(tmp_path, tables, values))
+    if passes:
+        library_doc.library_doc(report, tmp_path / "out.rst")
+    else:
+        with pytest.raises(library_doc.LibraryDocError, match="tt_025C_1v80: the hazard table gives dip_pct 92.0758"):
+            library_doc.library_doc(report, tmp_path / "out.rst")
+
+
+def test_hazard_report_from_another_run(tmp_path):
+    print("a report whose hazard figure is at no corner of spec/values.csv fails")
+    least = write_hazard(tmp_path)
+    least["spec.hazard_recovery"] = 0.9
+    with pytest.raises(library_doc.LibraryDocError, match="spec.hazard_recovery of 0.9 is at no corner"):
+        hazard_text(tmp_path, hazard=least)
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("no values", "no spec values"),
+    ("values header", "first line is not row,where,value,unit,netlist"),
+    ("values short line", "4 fields, expected 5"),
+    ("values letters", "'79.7472x' is not a number"),
+    ("values nan", "'nan' is not a finite number"),
+    ("values corner missing", "hazard_recovery is given at tt_025C_3v30, hazard_dip at"),
+    ("no hazard rows", "no hazard_dip row"),
+    ("no table", "tt_025C_1v80: no hazard table"),
+    ("table corner", "does not name the corner tt_025C_1v80"),
+    ("table header", "second line is not the header"),
+    ("table short line", "6 fields, expected 7"),
+    ("table nan", "'nan' is not a finite number"),
+    ("table empty", "no changes"),
+    ("report figure missing", "the report has no figure spec.hazard_past_half"),
+])
+def test_hazard_garbled_input_fails(tmp_path, damage, message):
+    print(f"a hazard input with {damage} fails")
+    report = write_report(tmp_path)
+    values = tmp_path / "spec" / "values.csv"
+    table = tmp_path / "spec" / "hazard" / "tt_025C_1v80" / "hazard_transitions.txt"
+    value_lines = values.read_text().splitlines()
+    table_lines = table.read_text().splitlines()
+    if damage == "no values":
+        values.unlink()
+    elif damage == "values header":
+        value_lines[0] = "row,corner,value,unit,netlist"
+    elif damage == "values short line":
+        value_lines[2] = value_lines[2].rsplit(",", 1)[0]
+    elif damage == "values letters":
+        value_lines[2] = value_lines[2].replace("79.7472", "79.7472x")
+    elif damage == "values nan":
+        value_lines[2] = value_lines[2].replace("79.7472", "nan")
+    elif damage == "values corner missing":
+        value_lines = value_lines[:-1]
+    elif damage == "no hazard rows":
+        value_lines = value_lines[:2]
+    elif damage == "no table":
+        table.unlink()
+    elif damage == "table corner":
+        table_lines[0] = table_lines[0].replace("tt_025C_1v80", "tt_025C_3v30")
+    elif damage == "table header":
+        table_lines[1] = table_lines[1].replace("dip_pct", "dip")
+    elif damage == "table short line":
+        table_lines[3] = table_lines[3].rsplit("\t", 1)[0]
+    elif damage == "table nan":
+        table_lines[3] = table_lines[3].replace("92.0758", "nan")
+    elif damage == "table empty":
+        table_lines = table_lines[:2]
+    elif damage == "report figure missing":
+        data = json.loads(report.read_text())
+        del data["figures"]["spec.hazard_past_half"]
+        report.write_text(json.dumps(data))
+    if values.exists():
+        values.write_text("\n".join(value_lines) + "\n")
+    if table.exists():
+        table.write_text("\n".join(table_lines) + "\n")
+
+    out = tmp_path / "library.rst"
+    with pytest.raises(library_doc.LibraryDocError, match=message):
+        library_doc.library_doc(report, out)
+    assert run(report, out) == 1
     assert not out.exists()

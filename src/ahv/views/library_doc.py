@@ -1,6 +1,7 @@
 """Library guide writer"""
 
 import argparse
+import csv
 import json
 import math
 import sys
@@ -14,6 +15,23 @@ CONFIG = "signoff/{name}.toml"
 
 # Area slack in um2, which only absorbs rounding in the report
 AREA_SLACK = 0.001
+
+# Hazard rows of the specification, with the column of the bench's table that each comes from
+HAZARD_ROWS = {
+    "hazard_dip": "dip_pct",
+    "hazard_past_half": "past_half_ns",
+    "hazard_recovery": "recovery_ns",
+}
+HAZARD_WORDS = ["dip", "past half", "recovery"]
+HAZARD_TABLE = "hazard_transitions.txt"
+HAZARD_COLUMNS = ["from", "to", "input", "output", "dip_pct", "past_half_ns", "recovery_ns"]
+VALUES_COLUMNS = ["row", "where", "value", "unit", "netlist"]
+
+# The bench's table and spec/values.csv both carry the figure to four decimals
+HAZARD_SLACK = 0.0001
+
+# An output counts as disturbed once it leaves this share of VDD around its rail
+HAZARD_BAND_PCT = 10
 
 
 class LibraryDocError(Exception):
@@ -74,15 +92,19 @@ def cell_area(report, cell, sites):
     return value
 
 
-def provenance(report, cells):
-    """Return the lines that name the run the figures come from."""
+def run_name(report):
+    """Name the sign-off run of a report: its command, version, library and verdict."""
     name = report["name"]
-    checks = report.get("checks", {})
     command = f"signoff run {CONFIG.format(name=name)}"
     if report.get("not_run"):
-        command += f" --only {','.join(checks)}"
-    lines = [f"Areas come from ``{command}`` (signoff {report['version']}, "
-             f"library {name}, verdict {report['verdict']})."]
+        command += f" --only {','.join(report.get('checks', {}))}"
+    return f"``{command}`` (signoff {report['version']}, library {name}, verdict {report['verdict']})"
+
+
+def provenance(report, cells):
+    """Return the lines that name the run the figures come from."""
+    checks = report.get("checks", {})
+    lines = [f"Areas come from {run_name(report)}."]
 
     # Checks that recorded the areas, and checks that did not pass
     keys = {f"{cell}.area_um2" for cell in cells}
@@ -99,6 +121,188 @@ def provenance(report, cells):
     lines.extend(sources)
     if failed:
         lines.append(f"The checks that did not pass in that run are {', '.join(failed)}.")
+    return lines
+
+
+# Hazard bench
+def number(text, where):
+    """Read a finite number or fail naming where it came from."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise LibraryDocError(f"{where}: '{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise LibraryDocError(f"{where}: '{text}' is not a finite number")
+    return value
+
+
+def read_values(path):
+    """Return the hazard rows of spec/values.csv as {row: {corner: value}}, corners in run order."""
+    path = Path(path)
+    if not path.is_file():
+        raise LibraryDocError(f"no spec values {path}; run signoff with the spec check")
+    with path.open(newline="") as stream:
+        lines = list(csv.reader(stream))
+    if not lines or lines[0] != VALUES_COLUMNS:
+        raise LibraryDocError(f"{path}: first line is not {','.join(VALUES_COLUMNS)}")
+    values = {row: {} for row in HAZARD_ROWS}
+    for line_number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(VALUES_COLUMNS):
+            raise LibraryDocError(f"{path} line {line_number}: {len(fields)} fields, expected {len(VALUES_COLUMNS)}")
+        row, corner, text = fields[:3]
+        if row in values:
+            if corner in values[row]:
+                raise LibraryDocError(f"{path} line {line_number}: a second value of {row} at {corner}")
+            values[row][corner] = number(text, f"{path} line {line_number}")
+    corners = list(values["hazard_dip"])
+    if not corners:
+        raise LibraryDocError(f"{path} has no hazard_dip row; run signoff with the hazard bench")
+    for row, by_corner in values.items():
+        if list(by_corner) != corners:
+            raise LibraryDocError(f"{path}: {row} is given at {', '.join(by_corner) or 'no corner'}, "
+                                  f"hazard_dip at {', '.join(corners)}")
+    return values
+
+
+def read_transitions(path, corner):
+    """Return the rows of one corner's hazard table."""
+    path = Path(path)
+    if not path.is_file():
+        raise LibraryDocError(f"{corner}: no hazard table {path}")
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].startswith("#") or f" at {corner}," not in lines[0]:
+        raise LibraryDocError(f"{path}: first line does not name the corner {corner}")
+    if len(lines) < 2 or lines[1].split("\t") != HAZARD_COLUMNS:
+        raise LibraryDocError(f"{path}: second line is not the header {' '.join(HAZARD_COLUMNS)}")
+    rows = []
+    for line_number, line in enumerate(lines[2:], start=3):
+        fields = line.split("\t")
+        if len(fields) != len(HAZARD_COLUMNS):
+            raise LibraryDocError(f"{path} line {line_number}: {len(fields)} fields, expected {len(HAZARD_COLUMNS)}")
+        row = dict(zip(HAZARD_COLUMNS, fields))
+        for column in HAZARD_COLUMNS[4:]:
+            row[column] = number(row[column], f"{path} line {line_number}")
+        rows.append(row)
+    if not rows:
+        raise LibraryDocError(f"{path}: no changes")
+    return rows
+
+
+def change(row):
+    """Name a change, for example 111 to 011 (X1 falls)."""
+    inputs = ("X1", "X2", "X3")
+    if row["input"] not in inputs or len(row["to"]) != len(inputs):
+        raise LibraryDocError(f"the hazard table has a change of {row['input']} to {row['to']}")
+    rises = row["to"][inputs.index(row["input"])] == "1"
+    return f"{row['from']} to {row['to']} ({row['input']} {'rises' if rises else 'falls'})"
+
+
+def hazard_worst(rows, column):
+    """Return the row with the greatest figure, the first one on a tie."""
+    best = rows[0]
+    for row in rows[1:]:
+        if row[column] > best[column]:
+            best = row
+    return best
+
+
+def hazard_rows(report, spec_folder):
+    """Return one row a corner with the worst figures and their change, and the changes past the band."""
+    values = read_values(Path(spec_folder) / "values.csv")
+    figures = report.get("figures", {})
+
+    # The report must come from the same run as the values
+    for row, by_corner in values.items():
+        key = f"spec.{row}"
+        if key not in figures:
+            raise LibraryDocError(f"the report has no figure {key}; run signoff with the spec check")
+        value = figures[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise LibraryDocError(f"the report's figure {key} is {value!r}, not a number")
+        if not any(abs(value - corner_value) <= HAZARD_SLACK for corner_value in by_corner.values()):
+            raise LibraryDocError(f"the report's {key} of {value:g} is at no corner of "
+                                  f"spec/values.csv; they come from different runs")
+
+    # Worst change of each figure at each corner
+    rows = []
+    disturbed = {}
+    for corner in values["hazard_dip"]:
+        transitions = read_transitions(Path(spec_folder) / "hazard" / corner / HAZARD_TABLE, corner)
+        line = [corner]
+        causes = []
+        for row, column in HAZARD_ROWS.items():
+            worst = hazard_worst(transitions, column)
+            if abs(worst[column] - values[row][corner]) > HAZARD_SLACK:
+                raise LibraryDocError(f"{corner}: the hazard table gives {column} {worst[column]:g}, "
+                                      f"spec/values.csv gives {row} {values[row][corner]:g}; "
+                                      "they come from different runs")
+            line.append(f"{worst[column]:.1f}" if column == "dip_pct" else f"{worst[column]:.3f}")
+            causes.append(f"{change(worst)} on {worst['output']}" if worst[column] > 0 else "none")
+        if len(set(causes)) == 1:
+            line.append(causes[0])
+        else:
+            line.append(", ".join(f"{words} at {cause}" for words, cause in zip(HAZARD_WORDS, causes)))
+        rows.append(line)
+        for transition in transitions:
+            if transition["dip_pct"] > HAZARD_BAND_PCT:
+                name = f"{change(transition)} on {transition['output']}"
+                disturbed.setdefault(name, {})[corner] = f"{transition['dip_pct']:.1f}"
+    return rows, disturbed
+
+
+def stretch_words(report):
+    """Say whether the hazard rows gate the run, from the spec check's items and notes."""
+    spec = report.get("checks", {}).get("spec")
+    if not isinstance(spec, dict):
+        raise LibraryDocError("the report has no spec check")
+    items = {item.get("name") for item in spec.get("items", []) if isinstance(item, dict)}
+    notes = [note for note in spec.get("notes", []) if isinstance(note, str)]
+    if all(row in items for row in HAZARD_ROWS):
+        return "They are binding rows of the specification."
+    if all(any(note.startswith(f"stretch row {row},") for note in notes) for row in HAZARD_ROWS):
+        return "They are stretch rows, printed and gating nothing, until the characteriser gives their bounds."
+    raise LibraryDocError(f"the report's spec check neither judges nor notes every row of {', '.join(HAZARD_ROWS)}")
+
+
+def hazard_section(report, spec_folder):
+    """Return the lines of the CARRY hazard section."""
+    rows, disturbed = hazard_rows(report, spec_folder)
+    corners = [row[0] for row in rows]
+    lines = [
+        "CARRY hazard",
+        "------------",
+        "",
+        "CARRY of ahv_cmp32_1 is a multiplexer that passes X1 while X1 and X2 agree and X3 while they differ. "
+        "When X1 changes and flips xor12, CARRY follows X1 until xor12 switches the multiplexer over to X3, "
+        "so CARRY can leave its rail although its settled level stays put. "
+        "SUM changes on every single-input change, so it has no level to hold.",
+        "",
+        "The hazard bench drives each input through ahv_inv_1 and then ahv_inv_4, loads SUM and CARRY with "
+        "one ahv_inv_4 each, and applies every single-input change from every state. "
+        "For each output that must hold, it measures the dip (the deepest excursion from the rail towards "
+        "the other rail, as a share of VDD), the time past half VDD, and the recovery, which runs from the "
+        "input's 50% crossing at the pin until the output is back within 10% of VDD of its rail. "
+        "The table gives the worst of each at every corner and the change that causes it.",
+        "",
+        *table(["Corner", "Dip (% VDD)", "Past half (ns)", "Recovery (ns)", "Change"], rows),
+        "",
+    ]
+    if disturbed:
+        lines += [f"These changes move an output more than {HAZARD_BAND_PCT}% of VDD from its rail "
+                  "(dip in % of VDD):", ""]
+        lines += table(["Change"] + corners,
+                       [[name] + [by_corner.get(corner, "") for corner in corners]
+                        for name, by_corner in disturbed.items()])
+        lines.append("")
+    lines += [
+        "A dip past half VDD can switch the gate that CARRY drives, so the pulse travels on. "
+        "X1 to CARRY is a positive-unate arc, so Liberty has no arc for CARRY rising after X1 falls, "
+        "and you must allow the recovery time on paths where X1 can fall while X2 and X3 are high.",
+        "",
+        f"The figures are the rows {', '.join(HAZARD_ROWS)} of ``{shown(Path(spec_folder) / 'values.csv')}`` "
+        f"and each corner's ``{HAZARD_TABLE}``, from {run_name(report)}. {stretch_words(report)}",
+        "",
+    ]
     return lines
 
 
@@ -215,6 +419,7 @@ def library_doc(report_path, out_path, schematics="cells"):
     """Return the text of the library guide."""
     report = read_report(report_path)
     cells = cell_rows(report, schematics)
+    hazard = hazard_section(report, Path(report_path).parent / "spec")
     tap_width = tech.TAP_SITES * tech.SITE_WIDTH
     lines = [
         f".. Generated by python -m ahv.views.library_doc {shown(report_path)} {shown(out_path)}, "
@@ -258,6 +463,7 @@ def library_doc(report_path, out_path, schematics="cells"):
         "",
         *provenance(report, GENERATORS),
         "",
+        *hazard,
     ]
     return "\n".join(lines)
 
