@@ -106,9 +106,10 @@ extracted netlists of the 21-site compressor, added cases R3-1 to R3-4.
        single-input change at every corner, with the library's drivers and loads. Until the
        characteriser exists the rows are stretch rows. With Liberty, either an arc covers the
        recovery or the recovery rows bind against the slowest arc from that input to that output.
-       No circuit change was made, for the reason given in the library document.
-     - ``hazard`` bench rows HAZARD_ROWS at every corner; the binding bound waits for
-       ``ahv:liberty``
+       No circuit change was made. Of the variants simulated, only a mirror majority gate in place
+       of the CARRY multiplexer removed the dip, at 8 more transistors and a slower fastest arc.
+     - ``hazard`` bench rows ``hazard_dip``, ``hazard_past_half`` and ``hazard_recovery`` at every
+       corner, and its second simulation in ``tests/test_second_simulation.py``
    * - R3-2
      - The area goals sat below what can be drawn. 31.3 um2 for ``ahv_cmp32_1`` allows 16 sites,
        against a floor of 17 (33.2112 um2), and 5.86 um2 for ``ahv_inv_1`` is three sites
@@ -136,5 +137,6 @@ extracted netlists of the 21-site compressor, added cases R3-1 to R3-4.
        NOR(a, b), so a net tagged inverted reads a = 1, b = 0 as carry 1.
      - low
      - The generator restores true polarity in front of every cell that is not self-dual.
-     - GENERATOR_TEST, and the exhaustive gate-level testbench of the routed slice
-       (``make block-check``)
+     - ``test_cell_that_is_not_self_dual_takes_true_inputs`` and
+       ``test_half_adder_block_restores_its_inputs`` in ``tests/test_block_generate.py``, and the
+       exhaustive gate-level testbench of the routed slice (``make block-check``)
