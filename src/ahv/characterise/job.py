@@ -1,0 +1,168 @@
+"""One characterisation job: a cell's input pin at one corner"""
+
+import resource
+import time
+from pathlib import Path
+
+from ahv.characterise import tables
+from ahv.characterise.function import states, transitions
+from ahv.characterise.simulate import (SimulationError, Transient, leakage_deck, measure, ramp,
+                                       read_currents, read_data, run_ngspice, transient_deck)
+
+# Screening window after the ramp (s): long enough for the slowest corner at the largest load
+SCREEN_WINDOW = 25e-9
+
+# Full-table window: this many times the settling time estimated from the screen, plus a margin
+WINDOW_FACTOR = 3.0
+WINDOW_MARGIN = 0.5e-9
+
+
+def side_key(edge, side):
+    return (edge, tuple(sorted(side.items())))
+
+
+def describe(key):
+    edge, side = key
+    return f"{edge} with " + (" ".join(f"{name}={value}" for name, value in side) or "no side input")
+
+
+def groups(model, pin):
+    """Map each output and output edge to the input edges and side states that cause it."""
+    found = {}
+    for output in model.outputs:
+        for edge in ("rise", "fall"):
+            for side, out_edge in transitions(model, pin, output, edge):
+                found.setdefault((output, out_edge), []).append(side_key(edge, side))
+    return found
+
+
+def moves_of(model, pin, key):
+    """Return the outputs that an input edge in a side state moves, with their edges."""
+    edge, side = key
+    side = dict(side)
+    start = 0 if edge == "rise" else 1
+    found = {}
+    for output in model.outputs:
+        before = model.functions[output].value({**side, pin: start})
+        after = model.functions[output].value({**side, pin: 1 - start})
+        if before != after:
+            found[output] = "rise" if after else "fall"
+    return found
+
+
+def simulate(model, corner, options, netlist, folder, name, pin, plan):
+    """Run a list of (key, slew index, load index, window) and measure each."""
+    slew_index = tables.slews(corner.name)
+    load_index = tables.loads(model.name)
+    transients = [Transient(pin, key[0], dict(key[1]), slew_index[i] * 1e-9, load_index[j], window)
+                  for key, i, j, window in plan]
+    deck = transient_deck(model, corner, options, netlist, transients, name)
+    run_ngspice(deck, folder, name, f"{model.name} {corner.name} {pin} {name}")
+    results = {}
+    for index, ((key, i, j, _window), transient) in enumerate(zip(plan, transients)):
+        what = (f"{model.name} {corner.name} {pin} {describe(key)}, "
+                f"slew {slew_index[i]} ns, load {load_index[j]} pF")
+        data = read_data(Path(folder) / f"{name}.{index}.txt", what)
+        results[(key, i, j)] = measure(data, model, transient, moves_of(model, pin, key), corner.vdd, what)
+    return results
+
+
+def estimate_settle(screened, i, j):
+    """Estimate the settling time at a point from the screened corners, bilinear in index space."""
+    last = len(tables.LOAD_SHARES) - 1
+    u, v = i / last, j / last
+    corner_values = {}
+    for a, b in ((0, 0), (0, last), (last, 0), (last, last)):
+        values = [result["settle"] for (key, x, y), outputs in screened.items() if (x, y) == (a, b)
+                  for result in outputs["outputs"].values()]
+        if not values:
+            raise SimulationError(f"no screened settling time at point {a},{b}")
+        corner_values[(a, b)] = max(values)
+    return ((1 - u) * (1 - v) * corner_values[(0, 0)] + (1 - u) * v * corner_values[(0, last)]
+            + u * (1 - v) * corner_values[(last, 0)] + u * v * corner_values[(last, last)])
+
+
+def core_seconds():
+    """Return the processor time of this process and of its finished ngspice runs."""
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return time.process_time() + children.ru_utime + children.ru_stime
+
+
+def run_pin(model, corner, options, netlist, folder, pin):
+    """Characterise one input pin: screen every side state, then the full table for the slowest."""
+    began = core_seconds()
+    wall = time.time()
+    arc_groups = groups(model, pin)
+    keys = sorted({key for members in arc_groups.values() for key in members})
+    slew_index = tables.slews(corner.name)
+    size = len(slew_index)
+
+    # Screen every side state at five points
+    plan = [(key, i, j, ramp(Transient(pin, key[0], {}, slew_index[i] * 1e-9, 0, 0))[1] + SCREEN_WINDOW)
+            for key in keys for i, j in tables.SCREEN]
+    screened = simulate(model, corner, options, netlist, folder, "screen", pin, plan)
+
+    # Keep the states that come near the slowest of each output edge
+    picks = {}
+    kept = {}
+    for (output, out_edge), members in sorted(arc_groups.items()):
+        candidates = {key: [screened[(key, i, j)]["outputs"][output]["delay"] for i, j in tables.SCREEN]
+                      for key in members}
+        picks[(output, out_edge)] = tables.slowest(candidates)
+        kept[(output, out_edge)] = tables.contenders(candidates)
+
+    # Run the full table for every kept state
+    needed = sorted({key for members in kept.values() for key in members})
+    plan = []
+    for key in needed:
+        for i in range(size):
+            for j in range(size):
+                if (i, j) in tables.SCREEN:
+                    continue
+                start, stop = ramp(Transient(pin, key[0], {}, slew_index[i] * 1e-9, 0, 0))
+                window = stop + WINDOW_FACTOR * estimate_settle(screened, i, j) + WINDOW_MARGIN
+                plan.append((key, i, j, window))
+    full = simulate(model, corner, options, netlist, folder, "table", pin, plan)
+
+    # Assemble each table from the slowest state at every point; slew and energy go with it
+    arcs = {}
+    for (output, out_edge), members in sorted(arc_groups.items()):
+        table = {"delay": [], "slew": [], "energy": [], "states": []}
+        for i in range(size):
+            rows = {name: [] for name in table}
+            for j in range(size):
+                if (i, j) in tables.SCREEN:
+                    results = {key: screened[(key, i, j)]["outputs"][output] for key in members}
+                else:
+                    results = {key: full[(key, i, j)]["outputs"][output] for key in kept[(output, out_edge)]}
+                key = tables.slowest({key: [result["delay"]] for key, result in results.items()})
+                rows["delay"].append(results[key]["delay"])
+                rows["slew"].append(results[key]["slew"])
+                rows["energy"].append(results[key]["energy"])
+                rows["states"].append(describe(key))
+            for name in table:
+                table[name].append(rows[name])
+        arcs[(output, out_edge)] = table
+
+    # Pin capacitance: charge over swing at the smallest load, the worst state and edge
+    charges = [abs(result["charge"]) for (key, i, j), result in screened.items() if j == 0]
+    capacitance = max(charges) / corner.vdd
+
+    return {"pin": pin, "arcs": arcs, "picks": {f"{o} {e}": describe(k) for (o, e), k in picks.items()},
+            "kept": {f"{o} {e}": [describe(k) for k in keys] for (o, e), keys in kept.items()},
+            "capacitance": capacitance, "transients": len(screened) + len(full),
+            "core_seconds": core_seconds() - began, "wall_seconds": time.time() - wall}
+
+
+def run_leakage(model, corner, options, netlist, folder):
+    """Return the static power (W) from all sources in every input state."""
+    all_states = states(model.inputs)
+    deck = leakage_deck(model, corner, options, netlist, all_states, "leakage")
+    what = f"{model.name} {corner.name} leakage"
+    log = run_ngspice(deck, folder, "leakage", what)
+    found = []
+    for state, currents in zip(all_states, read_currents(log, model, all_states, what)):
+        power = -currents["vvpwr"] * corner.vdd
+        power -= sum(currents[f"v{pin.lower()}"] * (corner.vdd if state[pin] else 0) for pin in model.inputs)
+        found.append((state, power))
+    return found
