@@ -3,15 +3,16 @@
 PYTHON ?= .venv/bin/python
 CELLS = ahv_inv_1 ahv_inv_4 ahv_cmp32_1 ahv_tap_1 ahv_fill_1
 SITE = ahv_site
+TYPICAL = tt_025C_3v30
 
 VENV = .venv/.installed
 SOURCES = $(shell find src/ahv -type f -not -path '*/__pycache__/*')
 GDS_DONE = build/gds/.built
 LEF = $(CELLS:%=build/lef/%.lef) build/lef/$(SITE).lef
 
-.PHONY: all views test check clean block block-check
+.PHONY: all views lib test check clean block block-check
 
-all: $(GDS_DONE) $(LEF)
+all: $(GDS_DONE) $(LEF) build/verilog/.built
 
 # Virtual environment
 $(VENV): pyproject.toml
@@ -34,11 +35,30 @@ build/lef/$(SITE).lef: src/ahv/views/site.py src/ahv/views/lef.py src/ahv/tech.p
 build/lef/%.lef: $(GDS_DONE) verilog/%.v src/ahv/views/lef.py | $(VENV)
 	$(PYTHON) -m ahv.views.lef build/gds build/lef $*
 
+# Extracted netlists, the ones that the sign-off simulates
+build/extracted/.built: $(GDS_DONE) $(CELLS:%=cells/%.spice) signoff/ahv.toml
+	signoff extract signoff/ahv.toml $(CELLS)
+	touch $@
+
+# Liberty at every corner; area comes from the committed LEF and functions from the models
+lib: build/lib/.built
+
+build/lib/.built: build/extracted/.built $(CELLS:%=verilog/%.v) $(CELLS:%=lef/%.lef) signoff/ahv.limits.toml | $(VENV)
+	$(PYTHON) -m ahv.characterise signoff/ahv.toml build/lib
+	touch $@
+
+# Verilog models with delays from the typical Liberty
+build/verilog/.built: build/lib/.built $(CELLS:%=verilog/%.v) | $(VENV)
+	$(PYTHON) -m ahv.views.verilog build/lib/ahv__$(TYPICAL).lib verilog build/verilog $(CELLS)
+	touch $@
+
 # Committed views
 views: all
-	mkdir -p lef
+	mkdir -p lef lib
 	cp $(LEF) lef/
-	@echo "copied $(words $(LEF)) LEF files into lef/"
+	cp build/lib/*.lib lib/
+	cp $(CELLS:%=build/verilog/%.v) verilog/
+	@echo "copied $(words $(LEF)) LEF files, the Liberty files and $(words $(CELLS)) Verilog models"
 
 test: | $(VENV)
 	$(PYTHON) -m pytest

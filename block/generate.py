@@ -8,7 +8,7 @@ from collections import namedtuple
 from pathlib import Path
 
 from ahv.block.drive_rule import DriveError, read_schematic
-from ahv.block.model import ModelError, read_function, self_dual
+from ahv.model import ModelError, read_function, self_dual
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = "block/generate.py"

@@ -1,4 +1,5 @@
 // 3-2 compressor model
+`timescale 1ns/1ps
 module ahv_cmp32_1 (X1, X2, X3, SUM, CARRY, VPWR, VGND);
     input X1;
     input X2;
@@ -11,4 +12,15 @@ module ahv_cmp32_1 (X1, X2, X3, SUM, CARRY, VPWR, VGND);
     // Equations (4) and (5) of "Low Power High Speed 3-2 Compressor"
     assign SUM = X1 ^ X2 ^ X3;
     assign CARRY = (X1 & X2) | (X1 & X3) | (X2 & X3);
+
+
+    // Path delays in ns from ahv__tt_025C_3v30.lib, table entry 2,2; written by python -m ahv.views.verilog
+    specify
+        (X1 => SUM) = (0.4037, 0.4204);
+        (X2 => SUM) = (0.3914, 0.4603);
+        (X3 => SUM) = (0.1418, 0.1214);
+        (X1 => CARRY) = (0.3116, 0.2758);
+        (X2 => CARRY) = (0.3653, 0.3191);
+        (X3 => CARRY) = (0.0372, 0.0447);
+    endspecify
 endmodule

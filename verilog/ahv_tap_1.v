@@ -1,4 +1,5 @@
 // Well tap model
+`timescale 1ns/1ps
 module ahv_tap_1 (VPWR, VGND);
     inout VPWR;
     inout VGND;

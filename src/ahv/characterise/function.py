@@ -1,14 +1,13 @@
-"""Cell functions from the Verilog models"""
+"""Liberty functions and timing senses"""
 
 import re
 from collections import namedtuple
 from itertools import product
 from pathlib import Path
 
-Model = namedtuple("Model", "name inputs outputs supplies functions")
+from ahv.model import TOKEN, ModelError, read_function
 
-SUPPLIES = ("VPWR", "VGND")
-TOKEN = re.compile(r"\s*(?:(?P<name>[A-Za-z_]\w*)|(?P<op>[!~&|^()]))")
+Model = namedtuple("Model", "name inputs outputs function liberty")
 
 
 class FunctionError(ValueError):
@@ -24,7 +23,10 @@ def tokens(text):
         match = TOKEN.match(text, position)
         if match is None:
             raise FunctionError(f"can't read {text[position:]!r} in {text!r}")
-        found.append(match.group("name") or ("!" if match.group("op") == "~" else match.group("op")))
+        if match.group("constant"):
+            raise FunctionError(f"constant {match.group('constant')} in {text!r}; write the function without it")
+        operator = match.group("operator")
+        found.append(match.group("name") or ("!" if operator == "~" else operator))
         position = match.end()
     return found
 
@@ -86,19 +88,6 @@ class Expression:
         walk(self.tree)
         return found
 
-    def value(self, bits):
-        def walk(node):
-            kind = node[0]
-            if kind == "name":
-                if node[1] not in bits:
-                    raise FunctionError(f"no value for {node[1]} in {self.text!r}")
-                return bool(bits[node[1]])
-            if kind == "!":
-                return not walk(node[1])
-            left, right = walk(node[1]), walk(node[2])
-            return {"&": left and right, "|": left or right, "^": left != right}[kind]
-        return int(walk(self.tree))
-
     def liberty(self):
         """Return the expression in Liberty function syntax."""
         def walk(node, outer):
@@ -113,38 +102,25 @@ class Expression:
 
 
 def read_model(path, cell):
-    """Read a cell's Verilog model: its inputs, outputs and assign statements."""
-    path = Path(path)
-    if not path.is_file():
-        raise FunctionError(f"{cell}: no Verilog model {path}")
-    text = re.sub(r"//.*", "", path.read_text())
-    text = re.sub(r"specify.*?endspecify", "", text, flags=re.S)
-    header = re.search(rf"\bmodule\s+{re.escape(cell)}\s*\(([^)]*)\)\s*;", text)
-    if header is None:
-        raise FunctionError(f"{cell}: {path} has no module {cell}")
-    ports = [port.strip() for port in header.group(1).split(",") if port.strip()]
-    directions = dict()
-    for kind, names in re.findall(r"\b(input|output|inout)\s+([^;]+);", text):
-        for name in names.split(","):
-            directions[name.strip()] = kind
-    missing = [port for port in ports if port not in directions]
-    if missing:
-        raise FunctionError(f"{cell}: no direction for {' '.join(missing)} in {path}")
-    inputs = [port for port in ports if directions[port] == "input"]
-    outputs = [port for port in ports if directions[port] == "output"]
-    supplies = [port for port in ports if directions[port] == "inout"]
-    functions = {}
-    for output, expression in re.findall(r"\bassign\s+(\w+)\s*=\s*([^;]+);", text):
-        if output not in outputs:
-            raise FunctionError(f"{cell}: assign to {output}, which is no output")
-        functions[output] = Expression(expression)
-        unknown = [name for name in functions[output].names() if name not in inputs]
-        if unknown:
-            raise FunctionError(f"{cell}: {output} reads {' '.join(unknown)}, which are no inputs")
-    without = [output for output in outputs if output not in functions]
-    if without:
-        raise FunctionError(f"{cell}: no assign for {' '.join(without)}")
-    return Model(cell, inputs, outputs, supplies, functions)
+    """Read a cell's Verilog model: its truth table and each output's function in Liberty syntax."""
+    try:
+        function = read_function(Path(path), cell)
+    except ModelError as error:
+        raise FunctionError(str(error)) from error
+    liberty = {}
+    for output, text in function.expressions.items():
+        expression = Expression(text)
+        wires = [name for name in expression.names() if name not in function.inputs]
+        if wires:
+            raise FunctionError(f"{cell}: {output} reads {' '.join(wires)}, which Liberty can't name")
+        liberty[output] = expression.liberty()
+    return Model(cell, function.inputs, function.outputs, function, liberty)
+
+
+def value(model, output, state):
+    """Return an output's value in an input state."""
+    vector = tuple(state[name] for name in model.inputs)
+    return model.function.table[vector][model.outputs.index(output)]
 
 
 def states(inputs):
@@ -158,8 +134,8 @@ def sense(model, pin, output):
     for state in states(model.inputs):
         if state[pin]:
             continue
-        before = model.functions[output].value(state)
-        after = model.functions[output].value({**state, pin: 1})
+        before = value(model, output, state)
+        after = value(model, output, {**state, pin: 1})
         rises |= after > before
         falls |= after < before
     if rises and falls:
@@ -180,8 +156,8 @@ def transitions(model, pin, output, edge):
     found = []
     others = [name for name in model.inputs if name != pin]
     for side in states(others):
-        before = model.functions[output].value({**side, pin: start})
-        after = model.functions[output].value({**side, pin: 1 - start})
+        before = value(model, output, {**side, pin: start})
+        after = value(model, output, {**side, pin: 1 - start})
         if before != after:
             found.append((side, "rise" if after else "fall"))
     return found

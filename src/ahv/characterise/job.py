@@ -5,7 +5,7 @@ import time
 from pathlib import Path
 
 from ahv.characterise import tables
-from ahv.characterise.function import states, transitions
+from ahv.characterise.function import states, transitions, value
 from ahv.characterise.simulate import (SimulationError, Transient, leakage_deck, measure, ramp,
                                        read_currents, read_data, run_ngspice, transient_deck)
 
@@ -43,8 +43,8 @@ def moves_of(model, pin, key):
     start = 0 if edge == "rise" else 1
     found = {}
     for output in model.outputs:
-        before = model.functions[output].value({**side, pin: start})
-        after = model.functions[output].value({**side, pin: 1 - start})
+        before = value(model, output, {**side, pin: start})
+        after = value(model, output, {**side, pin: 1 - start})
         if before != after:
             found[output] = "rise" if after else "fall"
     return found

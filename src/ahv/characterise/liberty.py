@@ -113,7 +113,7 @@ def cell_group(model, corner, area, pins, leakage):
     for output in model.outputs:
         group = Group("pin", [EscapedString(output)], attributes=[
             Attribute("direction", "output"),
-            Attribute("function", EscapedString(model.functions[output].liberty())),
+            Attribute("function", EscapedString(model.liberty[output])),
             Attribute("max_capacitance", number(loads[-1])),
             Attribute("related_power_pin", EscapedString("VPWR")),
             Attribute("related_ground_pin", EscapedString("VGND"))])

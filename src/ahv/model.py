@@ -10,7 +10,7 @@ from ahv.views.lef import LefError, read_directions
 NAME = r"[A-Za-z_]\w*"
 TOKEN = re.compile(r"\s*(?:(?P<name>[A-Za-z_]\w*)|(?P<constant>1'b[01]|[01])\b|(?P<operator>[()&|^~!]))")
 
-Function = namedtuple("Function", "inputs outputs table")
+Function = namedtuple("Function", "inputs outputs table expressions")
 
 
 class ModelError(Exception):
@@ -81,7 +81,7 @@ def read_function(path, cell):
             for target in ready:
                 values[target] = eval(pending.pop(target), {"__builtins__": {}}, values) & 1
         table[vector] = tuple(values[port] for port in outputs)
-    return Function(inputs, outputs, table)
+    return Function(inputs, outputs, table, {port: assigns[port].strip() for port in outputs})
 
 
 def self_dual(function):

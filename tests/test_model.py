@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from ahv.block import model
+from ahv import model
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "block"

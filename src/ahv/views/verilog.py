@@ -1,0 +1,113 @@
+"""Verilog models with specify delays"""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+
+COMMAND = "python -m ahv.views.verilog"
+
+# Table entry of every specify delay: the third input slew and the third output load
+SLEW_INDEX = 2
+LOAD_INDEX = 2
+TIMESCALE = "`timescale 1ns/1ps"
+
+
+class VerilogError(ValueError):
+    """A model or Liberty file that can't give the delays."""
+
+
+def read_library(path):
+    path = Path(path)
+    if not path.is_file():
+        raise VerilogError(f"no Liberty file {path}")
+    try:
+        return parse_liberty(path.read_text())
+    except Exception as error:
+        raise VerilogError(f"{path}: can't read the Liberty: {error}") from None
+
+
+def entry(timing, kind, where):
+    """Return the delay (ns) of one table at the stated entry."""
+    groups = timing.get_groups(kind)
+    if len(groups) != 1:
+        raise VerilogError(f"{where}: {len(groups)} {kind} tables, expected one")
+    values = groups[0].get_array("values")
+    if values.ndim != 2 or values.shape[0] <= SLEW_INDEX or values.shape[1] <= LOAD_INDEX:
+        raise VerilogError(f"{where}: {kind} table of shape {values.shape} has no entry "
+                           f"{SLEW_INDEX},{LOAD_INDEX}")
+    return float(values[SLEW_INDEX][LOAD_INDEX])
+
+
+def delays(library, cell):
+    """Return (input, output, rise, fall) of every arc of a cell."""
+    groups = [group for group in library.get_groups("cell") if str(group.args[0]).strip('"') == cell]
+    if len(groups) != 1:
+        raise VerilogError(f"the Liberty holds {len(groups)} cells {cell}, expected one")
+    found = []
+    for pin in groups[0].get_groups("pin"):
+        output = str(pin.args[0]).strip('"')
+        for timing in pin.get_groups("timing"):
+            related = str(timing["related_pin"]).strip('"')
+            where = f"{cell} {related} to {output}"
+            found.append((related, output, entry(timing, "cell_rise", where), entry(timing, "cell_fall", where)))
+    return found
+
+
+def with_specify(text, cell, arcs, source):
+    """Return a model's text with its specify block written anew."""
+    text = re.sub(r"\n[ \t]*// Path delays[^\n]*\n[ \t]*specify.*?endspecify[ \t]*\n", "\n", text, flags=re.S)
+    text = re.sub(rf"^{re.escape(TIMESCALE)}\n", "", text, flags=re.M)
+    if re.search(r"\bspecify\b", text):
+        raise VerilogError(f"{cell}: a specify block that this writer did not write")
+    lines = text.splitlines()
+    if lines and lines[0].startswith("//"):
+        lines.insert(1, TIMESCALE)
+    else:
+        lines.insert(0, TIMESCALE)
+    if arcs:
+        try:
+            end = max(index for index, line in enumerate(lines) if line.strip() == "endmodule")
+        except ValueError:
+            raise VerilogError(f"{cell}: no endmodule") from None
+        block = ["", f"    // Path delays in ns from {source}, table entry {SLEW_INDEX},{LOAD_INDEX}; "
+                     f"written by {COMMAND}", "    specify"]
+        block += [f"        ({related} => {output}) = ({rise:.4f}, {fall:.4f});"
+                  for related, output, rise, fall in arcs]
+        block.append("    endspecify")
+        lines[end:end] = block
+    return "\n".join(lines) + "\n"
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog=COMMAND, description=__doc__)
+    parser.add_argument("liberty", help="the typical corner's Liberty file")
+    parser.add_argument("models", help="folder of the Verilog models")
+    parser.add_argument("out", help="folder to write the models with delays")
+    parser.add_argument("cells", nargs="+")
+    options = parser.parse_args(arguments)
+    try:
+        library = read_library(options.liberty)
+        Path(options.out).mkdir(parents=True, exist_ok=True)
+        for cell in options.cells:
+            path = Path(options.models) / f"{cell}.v"
+            if not path.is_file():
+                raise VerilogError(f"{cell}: no Verilog model {path}")
+            text = path.read_text()
+            has_output = re.search(r"^\s*output\b", text, re.M)
+            arcs = delays(library, cell) if has_output else []
+            if has_output and not arcs:
+                raise VerilogError(f"{cell}: the Liberty has no arc for a cell with outputs")
+            source = f"{Path(options.liberty).name}"
+            (Path(options.out) / f"{cell}.v").write_text(with_specify(text, cell, arcs, source))
+            print(f"verilog: wrote {Path(options.out) / (cell + '.v')} with {len(arcs)} path delays")
+    except VerilogError as error:
+        print(f"verilog: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
