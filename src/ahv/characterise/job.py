@@ -88,6 +88,36 @@ def core_seconds():
     return time.process_time() + children.ru_utime + children.ru_stime
 
 
+def supplied_loads(screened, key, loads, vdd):
+    """Count the rising loads that VPWR charges in a side state, from its charge against load.
+
+    Between the smallest and the largest load, VPWR's charge grows by C V for each rising load
+    that it charges, and stays flat where an input charges the load through a pass gate.
+    """
+    last = len(loads) - 1
+    counts = []
+    for i in (0, last):
+        growth = screened[(key, i, last)]["supply_charge"] - screened[(key, i, 0)]["supply_charge"]
+        counts.append(growth / ((loads[last] - loads[0]) * 1e-12 * vdd))
+    rising = sum(1 for result in screened[(key, 0, 0)]["outputs"].values() if result["edge"] == "rise")
+    count = round(counts[0])
+    if any(abs(value - count) > 0.3 for value in counts) or not 0 <= count <= rising:
+        raise SimulationError(f"{describe(key)}: VPWR's charge grows by {counts[0]:.2f} and {counts[1]:.2f} "
+                              f"C V with the load, so it can't be told which of {rising} rising loads it charges")
+    if 0 < count < rising:
+        raise SimulationError(f"{describe(key)}: VPWR charges {count} of {rising} rising loads, which the "
+                              f"energy tables can't split")
+    return count
+
+
+def energy(result, output, supplied, load, vdd):
+    """Return the energy of an output edge: VPWR's beyond static, less C V2 of a load that VPWR charged."""
+    value = result["supply_energy"]
+    if supplied and result["outputs"][output]["edge"] == "rise":
+        value -= load * 1e-12 * vdd * vdd
+    return value
+
+
 def run_pin(model, corner, options, netlist, folder, pin):
     """Characterise one input pin: screen every side state, then the full table for the slowest."""
     began = core_seconds()
@@ -124,6 +154,10 @@ def run_pin(model, corner, options, netlist, folder, pin):
                 plan.append((key, i, j, window))
     full = simulate(model, corner, options, netlist, folder, "table", pin, plan)
 
+    # Tell which loads VPWR charges in each state
+    load_index = tables.loads(model.name)
+    supplied = {key: supplied_loads(screened, key, load_index, corner.vdd) for key in keys}
+
     # Assemble each table from the slowest state at every point; slew and energy go with it
     arcs = {}
     for (output, out_edge), members in sorted(arc_groups.items()):
@@ -132,13 +166,13 @@ def run_pin(model, corner, options, netlist, folder, pin):
             rows = {name: [] for name in table}
             for j in range(size):
                 if (i, j) in tables.SCREEN:
-                    results = {key: screened[(key, i, j)]["outputs"][output] for key in members}
+                    results = {key: screened[(key, i, j)] for key in members}
                 else:
-                    results = {key: full[(key, i, j)]["outputs"][output] for key in kept[(output, out_edge)]}
-                key = tables.slowest({key: [result["delay"]] for key, result in results.items()})
-                rows["delay"].append(results[key]["delay"])
-                rows["slew"].append(results[key]["slew"])
-                rows["energy"].append(results[key]["energy"])
+                    results = {key: full[(key, i, j)] for key in kept[(output, out_edge)]}
+                key = tables.slowest({key: [result["outputs"][output]["delay"]] for key, result in results.items()})
+                rows["delay"].append(results[key]["outputs"][output]["delay"])
+                rows["slew"].append(results[key]["outputs"][output]["slew"])
+                rows["energy"].append(energy(results[key], output, supplied[key], load_index[j], corner.vdd))
                 rows["states"].append(describe(key))
             for name in table:
                 table[name].append(rows[name])

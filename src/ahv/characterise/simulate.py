@@ -186,10 +186,10 @@ def read_currents(log, model, states, what):
 
 
 def measure(data, model, transient, moves, vdd, what):
-    """Measure one transient: each moving output's delay, slew and energy, and the pin's charge.
+    """Measure one transient: each moving output's delay and slew, the pin's charge and VPWR's share.
 
-    moves maps each output that must switch to its edge. Energy is what VPWR gives beyond its
-    static power, less the load's CV2 where VPWR, not the switching input, charges the load.
+    moves maps each output that must switch to its edge. The energy and charge of VPWR are
+    taken beyond its static current; the job decides whether VPWR charged a rising load.
     """
     try:
         times = data["time"]
@@ -204,9 +204,10 @@ def measure(data, model, transient, moves, vdd, what):
         raise SimulationError(f"{what}: no column {error}") from None
     start, stop = ramp(transient)
     static = -supply[0] * vdd
-    drawn = -vdd * integral(times, supply, start, times[-1]) - static * (times[-1] - start)
+    supply_charge = -integral(times, supply, start, times[-1]) - static / vdd * (times[-1] - start)
     charge = -integral(times, pin_current, start, times[-1])
-    found = {"charge": charge, "outputs": {}}
+    found = {"charge": charge, "supply_charge": supply_charge, "supply_energy": supply_charge * vdd,
+             "outputs": {}}
     for output, edge in moves.items():
         response = data.get(f"v({output.lower()})")
         if response is None:
@@ -216,11 +217,7 @@ def measure(data, model, transient, moves, vdd, what):
             transition = slew(times, response, vdd, edge)
         except MeasureError as error:
             raise SimulationError(f"{what}, {output} {edge}: {error}") from None
-        energy = drawn
-        load_charge = transient.load * 1e-12 * vdd
-        if edge == "rise" and (transient.edge == "fall" or charge < 0.5 * load_charge):
-            energy -= load_charge * vdd
         end = crossing(times, stimulus, 0.5 * vdd, transient.edge) + value + transition
-        found["outputs"][output] = {"delay": value, "slew": transition, "energy": energy,
+        found["outputs"][output] = {"delay": value, "slew": transition, "edge": edge,
                                     "settle": end - start}
     return found
