@@ -8,6 +8,7 @@ from itertools import product
 from pathlib import Path
 
 import truth_post
+from ahv.characterise.liberty import LibertyError, capacitance, find_timing, lookup, read_library
 
 CELL = "ahv_cmp32_1"
 WAVES_FILE = "hazard_waves.txt"
@@ -26,6 +27,13 @@ INPUT_TOLERANCE = 0.01
 
 # The supply comes from an ideal source
 SUPPLY_TOLERANCE = 0.01
+
+
+# Liberty that times the cell at each corner, and the load of the bench
+LIBERTY = "lib/ahv__{corner}.lib"
+LOAD = ("ahv_inv_4", "A")
+SLEW_LOW = 0.2
+SLEW_HIGH = 0.8
 
 
 class HazardError(Exception):
@@ -200,6 +208,64 @@ def measure(waves, table, nominal_vdd=None):
     return records
 
 
+def half_return(times, values, rail, supply, moment, end):
+    """Time after moment at which an output that left its rail last comes back across half VDD."""
+    last = bisect_right(times, end) - 1
+    first = bisect_left(times, moment)
+    back = 0.0
+    for index in range(max(first, 1), last + 1):
+        before = abs(values[index - 1] / supply - rail) > HALF
+        after = abs(values[index] / supply - rail) > HALF
+        if before and not after:
+            back = crossing(times, values, index - 1, HALF * supply) - moment
+    return back
+
+
+def pin_slew(times, values, supply, moment, rises):
+    """20-80% time of the pin's edge that crosses half VDD at moment."""
+    early, late = (SLEW_LOW, SLEW_HIGH) if rises else (SLEW_HIGH, SLEW_LOW)
+    middle = bisect_left(times, moment)
+
+    def meets(index, level):
+        return (values[index] - level * supply) * (values[index + 1] - level * supply) <= 0
+
+    start = next((index for index in range(middle - 1, -1, -1) if meets(index, early)), None)
+    end = next((index for index in range(middle - 1, len(times) - 1) if meets(index, late)), None)
+    if start is None or end is None:
+        raise HazardError(f"the pin's edge at {moment * 1e9:.4f} ns does not span 20% to 80% of VDD")
+    return crossing(times, values, end, late * supply) - crossing(times, values, start, early * supply)
+
+
+def timing_margins(waves, table, library, nominal_vdd=None):
+    """Slowest Liberty arc from the changing pin to each held output, less the output's return to half VDD.
+
+    The arc is taken at the pin's own slew and at the load pin's capacitance, both from this run.
+    """
+    supply = supply_of(waves, nominal_vdd)
+    times = waves["time"]
+    changes = input_changes(waves, supply)
+    bounds = [times[0]] + [(changes[index][0] + changes[index + 1][0]) / 2
+                           for index in range(len(changes) - 1)] + [times[-1]]
+    load = capacitance(library, *LOAD)
+    margins = {}
+    for index, (moment, port, rises) in enumerate(changes):
+        before = decode_inputs(waves, supply, bounds[index])
+        after = after_change(before, port)
+        slew = pin_slew(times, waves[f"v({port.lower()})"], supply, moment, rises) * 1e9
+        for output in OUTPUTS:
+            rail = table[before][output]
+            if table[after][output] != rail:
+                continue
+            back = half_return(times, waves[f"v({output.lower()})"], rail, supply, moment, bounds[index + 1]) * 1e9
+            arc = find_timing(library, CELL, output, port)
+            slowest = max(lookup(arc, "cell_rise", slew, load), lookup(arc, "cell_fall", slew, load))
+            key = (before, port, output)
+            margin = (slowest - back, slowest, back, slew)
+            if key not in margins or margin[0] < margins[key][0]:
+                margins[key] = margin
+    return margins
+
+
 def ordered(records):
     return sorted(records, key=lambda key: (key[0], INPUTS.index(key[1]), OUTPUTS.index(key[2])))
 
@@ -292,6 +358,22 @@ def main(argv):
     out.write_text("\n".join(table_lines(records, corner)) + "\n")
     print(f"hazard: wrote {out}")
     print("\n".join(report(records)))
+
+    # Time the held outputs against the Liberty of this corner
+    path = Path(LIBERTY.format(corner=corner))
+    try:
+        library = read_library(path)
+        margins = timing_margins(waves, table, library, float(nominal_vdd) if nominal_vdd else None)
+    except (HazardError, LibertyError) as error:
+        print(f"hazard: error: {error}", file=sys.stderr)
+        return 1
+    for key in ordered(margins):
+        margin, slowest, back, slew = margins[key]
+        print(f"hazard: {describe(key)}: back across half VDD {back:.4f} ns after the input, slowest arc "
+              f"{slowest:.4f} ns at a pin slew of {slew:.4f} ns, margin {margin:.4f} ns")
+    key = min(ordered(margins), key=lambda item: margins[item][0])
+    print(f"hazard: least timing margin at {describe(key)}, from {path}")
+    print(f"timing_margin_ns = {margins[key][0]:.4f}")
     return 0
 
 

@@ -199,3 +199,47 @@ def test_missing_liberty_fails(tmp_path):
                              str(tmp_path), "ahv_inv_1"], cwd=ROOT, capture_output=True, text=True)
     print(result.stderr)
     assert result.returncode != 0 and "no Liberty file" in result.stderr
+
+
+# Table look-up
+
+def test_lookup_on_and_between_grid_points():
+    from ahv.characterise.liberty import LibertyError, find_timing, lookup, read_library
+    library = read_library(LIBRARY / "ahv__tt_025C_3v30.lib")
+    arc = find_timing(library, "ahv_cmp32_1", "CARRY", "X1")
+    slews = tables.slews("tt_025C_3v30")
+    loads = tables.loads("ahv_cmp32_1")
+    corner = [table_entry("tt_025C_3v30", "ahv_cmp32_1", "CARRY", "X1", "cell_fall", i, j)
+              for i in (2, 3) for j in (4, 5)]
+    print("checking a grid point and the middle of its cell, worked as the mean of four entries")
+    assert lookup(arc, "cell_fall", slews[2], loads[4]) == pytest.approx(corner[0])
+    middle = lookup(arc, "cell_fall", (slews[2] + slews[3]) / 2, (loads[4] + loads[5]) / 2)
+    assert middle == pytest.approx(sum(corner) / 4)
+    print("checking a slew past the table's last index")
+    with pytest.raises(LibertyError, match="outside the table"):
+        lookup(arc, "cell_fall", slews[-1] * 1.01, loads[0])
+
+
+def test_interpolated_delay_in_a_fresh_run(tmp_path):
+    """Hold the library guide's typical delay, interpolated between grid points, against ngspice."""
+    from ahv.characterise.liberty import find_timing, lookup, read_library
+    from ahv.views import library_doc
+    corner = CORNERS[library_doc.TIMING_CORNER]
+    slew, load = library_doc.TIMING_SLEW, library_doc.TIMING_LOAD
+    arc = find_timing(read_library(LIBRARY / f"ahv__{corner.name}.lib"), "ahv_inv_4", "Y", "A")
+    expected = lookup(arc, "cell_fall", slew, load)
+    assert load not in tables.loads("ahv_inv_4"), "the stated load is a grid point of ahv_inv_4"
+    ramp = slew / 0.6
+    deck = ["ahv_inv_4 typical delay, second simulation"] + header(corner, spice_options(CONFIG))
+    deck += [f".include {extracted('ahv_inv_4')}",
+             "xdut a y vpwr 0 ahv_inv_4",
+             f"vpwr vpwr 0 {corner.vdd}",
+             f"va a 0 pwl(0 0 0.2n 0 {0.2 + ramp}n {corner.vdd})",
+             f"cy y 0 {load}p",
+             ".control", "set num_threads=1", "tran 1p 4n",
+             f"meas tran fall trig v(a) val={0.5 * corner.vdd} rise=1 targ v(y) val={0.5 * corner.vdd} fall=1",
+             "print fall", ".endc", ".end", ""]
+    log = run_ngspice("\n".join(deck), tmp_path, "typical", "second simulation")
+    found = float(re.search(r"^fall\s*=\s*(\S+)", log, re.M).group(1)) * 1e9
+    print(f"checking A to Y fall at {slew} ns and {load} pF: guide {expected:.4f} ns, fresh run {found:.4f} ns")
+    assert found == pytest.approx(expected, rel=0.05)

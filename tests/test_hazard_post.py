@@ -101,8 +101,8 @@ def write_waves(folder, rows, header=HEADER):
     (folder / "hazard_waves.txt").write_text("\n".join(lines) + "\n")
 
 
-def run_post(folder, vdd=None):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_CORNER="tt_test")
+def run_post(folder, vdd=None, corner="tt_025C_3v30"):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_CORNER=corner)
     environment.pop("SIGNOFF_VDD", None)
     if vdd is not None:
         environment["SIGNOFF_VDD"] = str(vdd)
@@ -125,7 +125,7 @@ def figures_of(folder, rows):
 
 def table_of(folder):
     lines = (folder / "hazard_transitions.txt").read_text().splitlines()
-    assert lines[0] == "# ahv_cmp32_1 hazards at tt_test, written by benches/hazard_post.py"
+    assert lines[0] == "# ahv_cmp32_1 hazards at tt_025C_3v30, written by benches/hazard_post.py"
     header = lines[1].split("\t")
     rows = [dict(zip(header, line.split("\t"))) for line in lines[2:]]
     return {(row["from"], row["to"], row["output"]): row for row in rows}
@@ -284,3 +284,34 @@ def test_supply_against_corner(tmp_path, vdd, passes):
     result, _ = run_post(tmp_path, vdd=vdd)
     assert (result.returncode == 0) == passes
     assert ("hazard: error" in result.stderr) != passes
+
+
+# Timing of the held outputs against the Liberty
+
+def slowest_arc(corner, port, output, slew):
+    from ahv.characterise.liberty import capacitance, find_timing, lookup, read_library
+    library = read_library(SCRIPT.parents[1] / "lib" / f"ahv__{corner}.lib")
+    load = capacitance(library, "ahv_inv_4", "A")
+    arc = find_timing(library, "ahv_cmp32_1", output, port)
+    return max(lookup(arc, "cell_rise", slew, load), lookup(arc, "cell_fall", slew, load))
+
+
+@pytest.mark.parametrize("depth", [0.49, 0.7])
+def test_timing_margin_of_a_dip(tmp_path, depth):
+    step = step_of(7, 3)
+    print(f"checking the margin of a {depth:.0%} dip on CARRY at 111 -> 011 against the tt_025C_3v30 Liberty")
+    _, figures = figures_of(tmp_path, waveforms(dips={(step, "carry"): depth}))
+    back = 0.4 + 0.4 * (1 - 0.5 / depth) if depth > 0.5 else 0.0
+    expected = slowest_arc("tt_025C_3v30", "X1", "CARRY", 0.6 * EDGE) - back
+    # Every other held output is CARRY, which never leaves its rail in these waveforms
+    margins = [slowest_arc("tt_025C_3v30", port, "CARRY", 0.6 * EDGE) for port in ("X1", "X2", "X3")]
+    assert figures["timing_margin_ns"] == pytest.approx(min(expected, min(margins)), abs=1e-3)
+
+
+def test_missing_liberty_fails(tmp_path):
+    print("checking a corner with no Liberty file")
+    write_waves(tmp_path, waveforms())
+    result, figures = run_post(tmp_path, corner="nokit_corner")
+    print(result.stderr)
+    assert result.returncode != 0 and "no Liberty file" in result.stderr
+    assert "timing_margin_ns" not in figures

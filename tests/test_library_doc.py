@@ -20,6 +20,7 @@ def areas():
 
 
 CORNERS = ["tt_025C_3v30", "tt_025C_1v80"]
+MARGINS = {"tt_025C_3v30": -0.0735, "tt_025C_1v80": -0.294}
 HAZARD_HEADER = "from\tto\tinput\toutput\tdip_pct\tpast_half_ns\trecovery_ns"
 
 
@@ -42,6 +43,8 @@ def hazard_values(tables):
         unit = "%" if column == 4 else "ns"
         for corner, rows in tables.items():
             lines.append(f"{row},{corner},{max(entry[column] for entry in rows):g},{unit},layout")
+    for corner in tables:
+        lines.append(f"hazard_timing_margin,{corner},{MARGINS.get(corner, -0.05):g},ns,layout")
     return lines
 
 
@@ -63,6 +66,7 @@ def write_hazard(folder, tables=None, values=None):
     least = {}
     for row, column in (("hazard_dip", 4), ("hazard_past_half", 5), ("hazard_recovery", 6)):
         least[f"spec.{row}"] = min(max(entry[column] for entry in rows) for rows in tables.values())
+    least["spec.hazard_timing_margin"] = min(MARGINS.get(corner, -0.05) for corner in tables)
     return least
 
 
@@ -79,7 +83,10 @@ def write_report(folder, figures=None, hazard=None, **changes):
         "checks": {
             "drc": {"status": "pass", "figures": {}},
             "lvs": {"status": "pass", "figures": {key: {"value": value} for key, value in figures.items()}},
-            "spec": {"status": "pass", "figures": {}, "items": [{"name": "swing_high", "status": "pass"}],
+            "liberty": {"status": "pass", "figures": {}},
+            "arcs": {"status": "pass", "figures": {}},
+            "spec": {"status": "pass", "figures": {}, "items": [{"name": "swing_high", "status": "pass"},
+                                                                {"name": "hazard_timing_margin", "status": "pass"}],
                      "notes": [f"stretch row {row}, met: 1 (at least 0)"
                                for row in ("hazard_dip", "hazard_past_half", "hazard_recovery")]},
         },
@@ -146,7 +153,8 @@ def test_partial_run(tmp_path):
     data["checks"]["routed"] = {"status": "open", "figures": {}}
     report.write_text(json.dumps(data))
     text = library_doc.library_doc(report, tmp_path / "library.rst")
-    assert "``signoff run signoff/ahv.toml --only drc,lvs,spec,routed`` (signoff 9.9z, library ahv, verdict PARTIAL)" in text
+    assert ("``signoff run signoff/ahv.toml --only drc,lvs,liberty,arcs,spec,routed`` (signoff 9.9z, library ahv, "
+            "verdict PARTIAL)") in text
     assert "The checks that did not pass in that run are routed (open)." in text
 
 
@@ -347,7 +355,8 @@ def test_hazard_garbled_input_fails(tmp_path, damage, message):
     elif damage == "values nan":
         value_lines[2] = value_lines[2].replace("79.7472", "nan")
     elif damage == "values corner missing":
-        value_lines = value_lines[:-1]
+        # Drop hazard_recovery at the last corner, which the two margin lines follow
+        value_lines = value_lines[:-3] + value_lines[-2:]
     elif damage == "no hazard rows":
         value_lines = value_lines[:2]
     elif damage == "no table":
@@ -376,3 +385,22 @@ def test_hazard_garbled_input_fails(tmp_path, damage, message):
         library_doc.library_doc(report, out)
     assert run(report, out) == 1
     assert not out.exists()
+
+
+def test_timing_rows_come_from_the_liberty(tmp_path, monkeypatch):
+    from ahv.characterise.liberty import find_timing, lookup, read_library
+    monkeypatch.chdir(SCHEMATICS.parent)
+    print("the timing table gives the typical Liberty at the stated slew and load")
+    text = library_doc.library_doc(write_report(tmp_path), tmp_path / "library.rst")
+    library = read_library(SCHEMATICS.parent / "lib" / "ahv__tt_025C_3v30.lib")
+    arc = find_timing(library, "ahv_cmp32_1", "SUM", "X1")
+    rise = lookup(arc, "cell_rise", library_doc.TIMING_SLEW, library_doc.TIMING_LOAD)
+    row = [line for line in text.splitlines() if line.startswith("ahv_cmp32_1  X1 to SUM")]
+    assert len(row) == 1 and row[0].split()[4] == f"{rise:.3f}"
+
+
+def test_timing_without_liberty_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    print("a guide written where there is no Liberty fails")
+    with pytest.raises(library_doc.LibraryDocError, match="no Liberty file"):
+        library_doc.library_doc(write_report(tmp_path), tmp_path / "library.rst", SCHEMATICS)

@@ -163,3 +163,66 @@ def library(corner, command, cells):
     except Exception as error:
         raise LibertyError(f"{corner.name}: the written Liberty does not parse: {error}") from error
     return text
+
+
+# Reading
+
+def read_library(path):
+    """Parse a Liberty file, naming it on error."""
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"no Liberty file {path}")
+    try:
+        return parse_liberty(path.read_text())
+    except Exception as error:
+        raise LibertyError(f"{path}: can't read the Liberty: {error}") from None
+
+
+def name_of(group):
+    return str(group.args[0]).strip('"')
+
+
+def find_pin(library, cell, pin):
+    cells = [group for group in library.get_groups("cell") if name_of(group) == cell]
+    if len(cells) != 1:
+        raise LibertyError(f"the Liberty holds {len(cells)} cells {cell}, expected one")
+    pins = [group for group in cells[0].get_groups("pin") if name_of(group) == pin]
+    if len(pins) != 1:
+        raise LibertyError(f"{cell} has {len(pins)} pins {pin} in the Liberty, expected one")
+    return pins[0]
+
+
+def find_timing(library, cell, output, related):
+    groups = [group for group in find_pin(library, cell, output).get_groups("timing")
+              if str(group["related_pin"]).strip('"') == related]
+    if len(groups) != 1:
+        raise LibertyError(f"{cell} has {len(groups)} arcs from {related} to {output}, expected one")
+    return groups[0]
+
+
+def capacitance(library, cell, pin):
+    value = find_pin(library, cell, pin)["capacitance"]
+    if value is None:
+        raise LibertyError(f"{cell} pin {pin} has no capacitance")
+    return float(value)
+
+
+def lookup(timing, kind, slew, load):
+    """Interpolate a table bilinearly at an input slew (ns) and load (pF) inside its indices."""
+    groups = timing.get_groups(kind)
+    if len(groups) != 1:
+        raise LibertyError(f"{len(groups)} {kind} tables, expected one")
+    slews = [float(value) for value in groups[0].get_array("index_1").flatten()]
+    loads = [float(value) for value in groups[0].get_array("index_2").flatten()]
+    values = groups[0].get_array("values")
+    if not (slews[0] <= slew <= slews[-1] and loads[0] <= load <= loads[-1]):
+        raise LibertyError(f"{kind}: slew {slew:.4g} ns and load {load:.4g} pF lie outside the table")
+
+    def bracket(index, value):
+        upper = next(position for position in range(1, len(index)) if value <= index[position])
+        return upper - 1, (value - index[upper - 1]) / (index[upper] - index[upper - 1])
+
+    row, u = bracket(slews, slew)
+    column, v = bracket(loads, load)
+    return float((1 - u) * (1 - v) * values[row][column] + (1 - u) * v * values[row][column + 1]
+                 + u * (1 - v) * values[row + 1][column] + u * v * values[row + 1][column + 1])

@@ -9,12 +9,20 @@ from pathlib import Path
 
 from ahv import tech
 from ahv.cells import GENERATORS
+from ahv.characterise.liberty import LibertyError, find_pin, find_timing, lookup, name_of, read_library
 
 DEVICES = (tech.NFET.lower(), tech.PFET.lower())
 CONFIG = "signoff/{name}.toml"
 
 # Area slack in um2, which only absorbs rounding in the report
 AREA_SLACK = 0.001
+
+# Typical timing of each cell at one input slew (ns) and load (pF)
+TIMING_CORNER = "tt_025C_3v30"
+TIMING_LIBERTY = "lib/ahv__{corner}.lib"
+TIMING_SLEW = 0.1
+TIMING_LOAD = 0.01
+MARGIN_ROW = "hazard_timing_margin"
 
 # Hazard rows of the specification, with the column of the bench's table that each comes from
 HAZARD_ROWS = {
@@ -145,7 +153,7 @@ def read_values(path):
         lines = list(csv.reader(stream))
     if not lines or lines[0] != VALUES_COLUMNS:
         raise LibraryDocError(f"{path}: first line is not {','.join(VALUES_COLUMNS)}")
-    values = {row: {} for row in HAZARD_ROWS}
+    values = {row: {} for row in [*HAZARD_ROWS, MARGIN_ROW]}
     for line_number, fields in enumerate(lines[1:], start=2):
         if len(fields) != len(VALUES_COLUMNS):
             raise LibraryDocError(f"{path} line {line_number}: {len(fields)} fields, expected {len(VALUES_COLUMNS)}")
@@ -260,7 +268,7 @@ def stretch_words(report):
     if all(row in items for row in HAZARD_ROWS):
         return "They are binding rows of the specification."
     if all(any(note.startswith(f"stretch row {row},") for note in notes) for row in HAZARD_ROWS):
-        return "They are stretch rows, printed and gating nothing, until the characteriser gives their bounds."
+        return f"They are stretch rows, printed and gating nothing; {MARGIN_ROW} is the binding row."
     raise LibraryDocError(f"the report's spec check neither judges nor notes every row of {', '.join(HAZARD_ROWS)}")
 
 
@@ -299,11 +307,85 @@ def hazard_section(report, spec_folder):
         "X1 to CARRY is a positive-unate arc, so Liberty has no arc for CARRY rising after X1 falls, "
         "and you must allow the recovery time on paths where X1 can fall while X2 and X3 are high.",
         "",
+        *margin_lines(report, spec_folder),
+        "",
         f"The figures are the rows {', '.join(HAZARD_ROWS)} of ``{shown(Path(spec_folder) / 'values.csv')}`` "
         f"and each corner's ``{HAZARD_TABLE}``, from {run_name(report)}. {stretch_words(report)}",
         "",
     ]
     return lines
+
+
+def margin_lines(report, spec_folder):
+    """Return the paragraph and table of the binding row that times the hazard against the Liberty."""
+    values = read_values(Path(spec_folder) / "values.csv")[MARGIN_ROW]
+    spec = report.get("checks", {}).get("spec", {})
+    items = {item.get("name"): item.get("status") for item in spec.get("items", []) if isinstance(item, dict)}
+    if MARGIN_ROW not in items:
+        raise LibraryDocError(f"the report's spec check does not judge the row {MARGIN_ROW}")
+    rows = [[corner, f"{value:.3f}"] for corner, value in values.items()]
+    return [
+        f"The binding row {MARGIN_ROW} times the hazard. For every change in which an output must hold, it "
+        "takes the Liberty's slowest arc from the changing input to that output, at the pin's slew and at the "
+        "load pin's capacitance, and subtracts the time the output takes to come back across half VDD. "
+        "A negative margin means that the Liberty's arcs end before the output is valid. "
+        f"In that run the row's status was {items[MARGIN_ROW]}:",
+        "",
+        *table(["Corner", "Margin (ns)"], rows),
+    ]
+
+
+# Timing
+def timing_rows(path):
+    """Return one row an arc: delays and energy at the stated slew and load."""
+    try:
+        library = read_library(path)
+        rows = []
+        for cell in library.get_groups("cell"):
+            for pin in cell.get_groups("pin"):
+                for timing in pin.get_groups("timing"):
+                    related = str(timing["related_pin"]).strip('"')
+                    arc = find_timing(library, name_of(cell), name_of(pin), related)
+                    power = [group for group in find_pin(library, name_of(cell), name_of(pin)).get_groups(
+                        "internal_power") if str(group["related_pin"]).strip('"') == related]
+                    if len(power) != 1:
+                        raise LibraryDocError(f"{name_of(cell)} has {len(power)} energy tables from {related} "
+                                              f"to {name_of(pin)}")
+                    rise = lookup(arc, "cell_rise", TIMING_SLEW, TIMING_LOAD)
+                    fall = lookup(arc, "cell_fall", TIMING_SLEW, TIMING_LOAD)
+                    energy = sum(lookup(power[0], kind, TIMING_SLEW, TIMING_LOAD)
+                                 for kind in ("rise_power", "fall_power"))
+                    rows.append([name_of(cell), f"{related} to {name_of(pin)}", f"{rise:.3f}", f"{fall:.3f}",
+                                 f"{energy * 1000:.1f}"])
+    except LibertyError as error:
+        raise LibraryDocError(str(error)) from error
+    return rows
+
+
+def timing_section(report):
+    """Return the lines of the typical timing section."""
+    path = Path(TIMING_LIBERTY.format(corner=TIMING_CORNER))
+    comment = ""
+    if path.is_file():
+        match = [line for line in path.read_text().splitlines()[:3] if "Generated by" in line]
+        comment = match[0].split('"')[1].split(";")[0] if match else ""
+    checks = report.get("checks", {})
+    status = ", ".join(f"{check} {checks.get(check, {}).get('status', 'not run')}" for check in ("liberty", "arcs"))
+    return [
+        "Timing",
+        "------",
+        "",
+        f"The table gives each arc at {TIMING_CORNER}, for an input slew of {TIMING_SLEW * 1000:g} ps "
+        f"(20 to 80%) and a load of {TIMING_LOAD * 1000:g} fF, interpolated in the typical Liberty. "
+        "Delays run from 50% of the input to 50% of the output. The energy is the arc's rise plus fall "
+        "internal energy, taken from VPWR beyond leakage, less the load's C V2 where VPWR charges the load.",
+        "",
+        *table(["Cell", "Arc", "Rise (ns)", "Fall (ns)", "Energy (fJ)"], timing_rows(path)),
+        "",
+        f"The figures come from ``{shown(path)}``, {comment.lower() if comment else 'whose header names no generator'}"
+        f", and the Liberty checks of {run_name(report)} gave {status}.",
+        "",
+    ]
 
 
 # Schematics
@@ -463,6 +545,7 @@ def library_doc(report_path, out_path, schematics="cells"):
         "",
         *provenance(report, GENERATORS),
         "",
+        *timing_section(report),
         *hazard,
     ]
     return "\n".join(lines)

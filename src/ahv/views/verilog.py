@@ -5,7 +5,7 @@ import re
 import sys
 from pathlib import Path
 
-from liberty.parser import parse_liberty
+from ahv.characterise.liberty import LibertyError, name_of, read_library
 
 COMMAND = "python -m ahv.views.verilog"
 
@@ -17,16 +17,6 @@ TIMESCALE = "`timescale 1ns/1ps"
 
 class VerilogError(ValueError):
     """A model or Liberty file that can't give the delays."""
-
-
-def read_library(path):
-    path = Path(path)
-    if not path.is_file():
-        raise VerilogError(f"no Liberty file {path}")
-    try:
-        return parse_liberty(path.read_text())
-    except Exception as error:
-        raise VerilogError(f"{path}: can't read the Liberty: {error}") from None
 
 
 def entry(timing, kind, where):
@@ -43,12 +33,12 @@ def entry(timing, kind, where):
 
 def delays(library, cell):
     """Return (input, output, rise, fall) of every arc of a cell."""
-    groups = [group for group in library.get_groups("cell") if str(group.args[0]).strip('"') == cell]
+    groups = [group for group in library.get_groups("cell") if name_of(group) == cell]
     if len(groups) != 1:
         raise VerilogError(f"the Liberty holds {len(groups)} cells {cell}, expected one")
     found = []
     for pin in groups[0].get_groups("pin"):
-        output = str(pin.args[0]).strip('"')
+        output = name_of(pin)
         for timing in pin.get_groups("timing"):
             related = str(timing["related_pin"]).strip('"')
             where = f"{cell} {related} to {output}"
@@ -103,7 +93,7 @@ def main(arguments=None):
             source = f"{Path(options.liberty).name}"
             (Path(options.out) / f"{cell}.v").write_text(with_specify(text, cell, arcs, source))
             print(f"verilog: wrote {Path(options.out) / (cell + '.v')} with {len(arcs)} path delays")
-    except VerilogError as error:
+    except (VerilogError, LibertyError) as error:
         print(f"verilog: error: {error}", file=sys.stderr)
         return 1
     return 0
