@@ -36,14 +36,21 @@ extracted netlists of the 21-site compressor, added cases R3-1 to R3-4.
        x4 restoring driver), ``max_capacitance`` on SUM and CARRY, and a one-sided ``chain``
        bound (OpenSTA at most 2% faster, at most 25% slower than ngspice).
      - the drive-rule netlist check (``src/ahv/block/drive_rule.py``), run on the routed slice
-       by ``make block-check``; not built yet: ``library:bench:chain``
+       by ``make block-check``; not built yet: ``library:bench:chain``. The Liberty capacitance of
+       a pass-through input is the sign-off's own measure, at the smallest load, with no
+       ``[models] differs`` entry, so until the ``chain`` bench exists the driver's extra load is
+       carried by the drive rule alone
    * - DR3
      - Characterising ``ahv_cmp42_1`` over every side state in one process takes 12,000 to
        14,000 transients a corner, past the CI limit.
      - high
-     - Work split by cell, corner and input pin, side states screened at five table points,
-       time step chosen for the 2 ps tolerance, budgets in measured core-seconds.
-     - not built yet: ``ahv:liberty``, ``ahv:arcs``
+     - Work split by cell, corner and input pin, one ngspice process a job. Side states are
+       screened at five table points, and every state within 25% of the slowest at one of them
+       gets the full table, because a single pick missed the slowest state by up to 20% at some
+       points. The largest step is a quarter of the input ramp.
+     - the characteriser's job count and core-seconds, printed by ``make lib`` in every CI log
+       (about 300 core-seconds for three cells at four corners), and the core-seconds of the whole
+       CI run printed at its end
    * - DR4
      - A cut XOR node floats near mid-rail, where a 50% threshold reports no mismatch, so the
        planted fault is missed.
@@ -57,9 +64,12 @@ extracted netlists of the 21-site compressor, added cases R3-1 to R3-4.
      - ngspice's default gmin of 1e-12 S puts thousands of times the device leakage across every
        junction.
      - medium
-     - gmin is set once, to 1e-15 S, in ``[spice] options`` of ``signoff/ahv.toml``.
-     - the ``swing`` bench prints the static current of each input state under that setting;
-       the leakage test of the characteriser is not built yet (``ahv:liberty``)
+     - gmin is set once, to 1e-15 S, in ``[spice] options`` of ``signoff/ahv.toml``, and the
+       characteriser reads it from there.
+     - ``test_stated_leakage_is_the_devices`` in ``tests/test_characterise_runs.py`` (``ahv_cmp32_1``
+       with all inputs low at ff_n40C_3v60, within a factor of 2 at gmin 1e-16); a listed miss,
+       ``test_inverter_high_state_leakage_is_the_devices``, shows ``ahv_inv_1`` with A high at that
+       corner stated at about 7 times its leakage at gmin 1e-16
    * - DR6
      - ``tapcell -distance 28`` gives a tap every 55.68 um, and a block narrower than 28.32 um
        gets none, so latch-up rules fail in the routed GDS.
@@ -106,10 +116,13 @@ extracted netlists of the 21-site compressor, added cases R3-1 to R3-4.
        single-input change at every corner, with the library's drivers and loads. Until the
        characteriser exists the rows are stretch rows. With Liberty, either an arc covers the
        recovery or the recovery rows bind against the slowest arc from that input to that output.
-       No circuit change was made. Of the variants simulated, only a mirror majority gate in place
-       of the CARRY multiplexer removed the dip, at 8 more transistors and a slower fastest arc.
+       No circuit change was made. Of five variants simulated on scratch schematics outside the
+       project's benches, only a mirror majority gate in place of the CARRY multiplexer removed
+       the dip, at 8 more transistors and a slower fastest arc. The binding row
+       ``hazard_timing_margin`` holds the slowest arc against CARRY's return across half VDD.
      - ``hazard`` bench rows ``hazard_dip``, ``hazard_past_half`` and ``hazard_recovery`` at every
-       corner, and its second simulation in ``tests/test_second_simulation.py``
+       corner, and its second simulation in ``tests/test_second_simulation.py``; the binding row
+       ``hazard_timing_margin`` fails at every corner and stands in ``signoff/pending``
    * - R3-2
      - The area goals sat below what can be drawn. 31.3 um2 for ``ahv_cmp32_1`` allows 16 sites,
        against a floor of 17 (33.2112 um2), and 5.86 um2 for ``ahv_inv_1`` is three sites
