@@ -8,7 +8,7 @@ from itertools import product
 from pathlib import Path
 
 import truth_post
-from ahv.characterise.liberty import LibertyError, capacitance, find_timing, lookup, read_library
+from ahv.characterise.liberty import LibertyError, capacitance, read_library, slowest
 
 CELL = "ahv_cmp32_1"
 WAVES_FILE = "hazard_waves.txt"
@@ -257,10 +257,9 @@ def timing_margins(waves, table, library, nominal_vdd=None):
             if table[after][output] != rail:
                 continue
             back = half_return(times, waves[f"v({output.lower()})"], rail, supply, moment, bounds[index + 1]) * 1e9
-            arc = find_timing(library, CELL, output, port)
-            slowest = max(lookup(arc, "cell_rise", slew, load), lookup(arc, "cell_fall", slew, load))
+            arc = slowest(library, CELL, output, port, ("cell_rise", "cell_fall"), slew, load)
             key = (before, port, output)
-            margin = (slowest - back, slowest, back, slew)
+            margin = (arc - back, arc, back, slew)
             if key not in margins or margin[0] < margins[key][0]:
                 margins[key] = margin
     return margins

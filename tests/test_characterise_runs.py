@@ -33,9 +33,8 @@ def table_entry(corner, cell, pin, related, kind, slew_index, load_index):
     library = parse_liberty((LIBRARY / f"ahv__{corner}.lib").read_text())
     cell_group = [group for group in library.get_groups("cell") if str(group.args[0]).strip('"') == cell][0]
     pin_group = [group for group in cell_group.get_groups("pin") if str(group.args[0]).strip('"') == pin][0]
-    timing = [group for group in pin_group.get_groups("timing")
-              if str(group["related_pin"]).strip('"') == related][0]
-    return float(timing.get_group(kind).get_array("values")[slew_index][load_index])
+    timings = [group for group in pin_group.get_groups("timing") if str(group["related_pin"]).strip('"') == related]
+    return max(float(timing.get_group(kind).get_array("values")[slew_index][load_index]) for timing in timings)
 
 
 # Failures that must stop the run
@@ -204,9 +203,9 @@ def test_missing_liberty_fails(tmp_path):
 # Table look-up
 
 def test_lookup_on_and_between_grid_points():
-    from ahv.characterise.liberty import LibertyError, find_timing, lookup, read_library
+    from ahv.characterise.liberty import LibertyError, find_timings, lookup, read_library
     library = read_library(LIBRARY / "ahv__tt_025C_3v30.lib")
-    arc = find_timing(library, "ahv_cmp32_1", "CARRY", "X1")
+    (arc,) = find_timings(library, "ahv_cmp32_1", "CARRY", "X1")
     slews = tables.slews("tt_025C_3v30")
     loads = tables.loads("ahv_cmp32_1")
     corner = [table_entry("tt_025C_3v30", "ahv_cmp32_1", "CARRY", "X1", "cell_fall", i, j)
@@ -222,11 +221,11 @@ def test_lookup_on_and_between_grid_points():
 
 def test_interpolated_delay_in_a_fresh_run(tmp_path):
     """Hold the library guide's typical delay, interpolated between grid points, against ngspice."""
-    from ahv.characterise.liberty import find_timing, lookup, read_library
+    from ahv.characterise.liberty import find_timings, lookup, read_library
     from ahv.views import library_doc
     corner = CORNERS[library_doc.TIMING_CORNER]
     slew, load = library_doc.TIMING_SLEW, library_doc.TIMING_LOAD
-    arc = find_timing(read_library(LIBRARY / f"ahv__{corner.name}.lib"), "ahv_inv_4", "Y", "A")
+    (arc,) = find_timings(read_library(LIBRARY / f"ahv__{corner.name}.lib"), "ahv_inv_4", "Y", "A")
     expected = lookup(arc, "cell_fall", slew, load)
     assert load not in tables.loads("ahv_inv_4"), "the stated load is a grid point of ahv_inv_4"
     ramp = slew / 0.6

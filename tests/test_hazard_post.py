@@ -289,11 +289,10 @@ def test_supply_against_corner(tmp_path, vdd, passes):
 # Timing of the held outputs against the Liberty
 
 def slowest_arc(corner, port, output, slew):
-    from ahv.characterise.liberty import capacitance, find_timing, lookup, read_library
+    from ahv.characterise.liberty import capacitance, read_library, slowest
     library = read_library(SCRIPT.parents[1] / "lib" / f"ahv__{corner}.lib")
     load = capacitance(library, "ahv_inv_4", "A")
-    arc = find_timing(library, "ahv_cmp32_1", output, port)
-    return max(lookup(arc, "cell_rise", slew, load), lookup(arc, "cell_fall", slew, load))
+    return slowest(library, "ahv_cmp32_1", output, port, ("cell_rise", "cell_fall"), slew, load)
 
 
 @pytest.mark.parametrize("depth", [0.49, 0.7])

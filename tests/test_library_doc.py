@@ -388,13 +388,13 @@ def test_hazard_garbled_input_fails(tmp_path, damage, message):
 
 
 def test_timing_rows_come_from_the_liberty(tmp_path, monkeypatch):
-    from ahv.characterise.liberty import find_timing, lookup, read_library
+    from ahv.characterise.liberty import read_library, slowest
     monkeypatch.chdir(SCHEMATICS.parent)
     print("the timing table gives the typical Liberty at the stated slew and load")
     text = library_doc.library_doc(write_report(tmp_path), tmp_path / "library.rst")
     library = read_library(SCHEMATICS.parent / "lib" / "ahv__tt_025C_3v30.lib")
-    arc = find_timing(library, "ahv_cmp32_1", "SUM", "X1")
-    rise = lookup(arc, "cell_rise", library_doc.TIMING_SLEW, library_doc.TIMING_LOAD)
+    rise = slowest(library, "ahv_cmp32_1", "SUM", "X1", ("cell_rise",), library_doc.TIMING_SLEW,
+                   library_doc.TIMING_LOAD)
     row = [line for line in text.splitlines() if line.startswith("ahv_cmp32_1  X1 to SUM")]
     assert len(row) == 1 and row[0].split()[4] == f"{rise:.3f}"
 

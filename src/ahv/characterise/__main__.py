@@ -8,9 +8,10 @@ import time
 from multiprocessing import Pool
 from pathlib import Path
 
-from ahv.characterise.function import FunctionError, read_model
-from ahv.characterise.job import run_leakage, run_pin
-from ahv.characterise.liberty import LibertyError, lef_area, library
+from ahv.characterise import tables
+from ahv.characterise.function import FunctionError, model_from_liberty, read_model
+from ahv.characterise.job import Indices, run_leakage, run_pin
+from ahv.characterise.liberty import LibertyError, find_pin, lef_area, library, name_of, read_library
 from ahv.characterise.setup import SetupError, corners, read_config, spice_options
 from ahv.characterise.simulate import SimulationError
 from ahv.characterise.tables import TableError
@@ -20,15 +21,34 @@ COMMAND = "python -m ahv.characterise"
 
 def work(job):
     """Run one job in a worker: a pin's arcs, or a cell's leakage."""
-    kind, model, corner, options, netlist, folder, pin = job
+    kind, model, corner, options, netlist, folder, pin, indices = job
     began = time.time()
     if kind == "pin":
-        result = run_pin(model, corner, options, netlist, folder, pin)
+        result = run_pin(model, corner, options, netlist, folder, pin, indices)
     else:
         result = {"leakage": run_leakage(model, corner, options, netlist, folder)}
     print(f"characterise: {model.name} {corner.name} {pin or 'leakage'} done in {time.time() - began:.1f} s",
           flush=True)
     return result
+
+
+def indices_of(model, corner, reference):
+    """Return a cell's table indices: the library's own, or a kit cell's from its first arc."""
+    if reference is None:
+        return Indices(tables.slews(corner.name), tables.loads(model.name))
+    timings = find_pin(reference, model.name, model.outputs[0]).get_groups("timing")
+    if not timings:
+        raise LibertyError(f"{model.name}: the kit's Liberty has no arc to take indices from")
+    table = timings[0].get_group("cell_rise")
+    return Indices([float(value) for value in table.get_array("index_1").flatten()],
+                   [float(value) for value in table.get_array("index_2").flatten()])
+
+
+def shown_kit(path):
+    """Write a kit path from the kit's root, so no machine's folder is named."""
+    text = str(Path(path))
+    root = os.environ.get("PDK_ROOT")
+    return text.replace(root, "$PDK_ROOT", 1) if root and text.startswith(root) else text
 
 
 def main(arguments=None):
@@ -40,6 +60,7 @@ def main(arguments=None):
     parser.add_argument("--jobs", type=int, default=os.cpu_count(), help="ngspice runs at once")
     parser.add_argument("--cells", nargs="*", help="only these cells")
     parser.add_argument("--corners", nargs="*", help="only these corners")
+    parser.add_argument("--reference", help="a kit Liberty file whose functions, indices and areas the cells take")
     options = parser.parse_args(arguments)
 
     began = time.time()
@@ -52,16 +73,21 @@ def main(arguments=None):
             raise SetupError(f"no corner {', '.join(sorted(unknown))} in {options.config}")
         library_config = config.get("library", {})
         names = options.cells or library_config.get("cells", [])
-        verilog = library_config.get("verilog", "verilog/{cell}.v")
+        reference = read_library(options.reference) if options.reference else None
         models = []
         for name in names:
-            model = read_model(verilog.format(cell=name), name)
+            if reference is not None:
+                model = model_from_liberty(reference, name)
+            else:
+                model = read_model(library_config.get("verilog", "verilog/{cell}.v").format(cell=name), name)
             if model.outputs:
                 models.append(model)
         if not models:
             raise SetupError("no cell with an output to characterise")
         spice = spice_options(config)
-    except (SetupError, FunctionError) as error:
+        indices = {(model.name, corner.name): indices_of(model, corner, reference)
+                   for model in models for corner in chosen}
+    except (SetupError, FunctionError, LibertyError, tables.TableError) as error:
         print(f"characterise: error: {error}", file=sys.stderr)
         return 1
 
@@ -72,8 +98,9 @@ def main(arguments=None):
             netlist = Path(options.extracted) / f"{model.name}.spice"
             folder = Path(options.work) / corner.name / model.name
             for pin in model.inputs:
-                jobs.append(("pin", model, corner, spice, str(netlist), str(folder / pin), pin))
-            jobs.append(("leakage", model, corner, spice, str(netlist), str(folder / "leakage"), None))
+                jobs.append(("pin", model, corner, spice, str(netlist), str(folder / pin), pin,
+                             indices[(model.name, corner.name)]))
+            jobs.append(("leakage", model, corner, spice, str(netlist), str(folder / "leakage"), None, None))
     print(f"characterise: {len(jobs)} jobs for {len(models)} cells at {len(chosen)} corners, "
           f"{options.jobs} at once", flush=True)
 
@@ -106,13 +133,21 @@ def main(arguments=None):
                         transients += result["transients"]
                     else:
                         leakage = result["leakage"]
-                cells.append((model, lef_area(lef.format(cell=model.name), model.name), pins, leakage))
+                if reference is not None:
+                    area = float(next(group for group in reference.get_groups("cell")
+                                      if name_of(group) == model.name)["area"])
+                else:
+                    area = lef_area(lef.format(cell=model.name), model.name)
+                cells.append((model, area, pins, leakage, indices[(model.name, corner.name)]))
                 summary.setdefault(corner.name, {})[model.name] = {
                     pin: {"picks": result["picks"], "capacitance_pf": result["capacitance"] * 1e12,
                           "transients": result["transients"], "core_seconds": round(result["core_seconds"], 1)}
                     for pin, result in pins.items()}
-            path = out / f"ahv__{corner.name}.lib"
-            path.write_text(library(corner, f"{COMMAND} {options.config} {options.out}", cells))
+            name = config.get("name", Path(options.config).stem)
+            path = out / f"{name}__{corner.name}.lib"
+            command = " ".join([COMMAND, options.config, options.out]
+                               + (["--reference", shown_kit(options.reference)] if options.reference else []))
+            path.write_text(library(corner, command, name, cells))
             print(f"characterise: wrote {path}: {transients} transients, {seconds:.0f} core-seconds", flush=True)
     except LibertyError as error:
         print(f"characterise: error: {error}", file=sys.stderr)

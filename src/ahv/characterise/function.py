@@ -5,7 +5,10 @@ from collections import namedtuple
 from itertools import product
 from pathlib import Path
 
-from ahv.model import TOKEN, ModelError, read_function
+from liberty.boolean_functions import parse_boolean_function
+from sympy import Symbol
+
+from ahv.model import TOKEN, Function, ModelError, read_function
 
 Model = namedtuple("Model", "name inputs outputs function liberty")
 
@@ -161,3 +164,32 @@ def transitions(model, pin, output, edge):
         if before != after:
             found.append((side, "rise" if after else "fall"))
     return found
+
+
+def model_from_liberty(library, cell):
+    """Build a cell's model from a Liberty file: input pins, and each output's function."""
+    groups = [group for group in library.get_groups("cell") if str(group.args[0]).strip('"') == cell]
+    if len(groups) != 1:
+        raise FunctionError(f"the Liberty holds {len(groups)} cells {cell}, expected one")
+    inputs, outputs, liberty = [], [], {}
+    for pin in groups[0].get_groups("pin"):
+        name = str(pin.args[0]).strip('"')
+        direction = str(pin["direction"]).strip('"')
+        if direction == "input":
+            inputs.append(name)
+        elif direction == "output":
+            if pin["function"] is None:
+                raise FunctionError(f"{cell}: output {name} has no function in the Liberty")
+            outputs.append(name)
+            liberty[name] = str(pin["function"]).strip('"')
+        else:
+            raise FunctionError(f"{cell}: pin {name} is {direction}, which the characteriser can't drive")
+    try:
+        expressions = {output: parse_boolean_function(text) for output, text in liberty.items()}
+    except Exception as error:
+        raise FunctionError(f"{cell}: can't read a Liberty function: {error}") from None
+    table = {}
+    for vector in product((0, 1), repeat=len(inputs)):
+        values = {Symbol(name): bool(bit) for name, bit in zip(inputs, vector)}
+        table[vector] = tuple(int(bool(expressions[output].subs(values))) for output in outputs)
+    return Model(cell, inputs, outputs, Function(inputs, outputs, table, liberty), liberty)

@@ -2,6 +2,7 @@
 
 import resource
 import time
+from collections import namedtuple
 from pathlib import Path
 
 from ahv.characterise import tables
@@ -16,6 +17,9 @@ SCREEN_WINDOW = 25e-9
 WINDOW_FACTOR = 3.0
 WINDOW_MARGIN = 0.5e-9
 
+# Table indices of one cell at one corner: input slews (ns) and output loads (pF)
+Indices = namedtuple("Indices", "slews loads")
+
 
 def side_key(edge, side):
     return (edge, tuple(sorted(side.items())))
@@ -26,13 +30,17 @@ def describe(key):
     return f"{edge} with " + (" ".join(f"{name}={value}" for name, value in side) or "no side input")
 
 
+def sense_of(edge, out_edge):
+    return "positive_unate" if edge == out_edge else "negative_unate"
+
+
 def groups(model, pin):
-    """Map each output and output edge to the input edges and side states that cause it."""
+    """Map each output, output edge and sense to the input edges and side states that cause it."""
     found = {}
     for output in model.outputs:
         for edge in ("rise", "fall"):
             for side, out_edge in transitions(model, pin, output, edge):
-                found.setdefault((output, out_edge), []).append(side_key(edge, side))
+                found.setdefault((output, out_edge, sense_of(edge, out_edge)), []).append(side_key(edge, side))
     return found
 
 
@@ -50,10 +58,9 @@ def moves_of(model, pin, key):
     return found
 
 
-def simulate(model, corner, options, netlist, folder, name, pin, plan):
+def simulate(model, corner, options, netlist, folder, name, pin, plan, indices):
     """Run a list of (key, slew index, load index, window) and measure each."""
-    slew_index = tables.slews(corner.name)
-    load_index = tables.loads(model.name)
+    slew_index, load_index = indices
     transients = [Transient(pin, key[0], dict(key[1]), slew_index[i] * 1e-9, load_index[j], window)
                   for key, i, j, window in plan]
     deck = transient_deck(model, corner, options, netlist, transients, name)
@@ -67,9 +74,8 @@ def simulate(model, corner, options, netlist, folder, name, pin, plan):
     return results
 
 
-def estimate_settle(screened, i, j):
+def estimate_settle(screened, i, j, last):
     """Estimate the settling time at a point from the screened corners, bilinear in index space."""
-    last = len(tables.LOAD_SHARES) - 1
     u, v = i / last, j / last
     corner_values = {}
     for a, b in ((0, 0), (0, last), (last, 0), (last, last)):
@@ -110,36 +116,41 @@ def supplied_loads(screened, key, loads, vdd):
     return count
 
 
-def energy(result, output, supplied, load, vdd):
-    """Return the energy of an output edge: VPWR's beyond static, less C V2 of a load that VPWR charged."""
-    value = result["supply_energy"]
-    if supplied and result["outputs"][output]["edge"] == "rise":
-        value -= load * 1e-12 * vdd * vdd
-    return value
+def energy(result, supplied, load, vdd):
+    """Return a transient's energy: VPWR's beyond static, less C V2 of every rising load that VPWR charged.
+
+    Every output that the transient moves takes this figure, so a falling output's table does not
+    carry the load that another output charged in the same edge.
+    """
+    return result["supply_energy"] - supplied * load * 1e-12 * vdd * vdd
 
 
-def run_pin(model, corner, options, netlist, folder, pin):
+def run_pin(model, corner, options, netlist, folder, pin, indices):
     """Characterise one input pin: screen every side state, then the full table for the slowest."""
     began = core_seconds()
     wall = time.time()
     arc_groups = groups(model, pin)
     keys = sorted({key for members in arc_groups.values() for key in members})
-    slew_index = tables.slews(corner.name)
+    slew_index, load_index = indices
     size = len(slew_index)
+    if len(load_index) != size:
+        raise tables.TableError(f"{model.name}: {size} slews and {len(load_index)} loads; tables must be square")
+    screen = tables.screen(size)
 
     # Screen every side state at five points
     plan = [(key, i, j, ramp(Transient(pin, key[0], {}, slew_index[i] * 1e-9, 0, 0))[1] + SCREEN_WINDOW)
-            for key in keys for i, j in tables.SCREEN]
-    screened = simulate(model, corner, options, netlist, folder, "screen", pin, plan)
+            for key in keys for i, j in screen]
+    screened = simulate(model, corner, options, netlist, folder, "screen", pin, plan, indices)
 
     # Keep the states that come near the slowest of each output edge
     picks = {}
     kept = {}
-    for (output, out_edge), members in sorted(arc_groups.items()):
-        candidates = {key: [screened[(key, i, j)]["outputs"][output]["delay"] for i, j in tables.SCREEN]
+    for group, members in sorted(arc_groups.items()):
+        output = group[0]
+        candidates = {key: [screened[(key, i, j)]["outputs"][output]["delay"] for i, j in screen]
                       for key in members}
-        picks[(output, out_edge)] = tables.slowest(candidates)
-        kept[(output, out_edge)] = tables.contenders(candidates)
+        picks[group] = tables.slowest(candidates)
+        kept[group] = tables.contenders(candidates)
 
     # Run the full table for every kept state
     needed = sorted({key for members in kept.values() for key in members})
@@ -147,43 +158,43 @@ def run_pin(model, corner, options, netlist, folder, pin):
     for key in needed:
         for i in range(size):
             for j in range(size):
-                if (i, j) in tables.SCREEN:
+                if (i, j) in screen:
                     continue
                 start, stop = ramp(Transient(pin, key[0], {}, slew_index[i] * 1e-9, 0, 0))
-                window = stop + WINDOW_FACTOR * estimate_settle(screened, i, j) + WINDOW_MARGIN
+                window = stop + WINDOW_FACTOR * estimate_settle(screened, i, j, size - 1) + WINDOW_MARGIN
                 plan.append((key, i, j, window))
-    full = simulate(model, corner, options, netlist, folder, "table", pin, plan)
+    full = simulate(model, corner, options, netlist, folder, "table", pin, plan, indices)
 
     # Tell which loads VPWR charges in each state
-    load_index = tables.loads(model.name)
     supplied = {key: supplied_loads(screened, key, load_index, corner.vdd) for key in keys}
 
     # Assemble each table from the slowest state at every point; slew and energy go with it
     arcs = {}
-    for (output, out_edge), members in sorted(arc_groups.items()):
+    for group, members in sorted(arc_groups.items()):
+        output = group[0]
         table = {"delay": [], "slew": [], "energy": [], "states": []}
         for i in range(size):
             rows = {name: [] for name in table}
             for j in range(size):
-                if (i, j) in tables.SCREEN:
+                if (i, j) in screen:
                     results = {key: screened[(key, i, j)] for key in members}
                 else:
-                    results = {key: full[(key, i, j)] for key in kept[(output, out_edge)]}
+                    results = {key: full[(key, i, j)] for key in kept[group]}
                 key = tables.slowest({key: [result["outputs"][output]["delay"]] for key, result in results.items()})
                 rows["delay"].append(results[key]["outputs"][output]["delay"])
                 rows["slew"].append(results[key]["outputs"][output]["slew"])
-                rows["energy"].append(energy(results[key], output, supplied[key], load_index[j], corner.vdd))
+                rows["energy"].append(energy(results[key], supplied[key], load_index[j], corner.vdd))
                 rows["states"].append(describe(key))
             for name in table:
                 table[name].append(rows[name])
-        arcs[(output, out_edge)] = table
+        arcs[group] = table
 
     # Pin capacitance: charge over swing at the smallest load, the worst state and edge
     charges = [abs(result["charge"]) for (key, i, j), result in screened.items() if j == 0]
     capacitance = max(charges) / corner.vdd
 
-    return {"pin": pin, "arcs": arcs, "picks": {f"{o} {e}": describe(k) for (o, e), k in picks.items()},
-            "kept": {f"{o} {e}": [describe(k) for k in keys] for (o, e), keys in kept.items()},
+    return {"pin": pin, "arcs": arcs, "picks": {" ".join(group): describe(k) for group, k in picks.items()},
+            "kept": {" ".join(group): [describe(k) for k in keys] for group, keys in kept.items()},
             "capacitance": capacitance, "transients": len(screened) + len(full),
             "core_seconds": core_seconds() - began, "wall_seconds": time.time() - wall}
 

@@ -19,6 +19,9 @@ SMALLEST_MAX_STEP = 2e-12
 
 Transient = namedtuple("Transient", "pin edge side slew load window")
 
+# Supply and body ports, and the node each is tied to
+SUPPLY_NODES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
+
 
 class SimulationError(RuntimeError):
     """An ngspice run or measurement that failed, with what it was for."""
@@ -49,17 +52,31 @@ def source_name(port):
     return f"v{port.lower()}"
 
 
-def transient_deck(model, corner, options, netlist, transients, prefix):
-    """Return the deck text that runs the transients and writes one data file each."""
+def instance(model, netlist):
+    """Return the cell's instance line, with supplies and bodies tied to the rails."""
     ports = subckt_ports(netlist, model.name)
     missing = [port for port in model.inputs + model.outputs + ["VPWR", "VGND"] if port not in ports]
     if missing:
         raise SimulationError(f"{model.name}: the extracted netlist lacks ports {' '.join(missing)}")
+    nodes = []
+    for port in ports:
+        if port in model.inputs or port in model.outputs:
+            nodes.append(port.lower())
+        elif port in SUPPLY_NODES:
+            nodes.append(SUPPLY_NODES[port])
+        else:
+            raise SimulationError(f"{model.name}: port {port} of the netlist is no pin, supply or body")
+    return f"xdut {' '.join(nodes)} {model.name}"
+
+
+def transient_deck(model, corner, options, netlist, transients, prefix):
+    """Return the deck text that runs the transients and writes one data file each."""
+    line = instance(model, netlist)
     vdd = corner.vdd
     lines = [f"{model.name} {prefix} at {corner.name}"]
     lines += header(corner, options)
     lines += [f".include {Path(netlist).resolve()}",
-              f"xdut {' '.join(port.lower() for port in ports)} {model.name}",
+              line,
               f"vvpwr vpwr 0 {vdd:g}",
               "vvgnd vgnd 0 0"]
     for pin in model.inputs:
@@ -93,12 +110,12 @@ def transient_deck(model, corner, options, netlist, transients, prefix):
 
 def leakage_deck(model, corner, options, netlist, states, prefix):
     """Return the deck text that prints each source's current in every input state."""
-    ports = subckt_ports(netlist, model.name)
+    line = instance(model, netlist)
     vdd = corner.vdd
     lines = [f"{model.name} {prefix} at {corner.name}"]
     lines += header(corner, options)
     lines += [f".include {Path(netlist).resolve()}",
-              f"xdut {' '.join(port.lower() for port in ports)} {model.name}",
+              line,
               f"vvpwr vpwr 0 {vdd:g}",
               "vvgnd vgnd 0 0"]
     for pin in model.inputs:

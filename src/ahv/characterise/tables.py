@@ -8,16 +8,20 @@ SLEW_SCALE = {"tt_025C_3v30": 1.0, "ss_100C_3v00": 1.5, "ff_n40C_3v60": 0.8, "tt
 LOAD_SHARES = [0.01, 0.03, 0.1, 0.2, 0.4, 0.7, 1.0]
 MAX_CAPACITANCE = {"ahv_inv_1": 0.05, "ahv_inv_4": 0.15, "ahv_cmp32_1": 0.03}
 
-# Points at which every side state is simulated: the four corners and the centre
-SCREEN = [(0, 0), (0, 6), (6, 0), (6, 6), (3, 3)]
+class TableError(ValueError):
+    """Indices or results that can't make a table."""
+
+
+def screen(size):
+    """Return the points at which every side state is simulated: the four corners and the centre."""
+    if size < 3:
+        raise TableError(f"a table of {size} points a side has no centre to screen")
+    last = size - 1
+    return [(0, 0), (0, last), (last, 0), (last, last), (last // 2, last // 2)]
 
 # A side state within this share of the slowest at any screened point gets the full table too,
 # because the slowest state can change from point to point by more than the 5% that arcs allows
 CONTENDER_MARGIN = 0.25
-
-
-class TableError(ValueError):
-    """Indices or results that can't make a table."""
 
 
 def slews(corner):

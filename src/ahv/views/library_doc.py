@@ -9,7 +9,7 @@ from pathlib import Path
 
 from ahv import tech
 from ahv.cells import GENERATORS
-from ahv.characterise.liberty import LibertyError, find_pin, find_timing, lookup, name_of, read_library
+from ahv.characterise.liberty import LibertyError, find_pin, lookup, name_of, read_library, slowest
 
 DEVICES = (tech.NFET.lower(), tech.PFET.lower())
 CONFIG = "signoff/{name}.toml"
@@ -343,16 +343,21 @@ def timing_rows(path):
         rows = []
         for cell in library.get_groups("cell"):
             for pin in cell.get_groups("pin"):
+                related_pins = []
                 for timing in pin.get_groups("timing"):
                     related = str(timing["related_pin"]).strip('"')
-                    arc = find_timing(library, name_of(cell), name_of(pin), related)
+                    if related not in related_pins:
+                        related_pins.append(related)
+                for related in related_pins:
                     power = [group for group in find_pin(library, name_of(cell), name_of(pin)).get_groups(
                         "internal_power") if str(group["related_pin"]).strip('"') == related]
                     if len(power) != 1:
                         raise LibraryDocError(f"{name_of(cell)} has {len(power)} energy tables from {related} "
                                               f"to {name_of(pin)}")
-                    rise = lookup(arc, "cell_rise", TIMING_SLEW, TIMING_LOAD)
-                    fall = lookup(arc, "cell_fall", TIMING_SLEW, TIMING_LOAD)
+                    rise = slowest(library, name_of(cell), name_of(pin), related, ("cell_rise",),
+                                   TIMING_SLEW, TIMING_LOAD)
+                    fall = slowest(library, name_of(cell), name_of(pin), related, ("cell_fall",),
+                                   TIMING_SLEW, TIMING_LOAD)
                     energy = sum(lookup(power[0], kind, TIMING_SLEW, TIMING_LOAD)
                                  for kind in ("rise_power", "fall_power"))
                     rows.append([name_of(cell), f"{related} to {name_of(pin)}", f"{rise:.3f}", f"{fall:.3f}",

@@ -36,14 +36,19 @@ def delays(library, cell):
     groups = [group for group in library.get_groups("cell") if name_of(group) == cell]
     if len(groups) != 1:
         raise VerilogError(f"the Liberty holds {len(groups)} cells {cell}, expected one")
-    found = []
+    found = {}
     for pin in groups[0].get_groups("pin"):
         output = name_of(pin)
         for timing in pin.get_groups("timing"):
             related = str(timing["related_pin"]).strip('"')
             where = f"{cell} {related} to {output}"
-            found.append((related, output, entry(timing, "cell_rise", where), entry(timing, "cell_fall", where)))
-    return found
+            rise, fall = entry(timing, "cell_rise", where), entry(timing, "cell_fall", where)
+
+            # Keep the slower of the two senses of a non-unate arc
+            if (related, output) in found:
+                rise, fall = max(rise, found[(related, output)][0]), max(fall, found[(related, output)][1])
+            found[(related, output)] = (rise, fall)
+    return [(related, output, rise, fall) for (related, output), (rise, fall) in found.items()]
 
 
 def with_specify(text, cell, arcs, source):
