@@ -5,12 +5,17 @@ CELLS = ahv_inv_1 ahv_inv_4 ahv_cmp32_1 ahv_tap_1 ahv_fill_1
 SITE = ahv_site
 TYPICAL = tt_025C_3v30
 
+# Kit cells that the characteriser is held to, and the adders that the report sets beside them
+KIT_LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+REFERENCE = build/reference/hd_reference__tt_025C_1v80.lib
+ADDERS = ahv_cmp32_1
+
 VENV = .venv/.installed
 SOURCES = $(shell find src/ahv -type f -not -path '*/__pycache__/*')
 GDS_DONE = build/gds/.built
 LEF = $(CELLS:%=build/lef/%.lef) build/lef/$(SITE).lef
 
-.PHONY: all views lib test check clean block block-check
+.PHONY: all views lib reference report test check clean block block-check
 
 all: $(GDS_DONE) $(LEF) build/verilog/.built
 
@@ -47,6 +52,24 @@ build/lib/.built: build/extracted/.built $(CELLS:%=verilog/%.v) $(CELLS:%=lef/%.
 	$(PYTHON) -m ahv.characterise signoff/ahv.toml build/lib
 	touch $@
 
+# Kit cells extracted and characterised at the kit's corner, into build only
+reference: $(REFERENCE)
+
+build/reference/.extracted: signoff/hd_reference.toml
+	@test -n "$(PDK_ROOT)" || { echo "error: PDK_ROOT is not set"; exit 1; }
+	mkdir -p build/reference
+	signoff extract signoff/hd_reference.toml
+	touch $@
+
+$(REFERENCE): build/reference/.extracted $(SOURCES) | $(VENV)
+	$(PYTHON) -m ahv.characterise signoff/hd_reference.toml build/reference --reference $(KIT_LIBERTY) \
+	    --work build/characterise/reference
+
+# Comparison with the kit's adders, from the last run of both configurations
+report: | $(VENV)
+	$(PYTHON) -m ahv.views.comparison build/signoff/ahv/report.json build/signoff/hd_reference/report.json \
+	    $(REFERENCE) $(KIT_LIBERTY) doc/comparison.rst --cells $(ADDERS)
+
 # Verilog models with delays from the typical Liberty
 build/verilog/.built: build/lib/.built $(CELLS:%=verilog/%.v) | $(VENV)
 	$(PYTHON) -m ahv.views.verilog build/lib/ahv__$(TYPICAL).lib verilog build/verilog $(CELLS)
@@ -64,13 +87,21 @@ test: | $(VENV)
 	$(PYTHON) -m pytest
 
 # Sign-off; the pending list is printed whatever the verdict
+# Both configurations are signed off whole; the committed report must equal a fresh one
 check:
-	$(MAKE) all
+	$(MAKE) all reference
 	$(MAKE) block-check
 	$(MAKE) test
 	status=0; signoff run signoff/ahv.toml || status=$$?; \
+	signoff run signoff/hd_reference.toml || status=$$?; \
 	echo "== signoff/pending"; \
 	if [ -f signoff/pending ]; then cat signoff/pending; else echo "no signoff/pending file"; fi; \
+	$(PYTHON) -m ahv.views.comparison build/signoff/ahv/report.json build/signoff/hd_reference/report.json \
+	    $(REFERENCE) $(KIT_LIBERTY) build/report/comparison.rst --cells $(ADDERS) || status=1; \
+	if ! cmp -s build/report/comparison.rst doc/comparison.rst; then \
+	    echo "error: doc/comparison.rst differs from the report just written (build/report/comparison.rst)"; \
+	    diff doc/comparison.rst build/report/comparison.rst || true; status=1; \
+	fi; \
 	exit $$status
 
 # Routed slice

@@ -143,7 +143,10 @@ extracted netlists of the 21-site compressor, added cases R3-1 to R3-4.
        extracted cells. The kit's Liberty is shown for delay only, with its gap stated. A kit
        cell that still misses the reference bar after its cause is fixed in the characteriser is
        left out of the reference configuration and listed.
-     - not built yet: ``library:report:kit_comparison``
+     - ``signoff run signoff/hd_reference.toml``, whose reference check holds the characteriser's
+       tables of the three kit cells a median of 7.1% from the kit's own (at most 10%), and
+       ``test_delay_in_a_fresh_run`` in ``tests/test_comparison.py``, which holds one delay of
+       ``doc/comparison.rst`` against a fresh ngspice run
    * - R3-4
      - The polarity tracking of the block generator assumed that every cell is self-dual. A half
        adder is not: with both inputs inverted its SUM is unchanged and its carry becomes

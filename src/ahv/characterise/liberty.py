@@ -226,9 +226,14 @@ def lookup(timing, kind, slew, load):
     groups = timing.get_groups(kind)
     if len(groups) != 1:
         raise LibertyError(f"{len(groups)} {kind} tables, expected one")
-    slews = [float(value) for value in groups[0].get_array("index_1").flatten()]
-    loads = [float(value) for value in groups[0].get_array("index_2").flatten()]
-    values = groups[0].get_array("values")
+    try:
+        slews = [float(value) for value in groups[0].get_array("index_1").flatten()]
+        loads = [float(value) for value in groups[0].get_array("index_2").flatten()]
+        values = groups[0].get_array("values")
+    except (ValueError, AttributeError) as error:
+        raise LibertyError(f"{kind}: a garbled table: {error}") from None
+    if values.ndim != 2 or values.shape != (len(slews), len(loads)):
+        raise LibertyError(f"{kind}: a table of shape {values.shape} under {len(slews)} x {len(loads)} indices")
     if not (slews[0] <= slew <= slews[-1] and loads[0] <= load <= loads[-1]):
         raise LibertyError(f"{kind}: slew {slew:.4g} ns and load {load:.4g} pF lie outside the table")
 

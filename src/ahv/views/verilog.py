@@ -24,7 +24,10 @@ def entry(timing, kind, where):
     groups = timing.get_groups(kind)
     if len(groups) != 1:
         raise VerilogError(f"{where}: {len(groups)} {kind} tables, expected one")
-    values = groups[0].get_array("values")
+    try:
+        values = groups[0].get_array("values")
+    except (ValueError, AttributeError) as error:
+        raise VerilogError(f"{where}: a garbled {kind} table: {error}") from None
     if values.ndim != 2 or values.shape[0] <= SLEW_INDEX or values.shape[1] <= LOAD_INDEX:
         raise VerilogError(f"{where}: {kind} table of shape {values.shape} has no entry "
                            f"{SLEW_INDEX},{LOAD_INDEX}")
