@@ -119,24 +119,30 @@ def test_supplied_load_counted():
 
 # Second simulations
 
+def inverter_run(tmp_path, cell, corner, slew, load, measure, name):
+    """Run a separate deck of an inverter driven by a ramp of this 20-80% slew; return one .meas value."""
+    ramp = slew / 0.6
+    deck = [f"{cell} {name}, second simulation"] + header(corner, spice_options(CONFIG))
+    deck += [f".include {extracted(cell)}",
+             f"xdut a y vpwr 0 {cell}",
+             f"vpwr vpwr 0 {corner.vdd}",
+             f"va a 0 pwl(0 0 0.2n 0 {0.2 + ramp}n {corner.vdd})",
+             f"cy y 0 {load}p",
+             ".control", "set num_threads=1", "tran 1p 6n", f"meas tran found {measure}",
+             "print found", ".endc", ".end", ""]
+    log = run_ngspice("\n".join(deck), tmp_path, name, "second simulation")
+    return float(re.search(r"^found\s*=\s*(\S+)", log, re.M).group(1)) * 1e9
+
+
 def test_max_capacitance_slew_in_a_fresh_run(tmp_path):
     """Hold the last load column against a separate ngspice deck that measures with .meas."""
     corner = CORNERS["tt_025C_3v30"]
     load = tables.loads("ahv_inv_4")[-1]
     slew = tables.slews(corner.name)[2]
     expected = table_entry(corner.name, "ahv_inv_4", "Y", "A", "fall_transition", 2, 6)
-    ramp = slew / 0.6
-    deck = [f"ahv_inv_4 at max_capacitance, second simulation"] + header(corner, spice_options(CONFIG))
-    deck += [f".include {extracted('ahv_inv_4')}",
-             "xdut a y vpwr 0 ahv_inv_4",
-             f"vpwr vpwr 0 {corner.vdd}",
-             f"va a 0 pwl(0 0 0.2n 0 {0.2 + ramp}n {corner.vdd})",
-             f"cy y 0 {load}p",
-             ".control", "set num_threads=1", "tran 1p 6n",
-             f"meas tran high trig v(y) val={0.8 * corner.vdd} fall=1 targ v(y) val={0.2 * corner.vdd} fall=1",
-             "print high", ".endc", ".end", ""]
-    log = run_ngspice("\n".join(deck), tmp_path, "second", "second simulation")
-    found = float(re.search(r"^high\s*=\s*(\S+)", log, re.M).group(1)) * 1e9
+    vdd = corner.vdd
+    found = inverter_run(tmp_path, "ahv_inv_4", corner, slew, load,
+                         f"trig v(y) val={0.8 * vdd} fall=1 targ v(y) val={0.2 * vdd} fall=1", "max_capacitance")
     print(f"checking fall_transition at {load} pF, slew {slew} ns: table {expected:.4f} ns, fresh run {found:.4f} ns")
     assert found == pytest.approx(expected, rel=0.05)
 
@@ -228,17 +234,8 @@ def test_interpolated_delay_in_a_fresh_run(tmp_path):
     (arc,) = find_timings(read_library(LIBRARY / f"ahv__{corner.name}.lib"), "ahv_inv_4", "Y", "A")
     expected = lookup(arc, "cell_fall", slew, load)
     assert load not in tables.loads("ahv_inv_4"), "the stated load is a grid point of ahv_inv_4"
-    ramp = slew / 0.6
-    deck = ["ahv_inv_4 typical delay, second simulation"] + header(corner, spice_options(CONFIG))
-    deck += [f".include {extracted('ahv_inv_4')}",
-             "xdut a y vpwr 0 ahv_inv_4",
-             f"vpwr vpwr 0 {corner.vdd}",
-             f"va a 0 pwl(0 0 0.2n 0 {0.2 + ramp}n {corner.vdd})",
-             f"cy y 0 {load}p",
-             ".control", "set num_threads=1", "tran 1p 4n",
-             f"meas tran fall trig v(a) val={0.5 * corner.vdd} rise=1 targ v(y) val={0.5 * corner.vdd} fall=1",
-             "print fall", ".endc", ".end", ""]
-    log = run_ngspice("\n".join(deck), tmp_path, "typical", "second simulation")
-    found = float(re.search(r"^fall\s*=\s*(\S+)", log, re.M).group(1)) * 1e9
+    vdd = corner.vdd
+    found = inverter_run(tmp_path, "ahv_inv_4", corner, slew, load,
+                         f"trig v(a) val={0.5 * vdd} rise=1 targ v(y) val={0.5 * vdd} fall=1", "typical delay")
     print(f"checking A to Y fall at {slew} ns and {load} pF: guide {expected:.4f} ns, fresh run {found:.4f} ns")
     assert found == pytest.approx(expected, rel=0.05)

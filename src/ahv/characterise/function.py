@@ -1,6 +1,5 @@
 """Liberty functions and timing senses"""
 
-import re
 from collections import namedtuple
 from itertools import product
 from pathlib import Path

@@ -6,7 +6,6 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 from liberty.types import Attribute, EscapedString, Group
 
-from ahv.characterise import tables
 from ahv.characterise.function import sense
 
 
@@ -195,11 +194,15 @@ def name_of(group):
     return str(group.args[0]).strip('"')
 
 
-def find_pin(library, cell, pin):
+def find_cell(library, cell):
     cells = [group for group in library.get_groups("cell") if name_of(group) == cell]
     if len(cells) != 1:
         raise LibertyError(f"the Liberty holds {len(cells)} cells {cell}, expected one")
-    pins = [group for group in cells[0].get_groups("pin") if name_of(group) == pin]
+    return cells[0]
+
+
+def find_pin(library, cell, pin):
+    pins = [group for group in find_cell(library, cell).get_groups("pin") if name_of(group) == pin]
     if len(pins) != 1:
         raise LibertyError(f"{cell} has {len(pins)} pins {pin} in the Liberty, expected one")
     return pins[0]
@@ -251,3 +254,29 @@ def slowest(library, cell, output, related, kinds, slew, load):
     """Return the largest of the tables of these kinds over every arc from related to output."""
     return max(lookup(timing, kind, slew, load)
                for timing in find_timings(library, cell, output, related) for kind in kinds)
+
+
+def arc_figures(library, cell, slew, load, energy=True):
+    """Return every arc of a cell at one slew (ns) and load (pF): slowest rise and fall, slower slew, energy."""
+    found = {}
+    for pin in find_cell(library, cell).get_groups("pin"):
+        output = name_of(pin)
+        related_pins = []
+        for timing in pin.get_groups("timing"):
+            related = str(timing["related_pin"]).strip('"')
+            if related not in related_pins:
+                related_pins.append(related)
+        for related in related_pins:
+            entry = {
+                "rise": slowest(library, cell, output, related, ("cell_rise",), slew, load),
+                "fall": slowest(library, cell, output, related, ("cell_fall",), slew, load),
+                "slew": slowest(library, cell, output, related, ("rise_transition", "fall_transition"), slew, load),
+            }
+            if energy:
+                power = [group for group in pin.get_groups("internal_power")
+                         if str(group["related_pin"]).strip('"') == related]
+                if len(power) != 1:
+                    raise LibertyError(f"{cell} has {len(power)} energy tables from {related} to {output}")
+                entry["energy"] = sum(lookup(power[0], kind, slew, load) for kind in ("rise_power", "fall_power"))
+            found[(related, output)] = entry
+    return found

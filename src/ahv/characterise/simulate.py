@@ -69,16 +69,17 @@ def instance(model, netlist):
     return f"xdut {' '.join(nodes)} {model.name}"
 
 
+def deck_head(model, corner, options, netlist, prefix):
+    """Return a deck's title, models, cell and supplies."""
+    line = instance(model, netlist)
+    return [f"{model.name} {prefix} at {corner.name}", *header(corner, options),
+            f".include {Path(netlist).resolve()}", line, f"vvpwr vpwr 0 {corner.vdd:g}", "vvgnd vgnd 0 0"]
+
+
 def transient_deck(model, corner, options, netlist, transients, prefix):
     """Return the deck text that runs the transients and writes one data file each."""
-    line = instance(model, netlist)
     vdd = corner.vdd
-    lines = [f"{model.name} {prefix} at {corner.name}"]
-    lines += header(corner, options)
-    lines += [f".include {Path(netlist).resolve()}",
-              line,
-              f"vvpwr vpwr 0 {vdd:g}",
-              "vvgnd vgnd 0 0"]
+    lines = deck_head(model, corner, options, netlist, prefix)
     for pin in model.inputs:
         lines.append(f"{source_name(pin)} {pin.lower()} 0 pwl(0 0 1000 0)")
     for output in model.outputs:
@@ -110,14 +111,8 @@ def transient_deck(model, corner, options, netlist, transients, prefix):
 
 def leakage_deck(model, corner, options, netlist, states, prefix):
     """Return the deck text that prints each source's current in every input state."""
-    line = instance(model, netlist)
     vdd = corner.vdd
-    lines = [f"{model.name} {prefix} at {corner.name}"]
-    lines += header(corner, options)
-    lines += [f".include {Path(netlist).resolve()}",
-              line,
-              f"vvpwr vpwr 0 {vdd:g}",
-              "vvgnd vgnd 0 0"]
+    lines = deck_head(model, corner, options, netlist, prefix)
     for pin in model.inputs:
         lines.append(f"{source_name(pin)} {pin.lower()} 0 0")
     lines += [".control", "set num_threads=1"]

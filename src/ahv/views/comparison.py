@@ -6,7 +6,8 @@ import math
 import sys
 from pathlib import Path
 
-from ahv.characterise.liberty import LibertyError, find_pin, lookup, name_of, read_library, slowest
+from ahv.characterise.liberty import LibertyError, arc_figures, find_cell, read_library
+from ahv.views.library_doc import table
 
 COMMAND = "python -m ahv.views.comparison"
 
@@ -70,51 +71,16 @@ def check_status(report, check):
 
 
 def arcs(library, cell, energy=True):
-    """Return each arc's delays, slew and energy at the operating point, and the cell's leakage and area."""
+    """Return each arc's figures at the operating point, and the cell's leakage and area."""
     try:
-        groups = [group for group in library.get_groups("cell") if name_of(group) == cell]
-        if len(groups) != 1:
-            raise ComparisonError(f"the Liberty holds {len(groups)} cells {cell}, expected one")
-        found = {}
-        for pin in groups[0].get_groups("pin"):
-            output = name_of(pin)
-            related_pins = []
-            for timing in pin.get_groups("timing"):
-                related = str(timing["related_pin"]).strip('"')
-                if related not in related_pins:
-                    related_pins.append(related)
-            for related in related_pins:
-                entry = {
-                    "rise": slowest(library, cell, output, related, ("cell_rise",), SLEW, LOAD),
-                    "fall": slowest(library, cell, output, related, ("cell_fall",), SLEW, LOAD),
-                    "slew": slowest(library, cell, output, related, ("rise_transition", "fall_transition"),
-                                    SLEW, LOAD),
-                }
-                if energy:
-                    power = [group for group in find_pin(library, cell, output).get_groups("internal_power")
-                             if str(group["related_pin"]).strip('"') == related]
-                    if len(power) != 1:
-                        raise ComparisonError(f"{cell} has {len(power)} energy tables from {related} to {output}")
-                    entry["energy"] = sum(lookup(power[0], kind, SLEW, LOAD) for kind in ("rise_power", "fall_power"))
-                found[(related, output)] = entry
-        leakage = groups[0]["cell_leakage_power"]
-        area = groups[0]["area"]
-        if leakage is None or area is None:
-            raise ComparisonError(f"{cell} has no cell_leakage_power or area in the Liberty")
-        return found, float(leakage), float(area)
+        found = arc_figures(library, cell, SLEW, LOAD, energy)
+        group = find_cell(library, cell)
     except LibertyError as error:
         raise ComparisonError(str(error)) from error
-
-
-def table(header, rows):
-    """Return a reStructuredText simple table."""
-    widths = [max(len(str(row[column])) for row in [header] + rows) for column in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-
-    def line(row):
-        return "  ".join(str(text).ljust(width) for text, width in zip(row, widths)).rstrip()
-
-    return [rule, line(header), rule] + [line(row) for row in rows] + [rule]
+    leakage, area = group["cell_leakage_power"], group["area"]
+    if leakage is None or area is None:
+        raise ComparisonError(f"{cell} has no cell_leakage_power or area in the Liberty")
+    return found, float(leakage), float(area)
 
 
 def ps(value):

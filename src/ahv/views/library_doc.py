@@ -9,7 +9,7 @@ from pathlib import Path
 
 from ahv import tech
 from ahv.cells import GENERATORS
-from ahv.characterise.liberty import LibertyError, find_pin, lookup, name_of, read_library, slowest
+from ahv.characterise.liberty import LibertyError, arc_figures, name_of, read_library
 
 DEVICES = (tech.NFET.lower(), tech.PFET.lower())
 CONFIG = "signoff/{name}.toml"
@@ -342,26 +342,9 @@ def timing_rows(path):
         library = read_library(path)
         rows = []
         for cell in library.get_groups("cell"):
-            for pin in cell.get_groups("pin"):
-                related_pins = []
-                for timing in pin.get_groups("timing"):
-                    related = str(timing["related_pin"]).strip('"')
-                    if related not in related_pins:
-                        related_pins.append(related)
-                for related in related_pins:
-                    power = [group for group in find_pin(library, name_of(cell), name_of(pin)).get_groups(
-                        "internal_power") if str(group["related_pin"]).strip('"') == related]
-                    if len(power) != 1:
-                        raise LibraryDocError(f"{name_of(cell)} has {len(power)} energy tables from {related} "
-                                              f"to {name_of(pin)}")
-                    rise = slowest(library, name_of(cell), name_of(pin), related, ("cell_rise",),
-                                   TIMING_SLEW, TIMING_LOAD)
-                    fall = slowest(library, name_of(cell), name_of(pin), related, ("cell_fall",),
-                                   TIMING_SLEW, TIMING_LOAD)
-                    energy = sum(lookup(power[0], kind, TIMING_SLEW, TIMING_LOAD)
-                                 for kind in ("rise_power", "fall_power"))
-                    rows.append([name_of(cell), f"{related} to {name_of(pin)}", f"{rise:.3f}", f"{fall:.3f}",
-                                 f"{energy * 1000:.1f}"])
+            for (related, output), entry in arc_figures(library, name_of(cell), TIMING_SLEW, TIMING_LOAD).items():
+                rows.append([name_of(cell), f"{related} to {output}", f"{entry['rise']:.3f}", f"{entry['fall']:.3f}",
+                             f"{entry['energy'] * 1000:.1f}"])
     except LibertyError as error:
         raise LibraryDocError(str(error)) from error
     return rows

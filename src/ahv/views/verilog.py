@@ -5,7 +5,7 @@ import re
 import sys
 from pathlib import Path
 
-from ahv.characterise.liberty import LibertyError, name_of, read_library
+from ahv.characterise.liberty import LibertyError, find_cell, name_of, read_library
 
 COMMAND = "python -m ahv.views.verilog"
 
@@ -36,11 +36,8 @@ def entry(timing, kind, where):
 
 def delays(library, cell):
     """Return (input, output, rise, fall) of every arc of a cell."""
-    groups = [group for group in library.get_groups("cell") if name_of(group) == cell]
-    if len(groups) != 1:
-        raise VerilogError(f"the Liberty holds {len(groups)} cells {cell}, expected one")
     found = {}
-    for pin in groups[0].get_groups("pin"):
+    for pin in find_cell(library, cell).get_groups("pin"):
         output = name_of(pin)
         for timing in pin.get_groups("timing"):
             related = str(timing["related_pin"]).strip('"')
