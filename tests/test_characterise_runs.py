@@ -118,6 +118,19 @@ def test_supplied_load_counted():
         job.supplied_loads(half, key, loads, vdd)
 
 
+def test_energy_takes_off_every_supplied_rising_load():
+    load = 0.05
+    vdd = 3.3
+    swing = load * 1e-12 * vdd * vdd
+    result = {"supply_energy": 1e-12, "outputs": {"SUM": {"edge": "fall"}, "COUT": {"edge": "rise"}}}
+    print("checking an edge where SUM falls and COUT rises on a load that VPWR charges")
+    assert job.energy(result, 1, load, vdd) == pytest.approx(1e-12 - swing)
+    print("checking two rising loads that VPWR charges, and none")
+    both = {"supply_energy": 2e-12, "outputs": {"SUM": {"edge": "rise"}, "COUT": {"edge": "rise"}}}
+    assert job.energy(both, 2, load, vdd) == pytest.approx(2e-12 - 2 * swing)
+    assert job.energy(result, 0, load, vdd) == pytest.approx(1e-12)
+
+
 # Second simulations
 
 def test_max_capacitance_slew_in_a_fresh_run(tmp_path):

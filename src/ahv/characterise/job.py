@@ -110,12 +110,14 @@ def supplied_loads(screened, key, loads, vdd):
     return count
 
 
-def energy(result, output, supplied, load, vdd):
-    """Return the energy of an output edge: VPWR's beyond static, less C V2 of a load that VPWR charged."""
-    value = result["supply_energy"]
-    if supplied and result["outputs"][output]["edge"] == "rise":
-        value -= load * 1e-12 * vdd * vdd
-    return value
+def energy(result, supplied, load, vdd):
+    """Return the energy of an input edge: VPWR's beyond static, less C V2 of each rising load that VPWR charged.
+
+    Every rising load comes off, whichever output the arc is of: a falling output's arc takes the
+    energy of a transient in which another output may rise, and VPWR's charge into that other load
+    is no energy of this cell.
+    """
+    return result["supply_energy"] - supplied * load * 1e-12 * vdd * vdd
 
 
 def run_pin(model, corner, options, netlist, folder, pin):
@@ -172,7 +174,7 @@ def run_pin(model, corner, options, netlist, folder, pin):
                 key = tables.slowest({key: [result["outputs"][output]["delay"]] for key, result in results.items()})
                 rows["delay"].append(results[key]["outputs"][output]["delay"])
                 rows["slew"].append(results[key]["outputs"][output]["slew"])
-                rows["energy"].append(energy(results[key], output, supplied[key], load_index[j], corner.vdd))
+                rows["energy"].append(energy(results[key], supplied[key], load_index[j], corner.vdd))
                 rows["states"].append(describe(key))
             for name in table:
                 table[name].append(rows[name])
