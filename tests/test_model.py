@@ -23,6 +23,7 @@ def write_model(folder, body):
 @pytest.mark.parametrize("path, cell, expected", [
     (MODELS / "ahv_cmp32_1.v", "ahv_cmp32_1", True),
     (MODELS / "ahv_inv_4.v", "ahv_inv_4", True),
+    (MODELS / "ahv_fa_1.v", "ahv_fa_1", True),
     (CASES / "case_half_adder.v", "case_half_adder", False),
 ])
 def test_self_duality(path, cell, expected):
@@ -34,6 +35,13 @@ def test_self_duality(path, cell, expected):
 def test_compressor_truth_table():
     function = model.read_function(MODELS / "ahv_cmp32_1.v", "ahv_cmp32_1")
     assert function.inputs == ["X1", "X2", "X3"] and function.outputs == ["SUM", "CARRY"]
+    for vector, (total, carry) in function.table.items():
+        assert total + 2 * carry == sum(vector)
+
+
+def test_full_adder_truth_table():
+    function = model.read_function(MODELS / "ahv_fa_1.v", "ahv_fa_1")
+    assert function.inputs == ["A", "B", "CI"] and function.outputs == ["SUM", "COUT"]
     for vector, (total, carry) in function.table.items():
         assert total + 2 * carry == sum(vector)
 
