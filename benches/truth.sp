@@ -1,10 +1,14 @@
-truth table of ahv_cmp32_1
+truth tables of ahv_cmp32_1 and ahv_fa_1
 
-* Power and load the cell
+* Power and load the cells
+* The full adder shares the inputs, A on X1, B on X2 and CI on X3.
 Vsupply VPWR 0 {vdd}
 xdut X1 X2 X3 SUM CARRY VPWR 0 ahv_cmp32_1
 Csum SUM 0 5f
 Ccarry CARRY 0 5f
+xfa X1 X2 X3 FA_SUM FA_COUT VPWR 0 ahv_fa_1
+Cfa_sum FA_SUM 0 5f
+Cfa_cout FA_COUT 0 5f
 
 * Input rails
 * With flip = 1 every input takes the other rail, so the second run starts
@@ -37,6 +41,7 @@ Vx3 X3 0 PWL(0 {low_level} 200n {low_level} 201n {high_level} 400n {high_level} 
 .control
 set num_threads=1
 echo "run step x1 x2 x3 sum carry vpwr" > truth_ahv_cmp32_1.txt
+echo "run step a b ci sum cout vpwr" > truth_ahv_fa_1.txt
 
 * Run from all inputs low, then from all inputs high
 * Each run starts from ngspice's own operating point at its first state.
@@ -62,10 +67,14 @@ foreach start 0 1
     let level_sum = v(sum)[index]
     let level_carry = v(carry)[index]
     let level_vpwr = v(vpwr)[index]
+    let level_fa_sum = v(fa_sum)[index]
+    let level_fa_cout = v(fa_cout)[index]
     echo "$run $&row $&level_x1 $&level_x2 $&level_x3 $&level_sum $&level_carry $&level_vpwr" >> truth_ahv_cmp32_1.txt
+    echo "$run $&row $&level_x1 $&level_x2 $&level_x3 $&level_fa_sum $&level_fa_cout $&level_vpwr" >> truth_ahv_fa_1.txt
     let row = row + 1
   end
   echo "truth: wrote 25 settled rows of the run from all inputs $run"
+  echo "truth: wrote 25 settled rows of ahv_fa_1 for the run from all inputs $run"
 end
 .endc
 

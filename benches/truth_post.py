@@ -25,6 +25,14 @@ CELLS = {
             "columns": {"X1": "X1", "X2": "X2", "X3": "Cin", "SUM": "Sum", "CARRY": "Carry"},
         },
     },
+    "ahv_fa_1": {
+        "inputs": {"A": 1, "B": 1, "CI": 1},
+        "outputs": {"SUM": 1, "COUT": 2},
+        "table": {
+            "file": "tests/fixtures/compressor32_truth_table.tsv",
+            "columns": {"A": "X1", "B": "X2", "CI": "Cin", "SUM": "Sum", "COUT": "Carry"},
+        },
+    },
 }
 
 # Runs of the deck, named for the level of every input at power-up

@@ -13,6 +13,7 @@ SCRIPT = ROOT / "benches" / "truth_post.py"
 TOOL = ROOT / "tools" / "take_truth_table.py"
 FIXTURE = ROOT / "tests" / "fixtures" / "compressor32_truth_table.tsv"
 HEADER = "run step x1 x2 x3 sum carry vpwr"
+FULL_ADDER_HEADER = "run step a b ci sum cout vpwr"
 SEQUENCE = [0, 1, 2, 3, 4, 5, 6, 7, 0, 2, 4, 6, 1, 3, 5, 7, 0, 1, 3, 2, 6, 7, 5, 4, 0]
 OTHER_ORDER = [0, 4, 5, 7, 6, 2, 3, 1, 0, 7, 5, 3, 1, 6, 4, 2, 0, 7, 6, 5, 4, 3, 2, 1, 0]
 VDD = 3.3
@@ -51,6 +52,19 @@ def write_levels(folder, rows, header=HEADER, name="truth_ahv_cmp32_1.txt"):
     (folder / name).write_text("\n".join(lines) + "\n")
 
 
+def full_adder_rows(sequence=SEQUENCE):
+    rows = []
+    for row in ideal_rows(sequence):
+        rows.append({"run": row["run"], "step": row["step"], "a": row["x1"], "b": row["x2"], "ci": row["x3"],
+                     "sum": row["sum"], "cout": row["carry"], "vpwr": row["vpwr"]})
+    return rows
+
+
+def write_full_adder(folder, rows=None):
+    write_levels(folder, full_adder_rows() if rows is None else rows, header=FULL_ADDER_HEADER,
+                 name="truth_ahv_fa_1.txt")
+
+
 def run_post(folder, vdd=None):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
     environment.pop("SIGNOFF_VDD", None)
@@ -68,6 +82,8 @@ def run_post(folder, vdd=None):
 
 def figures_of(folder, rows):
     write_levels(folder, rows)
+    if not (folder / "truth_ahv_fa_1.txt").exists():
+        write_full_adder(folder)
     result, figures = run_post(folder)
     assert result.returncode == 0, result.stderr
     return figures
@@ -231,6 +247,7 @@ def test_worst_low_level_in_either_order(tmp_path, first, second):
 
 def test_missing_levels_file_fails(tmp_path):
     print("checking a missing levels file")
+    write_full_adder(tmp_path)
     result, figures = run_post(tmp_path)
     assert result.returncode != 0
     assert "truth: error" in result.stderr
@@ -274,6 +291,7 @@ def test_garbled_levels_fail(tmp_path, damage):
     elif damage == "wrong start":
         rows = ideal_rows(SEQUENCE[1:])
     write_levels(tmp_path, rows)
+    write_full_adder(tmp_path)
 
     path = tmp_path / "truth_ahv_cmp32_1.txt"
     lines = path.read_text().splitlines()
@@ -297,8 +315,81 @@ def test_garbled_levels_fail(tmp_path, damage):
 def test_supply_against_corner(tmp_path, vdd, passes):
     print(f"checking a 3.3 V run against a {vdd} V corner")
     write_levels(tmp_path, ideal_rows())
+    write_full_adder(tmp_path)
     result, _ = run_post(tmp_path, vdd=vdd)
     assert (result.returncode == 0) == passes
+
+
+# Full adder
+
+def test_full_adder_table_from_the_fixture():
+    print("checking the full adder's table: the fixture's columns X1 X2 Cin Sum Carry as A B CI SUM COUT")
+    table = truth.expected_table(truth.CELLS["ahv_fa_1"])
+    assert len(table) == 8
+    assert table[(0, 1, 1)] == {"SUM": 0, "COUT": 1}
+    assert table[(1, 0, 0)] == {"SUM": 1, "COUT": 0}
+    assert table[(1, 1, 1)] == {"SUM": 1, "COUT": 1}
+
+
+def test_full_adder_ideal_levels(tmp_path):
+    print("checking ideal full adder levels in both runs")
+    figures = figures_of(tmp_path, ideal_rows())
+    assert figures["mismatches_ahv_fa_1"] == 0
+    assert figures["mismatches_ahv_fa_1_run_low"] == 0
+    assert figures["mismatches_ahv_fa_1_run_high"] == 0
+    assert figures["level_pct_ahv_fa_1_s6_sum"] == 0
+    assert figures["level_pct_ahv_fa_1_s6_cout"] == 100
+
+
+@pytest.mark.parametrize("output", ["sum", "cout"])
+@pytest.mark.parametrize("expected, share, count", [
+    (0, 0.101, 1), (0, 0.099, 0), (1, 0.899, 1), (1, 0.901, 0),
+])
+def test_full_adder_mismatch_near_limit(tmp_path, output, expected, share, count):
+    print(f"checking full adder {output} expected {expected} read at {share} of VDD")
+    state = {("sum", 0): 3, ("sum", 1): 4, ("cout", 0): 4, ("cout", 1): 3}[(output, expected)]
+    rows = full_adder_rows()
+    place = index_of(ideal_rows(), "low", state)
+    rows[place][output] = share * VDD
+    write_full_adder(tmp_path, rows)
+    figures = figures_of(tmp_path, ideal_rows())
+    assert figures["mismatches_ahv_fa_1"] == count
+    assert figures["mismatches_ahv_fa_1_run_low"] == count
+    assert figures[f"mismatches_ahv_fa_1_s{state}"] == count
+    assert figures[f"level_pct_ahv_fa_1_s{state}_{output}"] == pytest.approx(100 * share)
+    assert figures["mismatches_ahv_cmp32_1"] == 0
+
+
+@pytest.mark.parametrize("output, state", [("sum", 2), ("cout", 5)])
+def test_full_adder_output_wrong_alone(tmp_path, output, state):
+    print(f"checking full adder {output} alone on the wrong rail at state {state}")
+    rows = full_adder_rows()
+    place = index_of(ideal_rows(), "high", state)
+    rows[place][output] = VDD - rows[place][output]
+    write_full_adder(tmp_path, rows)
+    figures = figures_of(tmp_path, ideal_rows())
+    assert figures["mismatches_ahv_fa_1"] == 1
+    assert figures["mismatches_ahv_fa_1_run_high"] == 1
+    assert figures["mismatches_ahv_fa_1_run_low"] == 0
+
+
+@pytest.mark.parametrize("damage", ["missing", "header", "short line"])
+def test_full_adder_broken_levels_fail(tmp_path, damage):
+    print(f"checking a full adder levels file: {damage}")
+    write_levels(tmp_path, ideal_rows())
+    if damage != "missing":
+        write_full_adder(tmp_path)
+        path = tmp_path / "truth_ahv_fa_1.txt"
+        lines = path.read_text().splitlines()
+        if damage == "header":
+            lines[0] = lines[0].replace("cout", "carry")
+        else:
+            lines[5] = " ".join(lines[5].split()[:-1])
+        path.write_text("\n".join(lines) + "\n")
+    result, figures = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "truth: error" in result.stderr
+    assert "mismatches_ahv_fa_1" not in figures
 
 
 # Another cell by a table entry
