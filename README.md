@@ -70,4 +70,11 @@ You need the installed `signoff` command, which judges what the project has buil
 
 ## Planted faults
 
-The sign-off plants each fault of `signoff/ahv.toml` in a copy of the project and expects a named check to fail. The patches are in `tests/faults/`. Both cut the XOR net of `ahv_cmp32_1` between the XOR-XNOR module and the gates it drives, because a full adder is symmetric in its inputs and a swapped input would prove nothing. `xor_cut_layout` cuts only the layout and must fail `lvs`. `xor_cut_design` cuts the schematic too, so that the views agree, and must fail the `truth` row of `ahv_cmp32_1`.
+The sign-off plants each fault of `signoff/ahv.toml` in a copy of the project and expects a named check to fail. The patches are in `tests/faults/`. Each cuts an inner net where one stage drives the next, because a full adder is symmetric in its inputs and a swapped input would prove nothing.
+
+| fault | what it cuts | must fail |
+|---|---|---|
+| `xor_cut_layout` | the XOR net of `ahv_cmp32_1` between the XOR-XNOR module and the gates it drives, in the layout only | `lvs` |
+| `xor_cut_design` | the same net in the schematic and the layout, so that the views agree | the `truth` row of `ahv_cmp32_1` |
+| `fa_carry_cut_layout` | the inverted carry `coutb` of `ahv_fa_1` between the carry stage and the gates of the sum stage, in the layout only | `lvs` |
+| `fa_carry_cut_design` | the same net in the schematic and the layout | the `truth` row of `ahv_fa_1` |
