@@ -11,6 +11,7 @@ The central cell is the 3-2 compressor of "Low Power High Speed 3-2 Compressor",
 | `ahv_inv_1` | A Y VPWR VGND | Y = !A |
 | `ahv_inv_4` | A Y VPWR VGND | Y = !A, four fingers, the driver for pass-through inputs |
 | `ahv_cmp32_1` | X1 X2 X3 SUM CARRY VPWR VGND | SUM = X1 ^ X2 ^ X3, CARRY = majority(X1, X2, X3) |
+| `ahv_fa_1` | A B CI SUM COUT VPWR VGND | SUM = A ^ B ^ CI, COUT = majority(A, B, CI), a static mirror adder with output inverters |
 | `ahv_tap_1` | VPWR VGND | n-well and substrate tap, 2 sites wide |
 | `ahv_fill_1` | VPWR VGND | filler, 1 site wide |
 
@@ -48,10 +49,10 @@ The Liberty files `lib/ahv__CORNER.lib` come from the project's own characterise
 | input edge | a straight ramp; the table's slew is its 20 to 80% time |
 | delay | 50% of the input to the last 50% crossing of the output |
 | slew | 20 to 80% of the output's last edge |
-| tables | 7 slews by 7 loads; the loads end at each cell's `max_capacitance` (`ahv_inv_1` 50 fF, `ahv_inv_4` 150 fF, `ahv_cmp32_1` 30 fF), the slews at 1.5 ns at tt_025C_3v30, scaled for the other corners |
+| tables | 7 slews by 7 loads; the loads end at each cell's `max_capacitance` (`ahv_inv_1` 50 fF, `ahv_inv_4` 150 fF, `ahv_cmp32_1` 30 fF, `ahv_fa_1` 50 fF), the slews at 1.5 ns at tt_025C_3v30, scaled for the other corners |
 | side states | every state is simulated at the table's four corners and its centre; each state that comes within 25% of the slowest at one of those points gets the full table, and every entry is the slowest of them |
 | pin capacitance | charge over swing at the smallest load, the largest over every side state and edge |
-| energy | what VPWR gives beyond its static current, less the load's C V2 where VPWR charges the load; a load that an input charges through a pass gate is left in |
+| energy | what VPWR gives beyond its static current, less C V2 of every rising load that VPWR charges, another output's load as well as the arc's own; a load that an input charges through a pass gate is left in |
 | leakage | power from every source in each input state, at the `gmin` of `signoff/ahv.toml` |
 
 The capacitance of a pass-through input grows with the output load, because the input charges that load through a transmission gate: X1 of `ahv_cmp32_1` at tt_025C_3v30 takes 28.8 fF at the smallest load (`lib/ahv__tt_025C_3v30.lib`) and about 54 fF at 30 fF (charge over swing in the characteriser's transients at that load, 50 ps slew, X1 falling with X2 low and X3 high). The Liberty gives the smallest-load figure, as the sign-off measures it, so no `[models] differs` entry is used. The drive rule (an `ahv_inv_4` on every pass-through input) covers the rest, and the `chain` bench that will measure it is not built yet.
@@ -74,4 +75,11 @@ You need the installed `signoff` command, which judges what the project has buil
 
 ## Planted faults
 
-The sign-off plants each fault of `signoff/ahv.toml` in a copy of the project and expects a named check to fail. The patches are in `tests/faults/`. Both cut the XOR net of `ahv_cmp32_1` between the XOR-XNOR module and the gates it drives, because a full adder is symmetric in its inputs and a swapped input would prove nothing. `xor_cut_layout` cuts only the layout and must fail `lvs`. `xor_cut_design` cuts the schematic too, so that the views agree, and must fail the `truth` row of `ahv_cmp32_1`.
+The sign-off plants each fault of `signoff/ahv.toml` in a copy of the project and expects a named check to fail. The patches are in `tests/faults/`. Each cuts an inner net where one stage drives the next, because a full adder is symmetric in its inputs and a swapped input would prove nothing.
+
+| fault | what it cuts | must fail |
+|---|---|---|
+| `xor_cut_layout` | the XOR net of `ahv_cmp32_1` between the XOR-XNOR module and the gates it drives, in the layout only | `lvs` |
+| `xor_cut_design` | the same net in the schematic and the layout, so that the views agree | the `truth` row of `ahv_cmp32_1` |
+| `fa_carry_cut_layout` | the inverted carry `coutb` of `ahv_fa_1` between the carry stage and the gates of the sum stage, in the layout only | `lvs` |
+| `fa_carry_cut_design` | the same net in the schematic and the layout | the `truth` row of `ahv_fa_1` |
