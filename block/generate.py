@@ -13,20 +13,18 @@ from ahv.model import ModelError, read_function, self_dual
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = "block/generate.py"
 
-# Pins of each role; a plan may leave out the half adder
-ROLES = {
-    "inverter": (["A"], ["Y"]),
-    "driver": (["A"], ["Y"]),
-    "compressor": (["X1", "X2", "X3"], ["SUM", "CARRY"]),
-    "half_adder": (["A", "B"], ["SUM", "CARRY"]),
-}
-OPTIONAL = {"half_adder"}
-LABELS = {"compressor": "cmp", "half_adder": "ha"}
+# Inputs of each role; a plan may leave out the full adder and the half adder
+ROLES = {"inverter": 1, "driver": 1, "compressor": 3, "full_adder": 3, "half_adder": 2}
+OPTIONAL = {"full_adder", "half_adder"}
+THREE_TO_TWO = ("compressor", "full_adder")
+LABELS = {"compressor": "cmp", "full_adder": "fa", "half_adder": "ha"}
+INVERTER_PINS = (["A"], "Y")
 SUPPLIES = ["VPWR", "VGND"]
 PARTIAL_PRODUCT = re.compile(r"pp(\d+)_(\d+)")
 
-# Cell of a role, its pass-through inputs, and whether inverting every input inverts every output
-Cell = namedtuple("Cell", "name passing self_dual")
+# Cell of a role: its inputs, its sum and carry outputs (an inverter's one output as sum), its
+# pass-through inputs, and whether inverting every input inverts every output
+Cell = namedtuple("Cell", "name inputs sum carry passing self_dual")
 
 
 class PlanError(Exception):
@@ -36,7 +34,7 @@ class PlanError(Exception):
 # Plan
 
 def load_plan(path):
-    """Read a plan file and return its module name, cells, columns and height."""
+    """Read a plan file and return its module name, cells, columns, height and order of 3-2 cells."""
     path = Path(path)
     if not path.is_file():
         raise PlanError(f"no plan {path}")
@@ -49,41 +47,45 @@ def load_plan(path):
     missing = [name for name in ("MODULE", "CELLS", "COLUMNS", "HEIGHT") if not hasattr(plan, name)]
     if missing:
         raise PlanError(f"{path}: the plan lacks {', '.join(missing)}")
-    return plan.MODULE, plan.CELLS, plan.COLUMNS, plan.HEIGHT
+    return plan.MODULE, plan.CELLS, plan.COLUMNS, plan.HEIGHT, getattr(plan, "ORDER", ["compressor"])
 
 
 def read_role(role, cell, cells_dir, models_dir):
-    """Check a cell against its role; return its pass-through inputs and self-duality."""
+    """Check a cell against its role; return its pins, pass-through inputs and self-duality."""
     path = Path(cells_dir) / f"{cell}.spice"
     if not path.is_file():
         raise PlanError(f"the plan uses cell {cell} as {role}, but the library has no {path}")
     try:
         ports, terminals = read_schematic(path, cell)
-    except DriveError as error:
-        raise PlanError(str(error)) from error
-    inputs, outputs = ROLES[role]
-    absent = [pin for pin in inputs + outputs + SUPPLIES if pin not in ports]
-    if absent:
-        raise PlanError(f"cell {cell} as {role} lacks pins {' '.join(absent)}")
-
-    # Function of the Verilog model
-    try:
         function = read_function(Path(models_dir) / f"{cell}.v", cell)
-    except ModelError as error:
+    except (DriveError, ModelError) as error:
         raise PlanError(str(error)) from error
-    if function.inputs != inputs or not set(outputs) <= set(function.outputs):
-        raise PlanError(f"cell {cell} as {role}: the model has inputs {' '.join(function.inputs)} and outputs "
-                        f"{' '.join(function.outputs)}, the role needs {' '.join(inputs)} and {' '.join(outputs)}")
-    for vector, result in function.table.items():
-        values = dict(zip(function.outputs, result))
-        if role in LABELS and values["SUM"] + 2 * values["CARRY"] != sum(vector):
-            raise PlanError(f"cell {cell} as {role}: SUM + 2 CARRY is not the count of ones at inputs {vector}")
-        if role not in LABELS and values["Y"] == vector[0]:
-            raise PlanError(f"cell {cell} as {role} is no inverter")
-    return Cell(cell, [pin for pin in inputs if pin in terminals], self_dual(function))
+    absent = [pin for pin in function.inputs + function.outputs + SUPPLIES if pin not in ports]
+    if absent:
+        raise PlanError(f"cell {cell} as {role} lacks pins {' '.join(absent)} in its schematic")
+    if len(function.inputs) != ROLES[role]:
+        raise PlanError(f"cell {cell} as {role} lacks pins: the role needs {ROLES[role]} inputs, the model has "
+                        f"{' '.join(function.inputs) or 'none'}")
+
+    # Inverters: Y = !A
+    if role not in LABELS:
+        inputs, output = INVERTER_PINS
+        if function.inputs != inputs or function.outputs != [output] or any(
+                result[0] == vector[0] for vector, result in function.table.items()):
+            raise PlanError(f"cell {cell} as {role} is no inverter from A to Y")
+        return Cell(cell, inputs, output, None, [pin for pin in inputs if pin in terminals], self_dual(function))
+
+    # Adders: one output is the sum and the other the carry of the count of ones
+    for sum_pin, carry_pin in (function.outputs, function.outputs[::-1]) if len(function.outputs) == 2 else ():
+        rows = [dict(zip(function.outputs, result)) for result in function.table.values()]
+        if all(row[sum_pin] + 2 * row[carry_pin] == sum(vector) for row, vector in zip(rows, function.table)):
+            return Cell(cell, function.inputs, sum_pin, carry_pin,
+                        [pin for pin in function.inputs if pin in terminals], self_dual(function))
+    raise PlanError(f"cell {cell} as {role}: SUM + 2 CARRY is not the count of ones, whichever of its outputs "
+                    f"{' '.join(function.outputs)} is taken as SUM")
 
 
-def check_plan(module, cells, columns, height, cells_dir, models_dir):
+def check_plan(module, cells, columns, height, cells_dir, models_dir, order=("compressor",)):
     """Check a plan against the library; return the cell of each role."""
     if not isinstance(module, str) or not re.fullmatch(r"[A-Za-z_]\w*", module):
         raise PlanError(f"module name {module!r} is no Verilog name")
@@ -92,6 +94,9 @@ def check_plan(module, cells, columns, height, cells_dir, models_dir):
         raise PlanError(f"CELLS must name a cell for each role {', '.join(required)}, "
                         f"and may name one for {', '.join(sorted(OPTIONAL))}")
     roles = {role: read_role(role, cell, cells_dir, models_dir) for role, cell in cells.items()}
+    if not isinstance(order, (list, tuple)) or not order or any(role not in THREE_TO_TWO or role not in roles
+                                                                  for role in order):
+        raise PlanError(f"ORDER {order!r} must list 3-2 roles of the plan's CELLS, from {', '.join(THREE_TO_TWO)}")
 
     # Columns of partial products
     if not isinstance(height, int) or isinstance(height, bool) or height < 2:
@@ -118,17 +123,25 @@ def check_plan(module, cells, columns, height, cells_dir, models_dir):
 
 # Reduction
 
-def reduce_columns(columns, height, half_adder=False):
-    """Compress each column to the height; return the adders and the bits left by weight."""
+def reduce_columns(columns, height, half_adder=False, order=("compressor",)):
+    """Compress each column to the height; return the adders and the bits left by weight.
+
+    The 3-2 compressions take the roles of order in turn.
+    """
     left = {weight: [("input", bit) for bit in bits] for weight, bits in columns.items()}
     adders = []
+    turn = 0
     weight = min(left)
     while weight <= max(left):
         column = left.get(weight, [])
         while len(column) > height:
             # Use a half adder where one bit too many is left, as a compressor would take the column below the height
-            role = "half_adder" if half_adder and len(column) == height + 1 else "compressor"
-            size = len(ROLES[role][0])
+            if half_adder and len(column) == height + 1:
+                role = "half_adder"
+            else:
+                role = order[turn % len(order)]
+                turn += 1
+            size = ROLES[role]
             taken, column[:size] = column[:size], []
             index = len(adders)
             adders.append((role, weight, taken))
@@ -156,9 +169,9 @@ def choose_polarity(cell, pins, sources):
     return target, counts[target]
 
 
-def build(module, roles, columns, height, command):
+def build(module, roles, columns, height, command, order=("compressor",)):
     """Return the netlist text of the block and its port list with weights."""
-    adders, left = reduce_columns(columns, height, "half_adder" in roles)
+    adders, left = reduce_columns(columns, height, "half_adder" in roles, order)
 
     # Output names
     names = {}
@@ -196,7 +209,7 @@ def build(module, roles, columns, height, command):
     for index, (role, weight, taken) in enumerate(adders):
         cell = roles[role]
         label = f"{LABELS[role]}{index}"
-        pins_in, pins_out = ROLES[role]
+        pins_in = cell.inputs
         target, count = choose_polarity(cell, pins_in, [polarity[bit] for bit in taken])
         body.append(f"    // {label}: column {weight}, bits {' '.join(base(bit) for bit in taken)}, "
                     f"taken {'true' if target else 'inverted'} through {count} inverters")
@@ -213,9 +226,9 @@ def build(module, roles, columns, height, command):
                 if polarity[bit] != target:
                     body.append(instance("inverter", f"inv_{base(bit)}", {"A": source, "Y": net(bit, target)}))
                 pins[pin] = net(bit, target)
-        for pin in pins_out:
-            polarity[(role, index, pin)] = target
-            pins[pin] = net((role, index, pin), target)
+        for output, pin in (("SUM", cell.sum), ("CARRY", cell.carry)):
+            polarity[(role, index, output)] = target
+            pins[pin] = net((role, index, output), target)
         body.append(instance(role, label, pins))
         body.append("")
 
@@ -325,10 +338,10 @@ def main(arguments=None):
 
     command = " ".join([SCRIPT, options.plan, options.out] + (["--testbench", options.testbench] if options.testbench else []))
     try:
-        module, cells, columns, height = load_plan(options.plan)
+        module, cells, columns, height, order = load_plan(options.plan)
         print(f"generate: plan {options.plan}, module {module}", flush=True)
-        roles = check_plan(module, cells, columns, height, options.cells, options.models)
-        text, inputs, outputs, identity, counts = build(module, roles, columns, height, command)
+        roles = check_plan(module, cells, columns, height, options.cells, options.models, order)
+        text, inputs, outputs, identity, counts = build(module, roles, columns, height, command, order)
     except PlanError as error:
         print(f"generate: error: {error}", file=sys.stderr)
         return 1

@@ -125,8 +125,8 @@ def test_self_duality_comes_from_the_models(tmp_path):
     compressor = generate.read_role("compressor", "ahv_cmp32_1", cells, models)
     half_adder = generate.read_role("half_adder", "case_half_adder", cells, models)
     print(compressor, half_adder, sep="\n")
-    assert compressor == generate.Cell("ahv_cmp32_1", ["X1", "X2", "X3"], True)
-    assert half_adder == generate.Cell("case_half_adder", ["A"], False)
+    assert compressor == generate.Cell("ahv_cmp32_1", ["X1", "X2", "X3"], "SUM", "CARRY", ["X1", "X2", "X3"], True)
+    assert half_adder == generate.Cell("case_half_adder", ["A", "B"], "SUM", "CARRY", ["A"], False)
 
 
 @pytest.mark.parametrize("sources, target, count", [
@@ -136,12 +136,12 @@ def test_self_duality_comes_from_the_models(tmp_path):
     ((False, False, False), True, 3),
 ])
 def test_compressor_takes_the_polarity_with_fewest_inverters(sources, target, count):
-    compressor = generate.Cell("ahv_cmp32_1", ["X1", "X2", "X3"], True)
+    compressor = generate.Cell("ahv_cmp32_1", ["X1", "X2", "X3"], "SUM", "CARRY", ["X1", "X2", "X3"], True)
     assert generate.choose_polarity(compressor, ["X1", "X2", "X3"], sources) == (target, count)
 
 
 def test_cell_that_is_not_self_dual_takes_true_inputs():
-    gates = generate.Cell("gate_only", [], True)
+    gates = generate.Cell("gate_only", ["A", "B"], "SUM", "CARRY", [], True)
     assert generate.choose_polarity(gates, ["A", "B"], (False, False)) == (False, 0)
     assert generate.choose_polarity(gates._replace(self_dual=False), ["A", "B"], (False, False)) == (True, 2)
 
@@ -260,3 +260,31 @@ def test_reduction_keeps_the_identity():
         outputs = sum(weight * values[bit] for weight, bits in left.items() for bit in bits)
         assert outputs == inputs, f"vector {vector:b}"
     print(f"{2 ** len(names)} vectors keep the identity")
+
+
+# Full adders taken in turn with compressors
+
+def test_full_adder_in_turn_with_the_compressor(tmp_path):
+    cells = '{"inverter": "ahv_inv_1", "driver": "ahv_inv_4", "compressor": "ahv_cmp32_1", "full_adder": "ahv_fa_1"}'
+    plan = write_plan(tmp_path, MODULE='"case_slice"', CELLS=cells, COLUMNS=WIDE_COLUMN)
+    plan.write_text(plan.read_text() + '\nORDER = ["compressor", "full_adder"]\n')
+    netlist, testbench = tmp_path / "case_slice.v", tmp_path / "case_slice_tb.v"
+    code, _output = run_generator(plan, netlist, "--testbench", str(testbench))
+    assert code == 0
+    text = netlist.read_text()
+    print("checking the pins of the full adders, which take their gate-only inputs without an x4 driver")
+    adders = re.findall(r"^\s+ahv_fa_1 (\w+) \(\.A\((\w+)\), \.B\((\w+)\), \.CI\((\w+)\), \.SUM\((\w+)\), \.COUT\((\w+)\),",
+                        text, re.M)
+    compressors = re.findall(r"^\s+ahv_cmp32_1 ", text, re.M)
+    assert adders and compressors
+    assert not any(pin.endswith("_x4") for adder in adders for pin in adder[1:4])
+    code, output = simulate(tmp_path, netlist, testbench)
+    assert code == 0 and "128 passed, 0 failed" in output
+
+
+def test_order_naming_a_missing_role_fails(tmp_path):
+    plan = write_plan(tmp_path)
+    plan.write_text(plan.read_text() + '\nORDER = ["full_adder"]\n')
+    print("checking an order that names a role the plan's cells lack")
+    code, output = run_generator(plan, tmp_path / "out.v")
+    assert code == 1 and "ORDER" in output

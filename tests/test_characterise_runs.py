@@ -204,6 +204,15 @@ def test_each_specify_delay_is_its_table_entry():
             assert float(value) == pytest.approx(entry, abs=5e-5), f"{related} to {output} {kind}"
 
 
+def test_specify_block_written_twice_is_unchanged():
+    text = (ROOT / "verilog" / "ahv_inv_1.v").read_text()
+    arcs = [("A", "Y", 0.1, 0.2)]
+    once = verilog.with_specify(text, "ahv_inv_1", arcs, "ahv__tt_025C_3v30.lib")
+    print("checking that a model written again from its own output comes out the same")
+    assert verilog.with_specify(once, "ahv_inv_1", arcs, "ahv__tt_025C_3v30.lib") == once
+    assert "\n\n\n" not in once
+
+
 def test_foreign_specify_block_fails(tmp_path):
     print("checking a model with a specify block this writer did not write")
     text = "module m (A, Y);\n    input A;\n    output Y;\n    specify\n    endspecify\nendmodule\n"

@@ -13,12 +13,6 @@ module ahv_cmp32_1 (X1, X2, X3, SUM, CARRY, VPWR, VGND);
     assign SUM = X1 ^ X2 ^ X3;
     assign CARRY = (X1 & X2) | (X1 & X3) | (X2 & X3);
 
-
-
-
-
-
-
     // Path delays in ns from ahv__tt_025C_3v30.lib, table entry 2,2; written by python -m ahv.views.verilog
     specify
         (X1 => SUM) = (0.4037, 0.4204);

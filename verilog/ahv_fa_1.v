@@ -12,7 +12,6 @@ module ahv_fa_1 (A, B, CI, SUM, COUT, VPWR, VGND);
     assign SUM = A ^ B ^ CI;
     assign COUT = (A & B) | (A & CI) | (B & CI);
 
-
     // Path delays in ns from ahv__tt_025C_3v30.lib, table entry 2,2; written by python -m ahv.views.verilog
     specify
         (A => SUM) = (0.5960, 0.5359);

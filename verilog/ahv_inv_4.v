@@ -8,12 +8,6 @@ module ahv_inv_4 (A, Y, VPWR, VGND);
 
     assign Y = !A;
 
-
-
-
-
-
-
     // Path delays in ns from ahv__tt_025C_3v30.lib, table entry 2,2; written by python -m ahv.views.verilog
     specify
         (A => Y) = (0.0854, 0.0726);

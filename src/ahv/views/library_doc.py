@@ -10,6 +10,7 @@ from pathlib import Path
 from ahv import tech
 from ahv.cells import GENERATORS
 from ahv.characterise.liberty import LibertyError, arc_figures, name_of, read_library
+from ahv.model import ModelError, read_function
 
 DEVICES = (tech.NFET.lower(), tech.PFET.lower())
 CONFIG = "signoff/{name}.toml"
@@ -336,16 +337,20 @@ def margin_lines(report, spec_folder):
 
 
 # Timing
-def timing_rows(path):
-    """Return one row an arc: delays and energy at the stated slew and load."""
+def timing_rows(path, models="verilog"):
+    """Return one row an arc: delays and energy at the stated slew and load; every cell with an output must be there."""
     try:
         library = read_library(path)
+        held = {name_of(cell) for cell in library.get_groups("cell")}
+        for cell in GENERATORS:
+            if read_function(Path(models) / f"{cell}.v", cell).outputs and cell not in held:
+                raise LibraryDocError(f"{shown(path)} has no timing of {cell}")
         rows = []
         for cell in library.get_groups("cell"):
             for (related, output), entry in arc_figures(library, name_of(cell), TIMING_SLEW, TIMING_LOAD).items():
                 rows.append([name_of(cell), f"{related} to {output}", f"{entry['rise']:.3f}", f"{entry['fall']:.3f}",
                              f"{entry['energy'] * 1000:.1f}"])
-    except LibertyError as error:
+    except (LibertyError, ModelError) as error:
         raise LibraryDocError(str(error)) from error
     return rows
 

@@ -53,7 +53,8 @@ def delays(library, cell):
 
 def with_specify(text, cell, arcs, source):
     """Return a model's text with its specify block written anew."""
-    text = re.sub(r"\n[ \t]*// Path delays[^\n]*\n[ \t]*specify.*?endspecify[ \t]*\n", "\n", text, flags=re.S)
+    text = re.sub(r"(\n[ \t]*)*\n[ \t]*// Path delays[^\n]*\n[ \t]*specify.*?endspecify[ \t]*\n", "\n", text,
+                  flags=re.S)
     text = re.sub(rf"^{re.escape(TIMESCALE)}\n", "", text, flags=re.M)
     if re.search(r"\bspecify\b", text):
         raise VerilogError(f"{cell}: a specify block that this writer did not write")
