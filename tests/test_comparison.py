@@ -50,10 +50,11 @@ def test_missing_liberty_fails(tmp_path):
         write(tmp_path, library=tmp_path)
 
 
-def test_absent_cell_fails(tmp_path):
+def test_absent_cell_fails(tmp_path, monkeypatch):
     print("checking a cell that the Liberty does not hold, and one with no kit cell")
-    with pytest.raises(comparison.ComparisonError, match="holds 0 cells ahv_fa_1"):
-        write(tmp_path, cells=("ahv_fa_1",))
+    monkeypatch.setitem(comparison.PAIRS, "nokit_fa_1", comparison.PAIRS["ahv_fa_1"])
+    with pytest.raises(comparison.ComparisonError, match="holds 0 cells nokit_fa_1"):
+        write(tmp_path, cells=("nokit_fa_1",))
     with pytest.raises(comparison.ComparisonError, match="no kit cell"):
         write(tmp_path, cells=("ahv_inv_1",))
 
