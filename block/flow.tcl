@@ -36,7 +36,7 @@ foreach cell $cells {
 # Netlist
 step "reading block/slice.v"
 read_verilog block/slice.v
-link_design ahv_slice_c2_c3
+link_design ahv_slice_c2_c4
 
 # Floorplan
 step "floorplan"

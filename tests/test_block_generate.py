@@ -87,12 +87,14 @@ def test_committed_slice_matches_the_plan(tmp_path):
 
 def test_slice_contents():
     text = NETLIST.read_text()
-    counts = {cell: len(re.findall(rf"^\s+{cell} ", text, re.M)) for cell in ("ahv_inv_1", "ahv_inv_4", "ahv_cmp32_1")}
+    counts = {cell: len(re.findall(rf"^\s+{cell} ", text, re.M))
+              for cell in ("ahv_inv_1", "ahv_inv_4", "ahv_cmp32_1", "ahv_fa_1")}
     print("cells:", counts)
-    assert counts == {"ahv_inv_1": 3, "ahv_inv_4": 9, "ahv_cmp32_1": 3}
-    assert "4*w4_0 + 8*w8_0 + 16*(w16_0 + w16_1) = 4*(pp0_2 + pp1_1 + pp2_0) + 8*(pp0_3 + pp1_2 + pp2_1 + pp3_0)" in text
+    assert counts == {"ahv_inv_1": 6, "ahv_inv_4": 9, "ahv_cmp32_1": 3, "ahv_fa_1": 2}
+    assert ("4*w4_0 + 8*w8_0 + 16*w16_0 + 32*(w32_0 + w32_1) = 4*(pp0_2 + pp1_1 + pp2_0) + "
+            "8*(pp0_3 + pp1_2 + pp2_1 + pp3_0) + 16*(pp1_3 + pp2_2 + pp3_1)") in text
     instances = re.findall(r"^\s+ahv_\w+ \w+ \((.*)\);$", text, re.M)
-    assert len(instances) == 15
+    assert len(instances) == 20
     assert all(".VPWR(VPWR), .VGND(VGND)" in line for line in instances)
 
 
@@ -101,7 +103,7 @@ def test_slice_contents():
 def test_slice_testbench_passes(tmp_path):
     code, output = simulate(tmp_path, NETLIST)
     assert code == 0
-    assert "128 passed, 0 failed" in output
+    assert "1024 passed, 0 failed" in output
 
 
 def test_swapped_sum_and_carry_fails_the_testbench(tmp_path):
@@ -115,7 +117,7 @@ def test_swapped_sum_and_carry_fails_the_testbench(tmp_path):
     code, output = simulate(tmp_path, netlist)
     assert code != 0
     passed, failed = map(int, re.search(r"(\d+) passed, (\d+) failed", output).groups())
-    assert failed > 0 and passed + failed == 128
+    assert failed > 0 and passed + failed == 1024
 
 
 # Polarity
@@ -148,7 +150,8 @@ def test_cell_that_is_not_self_dual_takes_true_inputs():
 
 def test_half_adder_block_restores_its_inputs(tmp_path):
     cells, models = case_library(tmp_path)
-    plan = write_plan(tmp_path, MODULE='"case_slice"', CELLS=HALF_ADDER_CELLS, COLUMNS=WIDE_COLUMN)
+    plan = write_plan(tmp_path, MODULE='"case_slice"', CELLS=HALF_ADDER_CELLS, COLUMNS=WIDE_COLUMN,
+                      ORDER='["compressor"]')
     netlist, testbench = tmp_path / "case_slice.v", tmp_path / "case_slice_tb.v"
     code, _output = run_generator(plan, netlist, "--testbench", str(testbench), "--cells", str(cells),
                                   "--models", str(models))
@@ -266,8 +269,8 @@ def test_reduction_keeps_the_identity():
 
 def test_full_adder_in_turn_with_the_compressor(tmp_path):
     cells = '{"inverter": "ahv_inv_1", "driver": "ahv_inv_4", "compressor": "ahv_cmp32_1", "full_adder": "ahv_fa_1"}'
-    plan = write_plan(tmp_path, MODULE='"case_slice"', CELLS=cells, COLUMNS=WIDE_COLUMN)
-    plan.write_text(plan.read_text() + '\nORDER = ["compressor", "full_adder"]\n')
+    plan = write_plan(tmp_path, MODULE='"case_slice"', CELLS=cells, COLUMNS=WIDE_COLUMN,
+                      ORDER='["compressor", "full_adder"]')
     netlist, testbench = tmp_path / "case_slice.v", tmp_path / "case_slice_tb.v"
     code, _output = run_generator(plan, netlist, "--testbench", str(testbench))
     assert code == 0
@@ -283,8 +286,8 @@ def test_full_adder_in_turn_with_the_compressor(tmp_path):
 
 
 def test_order_naming_a_missing_role_fails(tmp_path):
-    plan = write_plan(tmp_path)
-    plan.write_text(plan.read_text() + '\nORDER = ["full_adder"]\n')
+    plan = write_plan(tmp_path, CELLS='{"inverter": "ahv_inv_1", "driver": "ahv_inv_4", "compressor": "ahv_cmp32_1"}',
+                      ORDER='["full_adder"]')
     print("checking an order that names a role the plan's cells lack")
     code, output = run_generator(plan, tmp_path / "out.v")
     assert code == 1 and "ORDER" in output

@@ -1,15 +1,19 @@
 """Middle-column slice plan"""
 
 # Module name
-MODULE = "ahv_slice_c2_c3"
+MODULE = "ahv_slice_c2_c4"
 
 # Cell of each role
-CELLS = {"inverter": "ahv_inv_1", "driver": "ahv_inv_4", "compressor": "ahv_cmp32_1"}
+CELLS = {"inverter": "ahv_inv_1", "driver": "ahv_inv_4", "compressor": "ahv_cmp32_1", "full_adder": "ahv_fa_1"}
+
+# 3-2 cells taken in turn, so that the slice uses both
+ORDER = ["compressor", "full_adder"]
 
 # Partial products of the 4 x 4 multiplier by column weight; ppI_J has weight 2^(I+J)
 COLUMNS = {
     4: ["pp0_2", "pp1_1", "pp2_0"],
     8: ["pp0_3", "pp1_2", "pp2_1", "pp3_0"],
+    16: ["pp1_3", "pp2_2", "pp3_1"],
 }
 
 # Bits left in each column, the two rows of the final adder
