@@ -30,7 +30,7 @@ You get the layouts from Python: each cell is drawn with laygo2 templates and gr
 | `make reference` | extracts the kit's `sky130_fd_sc_hd__inv_1`, `sky130_fd_sc_hd__fa_1` and `sky130_fd_sc_hd__ha_1` and characterises them at tt_025C_1v80 into `build/reference` |
 | `make report` | writes `doc/comparison.rst` from the Liberty files and the last runs of both sign-off configurations |
 | `make views` | copies the LEF views, the Liberty files and the Verilog models from `build` into `lef`, `lib` and `verilog`, the committed views |
-| `make block` | places and routes the first column-compression slice (`block/slice.v`, written by `block/generate.py`) with OpenROAD and streams its GDS to `build/block` |
+| `make block` | places and routes the column-compression slice of the columns of weight 4, 8 and 16 (`block/slice.v`, written by `block/generate.py` from `block/plans/slice.py`) with OpenROAD and streams its GDS to `build/block` |
 | `make block-check` | runs the drive-rule check and the gate-level testbench on the routed netlist |
 | `make test` | runs the tests |
 | `make check` | runs `make`, `make reference`, `make block-check` and `make test`, signs off both configurations, prints `signoff/pending`, and fails if `doc/comparison.rst` differs from a report written anew |
@@ -39,6 +39,12 @@ You get the layouts from Python: each cell is drawn with laygo2 templates and gr
 `make` never writes into `lef`, `lib` or `verilog`: the sign-off compares the committed views with the ones just built, so you run `make views` when you mean to change them.
 
 The cells are listed once, as `CELLS` in the Makefile. `make block` passes that list to the flow (`AHV_CELLS`) and to the stream script (`-rd cells=`), and both stop without it. The `[library]` cells of `signoff/ahv.toml` and the layout generators must name the same cells, which `make test` checks.
+
+## The routed slice
+
+`block/generate.py` writes the slice's structural Verilog from a plan (`block/plans/slice.py`), which names the cell of each role, the columns of partial products and the height to reduce them to. Each 3-2 compression takes the roles of the plan's `ORDER` in turn (`ahv_cmp32_1`, then `ahv_fa_1`), and a half adder, where the plan names one, takes a column that is exactly one bit over the height. The generator tracks the polarity of every net: a self-dual cell (SUM and the majority) may take all its inputs inverted and then gives inverted outputs, so one `ahv_inv_4` both drives a pass-through input and flips it, while a cell that is not self-dual always takes true inputs. Every input that reaches a source or drain in a cell's schematic gets its own `ahv_inv_4`, and the block's outputs come out true.
+
+`make block-check` holds the routed netlist to the drive rule (`python -m ahv.block.drive_rule`) and runs the exhaustive gate-level testbench that the generator writes beside the netlist.
 
 ## Timing views
 
