@@ -42,7 +42,7 @@ The cells are listed once, as `CELLS` in the Makefile. `make block` passes that 
 
 ## The routed slice
 
-`block/generate.py` writes the slice's structural Verilog from a plan (`block/plans/slice.py`), which names the cell of each role, the columns of partial products and the height to reduce them to. Each 3-2 compression takes the roles of the plan's `ORDER` in turn (`ahv_cmp32_1`, then `ahv_fa_1`), and a half adder, where the plan names one, takes a column that is exactly one bit over the height. The generator tracks the polarity of every net: a self-dual cell (SUM and the majority) may take all its inputs inverted and then gives inverted outputs, so one `ahv_inv_4` both drives a pass-through input and flips it, while a cell that is not self-dual always takes true inputs. Every input that reaches a source or drain in a cell's schematic gets its own `ahv_inv_4`, and the block's outputs come out true.
+`block/generate.py` writes the slice's structural Verilog from a plan (`block/plans/slice.py`), which names the cell of each role, the columns of partial products and the height to reduce them to. Each 3-2 compression takes the roles of the plan's `ORDER` in turn (`ahv_cmp32_1`, then `ahv_fa_1`), and a half adder, where the plan names one, takes a column that is exactly one bit over the height. The generator tracks the polarity of every net: a self-dual cell, such as a 3-2 compressor or a full adder, may take all its inputs inverted and then gives inverted outputs, so one `ahv_inv_4` both drives a pass-through input and flips it, while a cell that is not self-dual always takes true inputs. Every input that reaches a source or drain in a cell's schematic gets its own `ahv_inv_4`, and the block's outputs come out true.
 
 `make block-check` holds the routed netlist to the drive rule (`python -m ahv.block.drive_rule`) and runs the exhaustive gate-level testbench that the generator writes beside the netlist.
 
