@@ -118,6 +118,20 @@ def test_supplied_load_counted():
         job.supplied_loads(half, key, loads, vdd)
 
 
+def test_energy_takes_off_every_supplied_load():
+    vdd = 3.3
+    load = 0.05
+    swing = load * 1e-12 * vdd * vdd
+    opposite = {"supply_energy": 4 * swing, "outputs": {"SUM": {"edge": "fall"}, "COUT": {"edge": "rise"}}}
+    print("checking an edge where SUM falls while COUT rises from VPWR: both tables lose COUT's C V2")
+    assert job.energy(opposite, 1, load, vdd) == pytest.approx(3 * swing)
+    print("checking the same edge with the rising load charged through a pass gate: nothing comes off")
+    assert job.energy(opposite, 0, load, vdd) == pytest.approx(4 * swing)
+    both = {"supply_energy": 4 * swing, "outputs": {"SUM": {"edge": "rise"}, "COUT": {"edge": "rise"}}}
+    print("checking two rising loads that VPWR charges")
+    assert job.energy(both, 2, load, vdd) == pytest.approx(2 * swing)
+
+
 # Second simulations
 
 def test_max_capacitance_slew_in_a_fresh_run(tmp_path):

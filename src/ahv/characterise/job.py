@@ -110,12 +110,13 @@ def supplied_loads(screened, key, loads, vdd):
     return count
 
 
-def energy(result, output, supplied, load, vdd):
-    """Return the energy of an output edge: VPWR's beyond static, less C V2 of a load that VPWR charged."""
-    value = result["supply_energy"]
-    if supplied and result["outputs"][output]["edge"] == "rise":
-        value -= load * 1e-12 * vdd * vdd
-    return value
+def energy(result, supplied, load, vdd):
+    """Return the energy of an input edge: VPWR's beyond static, less C V2 of every load that VPWR charged.
+
+    Every output's table gets the same figure. Where one output falls while another rises, as in a
+    half adder, the rising load's C V2 must come off the falling output's energy too.
+    """
+    return result["supply_energy"] - supplied * load * 1e-12 * vdd * vdd
 
 
 def run_pin(model, corner, options, netlist, folder, pin):
@@ -172,7 +173,7 @@ def run_pin(model, corner, options, netlist, folder, pin):
                 key = tables.slowest({key: [result["outputs"][output]["delay"]] for key, result in results.items()})
                 rows["delay"].append(results[key]["outputs"][output]["delay"])
                 rows["slew"].append(results[key]["outputs"][output]["slew"])
-                rows["energy"].append(energy(results[key], output, supplied[key], load_index[j], corner.vdd))
+                rows["energy"].append(energy(results[key], supplied[key], load_index[j], corner.vdd))
                 rows["states"].append(describe(key))
             for name in table:
                 table[name].append(rows[name])

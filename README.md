@@ -49,7 +49,7 @@ The Liberty files `lib/ahv__CORNER.lib` come from the project's own characterise
 | tables | 7 slews by 7 loads; the loads end at each cell's `max_capacitance` (`ahv_inv_1` 50 fF, `ahv_inv_4` 150 fF, `ahv_cmp32_1` 30 fF), the slews at 1.5 ns at tt_025C_3v30, scaled for the other corners |
 | side states | every state is simulated at the table's four corners and its centre; each state that comes within 25% of the slowest at one of those points gets the full table, and every entry is the slowest of them |
 | pin capacitance | charge over swing at the smallest load, the largest over every side state and edge |
-| energy | what VPWR gives beyond its static current, less the load's C V2 where VPWR charges the load; a load that an input charges through a pass gate is left in |
+| energy | what VPWR gives beyond its static current, less the C V2 of every load that VPWR charges on that input edge, in each output's table; a load that an input charges through a pass gate is left in |
 | leakage | power from every source in each input state, at the `gmin` of `signoff/ahv.toml` |
 
 The capacitance of a pass-through input grows with the output load, because the input charges that load through a transmission gate: X1 of `ahv_cmp32_1` at tt_025C_3v30 takes 28.8 fF at the smallest load (`lib/ahv__tt_025C_3v30.lib`) and about 54 fF at 30 fF (charge over swing in the characteriser's transients at that load, 50 ps slew, X1 falling with X2 low and X3 high). The Liberty gives the smallest-load figure, as the sign-off measures it, so no `[models] differs` entry is used. The drive rule (an `ahv_inv_4` on every pass-through input) covers the rest, and the `chain` bench that will measure it is not built yet.
