@@ -1,7 +1,7 @@
 # Library build, tests and sign-off
 
 PYTHON ?= .venv/bin/python
-CELLS = ahv_inv_1 ahv_inv_4 ahv_cmp32_1 ahv_tap_1 ahv_fill_1
+CELLS = ahv_inv_1 ahv_inv_4 ahv_cmp32_1 ahv_ha_1 ahv_tap_1 ahv_fill_1
 SITE = ahv_site
 TYPICAL = tt_025C_3v30
 

@@ -11,7 +11,7 @@ from ahv.cells import GENERATORS
 from ahv.views import library_doc
 
 SCHEMATICS = Path(__file__).resolve().parents[1] / "cells"
-SITES = {"ahv_inv_1": 3, "ahv_inv_4": 8, "ahv_cmp32_1": 17, "ahv_tap_1": 2, "ahv_fill_1": 1}
+SITES = {"ahv_inv_1": 3, "ahv_inv_4": 8, "ahv_cmp32_1": 17, "ahv_ha_1": 14, "ahv_tap_1": 2, "ahv_fill_1": 1}
 
 
 def areas():

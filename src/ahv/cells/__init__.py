@@ -1,11 +1,12 @@
 """Cell generators"""
 
-from ahv.cells import cmp32, fill, inv, tap
+from ahv.cells import cmp32, fill, ha, inv, tap
 
 GENERATORS = {
     "ahv_inv_1": inv.build,
     "ahv_inv_4": inv.build_x4,
     "ahv_cmp32_1": cmp32.build,
+    "ahv_ha_1": ha.build,
     "ahv_tap_1": tap.build,
     "ahv_fill_1": fill.build,
 }

@@ -6,7 +6,8 @@ SLEW_SCALE = {"tt_025C_3v30": 1.0, "ss_100C_3v00": 1.5, "ff_n40C_3v60": 0.8, "tt
 
 # Output loads as shares of max_capacitance (pF) of each cell
 LOAD_SHARES = [0.01, 0.03, 0.1, 0.2, 0.4, 0.7, 1.0]
-MAX_CAPACITANCE = {"ahv_inv_1": 0.05, "ahv_inv_4": 0.15, "ahv_cmp32_1": 0.03}
+# ahv_ha_1 drives both outputs from an inverter of ahv_inv_1's devices, so it takes that cell's limit
+MAX_CAPACITANCE = {"ahv_inv_1": 0.05, "ahv_inv_4": 0.15, "ahv_cmp32_1": 0.03, "ahv_ha_1": 0.05}
 
 # Points at which every side state is simulated: the four corners and the centre
 SCREEN = [(0, 0), (0, 6), (6, 0), (6, 6), (3, 3)]

@@ -11,6 +11,7 @@ The central cell is the 3-2 compressor of "Low Power High Speed 3-2 Compressor",
 | `ahv_inv_1` | A Y VPWR VGND | Y = !A |
 | `ahv_inv_4` | A Y VPWR VGND | Y = !A, four fingers, the driver for pass-through inputs |
 | `ahv_cmp32_1` | X1 X2 X3 SUM CARRY VPWR VGND | SUM = X1 ^ X2 ^ X3, CARRY = majority(X1, X2, X3) |
+| `ahv_ha_1` | A B SUM COUT VPWR VGND | SUM = A ^ B, COUT = A & B |
 | `ahv_tap_1` | VPWR VGND | n-well and substrate tap, 2 sites wide |
 | `ahv_fill_1` | VPWR VGND | filler, 1 site wide |
 
@@ -46,7 +47,7 @@ The Liberty files `lib/ahv__CORNER.lib` come from the project's own characterise
 | input edge | a straight ramp; the table's slew is its 20 to 80% time |
 | delay | 50% of the input to the last 50% crossing of the output |
 | slew | 20 to 80% of the output's last edge |
-| tables | 7 slews by 7 loads; the loads end at each cell's `max_capacitance` (`ahv_inv_1` 50 fF, `ahv_inv_4` 150 fF, `ahv_cmp32_1` 30 fF), the slews at 1.5 ns at tt_025C_3v30, scaled for the other corners |
+| tables | 7 slews by 7 loads; the loads end at each cell's `max_capacitance` (`ahv_inv_1` 50 fF, `ahv_inv_4` 150 fF, `ahv_cmp32_1` 30 fF, `ahv_ha_1` 50 fF), the slews at 1.5 ns at tt_025C_3v30, scaled for the other corners |
 | side states | every state is simulated at the table's four corners and its centre; each state that comes within 25% of the slowest at one of those points gets the full table, and every entry is the slowest of them |
 | pin capacitance | charge over swing at the smallest load, the largest over every side state and edge |
 | energy | what VPWR gives beyond its static current, less the C V2 of every load that VPWR charges on that input edge, in each output's table; a load that an input charges through a pass gate is left in |
