@@ -13,9 +13,13 @@ ROOT = Path(__file__).resolve().parents[1]
 # equation (1) of Low Power High Speed 3-2 Compressor, Section 1, so that the
 # weighted inputs equal the weighted outputs. table: the expected outputs,
 # either a tab-separated file with its columns named for each port, or a rule
-# that maps a dict of input bits to a dict of output bits. A new cell needs an
-# entry here and an instance in the deck that writes truth_CELL.txt; its state
-# numbers take the first input as the most significant bit.
+# that maps a dict of input bits to a dict of output bits. A file's "fixed"
+# map names columns that no port takes and the value each must hold, so that
+# only those rows are read. The cell's own ports must still satisfy equation
+# (1), which with a fixed input at zero is the paper's equation without it. A
+# new cell needs an entry here and an instance in the deck that writes
+# truth_CELL.txt; its state numbers take the first input as the most
+# significant bit.
 CELLS = {
     "ahv_cmp32_1": {
         "inputs": {"X1": 1, "X2": 1, "X3": 1},
@@ -23,6 +27,15 @@ CELLS = {
         "table": {
             "file": "tests/fixtures/compressor32_truth_table.tsv",
             "columns": {"X1": "X1", "X2": "X2", "X3": "Cin", "SUM": "Sum", "CARRY": "Carry"},
+        },
+    },
+    "ahv_ha_1": {
+        "inputs": {"A": 1, "B": 1},
+        "outputs": {"SUM": 1, "COUT": 2},
+        "table": {
+            "file": "tests/fixtures/compressor32_truth_table.tsv",
+            "columns": {"A": "X1", "B": "X2", "SUM": "Sum", "COUT": "Carry"},
+            "fixed": {"Cin": 0},
         },
     },
 }
@@ -52,8 +65,9 @@ def state_of(bits):
     return state
 
 
-def read_table_file(path, columns, inputs, outputs):
+def read_table_file(path, columns, inputs, outputs, fixed=None):
     path = Path(path)
+    fixed = fixed or {}
     if not path.is_file():
         raise TruthError(f"no table file at {path}")
     lines = path.read_text().splitlines()
@@ -65,22 +79,35 @@ def read_table_file(path, columns, inputs, outputs):
         raise TruthError(f"{path}: no header line")
     header = lines[0].split("\t")
     names = [columns[port] for port in list(inputs) + list(outputs)]
-    if sorted(header) != sorted(names):
-        raise TruthError(f"{path}: header '{' '.join(header)}', expected the columns {' '.join(names)}")
+    for column in fixed:
+        if column not in header:
+            raise TruthError(f"{path}: fixed column {column} is not in the header '{' '.join(header)}'")
+        if column in names:
+            raise TruthError(f"{path}: fixed column {column} is also a port's column")
+    if sorted(header) != sorted(names + list(fixed)):
+        raise TruthError(f"{path}: header '{' '.join(header)}', expected the columns "
+                         f"{' '.join(names + list(fixed))}")
 
-    # Parse every row
+    # Parse every row, keeping those that hold the fixed values
     table = {}
+    kept = 0
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split("\t")
         if len(fields) != len(header) or any(field not in ("0", "1") for field in fields):
             raise TruthError(f"{path}: garbled row '{line}'")
         row = dict(zip(header, (int(field) for field in fields)))
+        if any(row[column] != value for column, value in fixed.items()):
+            continue
+        kept += 1
         key = tuple(row[columns[port]] for port in inputs)
         if key in table:
             raise TruthError(f"{path}: input vector {key} appears twice")
         table[key] = {port: row[columns[port]] for port in outputs}
 
     # Every input vector needs its row
+    if fixed and not kept:
+        wanted = " ".join(f"{column}={value}" for column, value in fixed.items())
+        raise TruthError(f"{path}: no row holds {wanted}")
     for key in product((0, 1), repeat=len(inputs)):
         if key not in table:
             raise TruthError(f"{path}: no row for input vector {' '.join(map(str, key))}")
@@ -90,7 +117,8 @@ def read_table_file(path, columns, inputs, outputs):
 def expected_table(spec, root=ROOT):
     source = spec["table"]
     if "file" in source:
-        table = read_table_file(root / source["file"], source["columns"], spec["inputs"], spec["outputs"])
+        table = read_table_file(root / source["file"], source["columns"], spec["inputs"], spec["outputs"],
+                                source.get("fixed"))
     else:
         table = {}
         for key in product((0, 1), repeat=len(spec["inputs"])):

@@ -66,8 +66,10 @@ def bench_figures(bench):
     prefix = f"{bench} {CORNER}: "
     lines = [line for line in output.splitlines() if line.startswith(prefix)]
     assert len(lines) == 1, f"signoff sim printed {len(lines)} figure lines for {bench} at {CORNER}:\n{output}"
+    # Drop the count that signoff sim puts in place of a long line's last figures
+    shown = re.sub(r" and \d+ more$", "", lines[0][len(prefix):])
     figures = {}
-    for item in lines[0][len(prefix):].split(", "):
+    for item in shown.split(", "):
         name, separator, value = item.partition("=")
         assert separator, f"unreadable figure '{item}' from bench {bench}"
         figures[name.strip().lower()] = float(value)

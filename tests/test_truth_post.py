@@ -14,6 +14,8 @@ TOOL = ROOT / "tools" / "take_truth_table.py"
 FIXTURE = ROOT / "tests" / "fixtures" / "compressor32_truth_table.tsv"
 HEADER = "run step x1 x2 x3 sum carry vpwr"
 SEQUENCE = [0, 1, 2, 3, 4, 5, 6, 7, 0, 2, 4, 6, 1, 3, 5, 7, 0, 1, 3, 2, 6, 7, 5, 4, 0]
+HALF_HEADER = "run step a b sum cout vpwr"
+DECK_HALF_SEQUENCE = [0, 1, 2, 3, 0, 2, 1, 3, 2, 0, 3, 1, 0]
 OTHER_ORDER = [0, 4, 5, 7, 6, 2, 3, 1, 0, 7, 5, 3, 1, 6, 4, 2, 0, 7, 6, 5, 4, 3, 2, 1, 0]
 VDD = 3.3
 
@@ -51,7 +53,32 @@ def write_levels(folder, rows, header=HEADER, name="truth_ahv_cmp32_1.txt"):
     (folder / name).write_text("\n".join(lines) + "\n")
 
 
+def half_rows(sequence=DECK_HALF_SEQUENCE):
+    rows = []
+    for run, flip in (("low", 0), ("high", 3)):
+        for step, state in enumerate(sequence):
+            state ^= flip
+            a, b = state >> 1, state & 1
+            rows.append({"run": run, "step": step, "a": a * VDD, "b": b * VDD,
+                         "sum": (a ^ b) * VDD, "cout": (a & b) * VDD, "vpwr": VDD})
+    return rows
+
+
+def half_index_of(rows, run, state, visit=0):
+    a, b = state >> 1, state & 1
+    places = [number for number, row in enumerate(rows)
+              if row["run"] == run and (row["a"], row["b"]) == (a * VDD, b * VDD)]
+    return places[visit]
+
+
+def write_half_levels(folder, rows):
+    write_levels(folder, rows, header=HALF_HEADER, name="truth_ahv_ha_1.txt")
+
+
 def run_post(folder, vdd=None):
+    # Give the half adder ideal levels unless the test wrote its own
+    if not (folder / "truth_ahv_ha_1.txt").exists():
+        write_half_levels(folder, half_rows())
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
     environment.pop("SIGNOFF_VDD", None)
     if vdd is not None:
@@ -92,9 +119,9 @@ def write_table(folder, lines):
     return path
 
 
-def cell_with_table(path):
-    spec = dict(truth.CELLS["ahv_cmp32_1"])
-    spec["table"] = dict(spec["table"], file=str(path))
+def cell_with_table(path, cell="ahv_cmp32_1", **table):
+    spec = dict(truth.CELLS[cell])
+    spec["table"] = dict(spec["table"], file=str(path), **table)
     return spec
 
 
@@ -152,6 +179,66 @@ def test_fixture_against_equation_1(tmp_path, column):
     path = write_table(tmp_path, lines)
     with pytest.raises(truth.TruthError, match="equation \\(1\\)"):
         truth.expected_table(cell_with_table(path), tmp_path)
+
+
+# Rows with a fixed column
+
+def test_half_adder_takes_the_rows_with_cin_low():
+    print("checking the half adder's rows: the fixture's rows with Cin low, against A ^ B and A & B")
+    table = truth.expected_table(truth.CELLS["ahv_ha_1"])
+    assert table == {(a, b): {"SUM": a ^ b, "COUT": a & b} for a in (0, 1) for b in (0, 1)}
+
+
+def test_fixed_value_that_breaks_equation_1(tmp_path):
+    print("checking the half adder on the rows with Cin high, which break its equation (1)")
+    spec = cell_with_table(FIXTURE, "ahv_ha_1", fixed={"Cin": 1})
+    with pytest.raises(truth.TruthError, match="equation \\(1\\)"):
+        truth.expected_table(spec, tmp_path)
+
+
+@pytest.mark.parametrize("value", [2, "0"])
+def test_fixed_value_matching_no_row_fails(tmp_path, value):
+    print(f"checking a fixed Cin of {value!r}, which no row holds")
+    spec = cell_with_table(FIXTURE, "ahv_ha_1", fixed={"Cin": value})
+    with pytest.raises(truth.TruthError, match="no row holds Cin="):
+        truth.expected_table(spec, tmp_path)
+
+
+def test_table_without_rows_of_the_fixed_value_fails(tmp_path):
+    print("checking a table whose rows with Cin low are all removed")
+    lines = [line for line in fixture_lines() if line.startswith(("#", "X1")) or line.split("\t")[2] == "1"]
+    assert len(lines) == 6
+    path = write_table(tmp_path, lines)
+    with pytest.raises(truth.TruthError, match="no row holds Cin=0"):
+        truth.expected_table(cell_with_table(path, "ahv_ha_1"), tmp_path)
+
+
+def test_table_missing_one_row_of_the_fixed_value_fails(tmp_path):
+    print("checking a table without the row 1 1 0")
+    lines = [line for line in fixture_lines() if line.split("\t")[:3] != ["1", "1", "0"]]
+    path = write_table(tmp_path, lines)
+    with pytest.raises(truth.TruthError, match="no row for input vector 1 1"):
+        truth.expected_table(cell_with_table(path, "ahv_ha_1"), tmp_path)
+
+
+@pytest.mark.parametrize("fixed, message", [
+    ({"Cn": 0}, "fixed column Cn is not in the header"),
+    ({"Cin": 0, "Cout": 0}, "fixed column Cout is not in the header"),
+    ({"X1": 0}, "fixed column X1 is also a port's column"),
+])
+def test_fixed_column_not_in_the_file_fails(tmp_path, fixed, message):
+    print(f"checking the fixed columns {fixed}")
+    spec = cell_with_table(FIXTURE, "ahv_ha_1", fixed=fixed)
+    with pytest.raises(truth.TruthError, match=message):
+        truth.expected_table(spec, tmp_path)
+
+
+def test_unfixed_column_left_over_fails(tmp_path):
+    print("checking the half adder entry without its fixed Cin, which leaves a column unread")
+    spec = cell_with_table(FIXTURE, "ahv_ha_1")
+    del spec["table"]["fixed"]
+    with pytest.raises(truth.TruthError, match="expected the columns"):
+        truth.expected_table(spec, tmp_path)
 
 
 # Mismatch rule
@@ -227,6 +314,53 @@ def test_worst_low_level_in_either_order(tmp_path, first, second):
     assert figures["level_pct_ahv_cmp32_1_s6_sum"] == pytest.approx(6)
 
 
+def test_half_adder_ideal_levels(tmp_path):
+    print("checking the half adder's ideal levels in both runs")
+    figures = figures_of(tmp_path, ideal_rows())
+    assert figures["mismatches_ahv_ha_1"] == 0
+    assert figures["mismatches_ahv_ha_1_run_low"] == 0
+    assert figures["mismatches_ahv_ha_1_run_high"] == 0
+    assert figures["level_pct_ahv_ha_1_s3_sum"] == 0
+    assert figures["level_pct_ahv_ha_1_s3_cout"] == 100
+    assert figures["mismatches_ahv_cmp32_1"] == 0
+
+
+@pytest.mark.parametrize("output", ["sum", "cout"])
+@pytest.mark.parametrize("expected, share, count", [
+    (0, 0.101, 1), (0, 0.099, 0), (1, 0.899, 1), (1, 0.901, 0),
+])
+def test_half_adder_mismatch_near_limit(tmp_path, output, expected, share, count):
+    print(f"checking the half adder's {output} expected {expected} read at {share} of VDD")
+    state = {("sum", 0): 3, ("sum", 1): 2, ("cout", 0): 1, ("cout", 1): 3}[(output, expected)]
+    rows = half_rows()
+    rows[half_index_of(rows, "high", state)][output] = share * VDD
+    write_half_levels(tmp_path, rows)
+    figures = figures_of(tmp_path, ideal_rows())
+    assert figures["mismatches_ahv_ha_1"] == count
+    assert figures["mismatches_ahv_ha_1_run_high"] == count
+    assert figures[f"mismatches_ahv_ha_1_s{state}"] == count
+    assert figures[f"level_pct_ahv_ha_1_s{state}_{output}"] == pytest.approx(100 * share)
+    assert figures["mismatches_ahv_cmp32_1"] == 0
+
+
+@pytest.mark.parametrize("first, second", [(0.04, 0.07), (0.07, 0.04)])
+def test_half_adder_worst_low_level_in_either_order(tmp_path, first, second):
+    print(f"checking the half adder's worst low level with visits at {first} and {second} of VDD")
+    rows = half_rows()
+    rows[half_index_of(rows, "low", 0, 0)]["cout"] = first * VDD
+    rows[half_index_of(rows, "low", 0, 1)]["cout"] = second * VDD
+    write_half_levels(tmp_path, rows)
+    figures = figures_of(tmp_path, ideal_rows())
+    assert figures["level_pct_ahv_ha_1_s0_cout"] == pytest.approx(7)
+
+
+def test_deck_half_adder_sequence_makes_every_change():
+    print("checking that the half adder's vector order makes each of the twelve changes once")
+    changes = list(zip(DECK_HALF_SEQUENCE, DECK_HALF_SEQUENCE[1:]))
+    assert len(changes) == 12 and len(set(changes)) == 12
+    assert all(first != second for first, second in changes)
+
+
 # Broken levels files
 
 def test_missing_levels_file_fails(tmp_path):
@@ -291,6 +425,35 @@ def test_garbled_levels_fail(tmp_path, damage):
     assert result.returncode != 0
     assert "truth: error" in result.stderr
     assert "mismatches_ahv_cmp32_1" not in figures
+
+
+@pytest.mark.parametrize("damage", ["missing", "header", "state missing", "run missing", "input off rail"])
+def test_garbled_half_adder_levels_fail(tmp_path, damage):
+    print(f"checking a half adder levels file with {damage}, beside a good compressor file")
+    rows = half_rows()
+    if damage == "state missing":
+        rows = half_rows([state for state in DECK_HALF_SEQUENCE if state != 2])
+    elif damage == "run missing":
+        rows = [row for row in rows if row["run"] == "high"]
+    elif damage == "input off rail":
+        rows[5]["b"] = 0.3 * VDD
+    write_half_levels(tmp_path, rows)
+    path = tmp_path / "truth_ahv_ha_1.txt"
+    if damage == "header":
+        path.write_text(path.read_text().replace("cout", "carry", 1))
+    write_levels(tmp_path, ideal_rows())
+    if damage == "missing":
+        path.unlink()
+        environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+        environment.pop("SIGNOFF_VDD", None)
+        result = subprocess.run([sys.executable, str(SCRIPT)], env=environment,
+                                capture_output=True, text=True, timeout=60)
+    else:
+        result, _ = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "truth: error" in result.stderr
+    assert "mismatches_ahv_ha_1" not in result.stdout
+    assert "mismatches_ahv_cmp32_1" not in result.stdout
 
 
 @pytest.mark.parametrize("vdd, passes", [(3.3, True), (1.8, False)])
