@@ -8,7 +8,7 @@ TYPICAL = tt_025C_3v30
 # Kit cells that the characteriser is held to, and the adders that the report sets beside them
 KIT_LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 REFERENCE = build/reference/hd_reference__tt_025C_1v80.lib
-ADDERS = ahv_cmp32_1 ahv_fa_1
+ADDERS = ahv_cmp32_1 ahv_fa_1 ahv_ha_1
 
 VENV = .venv/.installed
 SOURCES = $(shell find src/ahv -type f -not -path '*/__pycache__/*')

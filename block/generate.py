@@ -135,8 +135,11 @@ def reduce_columns(columns, height, half_adder=False, order=("compressor",)):
     while weight <= max(left):
         column = left.get(weight, [])
         while len(column) > height:
-            # Use a half adder where one bit too many is left, as a compressor would take the column below the height
-            if half_adder and len(column) == height + 1:
+            # Use a half adder where one bit too many is left, as a compressor would take the column below the
+            # height, but only where the bits it leaves are adder outputs: a partial product must not reach
+            # an output uncompressed
+            outputs_held = sum(1 for bit in column if bit[0] != "input")
+            if half_adder and len(column) == height + 1 and outputs_held >= height - 1:
                 role = "half_adder"
             else:
                 role = order[turn % len(order)]

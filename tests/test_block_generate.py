@@ -88,13 +88,13 @@ def test_committed_slice_matches_the_plan(tmp_path):
 def test_slice_contents():
     text = NETLIST.read_text()
     counts = {cell: len(re.findall(rf"^\s+{cell} ", text, re.M))
-              for cell in ("ahv_inv_1", "ahv_inv_4", "ahv_cmp32_1", "ahv_fa_1")}
+              for cell in ("ahv_inv_1", "ahv_inv_4", "ahv_cmp32_1", "ahv_fa_1", "ahv_ha_1")}
     print("cells:", counts)
-    assert counts == {"ahv_inv_1": 6, "ahv_inv_4": 9, "ahv_cmp32_1": 3, "ahv_fa_1": 2}
-    assert ("4*w4_0 + 8*w8_0 + 16*w16_0 + 32*(w32_0 + w32_1) = 4*(pp0_2 + pp1_1 + pp2_0) + "
+    assert counts == {"ahv_inv_1": 4, "ahv_inv_4": 6, "ahv_cmp32_1": 2, "ahv_fa_1": 1, "ahv_ha_1": 2}
+    assert ("4*w4_0 + 8*(w8_0 + w8_1) + 16*(w16_0 + w16_1) + 32*(w32_0 + w32_1) = 4*(pp0_2 + pp1_1 + pp2_0) + "
             "8*(pp0_3 + pp1_2 + pp2_1 + pp3_0) + 16*(pp1_3 + pp2_2 + pp3_1)") in text
     instances = re.findall(r"^\s+ahv_\w+ \w+ \((.*)\);$", text, re.M)
-    assert len(instances) == 20
+    assert len(instances) == 15
     assert all(".VPWR(VPWR), .VGND(VGND)" in line for line in instances)
 
 
@@ -291,3 +291,13 @@ def test_order_naming_a_missing_role_fails(tmp_path):
     print("checking an order that names a role the plan's cells lack")
     code, output = run_generator(plan, tmp_path / "out.v")
     assert code == 1 and "ORDER" in output
+
+
+def test_half_adder_never_leaves_a_partial_product():
+    columns = {4: ["pp0_2", "pp1_1", "pp2_0"], 8: ["pp0_3", "pp1_2", "pp2_1", "pp3_0"]}
+    print("checking that three partial products alone take a 3-2 cell, and a column with a carry in a half adder")
+    adders, left = generate.reduce_columns(columns, 2, half_adder=True, order=["compressor"])
+    roles = [(role, weight) for role, weight, _taken in adders]
+    assert roles[0] == ("compressor", 4)
+    assert ("half_adder", 8) in roles
+    assert all(bit[0] != "input" for bits in left.values() for bit in bits)

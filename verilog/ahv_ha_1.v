@@ -11,7 +11,6 @@ module ahv_ha_1 (A, B, SUM, COUT, VPWR, VGND);
     assign SUM = A ^ B;
     assign COUT = A & B;
 
-
     // Path delays in ns from ahv__tt_025C_3v30.lib, table entry 2,2; written by python -m ahv.views.verilog
     specify
         (A => SUM) = (0.3824, 0.4057);
