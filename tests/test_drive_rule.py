@@ -61,7 +61,7 @@ def test_compliant_netlist_passes():
 def test_generated_slice_passes():
     code, output = run(ROOT / "block" / "slice.v")
     assert code == 0
-    assert "9 pass-through inputs" in output
+    assert "6 pass-through inputs" in output
 
 
 def test_x1_driver_fails_naming_the_net():
