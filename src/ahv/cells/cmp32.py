@@ -5,7 +5,7 @@ from ahv.layout import grids
 from ahv.layout.cell import POLY_CONTACT_BOTTOM, CellLayout
 from ahv.layout.templates import (CONTACTED_REGION, DIFF_SPACE, END_REGION, LICON, POLY_ENCLOSE_LICON,
                                   POLY_ENDCAP, POLY_LICON_TO_NDIFF, POLY_LICON_TO_PDIFF, POLY_SPACE,
-                                  mos_strip, nm)
+                                  contact, mos_strip, nm)
 
 SITES = 17
 LENGTH = nm(tech.MIN_LENGTH)
@@ -58,12 +58,6 @@ def gate_columns():
         x += pitch
         found[name] = x
     return found
-
-
-def contact(instance, index):
-    """Return a strip contact's li1 as (x, (y0, y1))."""
-    (x0, y0), (x1, y1) = instance.pins[f"S{index}"].xy
-    return (int(x0) + int(x1)) // 2, (int(y0), int(y1))
 
 
 def build():

@@ -3,7 +3,8 @@
 from ahv import tech
 from ahv.layout import grids
 from ahv.layout.cell import POLY_CONTACT_BOTTOM, CellLayout
-from ahv.layout.templates import CONTACTED_REGION, DIFF_SPACE, END_REGION, LI_ENCLOSE_LICON, LICON, mos_strip, nm
+from ahv.layout.templates import (CONTACTED_REGION, DIFF_SPACE, END_REGION, LI_ENCLOSE_LICON, LICON, contact,
+                                  mos_strip, nm)
 
 SITES = 25
 LENGTH = nm(tech.MIN_LENGTH)
@@ -79,12 +80,6 @@ def gate_columns():
         x += step
         found[name] = x
     return found
-
-
-def contact(instance, index):
-    """Return a strip contact's li1 as (x, (y0, y1))."""
-    (x0, y0), (x1, y1) = instance.pins[f"S{index}"].xy
-    return (int(x0) + int(x1)) // 2, (int(y0), int(y1))
 
 
 def build():

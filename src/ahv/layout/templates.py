@@ -210,3 +210,9 @@ def _tap_generate(name=None, shape=None, pitch=None, transform="R0", params=None
 # Contacted substrate or well tap: params kind (ptap or ntap) and box (nm)
 tap = UserDefinedTemplate(bbox_func=_tap_bbox, pins_func=_tap_pins,
                           generate_func=_tap_generate, name="tap")
+
+
+def contact(instance, index):
+    """Return a strip contact's li1 as (x, (y0, y1)), in nm."""
+    (x0, y0), (x1, y1) = instance.pins[f"S{index}"].xy
+    return (int(x0) + int(x1)) // 2, (int(y0), int(y1))
