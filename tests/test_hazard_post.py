@@ -8,6 +8,8 @@ from pathlib import Path
 
 import pytest
 
+import post_script
+
 SCRIPT = Path(__file__).resolve().parents[1] / "benches" / "hazard_post.py"
 HEADER = "time v(x1) v(x2) v(x3) v(sum) v(carry) v(vpwr)"
 SEQUENCE = [0, 4, 0, 2, 6, 2, 0, 1, 5, 1, 3, 7, 5, 7, 6, 4, 5, 4, 6, 7, 3, 2, 3, 1, 0]
@@ -102,18 +104,7 @@ def write_waves(folder, rows, header=HEADER):
 
 
 def run_post(folder, vdd=None, corner="tt_025C_3v30"):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_CORNER=corner)
-    environment.pop("SIGNOFF_VDD", None)
-    if vdd is not None:
-        environment["SIGNOFF_VDD"] = str(vdd)
-    result = subprocess.run([sys.executable, str(SCRIPT)], env=environment,
-                            capture_output=True, text=True, timeout=60)
-    figures = {}
-    for line in result.stdout.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            figures[name] = float(value)
-    return result, figures
+    return post_script.run_post(SCRIPT, folder, vdd, SIGNOFF_CORNER=corner)
 
 
 def figures_of(folder, rows):

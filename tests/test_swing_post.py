@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+import post_script
+
 SCRIPT = Path(__file__).resolve().parents[1] / "benches" / "swing_post.py"
 HEADER = "step x1 x2 x3 sum carry xor12 xnor12 vpwr idd"
 SEQUENCE = [0, 1, 2, 3, 4, 5, 6, 7, 0, 2, 4, 6, 1, 3, 5, 7, 0, 1, 3, 2, 6, 7, 5, 4, 0]
@@ -37,18 +39,7 @@ def write_levels(folder, rows):
 
 
 def run_post(folder, vdd=None):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    environment.pop("SIGNOFF_VDD", None)
-    if vdd is not None:
-        environment["SIGNOFF_VDD"] = str(vdd)
-    result = subprocess.run([sys.executable, str(SCRIPT)], env=environment,
-                            capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            figures[name] = float(value)
-    return result, figures
+    return post_script.run_post(SCRIPT, folder, vdd)
 
 
 def figures_of(folder, rows):

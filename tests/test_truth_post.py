@@ -8,6 +8,8 @@ from pathlib import Path
 
 import pytest
 
+import post_script
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "truth_post.py"
 TOOL = ROOT / "tools" / "take_truth_table.py"
@@ -93,18 +95,7 @@ def run_post(folder, vdd=None):
     # Give the half adder ideal levels unless the test wrote its own
     if not (folder / "truth_ahv_ha_1.txt").exists():
         write_half_levels(folder, half_rows())
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    environment.pop("SIGNOFF_VDD", None)
-    if vdd is not None:
-        environment["SIGNOFF_VDD"] = str(vdd)
-    result = subprocess.run([sys.executable, str(SCRIPT)], env=environment,
-                            capture_output=True, text=True, timeout=60)
-    figures = {}
-    for line in result.stdout.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            figures[name] = float(value)
-    return result, figures
+    return post_script.run_post(SCRIPT, folder, vdd)
 
 
 def figures_of(folder, rows):
