@@ -12,6 +12,8 @@ from ahv.characterise.setup import corners, header, read_config, spice_options
 from ahv.characterise.simulate import run_ngspice
 from ahv.views import comparison
 
+import liberty_case
+
 ROOT = Path(__file__).resolve().parents[1]
 REFERENCE = ROOT / "build" / "reference" / "hd_reference__tt_025C_1v80.lib"
 KIT = Path(os.environ.get("PDK_ROOT", "/nokit")) / "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
@@ -119,3 +121,170 @@ def test_delay_in_a_fresh_run(tmp_path):
           f"and {max(found['fall']):.1f} ps")
     assert max(found["rise"]) == pytest.approx(rise, rel=0.05)
     assert max(found["fall"]) == pytest.approx(fall, rel=0.05)
+
+
+# Made-up pair: ahv_ha_1 at both library corners beside the kit's half adder, whose full adder only
+# has to be there. A timing group gives cell_rise, cell_fall, rise_transition and fall_transition (ns),
+# and an arc's energy is its rise and fall power (pJ).
+OWN = {
+    "tt_025C_3v30": (30.03, 0.062, {
+        ("A", "SUM"): ([(0.45, 0.30, 0.15, 0.10), (0.35, 0.40, 0.12, 0.18)], (0.12, 0.09)),
+        ("B", "SUM"): ([(0.25, 0.60, 0.11, 0.20), (0.28, 0.50, 0.13, 0.16)], (0.06, 0.18))}),
+    "tt_025C_1v80": (30.03, 0.021, {
+        ("A", "SUM"): ([(0.90, 0.60, 0.30, 0.20), (0.70, 0.80, 0.25, 0.35)], (0.040, 0.030)),
+        ("B", "SUM"): ([(0.50, 1.20, 0.22, 0.40), (0.55, 1.00, 0.26, 0.32)], (0.020, 0.060))}),
+}
+KIT_CHARACTERISED = (12.51, 0.0034, {
+    ("A", "SUM"): ([(0.40, 0.25, 0.09, 0.07)], (0.010, 0.015)),
+    ("B", "SUM"): ([(0.30, 0.35, 0.08, 0.10)], (0.020, 0.010))})
+KIT_PUBLISHED = (12.51, 0.0029, {
+    ("A", "SUM"): ([(0.38, 0.27, 0.09, 0.07)], (0.0, 0.0)),
+    ("B", "SUM"): ([(0.31, 0.33, 0.08, 0.10)], (0.0, 0.0))})
+GAP = 4.26
+
+# Hand figures of the made-up pair: the slowest arc is B to SUM falling for ahv_ha_1 and A to SUM
+# rising for the kit cell, and the energies are every arc's rise plus fall, added up
+HAND_RATIOS = {
+    "area": 30.03 / 12.51,
+    "slowest tt_025C_1v80": 1.20 / 0.40,
+    "energy tt_025C_1v80": (0.040 + 0.030 + 0.020 + 0.060) / (0.010 + 0.015 + 0.020 + 0.010),
+    "slowest tt_025C_3v30": 0.60 / 0.40,
+    "energy tt_025C_3v30": (0.12 + 0.09 + 0.06 + 0.18) / (0.010 + 0.015 + 0.020 + 0.010),
+}
+
+# Table rows as written: ahv_ha_1 at tt_025C_3v30 and tt_025C_1v80, the kit cell characterised and
+# published; the slew is the slower edge of either sense, and there is no published slew or energy
+HAND_ROWS = {
+    "A to SUM (A to SUM)": {"rise delay (ps)": ["450", "900", "400", "380"],
+                            "fall delay (ps)": ["400", "800", "250", "270"],
+                            "output slew (ps)": ["180", "350", "90"],
+                            "rise plus fall energy (fJ)": ["210.0", "70.0", "25.0"]},
+    "B to SUM (B to SUM)": {"rise delay (ps)": ["280", "550", "300", "310"],
+                            "fall delay (ps)": ["600", "1200", "350", "330"],
+                            "output slew (ps)": ["200", "400", "100"],
+                            "rise plus fall energy (fJ)": ["240.0", "80.0", "30.0"]},
+    "cell": {"leakage, mean of the states (pW)": ["62.0", "21.0", "3.4"]},
+}
+
+
+def reverse(arcs):
+    """Return the arcs in the other order, each with its senses, and rise and fall, swapped."""
+    return {key: ([(fall, rise, fall_slew, rise_slew) for rise, fall, rise_slew, fall_slew in reversed(timings)],
+                  energy[::-1])
+            for key, (timings, energy) in reversed(arcs.items())}
+
+
+def made_up_pair(folder, reversed_order=False, drop=None):
+    """Write the made-up Liberty files and reports; return the comparison's command-line arguments."""
+    def arcs(figures):
+        return reverse(figures) if reversed_order else figures
+
+    folder.mkdir(exist_ok=True)
+    (folder / "lib").mkdir(exist_ok=True)
+    for corner, (area, leakage, figures) in OWN.items():
+        cell = liberty_case.cell("ahv_ha_1", area, leakage, arcs(figures))
+        (folder / "lib" / f"ahv__{corner}.lib").write_text(liberty_case.library(f"ahv__{corner}", [cell]))
+    for name, (area, leakage, figures) in (("characterised", KIT_CHARACTERISED), ("published", KIT_PUBLISHED)):
+        cells = [liberty_case.cell("sky130_fd_sc_hd__fa_1", 20.02, 0.0041, {}),
+                 liberty_case.cell("sky130_fd_sc_hd__ha_1", area, leakage, arcs(figures))]
+        (folder / f"{name}.lib").write_text(liberty_case.library(name, cells))
+
+    # Reports with a distinct status for every check, so that none can stand in for another
+    own = {"name": "ahv", "version": "9.9z", "verdict": "OPEN", "not_run": [],
+           "figures": {"ahv_ha_1.area_um2": 30.03},
+           "checks": {"liberty": {"status": "pass"}, "arcs": {"status": "open"}}}
+    kit = {"name": "hd_reference", "version": "9.9z", "verdict": "OPEN", "not_run": [],
+           "figures": {"kit_median_error_tt_025C_1v80_extracted_pct": GAP},
+           "checks": {"reference": {"status": "open"}, "arcs": {"status": "pass"}}}
+    reports_by_name = {"ahv": own, "hd_reference": kit}
+    if drop:
+        name, section, key, value = drop
+        if value is None:
+            del reports_by_name[name][section][key]
+        else:
+            reports_by_name[name][section][key] = value
+    for name, report in reports_by_name.items():
+        (folder / f"{name}.json").write_text(json.dumps(report))
+    return [str(folder / "ahv.json"), str(folder / "hd_reference.json"), str(folder / "characterised.lib"),
+            str(folder / "published.lib"), str(folder / "comparison.rst"), "--lib", str(folder / "lib"),
+            "--cells", "ahv_ha_1"]
+
+
+def written(arguments):
+    """Run the comparison as the command line does; return its text."""
+    assert comparison.main(arguments) == 0
+    return Path(arguments[4]).read_text()
+
+
+@pytest.mark.parametrize("reversed_order", [False, True], ids=["as written", "reversed"])
+def test_ratios_against_hand_figures(tmp_path, reversed_order):
+    order = "arcs, senses and edges reversed" if reversed_order else "arcs as written"
+    print(f"checking the area, slowest-arc and energy ratios of a made-up pair, {order}")
+    text = written(made_up_pair(tmp_path, reversed_order))
+    found = re.search(r"ahv_ha_1 takes (\S+) times the area of sky130_fd_sc_hd__ha_1\. At tt_025C_1v80, where "
+                      r"both run, its slowest arc is (\S+) times as slow as the kit cell's, and its arcs' energy, "
+                      r"added up, is (\S+) times as large\. At tt_025C_3v30, .* the ratios are (\S+) and (\S+)\.",
+                      text)
+    assert found, "the report has no ratios of ahv_ha_1"
+    names = ["area", "slowest tt_025C_1v80", "energy tt_025C_1v80", "slowest tt_025C_3v30", "energy tt_025C_3v30"]
+    for name, value in zip(names, found.groups()):
+        print(f"  {name}: report {value}, hand {HAND_RATIOS[name]:.2f}")
+        assert value == f"{HAND_RATIOS[name]:.2f}", f"{name} ratio"
+
+    rows = {line.split()[0]: re.split(r"\s{2,}", line.strip()) for line in text.splitlines()
+            if line.startswith(("ahv_ha_1  ", "sky130_fd_sc_hd__"))}
+    hand = ["ahv_ha_1", "30.03", f"{HAND_RATIOS['area']:.2f} of sky130_fd_sc_hd__ha_1"]
+    print(f"  area table: report {' '.join(rows['ahv_ha_1'][1:])}, hand {' '.join(hand[1:])}")
+    assert rows["ahv_ha_1"] == hand, "area table row of ahv_ha_1"
+    assert rows["sky130_fd_sc_hd__ha_1"] == ["sky130_fd_sc_hd__ha_1", "12.51"]
+    assert rows["sky130_fd_sc_hd__fa_1"] == ["sky130_fd_sc_hd__fa_1", "20.02"]
+
+
+@pytest.mark.parametrize("reversed_order", [False, True], ids=["as written", "reversed"])
+def test_pair_table_against_hand_figures(tmp_path, reversed_order):
+    print(f"checking every figure of the made-up pair's table, {'reversed' if reversed_order else 'as written'}")
+    lines = written(made_up_pair(tmp_path, reversed_order)).splitlines()
+    for arc, figures in HAND_ROWS.items():
+        start = [index for index, line in enumerate(lines) if line.startswith(arc + "  ")]
+        assert len(start) == 1, f"the report has {len(start)} rows of {arc}"
+        for offset, (name, hand) in enumerate(figures.items()):
+            fields = re.split(r"\s{2,}", lines[start[0] + offset].strip())
+            if offset == 0:
+                fields = fields[1:]
+            if reversed_order and name.endswith("delay (ps)"):
+                hand = figures["fall delay (ps)" if name.startswith("rise") else "rise delay (ps)"]
+            print(f"  {arc}, {name}: report {' '.join(fields[1:])}, hand {' '.join(hand)}")
+            assert fields == [name, *hand]
+
+
+@pytest.mark.parametrize("drop, message", [
+    (("ahv", "checks", "liberty", None), "the report of ahv has no liberty check"),
+    (("ahv", "checks", "arcs", None), "the report of ahv has no arcs check"),
+    (("ahv", "checks", "arcs", {}), "the report of ahv has no arcs check"),
+    (("hd_reference", "checks", "reference", None), "the report of hd_reference has no reference check"),
+    (("hd_reference", "checks", "arcs", None), "the report of hd_reference has no arcs check"),
+    (("hd_reference", "figures", "kit_median_error_tt_025C_1v80_extracted_pct", None),
+     "the report of hd_reference has no figure kit_median_error_tt_025C_1v80_extracted_pct"),
+    (("hd_reference", "figures", "kit_median_error_tt_025C_1v80_extracted_pct", "4.26"),
+     "the report of hd_reference has no figure kit_median_error_tt_025C_1v80_extracted_pct"),
+], ids=["no liberty", "no arcs", "arcs without status", "no reference", "no reference arcs", "no gap",
+        "gap not a number"])
+def test_missing_check_or_gap_fails(tmp_path, capsys, drop, message):
+    with capsys.disabled():
+        print(f"checking a {drop[0]} report with {drop[2]} missing or garbled")
+    arguments = made_up_pair(tmp_path, drop=drop)
+    with pytest.raises(comparison.ComparisonError, match=message):
+        comparison.comparison(arguments[0], arguments[1], arguments[6], arguments[2], arguments[3],
+                              ["ahv_ha_1"])
+    assert comparison.main(arguments) == 1
+    assert message in capsys.readouterr().err
+    assert not Path(arguments[4]).exists()
+
+
+def test_checks_and_gap_stated(tmp_path):
+    print("checking that the report names every check's status and the gap to the kit's tables")
+    text = written(made_up_pair(tmp_path))
+    assert "Where the figures come from\n---------------------------\n" in text
+    assert "whose liberty and arcs checks gave pass and open." in text
+    assert "whose reference and arcs checks gave open and pass." in text
+    assert "lie a median of 4.3% apart" in text

@@ -1,6 +1,7 @@
 """Library guide writer tests"""
 
 import json
+import re
 import shutil
 from pathlib import Path
 
@@ -9,6 +10,8 @@ import pytest
 from ahv import tech
 from ahv.cells import GENERATORS
 from ahv.views import library_doc
+
+import liberty_case
 
 SCHEMATICS = Path(__file__).resolve().parents[1] / "cells"
 SITES = {"ahv_inv_1": 3, "ahv_inv_4": 8, "ahv_cmp32_1": 17, "ahv_fa_1": 25, "ahv_ha_1": 14, "ahv_tap_1": 2,
@@ -406,3 +409,80 @@ def test_timing_without_liberty_fails(tmp_path, monkeypatch):
     print("a guide written where there is no Liberty fails")
     with pytest.raises(library_doc.LibraryDocError, match="no Liberty file"):
         library_doc.library_doc(write_report(tmp_path), tmp_path / "library.rst", SCHEMATICS)
+
+
+# Made-up typical Liberty: a timing group gives cell_rise, cell_fall, rise_transition and fall_transition
+# (ns), and an arc's energy its rise and fall power (pJ). X1 to SUM has two senses, the first with the
+# slower rise and the second with the slower fall; the other cells only have to be there.
+MADE_UP_CELLS = [
+    ("ahv_inv_1", 5.8608, {("A", "Y"): ([(0.142, 0.097, 0.210, 0.150)], (0.0083, 0.0061))}),
+    ("ahv_inv_4", 15.6288, {}),
+    ("ahv_cmp32_1", 33.2112, {
+        ("X1", "SUM"): ([(0.412, 0.287, 0.350, 0.330), (0.365, 0.318, 0.290, 0.410)], (0.0231, 0.0174)),
+        ("X1", "CARRY"): ([(0.254, 0.301, 0.180, 0.220)], (0.0112, 0.0139))}),
+    ("ahv_fa_1", 48.84, {}),
+    ("ahv_ha_1", 27.3504, {}),
+]
+
+# Hand figures: the slower rise and fall of either sense, and rise plus fall energy in fJ
+HAND_TIMING = [
+    ["ahv_inv_1", "A to Y", "0.142", "0.097", f"{(0.0083 + 0.0061) * 1000:.1f}"],
+    ["ahv_cmp32_1", "X1 to SUM", "0.412", "0.318", f"{(0.0231 + 0.0174) * 1000:.1f}"],
+    ["ahv_cmp32_1", "X1 to CARRY", "0.254", "0.301", f"{(0.0112 + 0.0139) * 1000:.1f}"],
+]
+
+
+def made_up_timing(folder, cells=MADE_UP_CELLS):
+    """Lay out the made-up typical Liberty and the cells' models where the writer looks for them."""
+    path = folder / "lib" / "ahv__tt_025C_3v30.lib"
+    path.parent.mkdir()
+    groups = [liberty_case.cell(name, area, 0.01, arcs) for name, area, arcs in cells]
+    path.write_text(liberty_case.library("ahv__tt_025C_3v30", groups))
+    shutil.copytree(SCHEMATICS.parent / "verilog", folder / "verilog")
+    return path
+
+
+def timing_table(text):
+    """Return the rows of the guide's timing table, split into fields."""
+    lines = text[text.index("\nTiming\n"):].splitlines()
+    rules = [index for index, line in enumerate(lines) if line.startswith("====")]
+    assert len(rules) >= 3, "the guide has no timing table"
+    return [re.split(r"\s{2,}", line) for line in lines[rules[1] + 1:rules[2]]]
+
+
+def test_timing_table_against_hand_figures(tmp_path, monkeypatch):
+    print("checking the rise, fall and energy columns of the timing table against a made-up Liberty")
+    monkeypatch.chdir(tmp_path)
+    made_up_timing(tmp_path)
+    text = library_doc.library_doc(write_report(tmp_path), tmp_path / "library.rst", SCHEMATICS)
+    assert "Cell         Arc          Rise (ns)  Fall (ns)  Energy (fJ)" in text
+    rows = timing_table(text)
+    assert [row[:2] for row in rows] == [hand[:2] for hand in HAND_TIMING], "the guide's arcs"
+    for row, hand in zip(rows, HAND_TIMING):
+        print(f"  {hand[0]} {hand[1]}: guide {' '.join(row[2:])}, hand {' '.join(hand[2:])}")
+        assert row == hand, f"{hand[0]} {hand[1]}: rise, fall and energy"
+    assert "The figures come from ``lib/ahv__tt_025C_3v30.lib``, whose header names no generator" in text
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("no cell", "lib/ahv__tt_025C_3v30.lib has no timing of ahv_ha_1"),
+    ("garbled table", "cell_fall: a garbled table"),
+    ("no energy", "ahv_inv_1 has 0 energy tables from A to Y"),
+])
+def test_timing_from_a_damaged_liberty_fails(tmp_path, monkeypatch, damage, message):
+    print(f"checking that a typical Liberty with {damage} fails")
+    monkeypatch.chdir(tmp_path)
+    cells = [entry for entry in MADE_UP_CELLS if damage != "no cell" or entry[0] != "ahv_ha_1"]
+    path = made_up_timing(tmp_path, cells)
+    text = path.read_text()
+    if damage == "garbled table":
+        start = text.index("values (", text.index("cell_fall"))
+        text = text[:start] + 'values ("nokit, ' + text[start + len('values ("'):]
+    elif damage == "no energy":
+        start = text.index("internal_power")
+        text = text[:start] + "other_power" + text[start + len("internal_power"):]
+    path.write_text(text)
+    out = tmp_path / "library.rst"
+    with pytest.raises(library_doc.LibraryDocError, match=message):
+        library_doc.library_doc(write_report(tmp_path), out, SCHEMATICS)
+    assert not out.exists()
