@@ -288,3 +288,32 @@ def test_checks_and_gap_stated(tmp_path):
     assert "whose liberty and arcs checks gave pass and open." in text
     assert "whose reference and arcs checks gave open and pass." in text
     assert "lie a median of 4.3% apart" in text
+
+
+@pytest.mark.parametrize("side, change, message", [
+    ("tt_025C_1v80", "drop", "ahv_ha_1 at tt_025C_1v80 has no arc B to SUM"),
+    ("tt_025C_1v80", "add", "ahv_ha_1 at tt_025C_1v80 has the arc A to COUT as well"),
+    ("characterised", "drop", "sky130_fd_sc_hd__ha_1 has no arc B to SUM"),
+    ("characterised", "add", "sky130_fd_sc_hd__ha_1 has the arc A to COUT as well"),
+    ("published", "drop", "sky130_fd_sc_hd__ha_1 in the kit's own Liberty has no arc B to SUM"),
+])
+def test_arcs_apart_fail(tmp_path, side, change, message):
+    print(f"checking a made-up pair whose {side} Liberty has {'one arc less' if change == 'drop' else 'one arc more'}")
+    arguments = made_up_pair(tmp_path)
+    area, leakage, figures = {**OWN, "characterised": KIT_CHARACTERISED, "published": KIT_PUBLISHED}[side]
+    figures = dict(figures)
+    if change == "drop":
+        del figures[("B", "SUM")]
+    else:
+        figures[("A", "COUT")] = figures[("A", "SUM")]
+    if side in OWN:
+        path = tmp_path / "lib" / f"ahv__{side}.lib"
+        cells = [liberty_case.cell("ahv_ha_1", area, leakage, figures)]
+    else:
+        path = tmp_path / f"{side}.lib"
+        cells = [liberty_case.cell("sky130_fd_sc_hd__fa_1", 20.02, 0.0041, {}),
+                 liberty_case.cell("sky130_fd_sc_hd__ha_1", area, leakage, figures)]
+    path.write_text(liberty_case.library(path.stem, cells))
+    with pytest.raises(comparison.ComparisonError, match=message):
+        comparison.comparison(arguments[0], arguments[1], arguments[6], arguments[2], arguments[3],
+                              ["ahv_ha_1"])

@@ -91,15 +91,35 @@ def fj(value):
     return f"{value * 1000:.1f}"
 
 
+def arc_names(arcs):
+    return ", ".join(f"{related} to {output}" for related, output in sorted(arcs))
+
+
+def same_arcs(found, expected, where):
+    """Fail unless a table holds exactly the expected arcs."""
+    missing, extra = set(expected) - set(found), set(found) - set(expected)
+    if missing:
+        raise ComparisonError(f"{where} has no arc {arc_names(missing)}")
+    if extra:
+        raise ComparisonError(f"{where} has the arc {arc_names(extra)} as well")
+
+
 def pair_section(cell, own, kit_cell, kit, kit_liberty, names):
     """Return the section that sets one library adder beside its kit cell."""
     columns = [f"{cell} {corner}" for corner in CORNERS] + [f"{kit_cell.split('__')[1]} {KIT_CORNER}",
                                                            "kit Liberty"]
+
+    # Check the arcs first, because the ratios add up every arc of each side
+    arcs_own = list(own[CORNERS[0]][0])
+    for corner in CORNERS[1:]:
+        same_arcs(own[corner][0], arcs_own, f"{cell} at {corner}")
+    arcs_kit = [(names[related], names[output]) for related, output in arcs_own]
+    same_arcs(kit[0], arcs_kit, kit_cell)
+    same_arcs(kit_liberty[0], arcs_kit, f"{kit_cell} in the kit's own Liberty")
+
     rows = []
-    for (related, output), entry in own[CORNERS[0]][0].items():
+    for related, output in arcs_own:
         kit_arc = (names[related], names[output])
-        if kit_arc not in kit[0]:
-            raise ComparisonError(f"{kit_cell} has no arc from {kit_arc[0]} to {kit_arc[1]}")
         arc = f"{related} to {output} ({kit_arc[0]} to {kit_arc[1]})"
         figures = [own[corner][0][(related, output)] for corner in CORNERS] + [kit[0][kit_arc]]
         listed = kit_liberty[0][kit_arc]
