@@ -17,6 +17,9 @@ SCREEN_WINDOW = 25e-9
 WINDOW_FACTOR = 3.0
 WINDOW_MARGIN = 0.5e-9
 
+# VPWR's charge growth over the load range must come within this many loads of a whole count
+LOAD_COUNT_TOLERANCE = 0.3
+
 # Table indices of one cell at one corner: input slews (ns) and output loads (pF)
 Indices = namedtuple("Indices", "slews loads")
 
@@ -107,7 +110,7 @@ def supplied_loads(screened, key, loads, vdd):
         counts.append(growth / ((loads[last] - loads[0]) * 1e-12 * vdd))
     rising = sum(1 for result in screened[(key, 0, 0)]["outputs"].values() if result["edge"] == "rise")
     count = round(counts[0])
-    if any(abs(value - count) > 0.3 for value in counts) or not 0 <= count <= rising:
+    if any(abs(value - count) > LOAD_COUNT_TOLERANCE for value in counts) or not 0 <= count <= rising:
         raise SimulationError(f"{describe(key)}: VPWR's charge grows by {counts[0]:.2f} and {counts[1]:.2f} "
                               f"C V with the load, so it can't be told which of {rising} rising loads it charges")
     if 0 < count < rising:
@@ -123,6 +126,22 @@ def energy(result, supplied, load, vdd):
     carry the load that another output charged in the same edge.
     """
     return result["supply_energy"] - supplied * load * 1e-12 * vdd * vdd
+
+
+def table_point(results, contenders, output, supplied, load, vdd):
+    """Return one table point from the results of the states simulated there.
+
+    The delay is the slowest state's, and the energy goes with that state. The slew is the
+    greatest over the contenders, because a faster state can give the slower edge.
+    """
+    key = tables.slowest({key: [result["outputs"][output]["delay"]] for key, result in results.items()})
+    missing = [describe(other) for other in contenders if other not in results]
+    if missing:
+        raise SimulationError(f"no result of {', '.join(missing)} at this point")
+    return {"delay": results[key]["outputs"][output]["delay"],
+            "slew": max(results[other]["outputs"][output]["slew"] for other in contenders),
+            "energy": energy(results[key], supplied[key], load, vdd),
+            "states": describe(key)}
 
 
 def run_pin(model, corner, options, netlist, folder, pin, indices):
@@ -168,7 +187,7 @@ def run_pin(model, corner, options, netlist, folder, pin, indices):
     # Tell which loads VPWR charges in each state
     supplied = {key: supplied_loads(screened, key, load_index, corner.vdd) for key in keys}
 
-    # Assemble each table from the slowest state at every point; slew and energy go with it
+    # Assemble each table point by point
     arcs = {}
     for group, members in sorted(arc_groups.items()):
         output = group[0]
@@ -180,11 +199,9 @@ def run_pin(model, corner, options, netlist, folder, pin, indices):
                     results = {key: screened[(key, i, j)] for key in members}
                 else:
                     results = {key: full[(key, i, j)] for key in kept[group]}
-                key = tables.slowest({key: [result["outputs"][output]["delay"]] for key, result in results.items()})
-                rows["delay"].append(results[key]["outputs"][output]["delay"])
-                rows["slew"].append(results[key]["outputs"][output]["slew"])
-                rows["energy"].append(energy(results[key], supplied[key], load_index[j], corner.vdd))
-                rows["states"].append(describe(key))
+                found = table_point(results, kept[group], output, supplied, load_index[j], corner.vdd)
+                for name in table:
+                    rows[name].append(found[name])
             for name in table:
                 table[name].append(rows[name])
         arcs[group] = table

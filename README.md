@@ -57,16 +57,30 @@ The Liberty files `lib/ahv__CORNER.lib` come from the project's own characterise
 | delay | 50% of the input to the last 50% crossing of the output |
 | slew | 20 to 80% of the output's last edge |
 | tables | 7 slews by 7 loads; the loads end at each cell's `max_capacitance` (`ahv_inv_1` 50 fF, `ahv_inv_4` 150 fF, `ahv_cmp32_1` 30 fF, `ahv_fa_1` 50 fF, `ahv_ha_1` 50 fF), the slews at 1.5 ns at tt_025C_3v30, scaled for the other corners |
-| side states | every state is simulated at the table's four corners and its centre; each state that comes within 25% of the slowest at one of those points gets the full table, and every entry is the slowest of them |
+| side states | every state is simulated at the table's four corners and its centre; each state that comes within 25% of the slowest at one of those points gets the full table |
+| table entries | at every point, the delay is that of the slowest of the states with full tables, and the energy goes with that state; the slew is the greatest over those states, which need not be the slowest one's |
 | pin capacitance | charge over swing at the smallest load, the largest over every side state and edge |
 | energy | what VPWR gives beyond its static current, less C V2 of every rising load that VPWR charges, another output's load as well as the arc's own; a load that an input charges through a pass gate is left in |
 | leakage | power from every source in each input state, at the `gmin` of `signoff/ahv.toml` |
+
+Each output's `max_capacitance` is the last load of its tables. At that load and the smallest slew of the table, where the output's edge comes from its own drive and not from the input's ramp, no output's 20 to 80% slew exceeds the bound of its corner. SUM of `ahv_cmp32_1` comes closest at every corner, and at 33 fF, 10% past its `max_capacitance`, it exceeds the bound (separate ngspice runs of the extracted netlist):
+
+| corner | bound (ns) | greatest at `max_capacitance` (ns) | SUM of `ahv_cmp32_1` at 33 fF (ns) |
+|---|---|---|---|
+| tt_025C_3v30 | 0.7 | 0.675 | 0.732 |
+| ss_100C_3v00 | 1.0 | 0.952 | 1.034 |
+| ff_n40C_3v60 | 0.5 | 0.480 | 0.522 |
+| tt_025C_1v80 | 1.9 | 1.843 | 2.006 |
+
+At the largest slew of the table, a pass-through output follows its input's ramp instead (X3 of `ahv_cmp32_1` gives 1.64 ns for a 1.5 ns input at tt_025C_3v30), so no bound is stated there. Every table entry, the ones at `max_capacitance` included, comes from a transient whose output ends within 10% of its rail, because the characteriser rejects any other.
+
+The transition tables rise with load, except the positive_unate `fall_transition` of X3 of `ahv_cmp32_1` to SUM and CARRY, which falls by up to 1.8% between neighbouring loads at the fourth input slew of the table and above, and one entry of X1 to CARRY at ff_n40C_3v60 (0.1601 ns at 0.3 fF, 0.1597 ns at 0.9 fF).
 
 The capacitance of a pass-through input grows with the output load, because the input charges that load through a transmission gate: X1 of `ahv_cmp32_1` at tt_025C_3v30 takes 28.8 fF at the smallest load (`lib/ahv__tt_025C_3v30.lib`) and about 54 fF at 30 fF (charge over swing in the characteriser's transients at that load, 50 ps slew, X1 falling with X2 low and X3 high). The Liberty gives the smallest-load figure, as the sign-off measures it, so no `[models] differs` entry is used. The drive rule (an `ahv_inv_4` on every pass-through input) covers the rest, and the `chain` bench that will measure it is not built yet.
 
 The characteriser is held to the kit's own tables by a second configuration, `signoff/hd_reference.toml` (kind `models`). It characterises the kit's `sky130_fd_sc_hd__inv_1`, `sky130_fd_sc_hd__fa_1` and `sky130_fd_sc_hd__ha_1`, extracted from the kit's layouts, at tt_025C_1v80 on the kit's own table indices, with their functions and areas from the kit's Liberty. The Liberty written for them stays in `build/reference`, because these cells are a yardstick and not part of the library.
 
-The Verilog models get a `specify` delay for every arc from the typical Liberty (tt_025C_3v30), at the third slew and the third load of each table (`python -m ahv.views.verilog`).
+The Verilog models get a `specify` delay for every arc from the typical Liberty (tt_025C_3v30), at an input slew of 0.1 ns and a load of a tenth of the output's `max_capacitance`, which are the third slew and the third load of each table (`python -m ahv.views.verilog`). Where an arc is split by sense, the slower of the two is used.
 
 ## Sign-off
 
