@@ -70,6 +70,23 @@ def test_output_short_of_its_rail_fails():
         delay(times, stimulus, response, VDD, "rise", "fall")
 
 
+def test_output_just_inside_and_just_past_the_settled_limit():
+    times, rising_input = ramp(1.0, 2.0, 0.0, VDD)
+    _, falling_input = ramp(1.0, 2.0, VDD, 0.0)
+    print("checking a rising output that settles at 91% of VDD and one that stops at 89%")
+    _, inside = ramp(3.0, 4.0, 0.0, 0.91 * VDD)
+    assert delay(times, falling_input, inside, VDD, "fall", "rise") > 0
+    _, past = ramp(3.0, 4.0, 0.0, 0.89 * VDD)
+    with pytest.raises(MeasureError, match="short of its rail"):
+        delay(times, falling_input, past, VDD, "fall", "rise")
+    print("checking a falling output that settles at 9% of VDD and one that stops at 11%")
+    _, inside = ramp(3.0, 4.0, VDD, 0.09 * VDD)
+    assert delay(times, rising_input, inside, VDD, "rise", "fall") > 0
+    _, past = ramp(3.0, 4.0, VDD, 0.11 * VDD)
+    with pytest.raises(MeasureError, match="short of its rail"):
+        delay(times, rising_input, past, VDD, "rise", "fall")
+
+
 def test_glitch_takes_the_last_crossing():
     times = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0]
     stimulus = [0.0, VDD, VDD, VDD, VDD, VDD]

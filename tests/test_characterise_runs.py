@@ -117,6 +117,88 @@ def test_supplied_load_counted():
         job.supplied_loads(half, key, loads, vdd)
 
 
+def charges_by_corner(counts, loads, vdd, edges=("rise",)):
+    """Return screened results where VPWR's charge grows by counts[0] and counts[1] loads at the two slews."""
+    last = len(loads) - 1
+    outputs = {f"Y{number}": {"edge": edge} for number, edge in enumerate(edges)}
+    return {(("rise", ()), i, j): {"supply_charge": 2e-15 + count * loads[j] * 1e-12 * vdd, "outputs": outputs}
+            for (i, count) in ((0, counts[0]), (last, counts[1])) for j in (0, last)}
+
+
+def test_load_count_just_inside_and_just_past_the_tolerance():
+    loads = [0.0005, 0.005, 0.05]
+    vdd = 3.3
+    key = ("rise", ())
+    for inside, count in (((1.0, 1.29), 1), ((1.29, 1.0), 1), ((0.71, 0.71), 1), ((0.29, 0.29), 0)):
+        print(f"checking growths of {inside[0]} and {inside[1]} loads, within 0.3 of {count}")
+        assert job.supplied_loads(charges_by_corner(inside, loads, vdd), key, loads, vdd) == count
+    for past in ((1.0, 1.31), (1.31, 1.0), (0.69, 0.69), (0.31, 0.31)):
+        print(f"checking growths of {past[0]} and {past[1]} loads, past 0.3 of a whole count")
+        with pytest.raises(SimulationError, match="can't be told"):
+            job.supplied_loads(charges_by_corner(past, loads, vdd), key, loads, vdd)
+
+
+def test_load_count_outside_the_rising_outputs_fails():
+    loads = [0.0005, 0.005, 0.05]
+    vdd = 3.3
+    key = ("rise", ())
+    print("checking two loads' growth with one rising output, and a negative growth")
+    for counts in ((2.0, 2.0), (-1.0, -1.0)):
+        with pytest.raises(SimulationError, match="can't be told"):
+            job.supplied_loads(charges_by_corner(counts, loads, vdd), key, loads, vdd)
+    print("checking one load's growth with two rising outputs, which the energy tables can't split")
+    with pytest.raises(SimulationError, match="can't split"):
+        job.supplied_loads(charges_by_corner((1.0, 1.0), loads, vdd, ("rise", "rise")), key, loads, vdd)
+    both = charges_by_corner((2.0, 2.0), loads, vdd, ("rise", "rise"))
+    assert job.supplied_loads(both, key, loads, vdd) == 2
+
+
+# One table point from the states simulated there
+
+def point_result(delay, slew, supply_energy):
+    return {"supply_energy": supply_energy, "outputs": {"SUM": {"delay": delay, "slew": slew, "edge": "fall"}}}
+
+
+def test_table_point_takes_the_slowest_delay_and_the_greatest_slew():
+    slow = ("fall", (("X1", 0), ("X3", 0)))
+    fast = ("fall", (("X1", 1), ("X3", 1)))
+    results = {slow: point_result(0.30e-9, 0.17e-9, 4e-13), fast: point_result(0.25e-9, 0.23e-9, 5e-13)}
+    supplied = {slow: 1, fast: 0}
+    load, vdd = 0.012, 3.3
+
+    # Energy of the slowest state less C V2 of its supplied load: 4e-13 - 0.012e-12 * 3.3 * 3.3
+    energy = 4e-13 - 1.3068e-13
+    for order in ([slow, fast], [fast, slow]):
+        print("checking a slower state with the faster edge, states in the order", [dict(key[1]) for key in order])
+        found = job.table_point({key: results[key] for key in order}, order, "SUM", supplied, load, vdd)
+        assert found["delay"] == pytest.approx(0.30e-9)
+        assert found["slew"] == pytest.approx(0.23e-9)
+        assert found["energy"] == pytest.approx(energy)
+        assert found["states"] == job.describe(slow)
+
+    print("checking a slower state that also has the slower edge")
+    results[slow] = point_result(0.30e-9, 0.26e-9, 4e-13)
+    for order in ([slow, fast], [fast, slow]):
+        found = job.table_point({key: results[key] for key in order}, order, "SUM", supplied, load, vdd)
+        assert found["slew"] == pytest.approx(0.26e-9)
+
+
+def test_table_point_slew_only_from_contenders():
+    slow = ("rise", (("X1", 0),))
+    contender = ("rise", (("X1", 1),))
+    screened_only = ("fall", (("X1", 1),))
+    results = {slow: point_result(0.30e-9, 0.10e-9, 1e-13), contender: point_result(0.28e-9, 0.12e-9, 1e-13),
+               screened_only: point_result(0.10e-9, 0.40e-9, 1e-13)}
+    supplied = {key: 0 for key in results}
+    print("checking a screened point where a state outside the contenders has the slowest edge")
+    found = job.table_point(results, [slow, contender], "SUM", supplied, 0.003, 3.3)
+    assert found["slew"] == pytest.approx(0.12e-9)
+    assert found["delay"] == pytest.approx(0.30e-9)
+    print("checking a contender with no result at the point")
+    with pytest.raises(SimulationError, match="no result"):
+        job.table_point({slow: results[slow]}, [slow, contender], "SUM", supplied, 0.003, 3.3)
+
+
 def test_energy_takes_off_every_supplied_rising_load():
     load = 0.05
     vdd = 3.3
@@ -147,17 +229,38 @@ def inverter_run(tmp_path, cell, corner, slew, load, measure, name):
     return float(re.search(r"^found\s*=\s*(\S+)", log, re.M).group(1)) * 1e9
 
 
-def test_max_capacitance_slew_in_a_fresh_run(tmp_path):
+def test_last_load_slew_in_a_fresh_run(tmp_path):
     """Hold the last load column against a separate ngspice deck that measures with .meas."""
     corner = CORNERS["tt_025C_3v30"]
-    load = tables.loads("ahv_inv_4")[-1]
-    slew = tables.slews(corner.name)[2]
+    library = parse_liberty((LIBRARY / f"ahv__{corner.name}.lib").read_text())
+    cell_group = [group for group in library.get_groups("cell") if str(group.args[0]).strip('"') == "ahv_inv_4"][0]
+    (pin,) = [group for group in cell_group.get_groups("pin") if str(group.args[0]).strip('"') == "Y"]
+    table = pin.get_groups("timing")[0].get_group("fall_transition")
+    load = float(pin["max_capacitance"])
+    assert float(table.get_array("index_2").flatten()[-1]) == pytest.approx(load)
+    slew = float(table.get_array("index_1").flatten()[2])
     expected = table_entry(corner.name, "ahv_inv_4", "Y", "A", "fall_transition", 2, 6)
     vdd = corner.vdd
     found = inverter_run(tmp_path, "ahv_inv_4", corner, slew, load,
                          f"trig v(y) val={0.8 * vdd} fall=1 targ v(y) val={0.2 * vdd} fall=1", "max_capacitance")
     print(f"checking fall_transition at {load} pF, slew {slew} ns: table {expected:.4f} ns, fresh run {found:.4f} ns")
     assert found == pytest.approx(expected, rel=0.05)
+
+
+# Leakage at the smaller gmin must come within this factor of the stated figure, either way
+LEAKAGE_FACTOR = 2.0
+
+
+def within_factor(stated, found, factor):
+    return stated / factor < found < stated * factor
+
+
+def test_leakage_factor_just_inside_and_just_past():
+    print("checking 1.99 and 0.51 times a stated figure, inside a factor of 2")
+    assert within_factor(10.0, 19.9, 2.0) and within_factor(10.0, 5.1, 2.0)
+    print("checking exactly 2 and 0.5 times a stated figure, and 2.01 and 0.49 times")
+    for found in (20.0, 5.0, 20.1, 4.9):
+        assert not within_factor(10.0, found, 2.0), f"{found} against 10.0"
 
 
 def test_stated_leakage_is_the_devices(tmp_path):
@@ -167,7 +270,7 @@ def test_stated_leakage_is_the_devices(tmp_path):
     stated = leakage_of("ahv_cmp32_1", "!X1&!X2&!X3", corner.name)
     power = job.run_leakage(model, corner, "gmin=1e-16", extracted("ahv_cmp32_1"), tmp_path)[0][1] * 1e9
     print(f"checking {stated:.4g} nW stated at gmin 1e-15 against {power:.4g} nW at gmin 1e-16")
-    assert stated / 2 <= power <= stated * 2
+    assert within_factor(stated, power, LEAKAGE_FACTOR)
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: ahv_inv_1 with A high at ff_n40C_3v60 leaks about "
@@ -178,7 +281,7 @@ def test_inverter_high_state_leakage_is_the_devices(tmp_path):
     stated = leakage_of("ahv_inv_1", "A", corner.name)
     power = job.run_leakage(model, corner, "gmin=1e-16", extracted("ahv_inv_1"), tmp_path)[1][1] * 1e9
     print(f"checking {stated:.4g} nW stated at gmin 1e-15 against {power:.4g} nW at gmin 1e-16")
-    assert stated / 2 <= power <= stated * 2
+    assert within_factor(stated, power, LEAKAGE_FACTOR)
 
 
 def leakage_of(cell, state, corner):
@@ -192,16 +295,63 @@ def leakage_of(cell, state, corner):
 
 # Verilog delays
 
+# Operating point of the specify delays as the README states it: 0.1 ns and a tenth of max_capacitance
+SPECIFY_SLEW = 0.1
+SPECIFY_LOAD_SHARE = 0.1
+
+
+def position(index, value, what):
+    """Return the one position of a value in a Liberty index."""
+    found = [number for number, entry in enumerate(index) if abs(entry - value) <= 1e-6 * abs(value)]
+    assert len(found) == 1, f"{what}: {value} appears {len(found)} times in the index {index}"
+    return found[0]
+
+
+def specify_entries(library, cell):
+    """Return the slower rise and fall of every arc at the stated operating point, from the Liberty alone."""
+    cell_group = [group for group in library.get_groups("cell") if str(group.args[0]).strip('"') == cell][0]
+    found = {}
+    for pin in cell_group.get_groups("pin"):
+        output = str(pin.args[0]).strip('"')
+        for timing in pin.get_groups("timing"):
+            related = str(timing["related_pin"]).strip('"')
+            load = SPECIFY_LOAD_SHARE * float(pin["max_capacitance"])
+            entry = []
+            for kind in ("cell_rise", "cell_fall"):
+                table = timing.get_group(kind)
+                slews = [float(value) for value in table.get_array("index_1").flatten()]
+                loads = [float(value) for value in table.get_array("index_2").flatten()]
+                row = position(slews, SPECIFY_SLEW, f"{cell} {related} to {output} {kind} slews")
+                column = position(loads, load, f"{cell} {related} to {output} {kind} loads")
+                entry.append(float(table.get_array("values")[row][column]))
+            earlier = found.get((related, output), (float("-inf"), float("-inf")))
+            found[(related, output)] = (max(entry[0], earlier[0]), max(entry[1], earlier[1]))
+    return found
+
+
 def test_each_specify_delay_is_its_table_entry():
-    text = (ROOT / "verilog" / "ahv_cmp32_1.v").read_text()
-    paths = re.findall(r"\((\w+) => (\w+)\) = \(([\d.]+), ([\d.]+)\);", text)
-    print(f"checking {len(paths)} specify delays against entry {verilog.SLEW_INDEX},{verilog.LOAD_INDEX}")
-    assert len(paths) == 6
-    for related, output, rise, fall in paths:
-        for kind, value in (("cell_rise", rise), ("cell_fall", fall)):
-            entry = table_entry("tt_025C_3v30", "ahv_cmp32_1", output, related, kind,
-                                verilog.SLEW_INDEX, verilog.LOAD_INDEX)
-            assert float(value) == pytest.approx(entry, abs=5e-5), f"{related} to {output} {kind}"
+    library = parse_liberty((LIBRARY / "ahv__tt_025C_3v30.lib").read_text())
+    timed = []
+    for cell in CONFIG["library"]["cells"]:
+        text = (ROOT / "verilog" / f"{cell}.v").read_text()
+        paths = {(related, output): (float(rise), float(fall)) for related, output, rise, fall
+                 in re.findall(r"\((\w+) => (\w+)\) = \(([-\d.]+), ([-\d.]+)\);", text)}
+        cells = [group for group in library.get_groups("cell") if str(group.args[0]).strip('"') == cell]
+        if not cells:
+            print(f"checking that {cell}, which the Liberty does not time, has no specify delay")
+            assert not paths, f"{cell} has specify delays but no Liberty cell"
+            continue
+        expected = specify_entries(library, cell)
+        assert expected, f"{cell} has no arc in the typical Liberty"
+        timed.append(cell)
+        print(f"checking {len(paths)} specify delays of {cell} at {SPECIFY_SLEW} ns and "
+              f"{SPECIFY_LOAD_SHARE:.0%} of max_capacitance")
+        assert sorted(paths) == sorted(expected), f"{cell}: specify arcs {sorted(paths)}, Liberty {sorted(expected)}"
+        for arc, (rise, fall) in expected.items():
+            assert paths[arc][0] == pytest.approx(rise, abs=5e-5), f"{cell} {arc} rise"
+            assert paths[arc][1] == pytest.approx(fall, abs=5e-5), f"{cell} {arc} fall"
+    listed = sorted(str(group.args[0]).strip('"') for group in library.get_groups("cell"))
+    assert sorted(timed) == listed, f"checked {sorted(timed)}, the Liberty holds {listed}"
 
 
 def test_specify_block_written_twice_is_unchanged():
