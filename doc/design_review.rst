@@ -49,7 +49,8 @@ extracted netlists of the 21-site compressor, added cases R3-1 to R3-4.
        gets the full table, because a single pick missed the slowest state by up to 20% at some
        points. The largest step is a quarter of the input ramp.
      - the characteriser's job count and core-seconds, printed by ``make lib`` in every CI log
-       (about 300 core-seconds for three cells at four corners), and the core-seconds of the whole
+       (60 jobs for five cells at four corners and 1,154 core-seconds in the pin jobs, 182 s
+       wall on 8 cores, in ``make lib`` on commit 19ac4be), and the core-seconds of the whole
        CI run printed at its end
    * - DR4
      - A cut XOR node floats near mid-rail, where a 50% threshold reports no mismatch, so the
@@ -58,8 +59,8 @@ extracted netlists of the 21-site compressor, added cases R3-1 to R3-4.
      - ``truth`` counts any output settling outside 10% of a rail as a mismatch and runs from two
        power-up states.
      - ``truth`` bench row ``truth_ahv_cmp32_1`` at every corner, and the ``[[fault]]``
-       ``xor_cut_design``, which fails that row (50 to 56 mismatches over the four corners in
-       the ``signoff run`` of this release)
+       ``xor_cut_design``, which fails that row (39 to 49 mismatches over the four corners in
+       the faults check of ``signoff run signoff/ahv.toml`` on commit 19ac4be)
    * - DR5
      - ngspice's default gmin of 1e-12 S puts thousands of times the device leakage across every
        junction.
@@ -69,7 +70,8 @@ extracted netlists of the 21-site compressor, added cases R3-1 to R3-4.
      - ``test_stated_leakage_is_the_devices`` in ``tests/test_characterise_runs.py`` (``ahv_cmp32_1``
        with all inputs low at ff_n40C_3v60, within a factor of 2 at gmin 1e-16); a listed miss,
        ``test_inverter_high_state_leakage_is_the_devices``, shows ``ahv_inv_1`` with A high at that
-       corner stated at about 7 times its leakage at gmin 1e-16
+       corner stated at 1.33e-5 nW against 1.76e-6 nW at gmin 1e-16, 7.5 times, in the pytest run
+       of ``.ci/run`` on commit c939044
    * - DR6
      - ``tapcell -distance 28`` gives a tap every 55.68 um, and a block narrower than 28.32 um
        gets none, so latch-up rules fail in the routed GDS.
@@ -109,20 +111,27 @@ extracted netlists of the 21-site compressor, added cases R3-1 to R3-4.
        ``ahv_inv_4`` and CARRY loading one ``ahv_inv_4``. CARRY follows X1 through the multiplexer
        until xor12 switches it to X3, dips past half VDD at every corner, and the next inverter
        passes the pulse on. X1 to CARRY is positive-unate, so no Liberty arc covers CARRY rising
-       after X1 falls, and at tt_025C_1v80 the recovery (1.30 ns) came after the slowest X1 rise
-       to CARRY rise (1.25 ns).
+       after X1 falls. In the review's run on the 21-site cell, the recovery at tt_025C_1v80
+       (1.30 ns) came after the slowest X1 rise to CARRY rise (1.25 ns). On the 17-site cell the
+       ``hazard_recovery`` row gives 2.099 ns there, in ``signoff run signoff/ahv.toml`` on
+       commit 19ac4be.
      - medium
      - The ``hazard`` bench measures the dip, its time past half VDD and its recovery for every
-       single-input change at every corner, with the library's drivers and loads. Until the
-       characteriser exists the rows are stretch rows. With Liberty, either an arc covers the
-       recovery or the recovery rows bind against the slowest arc from that input to that output.
-       No circuit change was made. Of five variants simulated on scratch schematics outside the
-       project's benches, only a mirror majority gate in place of the CARRY multiplexer removed
-       the dip, at 8 more transistors and a slower fastest arc. The binding row
-       ``hazard_timing_margin`` holds the slowest arc against CARRY's return across half VDD.
-     - ``hazard`` bench rows ``hazard_dip``, ``hazard_past_half`` and ``hazard_recovery`` at every
-       corner, and its second simulation in ``tests/test_second_simulation.py``; the binding row
-       ``hazard_timing_margin`` fails at every corner and stands in ``signoff/pending``
+       single-input change at every corner, with the library's drivers and loads. Those three
+       are stretch rows (``hazard_dip``, ``hazard_past_half``, ``hazard_recovery``), printed and
+       gating nothing. The one binding row is ``hazard_timing_margin``: for every change in which
+       an output must hold, the Liberty's slowest arc from the changing input to that output, at
+       the pin's slew and the load's capacitance, less the time the output takes to come back
+       across half VDD, must not be negative. No circuit change was made. Of five variants
+       simulated on scratch schematics outside the project's benches, only a mirror majority
+       gate in place of the CARRY multiplexer removed the dip, at 8 more transistors and a slower
+       fastest arc.
+     - the stretch rows and the binding row ``hazard_timing_margin`` of the ``hazard`` bench at
+       every corner, and its second simulation in ``tests/test_second_simulation.py``; the binding
+       row fails at every corner (-0.074 ns at tt_025C_3v30, -0.091 ns at ss_100C_3v00,
+       -0.052 ns at ff_n40C_3v60 and -0.294 ns at tt_025C_1v80 in ``signoff run
+       signoff/ahv.toml`` on commit 19ac4be) and stands in
+       ``signoff/pending``
    * - R3-2
      - The area goals sat below what can be drawn. 31.3 um2 for ``ahv_cmp32_1`` allows 16 sites,
        against a floor of 17 (33.2112 um2), and 5.86 um2 for ``ahv_inv_1`` is three sites
@@ -144,7 +153,8 @@ extracted netlists of the 21-site compressor, added cases R3-1 to R3-4.
        cell that still misses the reference bar after its cause is fixed in the characteriser is
        left out of the reference configuration and listed.
      - ``signoff run signoff/hd_reference.toml``, whose reference check holds the characteriser's
-       tables of the three kit cells a median of 7.1% from the kit's own (at most 10%), and
+       tables of the three kit cells a median of 7.8% from the kit's own (at most 10%) on
+       commit 19ac4be, and
        ``test_delay_in_a_fresh_run`` in ``tests/test_comparison.py``, which holds one delay of
        ``doc/comparison.rst`` against a fresh ngspice run
    * - R3-4
