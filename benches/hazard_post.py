@@ -13,10 +13,33 @@ from ahv.characterise.liberty import LibertyError, capacitance, read_library, sl
 CELL = "ahv_cmp32_1"
 WAVES_FILE = "hazard_waves.txt"
 TABLE_FILE = "hazard_transitions.txt"
+CPU_FILE = "hazard_cpu.txt"
 INPUTS = ["X1", "X2", "X3"]
 OUTPUTS = ["SUM", "CARRY"]
 COLUMNS = ["time"] + [f"v({port.lower()})" for port in INPUTS + OUTPUTS] + ["v(vpwr)"]
-TABLE_COLUMNS = ["from", "to", "input", "output", "dip_pct", "past_half_ns", "recovery_ns"]
+TABLE_COLUMNS = ["load", "from", "to", "input", "output", "dip_pct", "past_half_ns", "recovery_ns", "driven_pct"]
+
+# Copies of the cell in the deck, with the suffix of their nets and the
+# capacitance (pF) beside the ahv_inv_1 input on each output
+COPIES = {"light": ("l", 0.0), "heavy": ("h", 0.0255)}
+
+# Each output drives an inverter, whose output is named for it with a b after the copy's suffix
+def copy_columns(suffix):
+    """Single-copy column names and the deck's columns of one copy, in the deck's order."""
+    names = [f"v({port.lower()})" for port in INPUTS + OUTPUTS] + [f"v({output.lower()}b)" for output in OUTPUTS]
+    columns = ([f"v({port.lower()}{suffix})" for port in INPUTS + OUTPUTS]
+               + [f"v({output.lower()}{suffix}b)" for output in OUTPUTS])
+    return list(zip(names, columns))
+
+
+WAVE_COLUMNS = (["time"] + [column for suffix, _ in COPIES.values() for _, column in copy_columns(suffix)]
+                + ["v(vpwr)"])
+
+# Changes that the mismatch deck applies, as the state before and the input that changes.
+# A change that moves a held output further than MOVE_BAND at a nominal corner must be here.
+MISMATCH_CHANGES = [((0, 0, 0), "X2"), ((1, 1, 1), "X2")]
+MOVE_BAND = 0.10
+NOMINAL = {"tt_025C_3v30", "tt_025C_1v80"}
 
 # An output is back once it is within this share of VDD from its rail
 RAIL_BAND = 0.10
@@ -31,7 +54,7 @@ SUPPLY_TOLERANCE = 0.01
 
 # Liberty that times the cell at each corner, and the load of the bench
 LIBERTY = "lib/ahv__{corner}.lib"
-LOAD = ("ahv_inv_4", "A")
+LOAD = ("ahv_inv_1", "A")
 SLEW_LOW = 0.2
 SLEW_HIGH = 0.8
 
@@ -48,20 +71,20 @@ def label(bits):
     return "".join(str(bit) for bit in bits)
 
 
-def read_waves(path):
+def read_waves(path, columns=COLUMNS):
     path = Path(path)
     if not path.is_file():
         raise HazardError(f"no waveform file at {path}")
     lines = path.read_text().splitlines()
-    if not lines or [word.lower() for word in lines[0].split()] != COLUMNS:
-        raise HazardError(f"{path}: first line is not the column header {' '.join(COLUMNS)}")
+    if not lines or [word.lower() for word in lines[0].split()] != columns:
+        raise HazardError(f"{path}: first line is not the column header {' '.join(columns)}")
 
     # Parse every row
-    waves = {column: [] for column in COLUMNS}
+    waves = {column: [] for column in columns}
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split()
-        if len(fields) != len(COLUMNS):
-            raise HazardError(f"{path} line {number}: {len(fields)} fields, expected {len(COLUMNS)}")
+        if len(fields) != len(columns):
+            raise HazardError(f"{path} line {number}: {len(fields)} fields, expected {len(columns)}")
         try:
             values = [float(field) for field in fields]
         except ValueError:
@@ -70,7 +93,7 @@ def read_waves(path):
             raise HazardError(f"{path} line {number}: value not finite in '{line.strip()}'")
         if waves["time"] and values[0] <= waves["time"][-1]:
             raise HazardError(f"{path} line {number}: time {values[0]:g} s does not follow {waves['time'][-1]:g} s")
-        for column, value in zip(COLUMNS, values):
+        for column, value in zip(columns, values):
             waves[column].append(value)
     if len(waves["time"]) < 2:
         raise HazardError(f"{path}: fewer than two time points")
@@ -166,31 +189,47 @@ def excursion(times, values, rail, supply, start, moment, end, name):
     return max(away), past_half, recovery
 
 
-def measure(waves, table, nominal_vdd=None):
-    supply = supply_of(waves, nominal_vdd)
+def held_changes(waves, table, supply):
+    """Yield each change with the window around it and every output that must hold through it."""
     times = waves["time"]
     changes = input_changes(waves, supply)
     bounds = [times[0]] + [(changes[index][0] + changes[index + 1][0]) / 2
                            for index in range(len(changes) - 1)] + [times[-1]]
-
-    # Measure each change on every output that must hold
-    records = {}
-    changed = set()
     for index, (moment, port, rises) in enumerate(changes):
         before = decode_inputs(waves, supply, bounds[index])
         after = decode_inputs(waves, supply, bounds[index + 1])
         if before[INPUTS.index(port)] == rises or after != after_change(before, port):
             raise HazardError(f"{port} {'rises' if rises else 'falls'} at {moment * 1e9:.4f} ns, "
                               f"but the pins go from {label(before)} to {label(after)}")
+        held = [output for output in OUTPUTS if table[after][output] == table[before][output]]
+        yield before, port, rises, moment, bounds[index], bounds[index + 1], held
+
+
+def all_changes():
+    return {(bits_of(state), port) for state in range(2 ** len(INPUTS)) for port in INPUTS}
+
+
+def check_changes(changed, required):
+    """Fail unless every required change (state before, input) was applied."""
+    for before, port in sorted(required, key=lambda item: (item[0], INPUTS.index(item[1]))):
+        if (before, port) not in changed:
+            raise HazardError(f"no change of {port} from state {label(before)} in the waveforms")
+
+
+def measure(waves, table, nominal_vdd=None, required=None):
+    supply = supply_of(waves, nominal_vdd)
+    times = waves["time"]
+
+    # Measure each change on every output that must hold
+    records = {}
+    changed = set()
+    for before, port, _, moment, start, end, held in held_changes(waves, table, supply):
         changed.add((before, port))
-        for output in OUTPUTS:
+        for output in held:
             rail = table[before][output]
-            if table[after][output] != rail:
-                continue
-            name = f"{label(before)} -> {label(after)} {output}"
+            name = f"{label(before)} -> {label(after_change(before, port))} {output}"
             values = waves[f"v({output.lower()})"]
-            dip, past_half, recovery = excursion(times, values, rail, supply, bounds[index], moment,
-                                                 bounds[index + 1], name)
+            dip, past_half, recovery = excursion(times, values, rail, supply, start, moment, end, name)
             record = (100 * dip, 1e9 * past_half, 1e9 * recovery)
             # Keep the worst of each figure over repeated visits
             key = (before, port, output)
@@ -198,14 +237,32 @@ def measure(waves, table, nominal_vdd=None):
                 record = tuple(max(old, new) for old, new in zip(records[key], record))
             records[key] = record
 
-    # Check that every change from every state is there
-    for state, port in product(range(2 ** len(INPUTS)), INPUTS):
-        before = bits_of(state)
-        if (before, port) not in changed:
-            raise HazardError(f"no change of {port} from state {label(before)} in the waveforms")
+    # Check that every change asked for is there
+    check_changes(changed, all_changes() if required is None else required)
     if not records:
         raise HazardError("no change leaves any output unchanged")
     return records
+
+
+def driven(waves, table, nominal_vdd=None, required=None):
+    """Deepest excursion (% of VDD) of the inverter that each held output drives, by change."""
+    supply = supply_of(waves, nominal_vdd)
+    times = waves["time"]
+    found = {}
+    changed = set()
+    for before, port, _, moment, start, end, held in held_changes(waves, table, supply):
+        changed.add((before, port))
+        for output in held:
+            column = f"v({output.lower()}b)"
+            if column not in waves:
+                raise HazardError(f"no waveform of the gate that {output} drives ({column})")
+            name = f"{label(before)} -> {label(after_change(before, port))} {output}b"
+            rail = 1 - table[before][output]
+            away, _, _ = excursion(times, waves[column], rail, supply, start, moment, end, name)
+            key = (before, port, output)
+            found[key] = max(found.get(key, 0.0), 100 * away)
+    check_changes(changed, all_changes() if required is None else required)
+    return found
 
 
 def half_return(times, values, rail, supply, moment, end):
@@ -236,27 +293,21 @@ def pin_slew(times, values, supply, moment, rises):
     return crossing(times, values, end, late * supply) - crossing(times, values, start, early * supply)
 
 
-def timing_margins(waves, table, library, nominal_vdd=None):
+def timing_margins(waves, table, library, nominal_vdd=None, extra=0.0):
     """Slowest Liberty arc from the changing pin to each held output, less the output's return to half VDD.
 
-    The arc is taken at the pin's own slew and at the load pin's capacitance, both from this run.
+    The arc is taken at the pin's own slew, from this run, and at the load pin's capacitance plus
+    extra (pF). An output that never passes half VDD returns at once, so its margin is the arc.
     """
     supply = supply_of(waves, nominal_vdd)
     times = waves["time"]
-    changes = input_changes(waves, supply)
-    bounds = [times[0]] + [(changes[index][0] + changes[index + 1][0]) / 2
-                           for index in range(len(changes) - 1)] + [times[-1]]
-    load = capacitance(library, *LOAD)
+    load = capacitance(library, *LOAD) + extra
     margins = {}
-    for index, (moment, port, rises) in enumerate(changes):
-        before = decode_inputs(waves, supply, bounds[index])
-        after = after_change(before, port)
+    for before, port, rises, moment, _, end, held in held_changes(waves, table, supply):
         slew = pin_slew(times, waves[f"v({port.lower()})"], supply, moment, rises) * 1e9
-        for output in OUTPUTS:
+        for output in held:
             rail = table[before][output]
-            if table[after][output] != rail:
-                continue
-            back = half_return(times, waves[f"v({output.lower()})"], rail, supply, moment, bounds[index + 1]) * 1e9
+            back = half_return(times, waves[f"v({output.lower()})"], rail, supply, moment, end) * 1e9
             arc = slowest(library, CELL, output, port, ("cell_rise", "cell_fall"), slew, load)
             key = (before, port, output)
             margin = (arc - back, arc, back, slew)
@@ -295,85 +346,163 @@ def describe(key):
     return f"{change(before, port)} on {output}"
 
 
-def table_lines(records, corner):
+def copy_waves(waves, suffix):
+    """The waveforms of one copy of the cell, under the single-copy column names."""
+    view = {"time": waves["time"], "v(vpwr)": waves["v(vpwr)"]}
+    for name, column in copy_columns(suffix):
+        if column not in waves:
+            raise HazardError(f"no waveform {column}")
+        view[name] = waves[column]
+    return view
+
+
+def table_lines(results, corner):
     lines = [f"# {CELL} hazards at {corner}, written by benches/hazard_post.py", "\t".join(TABLE_COLUMNS)]
-    for key in ordered(records):
-        before, port, output = key
-        dip, past_half, recovery = records[key]
-        lines.append("\t".join([label(before), label(after_change(before, port)), port, output,
-                                f"{dip:.4f}", f"{past_half:.4f}", f"{recovery:.4f}"]))
+    for copy, (records, excursions) in results.items():
+        for key in ordered(records):
+            before, port, output = key
+            dip, past_half, recovery = records[key]
+            lines.append("\t".join([copy, label(before), label(after_change(before, port)), port, output,
+                                    f"{dip:.4f}", f"{past_half:.4f}", f"{recovery:.4f}", f"{excursions[key]:.4f}"]))
     return lines
 
 
-def report(records):
+def crossings(records, figure=0):
+    """Count the changes whose figure (% of VDD) takes a held level past half VDD."""
+    return sum(1 for record in records.values() if record[figure] > 100 * HALF)
+
+
+def report(records, excursions, copy):
+    """Lines of one copy: every change, then the worst of each figure and the crossings."""
     lines = []
-    names = [("dip", "pct", "dip"), ("past_half", "ns", "time past half VDD"), ("recovery", "ns", "recovery")]
-
-    # Report every change
     for key in ordered(records):
         dip, past_half, recovery = records[key]
-        lines.append(f"hazard: {describe(key)}: {dip:.2f} % of VDD, {past_half:.4f} ns past half, "
-                     f"back within 10% {recovery:.4f} ns after the input")
-
-    # Report the worst of each output, then of all
-    held = [output for output in OUTPUTS if any(key[2] == output for key in records)]
-    for output in OUTPUTS:
-        if output not in held:
-            lines.append(f"hazard: {output} changes on every single-input change, so it has no hazard to measure")
-    for figure, (name, unit, words) in enumerate(names):
-        for output in held:
-            key = worst(records, figure, output)
-            lines.append(f"hazard: worst {words} on {output} at {change(key[0], key[1])}")
-            lines.append(f"{name}_{output.lower()}_{unit} = {records[key][figure]:.4f}")
-        key = worst(records, figure)
-        lines.append(f"hazard: worst {words} at {describe(key)}")
-        lines.append(f"{name}_{unit} = {records[key][figure]:.4f}")
+        lines.append(f"hazard: {copy}: {describe(key)}: {dip:.2f} % of VDD, {past_half:.4f} ns past half, "
+                     f"back within 10% {recovery:.4f} ns after the input, driven gate {excursions[key]:.2f} %")
+    combined = {key: records[key] + (excursions[key],) for key in records}
+    for figure, (name, unit, words) in enumerate([("dip", "pct", "dip"), ("past_half", "ns", "time past half VDD"),
+                                                  ("recovery", "ns", "recovery"),
+                                                  ("driven", "pct", "driven gate's excursion")]):
+        key = worst(combined, figure)
+        lines.append(f"hazard: {copy}: worst {words} at {describe(key)}")
+        lines.append(f"{name}_{copy}_{unit} = {combined[key][figure]:.4f}")
+    lines.append(f"crossings_{copy} = {crossings(records)}")
+    lines.append(f"driven_crossings_{copy} = {crossings({key: (value,) for key, value in excursions.items()})}")
     return lines
+
+
+def unsampled(results, changes=MISMATCH_CHANGES):
+    """Held outputs moved past MOVE_BAND by a change that the mismatch deck does not apply."""
+    missing = set()
+    for records, _ in results.values():
+        for (before, port, output), record in records.items():
+            if record[0] > 100 * MOVE_BAND and (before, port) not in set(changes):
+                missing.add((before, port, output))
+    return sorted(missing, key=lambda key: (key[0], INPUTS.index(key[1]), OUTPUTS.index(key[2])))
+
+
+def read_cpu(directory):
+    path = Path(directory) / CPU_FILE
+    if not path.is_file():
+        raise HazardError(f"no processor time at {path}")
+    try:
+        seconds = float(path.read_text().strip())
+    except ValueError:
+        raise HazardError(f"{path}: not a number of seconds") from None
+    if not math.isfinite(seconds) or seconds <= 0:
+        raise HazardError(f"{path}: {seconds:g} s is no processor time")
+    return seconds
+
+
+def measure_copies(waves, table, nominal_vdd, required):
+    results = {}
+    for copy, (suffix, _) in COPIES.items():
+        view = copy_waves(waves, suffix)
+        results[copy] = (measure(view, table, nominal_vdd, required), driven(view, table, nominal_vdd, required))
+    return results
 
 
 def main(argv):
-    directory = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
+    arguments = [word for word in argv[1:] if not word.startswith("--")]
+    mismatch = "--mismatch" in argv[1:]
+    directory = arguments[0] if arguments else os.environ.get("SIGNOFF_DIR")
     if not directory:
         print("hazard: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
     nominal_vdd = os.environ.get("SIGNOFF_VDD")
+    vdd = float(nominal_vdd) if nominal_vdd else None
     corner = os.environ.get("SIGNOFF_CORNER", "an unnamed corner")
     path = Path(directory) / WAVES_FILE
     print(f"hazard: reading {path}")
 
+    # Measure both copies
+    required = set(MISMATCH_CHANGES) if mismatch else None
     try:
+        if mismatch and not required:
+            raise HazardError("the mismatch deck has no change to apply")
         table = truth_post.expected_table(truth_post.CELLS[CELL])
-        waves = read_waves(path)
+        waves = read_waves(path, WAVE_COLUMNS)
         print(f"hazard: {len(waves['time'])} time points to {waves['time'][-1] * 1e9:g} ns")
-        records = measure(waves, table, float(nominal_vdd) if nominal_vdd else None)
+        results = measure_copies(waves, table, vdd, required)
+        seconds = read_cpu(directory)
     except (HazardError, truth_post.TruthError, ValueError) as error:
         print(f"hazard: error: {error}", file=sys.stderr)
         return 1
-    print(f"hazard: all {len(INPUTS) * 2 ** len(INPUTS)} single-input changes found, "
-          f"{len(records)} with an output that must hold")
+    count = len(required) if mismatch else len(INPUTS) * 2 ** len(INPUTS)
+    print(f"hazard: all {count} single-input changes found in both copies")
 
     # Write the table, then the figures
     out = Path(directory) / TABLE_FILE
-    out.write_text("\n".join(table_lines(records, corner)) + "\n")
+    out.write_text("\n".join(table_lines(results, corner)) + "\n")
     print(f"hazard: wrote {out}")
-    print("\n".join(report(records)))
+    for copy, (records, excursions) in results.items():
+        print("\n".join(report(records, excursions, copy)))
+    every = {(copy, *key): record for copy, (records, _) in results.items() for key, record in records.items()}
+    print(f"dip_pct = {max(record[0] for record in every.values()):.4f}")
+    print(f"crossings = {sum(crossings(records) for records, _ in results.values())}")
+    print(f"driven_crossings = "
+          f"{sum(crossings({key: (value,) for key, value in excursions.items()}) for _, excursions in results.values())}")
+    print(f"hazard: ngspice used {seconds:.1f} core-seconds at {corner}")
+    print(f"core_seconds = {seconds:.2f}")
+    if mismatch:
+        return 0
+
+    # List what the mismatch deck leaves out
+    missing = unsampled(results)
+    for before, port, output in missing:
+        print(f"hazard: {change(before, port)} moves {output} past {MOVE_BAND:.0%} of VDD, "
+              "but the mismatch deck does not apply it")
+    if corner in NOMINAL:
+        print(f"unsampled_moves = {len(missing)}")
+    print(f"past_half_ns = {max(record[1] for record in every.values()):.4f}")
+    print(f"recovery_ns = {max(record[2] for record in every.values()):.4f}")
+    print(f"driven_pct = {max(max(excursions.values()) for _, excursions in results.values()):.4f}")
 
     # Time the held outputs against the Liberty of this corner
     path = Path(LIBERTY.format(corner=corner))
+    margins = {}
     try:
         library = read_library(path)
-        margins = timing_margins(waves, table, library, float(nominal_vdd) if nominal_vdd else None)
+        for copy, (suffix, extra) in COPIES.items():
+            found = timing_margins(copy_waves(waves, suffix), table, library, vdd, extra)
+            margins.update({(copy, *key): value for key, value in found.items()})
     except (HazardError, LibertyError) as error:
         print(f"hazard: error: {error}", file=sys.stderr)
         return 1
-    for key in ordered(margins):
-        margin, slowest, back, slew = margins[key]
-        print(f"hazard: {describe(key)}: back across half VDD {back:.4f} ns after the input, slowest arc "
-              f"{slowest:.4f} ns at a pin slew of {slew:.4f} ns, margin {margin:.4f} ns")
-    key = min(ordered(margins), key=lambda item: margins[item][0])
-    print(f"hazard: least timing margin at {describe(key)}, from {path}")
+    for key in sorted(margins, key=lambda item: (item[0], item[1], INPUTS.index(item[2]), OUTPUTS.index(item[3]))):
+        margin, arc, back, slew = margins[key]
+        print(f"hazard: {key[0]}: {describe(key[1:])}: back across half VDD {back:.4f} ns after the input, "
+              f"slowest arc {arc:.4f} ns at a pin slew of {slew:.4f} ns, margin {margin:.4f} ns")
+    key = least_margin(margins)
+    print(f"hazard: least timing margin with the {key[0]} load at {describe(key[1:])}, from {path}")
     print(f"timing_margin_ns = {margins[key][0]:.4f}")
     return 0
+
+
+def least_margin(margins):
+    """The key of the least margin; the first in sorted order on a tie."""
+    return min(sorted(margins, key=lambda item: (item[0], item[1], INPUTS.index(item[2]), OUTPUTS.index(item[3]))),
+               key=lambda item: margins[item][0])
 
 
 if __name__ == "__main__":
