@@ -430,7 +430,6 @@ def main(argv):
         print("hazard: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
     nominal_vdd = os.environ.get("SIGNOFF_VDD")
-    vdd = float(nominal_vdd) if nominal_vdd else None
     corner = os.environ.get("SIGNOFF_CORNER", "an unnamed corner")
     path = Path(directory) / WAVES_FILE
     print(f"hazard: reading {path}")
@@ -440,6 +439,7 @@ def main(argv):
     try:
         if mismatch and not required:
             raise HazardError("the mismatch deck has no change to apply")
+        vdd = float(nominal_vdd) if nominal_vdd else None
         table = truth_post.expected_table(truth_post.CELLS[CELL])
         waves = read_waves(path, WAVE_COLUMNS)
         print(f"hazard: {len(waves['time'])} time points to {waves['time'][-1] * 1e9:g} ns")
@@ -448,8 +448,12 @@ def main(argv):
     except (HazardError, truth_post.TruthError, ValueError) as error:
         print(f"hazard: error: {error}", file=sys.stderr)
         return 1
-    count = len(required) if mismatch else len(INPUTS) * 2 ** len(INPUTS)
-    print(f"hazard: all {count} single-input changes found in both copies")
+    held = len(results["light"][0])
+    if mismatch:
+        print(f"hazard: the {len(required)} listed changes found in both copies, {held} with an output that must hold")
+    else:
+        print(f"hazard: all {len(INPUTS) * 2 ** len(INPUTS)} single-input changes found in both copies, "
+              f"{held} with an output that must hold")
 
     # Write the table, then the figures
     out = Path(directory) / TABLE_FILE
