@@ -26,12 +26,14 @@ CURRENT_FACTOR = 2.0
 
 TIMEOUT = 120
 
-# One change of the hazard bench, 111 -> 011 as X1 falls, where CARRY must stay high
-HAZARD_FROM = "111"
-HAZARD_TO = "011"
+# One change of the hazard bench, 000 -> 010 as X2 rises, where CARRY must stay low,
+# on the copy whose outputs each drive one ahv_inv_1
+HAZARD_FROM = "000"
+HAZARD_TO = "010"
+HAZARD_LOAD = "light"
 DRIVERS = ("ahv_inv_1", "ahv_inv_4")
 
-# Dip, time past half VDD and recovery must agree within this share
+# Dip, recovery and the driven gate's excursion must agree within this share
 HAZARD_TOLERANCE = 0.03
 
 
@@ -188,9 +190,9 @@ def hazard_deck(netlists, models):
 
 * Power, drivers and loads
 Vsupply VPWR 0 {{vdd}}
-Vs1 S1 0 PWL(0 {{vdd}} 5n {{vdd}} 5.1n 0)
-Vs2 S2 0 {{vdd}}
-Vs3 S3 0 {{vdd}}
+Vs1 S1 0 0
+Vs2 S2 0 PWL(0 0 5n 0 5.1n {{vdd}})
+Vs3 S3 0 0
 xa1 S1 D1 VPWR 0 ahv_inv_1
 xb1 D1 X1 VPWR 0 ahv_inv_4
 xa2 S2 D2 VPWR 0 ahv_inv_1
@@ -198,22 +200,21 @@ xb2 D2 X2 VPWR 0 ahv_inv_4
 xa3 S3 D3 VPWR 0 ahv_inv_1
 xb3 D3 X3 VPWR 0 ahv_inv_4
 xdut X1 X2 X3 SUM CARRY VPWR 0 {CELL}
-xls SUM SUMB VPWR 0 ahv_inv_4
-xlc CARRY CARRYB VPWR 0 ahv_inv_4
+xls SUM SUMB VPWR 0 ahv_inv_1
+xlc CARRY CARRYB VPWR 0 ahv_inv_1
 
 .control
 set num_threads=1
 tran 1p 15n 0 2p
-meas tran input_fall WHEN v(x1)={VDD / 2} FALL=1
-meas tran carry_least MIN v(carry) FROM=4n TO=15n
-meas tran carry_down WHEN v(carry)={VDD / 2} FALL=1
-meas tran carry_up WHEN v(carry)={VDD / 2} RISE=1
-meas tran carry_back WHEN v(carry)={0.9 * VDD} RISE=LAST
-let dip = 100 * ({VDD} - carry_least) / {VDD}
-let past_half = 1e9 * (carry_up - carry_down)
-let recovery = 1e9 * (carry_back - input_fall)
+meas tran input_rise WHEN v(x2)={VDD / 2} RISE=1
+meas tran carry_most MAX v(carry) FROM=4n TO=15n
+meas tran driven_least MIN v(carryb) FROM=4n TO=15n
+meas tran carry_back WHEN v(carry)={0.1 * VDD} FALL=LAST
+let dip = 100 * carry_most / {VDD}
+let driven = 100 * ({VDD} - driven_least) / {VDD}
+let recovery = 1e9 * (carry_back - input_rise)
 echo "point_dip_pct = $&dip"
-echo "point_past_half_ns = $&past_half"
+echo "point_driven_pct = $&driven"
 echo "point_recovery_ns = $&recovery"
 .endc
 
@@ -228,9 +229,9 @@ def hazard_row(folder):
     header = lines[0].split("\t")
     for line in lines[1:]:
         row = dict(zip(header, line.split("\t")))
-        if (row["from"], row["to"], row["output"]) == (HAZARD_FROM, HAZARD_TO, "CARRY"):
+        if (row["load"], row["from"], row["to"], row["output"]) == (HAZARD_LOAD, HAZARD_FROM, HAZARD_TO, "CARRY"):
             return row
-    raise AssertionError(f"{path} has no row for {HAZARD_FROM} -> {HAZARD_TO} on CARRY")
+    raise AssertionError(f"{path} has no row for {HAZARD_FROM} -> {HAZARD_TO} on CARRY at the {HAZARD_LOAD} load")
 
 
 def test_hazard_matches_bench(tmp_path):
@@ -256,20 +257,21 @@ def test_hazard_matches_bench(tmp_path):
     point = {}
     for match in re.finditer(r"^point_(\w+) = (\S+)$", output, re.MULTILINE):
         point[match.group(1)] = float(match.group(2))
-    for name in ("dip_pct", "past_half_ns", "recovery_ns"):
+    for name in ("dip_pct", "driven_pct", "recovery_ns"):
         assert name in point, f"the second simulation printed no point_{name}:\n{output}"
     print(f"second simulation: {HAZARD_FROM} -> {HAZARD_TO} CARRY dip {point['dip_pct']:.4f} %, "
-          f"{point['past_half_ns']:.4f} ns past half, recovery {point['recovery_ns']:.4f} ns")
+          f"driven gate {point['driven_pct']:.4f} %, recovery {point['recovery_ns']:.4f} ns")
 
     # Bench figures for the same change
     run(["signoff", "sim", CONFIG, "hazard", "--corner", CORNER, "--out", str(tmp_path / "sim")], ROOT,
         ran=f"hazard {CORNER}: ")
     row = hazard_row(tmp_path / "sim")
-    print(f"second simulation: hazard bench dip {row['dip_pct']} %, {row['past_half_ns']} ns past half, "
-          f"recovery {row['recovery_ns']} ns")
+    print(f"second simulation: hazard bench dip {row['dip_pct']} %, driven gate {row['driven_pct']} %, "
+          f"recovery {row['recovery_ns']} ns, {row['past_half_ns']} ns past half")
 
-    # Figures agree
-    for name in ("dip_pct", "past_half_ns", "recovery_ns"):
+    # Figures agree; CARRY stays short of half VDD in both
+    assert point["dip_pct"] < 50 and float(row["past_half_ns"]) == 0
+    for name in ("dip_pct", "driven_pct", "recovery_ns"):
         bench = float(row[name])
         assert bench > 0, f"the hazard bench gives {name} {bench}"
         ratio = point[name] / bench
