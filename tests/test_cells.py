@@ -145,6 +145,57 @@ def test_drawn_cell(tmp_path, cell):
     check_sides(top, sites * SITE)
 
 
+def boxes(top, layer):
+    """Return the bounding boxes (nm) of a layer's polygons, left to right."""
+    found = []
+    for polygon in top.get_polygons():
+        if (polygon.layer, polygon.datatype) == LAYERS[layer]:
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            found.append(tuple(round(value * 1000) for value in (x0, y0, x1, y1)))
+    return sorted(found)
+
+
+def gate_centres(top, strip):
+    """Return the x (nm) of every poly column that crosses a diffusion strip."""
+    x0, y0, x1, y1 = strip
+    return sorted({(left + right) // 2 for left, bottom, right, top_edge in boxes(top, "poly")
+                   if left >= x0 and right <= x1 and bottom < y0 and top_edge > y1})
+
+
+def test_compressor_floor(tmp_path):
+    print("ahv_cmp32_1: one NMOS strip, PMOS strips of 2 and 8 gates, and no site to spare")
+    path = tmp_path / "ahv_cmp32_1.gds"
+    GENERATORS["ahv_cmp32_1"]().write(path)
+    top = read_top(path, "ahv_cmp32_1")
+    li1 = [polygon for polygon in top.get_polygons() if (polygon.layer, polygon.datatype) == LAYERS["li1"]]
+    for net in ("xor12", "xnor12", "x2d"):
+        placed = [label.origin for label in top.labels
+                  if label.text == net and (label.layer, label.texttype) == LAYERS["li1"]]
+        print(f"  inner net {net} named at {placed}")
+        assert len(placed) == 1 and gdstk.inside(placed, li1)[0]
+
+    # Contacted pitch, and the pitch across a break: two diffusion ends and their spacing
+    contacted, gate, licon, licon_to_gate, diff_enclose, diff_space = 780, 500, 170, 55, 40, 300
+    end = licon_to_gate + licon + diff_enclose
+    across = contacted - (2 * licon_to_gate + licon) + 2 * end + diff_space
+    print(f"  pitches {contacted} and {across} nm")
+
+    well = round(tech.NWELL_BOTTOM * 1000)
+    nmos = [strip for strip in boxes(top, "diff") if strip[3] <= well]
+    pmos = [strip for strip in boxes(top, "diff") if strip[1] >= well]
+    assert len(nmos) == 1 and len(pmos) == 2
+    columns = gate_centres(top, nmos[0])
+    assert [len(gate_centres(top, strip)) for strip in pmos] == [2, 8]
+    assert gate_centres(top, pmos[0]) + gate_centres(top, pmos[1]) == columns
+    pitches = [right - left for left, right in zip(columns, columns[1:])]
+    assert pitches == [contacted, across] + [contacted] * 7
+
+    span = columns[-1] - columns[0] + 2 * (gate // 2 + end) + 2 * 150
+    sites = check_frame(top)
+    print(f"  {span} nm from side to side at the least, in {sites} sites of {SITE} nm")
+    assert (sites - 1) * SITE < span <= sites * SITE
+
+
 def test_label_off_metal(tmp_path):
     print("a label one grid step off the metal fails, one on its edge passes")
     with pytest.raises(CellCheckError, match=r"tiny: port A has no label on its metal \(labels at li1 0.330,2.000\)"):

@@ -14,7 +14,7 @@ from ahv.views import library_doc
 import liberty_case
 
 SCHEMATICS = Path(__file__).resolve().parents[1] / "cells"
-SITES = {"ahv_inv_1": 3, "ahv_inv_4": 8, "ahv_cmp32_1": 17, "ahv_fa_1": 25, "ahv_ha_1": 14, "ahv_tap_1": 2,
+SITES = {"ahv_inv_1": 3, "ahv_inv_4": 8, "ahv_cmp32_1": 19, "ahv_fa_1": 25, "ahv_ha_1": 14, "ahv_tap_1": 2,
          "ahv_fill_1": 1}
 
 
@@ -127,7 +127,7 @@ def test_good_report(tmp_path):
 
     print("  cell rows")
     assert "ahv_inv_1    inverter        3              5.8608      2" in lines
-    assert "ahv_cmp32_1  3-2 compressor  17             33.2112     18" in lines
+    assert "ahv_cmp32_1  3-2 compressor  19             37.1184     20" in lines
     assert "ahv_fa_1     full adder      25             48.84       28" in lines
     assert "ahv_tap_1    well tap        2              3.9072      0" in lines
     assert "ahv_fill_1   filler          1              1.9536      0" in lines

@@ -7,17 +7,17 @@ from ahv.layout.templates import (CONTACTED_REGION, DIFF_SPACE, END_REGION, LICO
                                   POLY_ENDCAP, POLY_LICON_TO_NDIFF, POLY_LICON_TO_PDIFF, POLY_SPACE,
                                   contact, mos_strip, nm)
 
-SITES = 17
+SITES = 19
 LENGTH = nm(tech.MIN_LENGTH)
 NWIDTH = nm(tech.NDIFF_MAX_WIDTH)
-PWIDTH = nm(tech.PDIFF_MAX_WIDTH)
 
 # Gate columns, left to right: what the column holds, NMOS gate net, PMOS gate net
 COLUMNS = (
-    ("x2_inverter", "X2", "X2"),
-    ("xor_x1", "X1", "X1"),
     ("xor_x2", "x2b", "X2"),
-    ("carry_x1", "xnor12", "xor12"),
+    ("xor_x1", "X1", "X1"),
+    ("x2_inverter", "X2", "X2"),
+    ("x2d_inverter", "x2b", "x2b"),
+    ("carry_x2d", "xnor12", "xor12"),
     ("carry_x3", "xor12", "xnor12"),
     ("sum_x3", "xnor12", "xor12"),
     ("sum_x3b", "xor12", "xnor12"),
@@ -25,76 +25,81 @@ COLUMNS = (
     ("xnor_inverter", "xor12", "xor12"),
 )
 
-# Diffusion nets beside the gates, the same in both rows. The PMOS row breaks
-# after the X2 inverter, whose drain is x2b; the strip to the right starts on X2.
-REGIONS = ("supply", "x2b", "xor12", "X1", "CARRY", "X3", "SUM", "x3b", "supply", "xnor12")
+# Diffusion nets beside the gates, the same in both rows. The NMOS row is one
+# strip. The PMOS row breaks after the XOR, whose X2 source ends the first
+# strip, while the X2 inverter's x2b drain starts the second.
+REGIONS = ("X1", "xor12", "x2b", "supply", "x2d", "CARRY", "X3", "SUM", "x3b", "supply", "xnor12")
+BREAK_AFTER = "xor_x1"
 
 # Gate pitches, the wider one across the PMOS break
 STEP = nm(tech.GATE_PITCH_CONTACTED)
 BREAK = STEP - CONTACTED_REGION + 2 * END_REGION + DIFF_SPACE
 
 # The first gate sits 15 nm further from the cell's side than it must, which
-# puts the SUM strap on li1 track 11 and keeps the X2 pin on track 1 clear of
-# the x2b strap.
+# puts the X3 strap on li1 track 11.
 FIRST = 680
 
 # Split columns: the NMOS gate is contacted below its row and the PMOS gate in
-# the gap above the poly cut, which leaves the PMOS strip 1.375 um of width.
+# the gap above the poly cut, which leaves the PMOS strips 1.375 um of width.
 NDIFF_TOP = nm(tech.NDIFF_BOTTOM) + NWIDTH
 BELOW_LICON = nm(tech.NDIFF_BOTTOM) - POLY_LICON_TO_NDIFF - LICON
 CUT_LICON = NDIFF_TOP + POLY_ENDCAP + POLY_SPACE + POLY_ENCLOSE_LICON
-SPLIT_PWIDTH = nm(tech.PDIFF_TOP) - CUT_LICON - LICON - POLY_LICON_TO_PDIFF
+PWIDTH = nm(tech.PDIFF_TOP) - CUT_LICON - LICON - POLY_LICON_TO_PDIFF
 
 # Pins cover the three upper met1 tracks, which the cell leaves free
 PIN_TRACKS = (7, 9)
+PIN_LI1_TRACKS = {"X1": 0, "X2": 3, "CARRY": 9, "X3": 11, "SUM": 13}
 
 
 def gate_columns():
     """Return the centre x (nm) of every gate column, by what it holds."""
-    pitches = [0, BREAK] + [STEP] * (len(COLUMNS) - 2)
     found = {}
     x = FIRST
-    for (name, _, _), pitch in zip(COLUMNS, pitches):
-        x += pitch
+    previous = None
+    for name, _, _ in COLUMNS:
+        if previous is not None:
+            x += BREAK if previous == BREAK_AFTER else STEP
         found[name] = x
+        previous = name
     return found
 
 
 def build():
-    """Draw ahv_cmp32_1: an XOR-XNOR module and two transmission-gate multiplexers."""
+    """Draw ahv_cmp32_1: an XOR-XNOR module, two inverters of X2 and two transmission-gate multiplexers."""
     cell = CellLayout("ahv_cmp32_1", SITES)
     cell.frame()
     cell.implants()
     cell.npc()
     gate = gate_columns()
     xs = list(gate.values())
+    split = list(gate).index(BREAK_AFTER) + 1
 
-    # Place the NMOS row, one diffusion
+    # Place the NMOS row, one diffusion; x2b is contacted in line with its PMOS drain
     nmos = cell.place(mos_strip.generate(params={
         "device": tech.NFET, "width": NWIDTH, "length": LENGTH, "gates": xs,
-        "contacts": [True] * len(REGIONS), "contact_x": {1: gate["x2_inverter"] + STEP // 2}}))
+        "contacts": [True] * len(REGIONS), "contact_x": {split: gate["x2_inverter"] - STEP // 2}}))
 
-    # Place the PMOS row, broken after the X2 inverter
-    inverter = cell.place(mos_strip.generate(params={
-        "device": tech.PFET, "width": PWIDTH, "length": LENGTH, "gates": xs[:1],
-        "contacts": [True, True]}))
+    # Place the PMOS row, broken after the XOR
+    xor = cell.place(mos_strip.generate(params={
+        "device": tech.PFET, "width": PWIDTH, "length": LENGTH, "gates": xs[:split],
+        "contacts": [True] * (split + 1)}))
     pmos = cell.place(mos_strip.generate(params={
-        "device": tech.PFET, "width": SPLIT_PWIDTH, "length": LENGTH, "gates": xs[1:],
-        "contacts": [True] * (len(REGIONS) - 1)}))
+        "device": tech.PFET, "width": PWIDTH, "length": LENGTH, "gates": xs[split:],
+        "contacts": [True] * (len(REGIONS) - split)}))
 
     # Join each region across the gap, or tie it to its rail
     lower = [contact(nmos, index) for index in range(len(REGIONS))]
-    upper = [contact(inverter, 0), contact(inverter, 1)]
-    upper += [contact(pmos, index) for index in range(1, len(REGIONS) - 1)]
+    upper = [contact(xor, index) for index in range(split)]
+    upper += [contact(pmos, index) for index in range(len(REGIONS) - split)]
     strap = {}
-    for net, (x, (low, top)), (_, (bottom, high)) in zip(REGIONS, lower, upper):
+    for net, (x, (low, top)), (_, (bottom, high)) in zip(REGIONS, lower, upper, strict=True):
         if net == "supply":
             cell.li1(x, 0, top)
             cell.li1(x, bottom, cell.height)
         else:
             cell.li1(x, low, high)
             strap[net] = (x, (low, high))
-    x2_source = contact(pmos, 0)
+    x2_source = contact(xor, split)
 
     # Draw the gate poly and contacts; split columns are cut in the gap
     half = LENGTH // 2
@@ -103,7 +108,7 @@ def build():
         x = xs[index]
         n_top = int(nmos.pins[f"G{index}"].xy[1][1])
         n_bottom = int(nmos.pins[f"G{index}"].xy[0][1])
-        p_strip, p_index = (inverter, 0) if index == 0 else (pmos, index - 1)
+        p_strip, p_index = (xor, index) if index < split else (pmos, index - split)
         p_bottom = int(p_strip.pins[f"G{p_index}"].xy[0][1])
         if n_net == p_net:
             cell.rect("poly", x - half, n_top, x + half, p_bottom)
@@ -114,30 +119,32 @@ def build():
             lower_pad[name] = (x, cell.gate_contact(x, BELOW_LICON, npc=True))
             upper_pad[name] = (x, cell.gate_contact(x, CUT_LICON, npc=True))
 
-    # Route x2b and the lower xnor12 gates on track 1
-    cell.route(1, [strap["x2b"], lower_pad["xor_x2"]])
-    cell.route(1, [lower_pad["carry_x1"], lower_pad["sum_x3"], strap["xnor12"]])
+    # Route the lower xnor12 gates on track 1
+    cell.route(1, [lower_pad["carry_x2d"], lower_pad["sum_x3"], strap["xnor12"]])
 
     # Route the lower xor12 gates on track 2
     cell.route(2, [strap["xor12"], lower_pad["carry_x3"], lower_pad["sum_x3b"], lower_pad["xnor_inverter"]])
 
+    # Route x2b to the XOR and the second X2 inverter on track 3
+    cell.route(3, [lower_pad["xor_x2"], strap["x2b"], lower_pad["x2d_inverter"]])
+
     # Route X1 and X3 to their gates on track 4
-    cell.route(4, [lower_pad["xor_x1"], strap["X1"]])
+    cell.route(4, [strap["X1"], lower_pad["xor_x1"]])
     cell.route(4, [strap["X3"], lower_pad["x3_inverter"]])
 
     # Route X2 and the upper xnor12 gates on track 5
-    cell.route(5, [upper_pad["x2_inverter"], x2_source, upper_pad["xor_x2"]])
+    cell.route(5, [upper_pad["xor_x2"], x2_source, upper_pad["x2_inverter"]])
     cell.route(5, [upper_pad["carry_x3"], upper_pad["sum_x3b"], strap["xnor12"]])
 
     # Route the upper xor12 gates on track 6
-    cell.route(6, [strap["xor12"], upper_pad["carry_x1"], upper_pad["sum_x3"]])
+    cell.route(6, [strap["xor12"], upper_pad["carry_x2d"], upper_pad["sum_x3"]])
 
     # Place the ports on li1 tracks
     pin_low = grids.met1_track_y(PIN_TRACKS[0]) - LICON // 2
     pin_high = grids.met1_track_y(PIN_TRACKS[1]) + LICON // 2
-    for net, track, (x, (y0, y1)) in (("X2", 1, upper_pad["x2_inverter"]), ("X1", 6, strap["X1"]),
-                                      ("CARRY", 8, strap["CARRY"]), ("X3", 9, strap["X3"]),
-                                      ("SUM", 11, strap["SUM"])):
+    wires = {"X1": strap["X1"], "X2": x2_source, "CARRY": strap["CARRY"], "X3": strap["X3"], "SUM": strap["SUM"]}
+    for net, (x, (y0, y1)) in wires.items():
+        track = PIN_LI1_TRACKS[net]
         pin_x = grids.li1_track_x(track)
         if y0 > pin_low or y1 < pin_high:
             cell.li1(x, min(y0, pin_low), max(y1, pin_high))
@@ -146,7 +153,7 @@ def build():
         cell.signal_pin(net, track, pin_low, pin_high)
 
     # Name the inner nets for the benches
-    for net in ("xor12", "xnor12"):
+    for net in ("xor12", "xnor12", "x2d"):
         x, _ = strap[net]
         cell.label(net, "li1", x, (NDIFF_TOP + CUT_LICON) // 2)
     return cell
