@@ -12,9 +12,9 @@ XMP2 xor12 X2 X1 VPWR sky130_fd_pr__pfet_g5v0d10v5 w=1.375 l=0.5
 XMN3 xor12 X1 x2b VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
 XMP3 xor12 X1 X2 VPWR sky130_fd_pr__pfet_g5v0d10v5 w=1.375 l=0.5
 
-* Second X2 inverter, the CARRY multiplexer's agree input
-XMN10 x2d x2b VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
-XMP10 x2d x2b VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=1.375 l=0.5
+* Second X2 inverter, the CARRY multiplexer's agree input, long to slow it
+XMN10 x2d x2b VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.7
+XMP10 x2d x2b VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=1.375 l=0.7
 
 * XNOR inverter
 XMN4 xnor12 xor12 VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5

@@ -178,7 +178,11 @@ def test_compressor_floor(tmp_path):
     contacted, gate, licon, licon_to_gate, diff_enclose, diff_space = 780, 500, 170, 55, 40, 300
     end = licon_to_gate + licon + diff_enclose
     across = contacted - (2 * licon_to_gate + licon) + 2 * end + diff_space
-    print(f"  pitches {contacted} and {across} nm")
+
+    # The fourth column, the second X2 inverter, is 700 nm long, so both its pitches grow by 100 nm
+    long_gate = 700
+    beside_long = contacted + (long_gate - gate) // 2
+    print(f"  pitches {contacted}, {across} and {beside_long} nm")
 
     well = round(tech.NWELL_BOTTOM * 1000)
     nmos = [strip for strip in boxes(top, "diff") if strip[3] <= well]
@@ -188,7 +192,10 @@ def test_compressor_floor(tmp_path):
     assert [len(gate_centres(top, strip)) for strip in pmos] == [2, 8]
     assert gate_centres(top, pmos[0]) + gate_centres(top, pmos[1]) == columns
     pitches = [right - left for left, right in zip(columns, columns[1:])]
-    assert pitches == [contacted, across] + [contacted] * 7
+    assert pitches == [contacted, across, beside_long, beside_long] + [contacted] * 5
+    lengths = [right - left for left, bottom, right, top_edge in boxes(top, "poly")
+               if left >= nmos[0][0] and right <= nmos[0][2] and bottom < nmos[0][1] and top_edge > nmos[0][3]]
+    assert sorted(lengths) == [gate] * 9 + [long_gate]
 
     span = columns[-1] - columns[0] + 2 * (gate // 2 + end) + 2 * 150
     sites = check_frame(top)

@@ -191,3 +191,16 @@ def test_route():
         with pytest.raises(LayoutError, match="ahv_try_1: a route on met1 track 1 needs two wires or more") as caught:
             cell.route(1, wires)
         print(f"  refused: {caught.value}")
+
+
+def test_gate_lengths():
+    print("gates of their own lengths: spacing from their own edges, one length a gate, each at least 0.5 um")
+    two = {"gates": [720, 1600], "contacts": [True, True, True]}
+
+    # 880 nm between centres leaves exactly a contacted region beside a 700 nm gate
+    placed = strip(lengths=[500, 700], **dict(two, gates=[720, 1600]))
+    (x0, _), (x1, _) = placed.pins["G1"].xy
+    assert int(x1) - int(x0) == 700
+    refused(r"gates 0 and 1 are 275 nm apart, under 280 nm", lengths=[500, 700], **dict(two, gates=[720, 1595]))
+    refused(r"2 gates and 1 lengths", lengths=[500], **two)
+    refused(r"L = 0\.495 um", lengths=[500, 495], **two)

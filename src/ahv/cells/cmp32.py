@@ -11,6 +11,11 @@ SITES = 19
 LENGTH = nm(tech.MIN_LENGTH)
 NWIDTH = nm(tech.NDIFF_MAX_WIDTH)
 
+# The second X2 inverter is drawn long to slow the CARRY multiplexer's agree
+# input, so that the select moves first. At 0.5 um the extracted cell's CARRY
+# crossed half VDD on 000 to 010 at tt_025C_1v80.
+SLOW_LENGTH = 700
+
 # Gate columns, left to right: what the column holds, NMOS gate net, PMOS gate net
 COLUMNS = (
     ("xor_x2", "x2b", "X2"),
@@ -51,6 +56,11 @@ PIN_TRACKS = (7, 9)
 PIN_LI1_TRACKS = {"X1": 0, "X2": 3, "CARRY": 9, "X3": 11, "SUM": 13}
 
 
+def length_of(name):
+    """Return the gate length (nm) of a column."""
+    return SLOW_LENGTH if name == "x2d_inverter" else LENGTH
+
+
 def gate_columns():
     """Return the centre x (nm) of every gate column, by what it holds."""
     found = {}
@@ -59,6 +69,7 @@ def gate_columns():
     for name, _, _ in COLUMNS:
         if previous is not None:
             x += BREAK if previous == BREAK_AFTER else STEP
+            x += (length_of(previous) - LENGTH) // 2 + (length_of(name) - LENGTH) // 2
         found[name] = x
         previous = name
     return found
@@ -72,19 +83,20 @@ def build():
     cell.npc()
     gate = gate_columns()
     xs = list(gate.values())
+    lengths = [length_of(name) for name in gate]
     split = list(gate).index(BREAK_AFTER) + 1
 
     # Place the NMOS row, one diffusion; x2b is contacted in line with its PMOS drain
     nmos = cell.place(mos_strip.generate(params={
-        "device": tech.NFET, "width": NWIDTH, "length": LENGTH, "gates": xs,
+        "device": tech.NFET, "width": NWIDTH, "length": LENGTH, "gates": xs, "lengths": lengths,
         "contacts": [True] * len(REGIONS), "contact_x": {split: gate["x2_inverter"] - STEP // 2}}))
 
     # Place the PMOS row, broken after the XOR
     xor = cell.place(mos_strip.generate(params={
-        "device": tech.PFET, "width": PWIDTH, "length": LENGTH, "gates": xs[:split],
+        "device": tech.PFET, "width": PWIDTH, "length": LENGTH, "gates": xs[:split], "lengths": lengths[:split],
         "contacts": [True] * (split + 1)}))
     pmos = cell.place(mos_strip.generate(params={
-        "device": tech.PFET, "width": PWIDTH, "length": LENGTH, "gates": xs[split:],
+        "device": tech.PFET, "width": PWIDTH, "length": LENGTH, "gates": xs[split:], "lengths": lengths[split:],
         "contacts": [True] * (len(REGIONS) - split)}))
 
     # Join each region across the gap, or tie it to its rail
@@ -102,10 +114,10 @@ def build():
     x2_source = contact(xor, split)
 
     # Draw the gate poly and contacts; split columns are cut in the gap
-    half = LENGTH // 2
     lower_pad, upper_pad = {}, {}
     for index, (name, n_net, p_net) in enumerate(COLUMNS):
         x = xs[index]
+        half = lengths[index] // 2
         n_top = int(nmos.pins[f"G{index}"].xy[1][1])
         n_bottom = int(nmos.pins[f"G{index}"].xy[0][1])
         p_strip, p_index = (xor, index) if index < split else (pmos, index - split)

@@ -62,18 +62,27 @@ def check_device(device, width, length):
         raise LayoutError(f"{device}: W and L must lie on the 5 nm grid")
 
 
+def gate_lengths(params):
+    """Return the length (nm) of every gate of a strip: its own where given, else the strip's."""
+    lengths = list(params.get("lengths") or [params["length"]] * len(params["gates"]))
+    if len(lengths) != len(params["gates"]):
+        raise LayoutError(f"{params['device']}: {len(params['gates'])} gates and {len(lengths)} lengths")
+    return lengths
+
+
 def _strip_geometry(params):
     """Work out the diffusion, gates and contacts of one strip."""
     device = params["device"]
     width = params["width"]
-    length = params["length"]
     gates = list(params["gates"])
     contacts = list(params["contacts"])
-    check_device(device, width, length)
+    lengths = gate_lengths(params)
+    for length in lengths:
+        check_device(device, width, length)
     if len(contacts) != len(gates) + 1:
         raise LayoutError(f"{device}: {len(gates)} gates need {len(gates) + 1} contact flags")
     for index in range(1, len(gates)):
-        room = gates[index] - gates[index - 1] - length
+        room = gates[index] - gates[index - 1] - (lengths[index - 1] + lengths[index]) // 2
         need = CONTACTED_REGION if contacts[index] else 210
         if room < need:
             raise LayoutError(f"{device}: gates {index - 1} and {index} are {room} nm apart, "
@@ -85,9 +94,9 @@ def _strip_geometry(params):
     else:
         bottom = nm(tech.PDIFF_TOP) - width
     top = bottom + width
-    left = gates[0] - length // 2 - END_REGION
-    right = gates[-1] + length // 2 + END_REGION
-    edges = [left] + [g + sign * length // 2 for g in gates for sign in (-1, 1)] + [right]
+    left = gates[0] - lengths[0] // 2 - END_REGION
+    right = gates[-1] + lengths[-1] // 2 + END_REGION
+    edges = [left] + [g + sign * length // 2 for g, length in zip(gates, lengths) for sign in (-1, 1)] + [right]
     regions = [(edges[2 * i], edges[2 * i + 1]) for i in range(len(gates) + 1)]
     return bottom, top, left, right, regions
 
@@ -126,8 +135,8 @@ def _strip_pins(params):
             y1 = rows[-1] + LICON + LI_ENCLOSE_LICON
             pins[f"S{index}"] = Pin(xy=[[middle - LICON // 2, y0], [middle + LICON // 2, y1]],
                                     layer=["li1", "drawing"], netname=f"S{index}")
-    for index, gate in enumerate(params["gates"]):
-        half = params["length"] // 2
+    for index, (gate, length) in enumerate(zip(params["gates"], gate_lengths(params))):
+        half = length // 2
         pins[f"G{index}"] = Pin(xy=[[gate - half, bottom - POLY_ENDCAP], [gate + half, top + POLY_ENDCAP]],
                                 layer=["poly", "drawing"], netname=f"G{index}")
     return pins
@@ -136,8 +145,8 @@ def _strip_pins(params):
 def _strip_generate(name=None, shape=None, pitch=None, transform="R0", params=None):
     bottom, top, left, right, regions = _strip_geometry(params)
     elements = {"diff": Rect(xy=[[left, bottom], [right, top]], layer=["diff", "drawing"])}
-    half = params["length"] // 2
-    for index, gate in enumerate(params["gates"]):
+    for index, (gate, length) in enumerate(zip(params["gates"], gate_lengths(params))):
+        half = length // 2
         elements[f"poly{index}"] = Rect(xy=[[gate - half, bottom - POLY_ENDCAP],
                                             [gate + half, top + POLY_ENDCAP]],
                                         layer=["poly", "drawing"])
@@ -161,7 +170,8 @@ def _strip_generate(name=None, shape=None, pitch=None, transform="R0", params=No
 
 # Strip of gates on one diffusion: params device, width, length (nm),
 # gates (centre x of each gate, nm), contacts (one flag a diffusion region)
-# and, optionally, contact_x (region index to contact centre x, nm) and
+# and, optionally, lengths (one a gate, nm, in place of length), contact_x
+# (region index to contact centre x, nm) and
 # bottom (y of the diffusion's lower edge, nm; default the row's edge)
 mos_strip = UserDefinedTemplate(bbox_func=_strip_bbox, pins_func=_strip_pins,
                                 generate_func=_strip_generate, name="mos_strip")
