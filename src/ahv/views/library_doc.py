@@ -30,10 +30,18 @@ HAZARD_ROWS = {
     "hazard_dip": "dip_pct",
     "hazard_past_half": "past_half_ns",
     "hazard_recovery": "recovery_ns",
+    "hazard_driven": "driven_pct",
 }
-HAZARD_WORDS = ["dip", "past half", "recovery"]
+HAZARD_WORDS = ["dip", "past half", "recovery", "driven gate"]
 HAZARD_TABLE = "hazard_transitions.txt"
-HAZARD_COLUMNS = ["from", "to", "input", "output", "dip_pct", "past_half_ns", "recovery_ns"]
+HAZARD_COLUMNS = ["load", "from", "to", "input", "output", "dip_pct", "past_half_ns", "recovery_ns", "driven_pct"]
+HAZARD_LOADS = ("light", "heavy")
+
+# Binding rows of the hazard benches, and the stretch row of the mismatch runs
+BINDING_ROWS = ["hazard_held_light", "hazard_held_heavy", "hazard_driven_light", "hazard_driven_heavy",
+                "hazard_dip_nominal", "hazard_unsampled", "hazard_mismatch_held", "hazard_mismatch_driven",
+                "hazard_timing_margin"]
+MISMATCH_ROW = "hazard_mismatch_dip"
 VALUES_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 
 # The bench's table and spec/values.csv both carry the figure to four decimals
@@ -189,7 +197,9 @@ def read_transitions(path, corner):
         if len(fields) != len(HAZARD_COLUMNS):
             raise LibraryDocError(f"{path} line {line_number}: {len(fields)} fields, expected {len(HAZARD_COLUMNS)}")
         row = dict(zip(HAZARD_COLUMNS, fields))
-        for column in HAZARD_COLUMNS[4:]:
+        if row["load"] not in HAZARD_LOADS:
+            raise LibraryDocError(f"{path} line {line_number}: no such load {row['load']!r}")
+        for column in HAZARD_COLUMNS[5:]:
             row[column] = number(row[column], f"{path} line {line_number}")
         rows.append(row)
     if not rows:
@@ -245,8 +255,9 @@ def hazard_rows(report, spec_folder):
                 raise LibraryDocError(f"{corner}: the hazard table gives {column} {worst[column]:g}, "
                                       f"spec/values.csv gives {row} {values[row][corner]:g}; "
                                       "they come from different runs")
-            line.append(f"{worst[column]:.1f}" if column == "dip_pct" else f"{worst[column]:.3f}")
-            causes.append(f"{change(worst)} on {worst['output']}" if worst[column] > 0 else "none")
+            line.append(f"{worst[column]:.1f}" if column.endswith("_pct") else f"{worst[column]:.3f}")
+            causes.append(f"{change(worst)} on {worst['output']}, {worst['load']} load" if worst[column] > 0
+                          else "none")
         if len(set(causes)) == 1:
             line.append(causes[0])
         else:
@@ -254,46 +265,82 @@ def hazard_rows(report, spec_folder):
         rows.append(line)
         for transition in transitions:
             if transition["dip_pct"] > HAZARD_BAND_PCT:
-                name = f"{change(transition)} on {transition['output']}"
+                name = f"{change(transition)} on {transition['output']}, {transition['load']} load"
                 disturbed.setdefault(name, {})[corner] = f"{transition['dip_pct']:.1f}"
     return rows, disturbed
 
 
-def stretch_words(report):
-    """Say whether the hazard rows gate the run, from the spec check's items and notes."""
+def spec_items(report):
+    """Return the spec check's judged rows with their status, and its notes."""
     spec = report.get("checks", {}).get("spec")
     if not isinstance(spec, dict):
         raise LibraryDocError("the report has no spec check")
-    items = {item.get("name") for item in spec.get("items", []) if isinstance(item, dict)}
+    items = {item.get("name"): item.get("status") for item in spec.get("items", []) if isinstance(item, dict)}
     notes = [note for note in spec.get("notes", []) if isinstance(note, str)]
+    return items, notes
+
+
+def stretch_words(report):
+    """Say which hazard rows gate the run, from the spec check's items and notes."""
+    items, notes = spec_items(report)
     if all(row in items for row in HAZARD_ROWS):
         return "They are binding rows of the specification."
-    if all(any(note.startswith(f"stretch row {row},") for note in notes) for row in HAZARD_ROWS):
-        return f"They are stretch rows, printed and gating nothing; {MARGIN_ROW} is the binding row."
-    raise LibraryDocError(f"the report's spec check neither judges nor notes every row of {', '.join(HAZARD_ROWS)}")
+    if not all(any(note.startswith(f"stretch row {row},") for note in notes) for row in HAZARD_ROWS):
+        raise LibraryDocError(f"the report's spec check neither judges nor notes every row of {', '.join(HAZARD_ROWS)}")
+    missing = [row for row in BINDING_ROWS if row not in items]
+    if missing:
+        raise LibraryDocError(f"the report's spec check does not judge the binding rows {', '.join(missing)}")
+    statuses = sorted({items[row] for row in BINDING_ROWS})
+    return (f"They are stretch rows, printed and gating nothing. The binding rows are {', '.join(BINDING_ROWS)}, "
+            f"and in that run their status was {' or '.join(statuses)}.")
+
+
+def mismatch_worst(path):
+    """Return the deepest dip of the mismatch runs at each corner, from spec/values.csv."""
+    path = Path(path)
+    with path.open(newline="") as stream:
+        lines = list(csv.reader(stream))
+    worst = {}
+    samples = {}
+    for line_number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(VALUES_COLUMNS) or fields[0] != MISMATCH_ROW:
+            continue
+        corner, _, sample = fields[1].partition(" sample ")
+        if not sample:
+            raise LibraryDocError(f"{path} line {line_number}: {MISMATCH_ROW} at {fields[1]}, not at a sample")
+        value = number(fields[2], f"{path} line {line_number}")
+        worst[corner] = max(worst.get(corner, value), value)
+        samples[corner] = samples.get(corner, 0) + 1
+    if not worst:
+        raise LibraryDocError(f"{path} has no {MISMATCH_ROW} row; run signoff with the hazard_mc bench")
+    return worst, samples
 
 
 def hazard_section(report, spec_folder):
     """Return the lines of the CARRY hazard section."""
     rows, disturbed = hazard_rows(report, spec_folder)
     corners = [row[0] for row in rows]
+    mismatch, samples = mismatch_worst(Path(spec_folder) / "values.csv")
     lines = [
         "CARRY hazard",
         "------------",
         "",
-        "CARRY of ahv_cmp32_1 is a multiplexer that passes X1 while X1 and X2 agree and X3 while they differ. "
-        "When X1 changes and flips xor12, CARRY follows X1 until xor12 switches the multiplexer over to X3, "
-        "so CARRY can leave its rail although its settled level stays put. "
+        "CARRY of ahv_cmp32_1 is a multiplexer that passes X3 while X1 and X2 differ, and X2 taken through two "
+        "inverters while they agree. A change that flips xor12 moves the select and, for a change of X2, the "
+        "data as well, so a CARRY whose settled level stays put can still leave its rail until the select has "
+        "moved. The late copy of X2 keeps that dip short of half VDD. "
         "SUM changes on every single-input change, so it has no level to hold.",
         "",
-        "The hazard bench drives each input through ahv_inv_1 and then ahv_inv_4, loads SUM and CARRY with "
-        "one ahv_inv_4 each, and applies every single-input change from every state. "
+        "The hazard bench drives each input through ahv_inv_1 and then ahv_inv_4 and applies every single-input "
+        "change from every state to two copies of the cell. In the light copy each output drives one ahv_inv_1, "
+        "and in the heavy copy each output also carries 25.5 fF, which brings it to its max_capacitance. "
         "For each output that must hold, it measures the dip (the deepest excursion from the rail towards "
-        "the other rail, as a share of VDD), the time past half VDD, and the recovery, which runs from the "
-        "input's 50% crossing at the pin until the output is back within 10% of VDD of its rail. "
-        "The table gives the worst of each at every corner and the change that causes it.",
+        "the other rail, as a share of VDD), the time past half VDD, the recovery, which runs from the "
+        "input's 50% crossing at the pin until the output is back within 10% of VDD of its rail, and the "
+        "excursion of the ahv_inv_1 that the output drives. "
+        "The table gives the worst of each at every corner, over both loads, and the change that causes it.",
         "",
-        *table(["Corner", "Dip (% VDD)", "Past half (ns)", "Recovery (ns)", "Change"], rows),
+        *table(["Corner", "Dip (% VDD)", "Past half (ns)", "Recovery (ns)", "Driven gate (% VDD)", "Change"], rows),
         "",
     ]
     if disturbed:
@@ -304,14 +351,16 @@ def hazard_section(report, spec_folder):
                         for name, by_corner in disturbed.items()])
         lines.append("")
     lines += [
-        "A dip past half VDD can switch the gate that CARRY drives, so the pulse travels on. "
-        "X1 to CARRY is a positive-unate arc, so Liberty has no arc for CARRY rising after X1 falls, "
-        "and you must allow the recovery time on paths where X1 can fall while X2 and X3 are high.",
+        "The hazard_mc bench repeats the changes that move a held output more than 10% of VDD at nominal, "
+        "with device mismatch. Its deepest dip over the samples was "
+        + " and ".join(f"{mismatch[corner]:.1f}% of VDD at {corner} ({samples[corner]} samples)"
+                       for corner in mismatch) + ".",
         "",
         *margin_lines(report, spec_folder),
         "",
-        f"The figures are the rows {', '.join(HAZARD_ROWS)} of ``{shown(Path(spec_folder) / 'values.csv')}`` "
-        f"and each corner's ``{HAZARD_TABLE}``, from {run_name(report)}. {stretch_words(report)}",
+        f"The figures are the rows {', '.join(HAZARD_ROWS)} and {MISMATCH_ROW} of "
+        f"``{shown(Path(spec_folder) / 'values.csv')}`` and each corner's ``{HAZARD_TABLE}``, from "
+        f"{run_name(report)}. {stretch_words(report)}",
         "",
     ]
     return lines
@@ -320,17 +369,16 @@ def hazard_section(report, spec_folder):
 def margin_lines(report, spec_folder):
     """Return the paragraph and table of the binding row that times the hazard against the Liberty."""
     values = read_values(Path(spec_folder) / "values.csv")[MARGIN_ROW]
-    spec = report.get("checks", {}).get("spec", {})
-    items = {item.get("name"): item.get("status") for item in spec.get("items", []) if isinstance(item, dict)}
+    items, _ = spec_items(report)
     if MARGIN_ROW not in items:
         raise LibraryDocError(f"the report's spec check does not judge the row {MARGIN_ROW}")
     rows = [[corner, f"{value:.3f}"] for corner, value in values.items()]
     return [
         f"The binding row {MARGIN_ROW} times the hazard. For every change in which an output must hold, it "
         "takes the Liberty's slowest arc from the changing input to that output, at the pin's slew and at the "
-        "load pin's capacitance, and subtracts the time the output takes to come back across half VDD. "
-        "A negative margin means that the Liberty's arcs end before the output is valid. "
-        f"In that run the row's status was {items[MARGIN_ROW]}:",
+        "load's capacitance, and subtracts the time the output takes to come back across half VDD, which is "
+        "zero where it never leaves. A negative margin means that the Liberty's arcs end before the output is "
+        f"valid. In that run the row's status was {items[MARGIN_ROW]}:",
         "",
         *table(["Corner", "Margin (ns)"], rows),
     ]

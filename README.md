@@ -10,7 +10,7 @@ The central cell is the 3-2 compressor of "Low Power High Speed 3-2 Compressor",
 |---|---|---|
 | `ahv_inv_1` | A Y VPWR VGND | Y = !A |
 | `ahv_inv_4` | A Y VPWR VGND | Y = !A, four fingers, the driver for pass-through inputs |
-| `ahv_cmp32_1` | X1 X2 X3 SUM CARRY VPWR VGND | SUM = X1 ^ X2 ^ X3, CARRY = majority(X1, X2, X3) |
+| `ahv_cmp32_1` | X1 X2 X3 SUM CARRY VPWR VGND | SUM = X1 ^ X2 ^ X3, CARRY = majority(X1, X2, X3), 19 sites |
 | `ahv_fa_1` | A B CI SUM COUT VPWR VGND | SUM = A ^ B ^ CI, COUT = majority(A, B, CI), a static mirror adder with output inverters |
 | `ahv_ha_1` | A B SUM COUT VPWR VGND | SUM = A ^ B, COUT = A & B |
 | `ahv_tap_1` | VPWR VGND | n-well and substrate tap, 2 sites wide |
@@ -21,6 +21,31 @@ Signal pins are on li1. VGND and VPWR are met1 rails 0.48 um wide along the bott
 ## How the layouts are made
 
 You get the layouts from Python: each cell is drawn with laygo2 templates and grids, and written to GDS through gdstk with the project's layer map. The project does not use laygo2's own GDS export, because that export needs gdspy. The LEF abstracts are read back from the GDS, and each pin takes its direction from the cell's Verilog model.
+
+## The 3-2 compressor
+
+`ahv_cmp32_1` is the circuit of "Low Power High Speed 3-2 Compressor", Section 3: an XOR-XNOR module selects two transmission-gate multiplexers, and there is no output buffer. The module is an X2 inverter (x2b), a transmission gate that passes X1, a pair switched by X1, and an inverter that makes xnor12 from xor12. SUM follows equation (4). CARRY follows equation (5) with one change: where X1 and X2 agree, the multiplexer passes X2 taken through two inverters (x2b, then x2d) in place of X1. Both are equal in that case, so the function is unchanged. X1 itself would move with the select, and on 111 to 011 it pulled the held CARRY down to 14% of VDD at tt_025C_3v30, so the gate it drove passed a full pulse on. The late copy of X2 changes only after the select has moved. The second inverter is drawn 0.7 um long to slow it further, because at 0.5 um the extracted cell's CARRY still crossed half VDD on 000 to 010 at tt_025C_1v80.
+
+The cell has 20 transistors in 19 sites (37.1184 um2), against an area goal of 17 sites. The PMOS network has four nodes of odd degree (x2b, X1, X2, xnor12), so it needs two strips and one diffusion break. Ten gate columns with that break and the one long gate span 8.80 um between the outer diffusion ends, and 0.15 um to each side needs 9.10 um of the 9.12 um of 19 sites.
+
+### CARRY hazard bench
+
+The `hazard` bench (`benches/hazard.sp`) applies every single-input change from every state to two copies of the cell, with each input driven through `ahv_inv_1` and then `ahv_inv_4`. In the light copy each output drives one `ahv_inv_1`, the least load that a block gives it. In the heavy copy each output also carries 25.5 fF, which with the `ahv_inv_1` pin (3.9 to 4.4 fF over the corners) lies within 1% of the 30 fF `max_capacitance` and never past it. The `hazard_mc` bench (`benches/hazard_mc.sp`) repeats the changes listed in `MISMATCH_CHANGES` of `benches/hazard_post.py` over 30 mismatch samples at tt_025C_3v30 and tt_025C_1v80.
+
+| row | what it counts or measures | bound | where |
+|---|---|---|---|
+| `hazard_held_light`, `hazard_held_heavy` | changes in which an output that must hold crosses half VDD | 0 | every corner |
+| `hazard_driven_light`, `hazard_driven_heavy` | changes in which the `ahv_inv_1` that a held output drives crosses half VDD | 0 | every corner |
+| `hazard_dip_nominal` | deepest excursion of a held output over both loads | at most 40% of VDD | tt_025C_3v30, tt_025C_1v80 |
+| `hazard_unsampled` | changes that move a held output more than 10% of VDD but are missing from the mismatch deck | 0 | tt_025C_3v30, tt_025C_1v80 |
+| `hazard_mismatch_held`, `hazard_mismatch_driven` | crossings of half VDD in the mismatch runs | 0 in every sample | tt_025C_3v30, tt_025C_1v80 |
+| `hazard_timing_margin` | least margin of the Liberty's slowest arc over a held output's return across half VDD | at least 0 | every corner |
+
+The dip, the time past half VDD, the recovery (back within 10% of VDD) and the driven gate's excursion are stretch rows, printed for the datasheet.
+
+`hazard_timing_margin` takes, for every change in which an output must hold, the Liberty's slowest arc from the changing input to that output at the pin's measured slew and the load's capacitance, and subtracts the time after the input's 50% crossing at which the output last comes back across half VDD. An output that never passes half VDD returns at once, so its return time is zero and its margin is the slowest arc itself. With no crossing left, the row therefore reports the fastest of those slowest arcs.
+
+Each run of either deck calls `benches/cpu_seconds.py` from ngspice, which writes the run's own processor time, and the post script prints it as `core_seconds`.
 
 ## Commands
 
