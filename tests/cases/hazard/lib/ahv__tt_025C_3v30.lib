@@ -10,6 +10,12 @@ library (ahv__tt_025C_3v30) {
     index_1 ("1, 2");
     index_2 ("1, 2");
   }
+  cell ("ahv_inv_1") {
+    pin ("A") {
+      direction : input;
+      capacitance : 0.004;
+    }
+  }
   cell ("ahv_inv_4") {
     pin ("A") {
       direction : input;
