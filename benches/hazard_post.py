@@ -372,6 +372,11 @@ def crossings(records, figure=0):
     return sum(1 for record in records.values() if record[figure] > 100 * HALF)
 
 
+def driven_crossings(excursions):
+    """Count the changes whose driven gate passes half VDD."""
+    return crossings({key: (value,) for key, value in excursions.items()})
+
+
 def report(records, excursions, copy):
     """Lines of one copy: every change, then the worst of each figure and the crossings."""
     lines = []
@@ -387,7 +392,7 @@ def report(records, excursions, copy):
         lines.append(f"hazard: {copy}: worst {words} at {describe(key)}")
         lines.append(f"{name}_{copy}_{unit} = {combined[key][figure]:.4f}")
     lines.append(f"crossings_{copy} = {crossings(records)}")
-    lines.append(f"driven_crossings_{copy} = {crossings({key: (value,) for key, value in excursions.items()})}")
+    lines.append(f"driven_crossings_{copy} = {driven_crossings(excursions)}")
     return lines
 
 
@@ -464,8 +469,7 @@ def main(argv):
     every = {(copy, *key): record for copy, (records, _) in results.items() for key, record in records.items()}
     print(f"dip_pct = {max(record[0] for record in every.values()):.4f}")
     print(f"crossings = {sum(crossings(records) for records, _ in results.values())}")
-    print(f"driven_crossings = "
-          f"{sum(crossings({key: (value,) for key, value in excursions.items()}) for _, excursions in results.values())}")
+    print(f"driven_crossings = {sum(driven_crossings(excursions) for _, excursions in results.values())}")
     print(f"hazard: ngspice used {seconds:.1f} core-seconds at {corner}")
     print(f"core_seconds = {seconds:.2f}")
     if mismatch:
