@@ -411,3 +411,19 @@ def test_interpolated_delay_in_a_fresh_run(tmp_path):
                          f"trig v(a) val={0.5 * vdd} rise=1 targ v(y) val={0.5 * vdd} fall=1", "typical delay")
     print(f"checking A to Y fall at {slew} ns and {load} pF: guide {expected:.4f} ns, fresh run {found:.4f} ns")
     assert found == pytest.approx(expected, rel=0.05)
+
+
+def test_loads_attributed_only_for_states_with_full_tables():
+    loads = [0.0005, 0.005, 0.05]
+    vdd = 3.3
+    whole, shared = ("rise", (("X1", 1),)), ("rise", (("X1", 0),))
+    print("checking that a state whose charge a race splits is judged only where it gets a full table")
+    assert job.energy_states({("CARRY", "rise"): [whole]}) == [whole]
+    assert job.energy_states({("CARRY", "rise"): [shared, whole], ("SUM", "fall"): [whole]}) == [shared, whole]
+    screened = {**{(whole, i, j): value for (_, i, j), value in charges_by_corner((1.0, 1.0), loads, vdd).items()},
+                **{(shared, i, j): value for (_, i, j), value in charges_by_corner((0.10, 0.32), loads, vdd).items()}}
+    for key in job.energy_states({("CARRY", "rise"): [whole]}):
+        assert job.supplied_loads(screened, key, loads, vdd) == 1
+    with pytest.raises(SimulationError, match="can't be told"):
+        for key in job.energy_states({("CARRY", "rise"): [whole, shared]}):
+            job.supplied_loads(screened, key, loads, vdd)

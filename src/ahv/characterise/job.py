@@ -119,6 +119,16 @@ def supplied_loads(screened, key, loads, vdd):
     return count
 
 
+def energy_states(kept):
+    """Return the side states whose energy can enter a table: those with full tables.
+
+    A table point takes the energy of its slowest state, which is always one of them. A state
+    that is never the slowest can share a load's charge with an input through a pass gate in a
+    race, and its attribution is not needed.
+    """
+    return sorted({key for members in kept.values() for key in members})
+
+
 def energy(result, supplied, load, vdd):
     """Return a transient's energy: VPWR's beyond static, less C V2 of every rising load that VPWR charged.
 
@@ -184,8 +194,8 @@ def run_pin(model, corner, options, netlist, folder, pin, indices):
                 plan.append((key, i, j, window))
     full = simulate(model, corner, options, netlist, folder, "table", pin, plan, indices)
 
-    # Tell which loads VPWR charges in each state
-    supplied = {key: supplied_loads(screened, key, load_index, corner.vdd) for key in keys}
+    # Tell which loads VPWR charges in each state whose energy can enter a table
+    supplied = {key: supplied_loads(screened, key, load_index, corner.vdd) for key in energy_states(kept)}
 
     # Assemble each table point by point
     arcs = {}
