@@ -111,10 +111,9 @@ def test_supplied_load_counted():
     assert job.supplied_loads(charged, key, loads, vdd) == 1
     passed = screened_charges(lambda j: 1e-15)
     assert job.supplied_loads(passed, key, loads, vdd) == 0
-    print("checking half a load's charge, which can't be told")
+    print("checking half a load's charge, which VPWR shares with an input and is measured row by row")
     half = screened_charges(lambda j: 0.5 * loads[j] * 1e-12 * vdd)
-    with pytest.raises(SimulationError, match="can't be told"):
-        job.supplied_loads(half, key, loads, vdd)
+    assert job.supplied_loads(half, key, loads, vdd) is None
 
 
 def charges_by_corner(counts, loads, vdd, edges=("rise",)):
@@ -132,10 +131,16 @@ def test_load_count_just_inside_and_just_past_the_tolerance():
     for inside, count in (((1.0, 1.29), 1), ((1.29, 1.0), 1), ((0.71, 0.71), 1), ((0.29, 0.29), 0)):
         print(f"checking growths of {inside[0]} and {inside[1]} loads, within 0.3 of {count}")
         assert job.supplied_loads(charges_by_corner(inside, loads, vdd), key, loads, vdd) == count
-    for past in ((1.0, 1.31), (1.31, 1.0), (0.69, 0.69), (0.31, 0.31)):
-        print(f"checking growths of {past[0]} and {past[1]} loads, past 0.3 of a whole count")
+    for past in ((0.69, 0.69), (0.31, 0.31), (0.10, 0.32)):
+        print(f"checking growths of {past[0]} and {past[1]} loads, past 0.3 of a whole count: a shared load")
+        assert job.supplied_loads(charges_by_corner(past, loads, vdd), key, loads, vdd) is None
+    for past in ((1.0, 1.31), (1.31, 1.0), (-0.31, 0.0), (0.0, -0.31)):
+        print(f"checking growths of {past[0]} and {past[1]} loads, past 0.3 of a whole count and of a share")
         with pytest.raises(SimulationError, match="can't be told"):
             job.supplied_loads(charges_by_corner(past, loads, vdd), key, loads, vdd)
+    print("checking a growth of 0.69 loads with two rising outputs, which no share describes")
+    with pytest.raises(SimulationError, match="can't be told"):
+        job.supplied_loads(charges_by_corner((0.69, 0.69), loads, vdd, ("rise", "rise")), key, loads, vdd)
 
 
 def test_load_count_outside_the_rising_outputs_fails():
@@ -413,17 +418,29 @@ def test_interpolated_delay_in_a_fresh_run(tmp_path):
     assert found == pytest.approx(expected, rel=0.05)
 
 
-def test_loads_attributed_only_for_states_with_full_tables():
+def test_shared_load_measured_row_by_row():
     loads = [0.0005, 0.005, 0.05]
     vdd = 3.3
+    key = ("rise", (("X1", 0),))
+    print("checking VPWR's share of a load at each slew row, and the energy that it leaves")
+    growths = [0.10, 0.21, 0.32]
+    results = {(key, i, j): {"supply_charge": 2e-15 + growth * loads[j] * 1e-12 * vdd}
+               for i, growth in enumerate(growths) for j in (0, 2)}
+    shares = job.supplied_rows(results, key, None, loads, vdd)
+    assert shares == pytest.approx(growths, abs=1e-9)
+    assert job.supplied_rows(results, key, 1, loads, vdd) == [1, 1, 1]
+
+    # 100 fJ from VPWR at 50 fF and 3.3 V, less 0.21 of 0.05 pF x 3.3 V squared (114.345 fJ), is -14.345 fJ
+    assert job.energy({"supply_energy": 100e-15}, shares[1], 0.05, vdd) == pytest.approx(-14.345e-15, rel=1e-6)
+    for wrong in (1.31, -0.31):
+        print(f"checking a growth of {wrong} loads at one row, outside a share of one load")
+        results[(key, 1, 2)] = {"supply_charge": 2e-15 + wrong * loads[2] * 1e-12 * vdd}
+        with pytest.raises(SimulationError, match="outside a share"):
+            job.supplied_rows(results, key, None, loads, vdd)
+
+
+def test_loads_attributed_only_for_states_with_full_tables():
     whole, shared = ("rise", (("X1", 1),)), ("rise", (("X1", 0),))
-    print("checking that a state whose charge a race splits is judged only where it gets a full table")
+    print("checking that loads are told for the states that get a full table in any group")
     assert job.energy_states({("CARRY", "rise"): [whole]}) == [whole]
     assert job.energy_states({("CARRY", "rise"): [shared, whole], ("SUM", "fall"): [whole]}) == [shared, whole]
-    screened = {**{(whole, i, j): value for (_, i, j), value in charges_by_corner((1.0, 1.0), loads, vdd).items()},
-                **{(shared, i, j): value for (_, i, j), value in charges_by_corner((0.10, 0.32), loads, vdd).items()}}
-    for key in job.energy_states({("CARRY", "rise"): [whole]}):
-        assert job.supplied_loads(screened, key, loads, vdd) == 1
-    with pytest.raises(SimulationError, match="can't be told"):
-        for key in job.energy_states({("CARRY", "rise"): [whole, shared]}):
-            job.supplied_loads(screened, key, loads, vdd)

@@ -97,20 +97,30 @@ def core_seconds():
     return time.process_time() + children.ru_utime + children.ru_stime
 
 
+def load_growth(results, key, i, loads, vdd):
+    """Return how many C V VPWR's charge grows by from the smallest to the largest load, at slew row i."""
+    last = len(loads) - 1
+    growth = results[(key, i, last)]["supply_charge"] - results[(key, i, 0)]["supply_charge"]
+    return growth / ((loads[last] - loads[0]) * 1e-12 * vdd)
+
+
 def supplied_loads(screened, key, loads, vdd):
     """Count the rising loads that VPWR charges in a side state, from its charge against load.
 
     Between the smallest and the largest load, VPWR's charge grows by C V for each rising load
-    that it charges, and stays flat where an input charges the load through a pass gate.
+    that it charges, and stays flat where an input charges the load through a pass gate. Where
+    the one rising load is shared between VPWR and an input, so that the growth lies between
+    0 and 1 by more than the tolerance, None is returned and the share is measured row by row.
     """
     last = len(loads) - 1
-    counts = []
-    for i in (0, last):
-        growth = screened[(key, i, last)]["supply_charge"] - screened[(key, i, 0)]["supply_charge"]
-        counts.append(growth / ((loads[last] - loads[0]) * 1e-12 * vdd))
+    counts = [load_growth(screened, key, i, loads, vdd) for i in (0, last)]
     rising = sum(1 for result in screened[(key, 0, 0)]["outputs"].values() if result["edge"] == "rise")
     count = round(counts[0])
-    if any(abs(value - count) > LOAD_COUNT_TOLERANCE for value in counts) or not 0 <= count <= rising:
+    whole = all(abs(value - count) <= LOAD_COUNT_TOLERANCE for value in counts) and 0 <= count <= rising
+    if not whole and rising == 1 and all(-LOAD_COUNT_TOLERANCE <= value <= 1 + LOAD_COUNT_TOLERANCE
+                                         for value in counts):
+        return None
+    if not whole:
         raise SimulationError(f"{describe(key)}: VPWR's charge grows by {counts[0]:.2f} and {counts[1]:.2f} "
                               f"C V with the load, so it can't be told which of {rising} rising loads it charges")
     if 0 < count < rising:
@@ -119,18 +129,34 @@ def supplied_loads(screened, key, loads, vdd):
     return count
 
 
+def supplied_rows(results, key, count, loads, vdd):
+    """Return VPWR's share of the rising load at every slew row: the whole count, or the row's own growth."""
+    size = len(loads)
+    if count is not None:
+        return [count] * size
+    shares = []
+    for i in range(size):
+        share = load_growth(results, key, i, loads, vdd)
+        if not -LOAD_COUNT_TOLERANCE <= share <= 1 + LOAD_COUNT_TOLERANCE:
+            raise SimulationError(f"{describe(key)}: VPWR's charge grows by {share:.2f} C V with the load at "
+                                  f"slew row {i}, outside a share of its one rising load")
+        shares.append(share)
+    return shares
+
+
 def energy_states(kept):
     """Return the side states whose energy can enter a table: those with full tables.
 
-    A table point takes the energy of its slowest state, which is always one of them. A state
-    that is never the slowest can share a load's charge with an input through a pass gate in a
-    race, and its attribution is not needed.
+    A table point takes the energy of its slowest state, which is always one of them, and only
+    they have results at every slew row to measure a shared load's charge from.
     """
     return sorted({key for members in kept.values() for key in members})
 
 
 def energy(result, supplied, load, vdd):
     """Return a transient's energy: VPWR's beyond static, less C V2 of every rising load that VPWR charged.
+
+    supplied is the number of rising loads that VPWR charges, or its share of the one it shares.
 
     Every output that the transient moves takes this figure, so a falling output's table does not
     carry the load that another output charged in the same edge.
@@ -195,7 +221,10 @@ def run_pin(model, corner, options, netlist, folder, pin, indices):
     full = simulate(model, corner, options, netlist, folder, "table", pin, plan, indices)
 
     # Tell which loads VPWR charges in each state whose energy can enter a table
-    supplied = {key: supplied_loads(screened, key, load_index, corner.vdd) for key in energy_states(kept)}
+    everything = {**screened, **full}
+    supplied = {key: supplied_rows(everything, key, supplied_loads(screened, key, load_index, corner.vdd),
+                                   load_index, corner.vdd)
+                for key in energy_states(kept)}
 
     # Assemble each table point by point
     arcs = {}
@@ -209,7 +238,8 @@ def run_pin(model, corner, options, netlist, folder, pin, indices):
                     results = {key: screened[(key, i, j)] for key in members}
                 else:
                     results = {key: full[(key, i, j)] for key in kept[group]}
-                found = table_point(results, kept[group], output, supplied, load_index[j], corner.vdd)
+                shares = {key: rows_of_key[i] for key, rows_of_key in supplied.items()}
+                found = table_point(results, kept[group], output, shares, load_index[j], corner.vdd)
                 for name in table:
                     rows[name].append(found[name])
             for name in table:
