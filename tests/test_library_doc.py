@@ -25,31 +25,67 @@ def areas():
 
 CORNERS = ["tt_025C_3v30", "tt_025C_1v80"]
 MARGINS = {"tt_025C_3v30": -0.0735, "tt_025C_1v80": -0.294}
-HAZARD_HEADER = "from\tto\tinput\toutput\tdip_pct\tpast_half_ns\trecovery_ns"
+HAZARD_HEADER = "load\tfrom\tto\tinput\toutput\tdip_pct\tpast_half_ns\trecovery_ns\tdriven_pct"
+
+# Rows of spec/values.csv that the hazard tables give, with their column and unit
+FIGURE_ROWS = (("hazard_dip", 5, "%"), ("hazard_past_half", 6, "ns"), ("hazard_recovery", 7, "ns"),
+               ("hazard_driven", 8, "%"))
+
+# Hazard rows as the spec check gives them: binding rows judged, stretch rows noted
+BINDING = ["hazard_held_light", "hazard_held_heavy", "hazard_driven_light", "hazard_driven_heavy",
+           "hazard_dip_nominal", "hazard_unsampled", "hazard_mismatch_held", "hazard_mismatch_driven",
+           "hazard_timing_margin"]
+STRETCH = ["hazard_dip", "hazard_past_half", "hazard_recovery", "hazard_driven", "hazard_mismatch_dip"]
+
+# Mismatch dips (% of VDD) by sample; the greatest is first at one corner and last at the other
+MISMATCH = {"tt_025C_3v30": [36.8391, 24.7539, 23.9904],
+            "tt_025C_1v80": [30.8144, 29.5017, 31.2255, 38.0926]}
 
 
 def hazard_tables():
-    """Return each corner's hazard table rows: from, to, input, output, dip, past half, recovery."""
+    """Return each corner's hazard table rows: load, from, to, input, output, dip, past half, recovery, driven."""
     return {
-        "tt_025C_3v30": [["000", "100", "X1", "CARRY", 33.3745, 0.0, 0.2655],
-                         ["111", "011", "X1", "CARRY", 79.7472, 0.3639, 0.8245],
-                         ["111", "101", "X2", "CARRY", 3.3708, 0.0, 0.0]],
-        "tt_025C_1v80": [["000", "100", "X1", "CARRY", 38.3907, 0.0, 0.6982],
-                         ["111", "011", "X1", "CARRY", 92.0758, 1.0963, 2.1834],
-                         ["111", "101", "X2", "CARRY", 2.611, 0.0, 0.0]],
+        "tt_025C_3v30": [["light", "000", "100", "X1", "CARRY", 33.3745, 0.0, 0.2655, 4.1187],
+                         ["light", "111", "011", "X1", "CARRY", 79.7472, 0.3639, 0.8245, 93.5521],
+                         ["light", "111", "101", "X2", "CARRY", 3.3708, 0.0, 0.0, 0.2113],
+                         ["heavy", "000", "100", "X1", "CARRY", 21.8806, 0.0, 0.3012, 1.9342],
+                         ["heavy", "111", "011", "X1", "CARRY", 61.2291, 0.2104, 0.7718, 71.4406],
+                         ["heavy", "111", "101", "X2", "CARRY", 1.9045, 0.0, 0.0, 0.1187]],
+        "tt_025C_1v80": [["light", "000", "100", "X1", "CARRY", 38.3907, 0.0, 0.6982, 6.0213],
+                         ["light", "111", "011", "X1", "CARRY", 92.0758, 1.0963, 2.1834, 99.1044],
+                         ["light", "111", "101", "X2", "CARRY", 2.611, 0.0, 0.0, 0.1532],
+                         ["heavy", "000", "100", "X1", "CARRY", 26.4318, 0.0, 0.7431, 2.8871],
+                         ["heavy", "111", "011", "X1", "CARRY", 74.9186, 0.8127, 2.0419, 88.337],
+                         ["heavy", "111", "101", "X2", "CARRY", 1.7702, 0.0, 0.0, 0.0961]],
     }
 
 
-def hazard_values(tables):
-    """Return the rows of spec/values.csv that the tables give."""
+def mismatch_lines(mismatch=None):
+    """Return the hazard_mismatch_dip rows of spec/values.csv, a sample each."""
+    mismatch = MISMATCH if mismatch is None else mismatch
+    return [f"hazard_mismatch_dip,{corner} sample {number},{dip:g},%,layout"
+            for corner, dips in mismatch.items() for number, dip in enumerate(dips, start=1)]
+
+
+def hazard_values(tables, mismatch=None):
+    """Return the rows of spec/values.csv that the tables and the mismatch dips give."""
     lines = []
-    for row, column in (("hazard_dip", 4), ("hazard_past_half", 5), ("hazard_recovery", 6)):
-        unit = "%" if column == 4 else "ns"
+    for row, column, unit in FIGURE_ROWS:
         for corner, rows in tables.items():
             lines.append(f"{row},{corner},{max(entry[column] for entry in rows):g},{unit},layout")
     for corner in tables:
         lines.append(f"hazard_timing_margin,{corner},{MARGINS.get(corner, -0.05):g},ns,layout")
-    return lines
+    return lines + mismatch_lines(mismatch)
+
+
+def replace_value(values, row, corner, text):
+    """Return the values lines with the value of one row at one corner replaced."""
+    prefix = f"{row},{corner},"
+    found = [index for index, line in enumerate(values) if line.startswith(prefix)]
+    assert len(found) == 1, f"the made-up values have no single {row} at {corner}"
+    values = list(values)
+    values[found[0]] = f"{prefix}{text},{values[found[0]].split(',')[3]},layout"
+    return values
 
 
 def write_hazard(folder, tables=None, values=None):
@@ -64,13 +100,14 @@ def write_hazard(folder, tables=None, values=None):
         path = spec / "hazard" / corner / "hazard_transitions.txt"
         path.parent.mkdir(parents=True, exist_ok=True)
         lines = [f"# ahv_cmp32_1 hazards at {corner}, written by benches/hazard_post.py", HAZARD_HEADER]
-        lines += ["\t".join(str(field) if index < 4 else f"{field:.4f}" for index, field in enumerate(entry))
+        lines += ["\t".join(str(field) if index < 5 else f"{field:.4f}" for index, field in enumerate(entry))
                   for entry in rows]
         path.write_text("\n".join(lines) + "\n")
     least = {}
-    for row, column in (("hazard_dip", 4), ("hazard_past_half", 5), ("hazard_recovery", 6)):
+    for row, column, _ in FIGURE_ROWS:
         least[f"spec.{row}"] = min(max(entry[column] for entry in rows) for rows in tables.values())
     least["spec.hazard_timing_margin"] = min(MARGINS.get(corner, -0.05) for corner in tables)
+    least["spec.hazard_mismatch_dip"] = min(min(dips) for dips in MISMATCH.values())
     return least
 
 
@@ -89,16 +126,26 @@ def write_report(folder, figures=None, hazard=None, **changes):
             "lvs": {"status": "pass", "figures": {key: {"value": value} for key, value in figures.items()}},
             "liberty": {"status": "pass", "figures": {}},
             "arcs": {"status": "pass", "figures": {}},
-            "spec": {"status": "pass", "figures": {}, "items": [{"name": "swing_high", "status": "pass"},
-                                                                {"name": "hazard_timing_margin", "status": "pass"}],
-                     "notes": [f"stretch row {row}, met: 1 (at least 0)"
-                               for row in ("hazard_dip", "hazard_past_half", "hazard_recovery")]},
+            "spec": {"status": "pass", "figures": {},
+                     "items": [{"name": "swing_high", "status": "pass"}]
+                     + [{"name": row, "status": "pass"} for row in BINDING],
+                     "notes": [f"stretch row {row}, met: 1 (at least 0)" for row in STRETCH]},
         },
     }
     report.update(changes)
     path = folder / "report.json"
     path.write_text(json.dumps(report))
     return path
+
+
+def edit_spec(report, items=None, notes=None):
+    """Replace the spec check's items or notes in a written report."""
+    data = json.loads(report.read_text())
+    spec = data["checks"]["spec"]
+    spec["items"] = spec["items"] if items is None else items(spec["items"])
+    spec["notes"] = spec["notes"] if notes is None else notes(spec["notes"])
+    report.write_text(json.dumps(data))
+    return report
 
 
 def write_schematics(folder):
@@ -144,11 +191,32 @@ def test_good_report(tmp_path):
     assert "did not pass" not in text
 
     print("  hazard rows")
-    assert "tt_025C_3v30  79.7         0.364           0.825          111 to 011 (X1 falls) on CARRY" in lines
-    assert "tt_025C_1v80  92.1         1.096           2.183          111 to 011 (X1 falls) on CARRY" in lines
-    assert "000 to 100 (X1 rises) on CARRY  33.4          38.4" in lines
+    assert ("Corner        Dip (% VDD)  Past half (ns)  Recovery (ns)  Driven gate (% VDD)  Change"
+            in lines)
+    assert ("tt_025C_3v30  79.7         0.364           0.825          93.6                 "
+            "111 to 011 (X1 falls) on CARRY, light load") in lines
+    assert ("tt_025C_1v80  92.1         1.096           2.183          99.1                 "
+            "111 to 011 (X1 falls) on CARRY, light load") in lines
+
+    print("  changes past the band, at both loads")
+    assert "000 to 100 (X1 rises) on CARRY, light load  33.4          38.4" in lines
+    assert "111 to 011 (X1 falls) on CARRY, light load  79.7          92.1" in lines
+    assert "000 to 100 (X1 rises) on CARRY, heavy load  21.9          26.4" in lines
+    assert "111 to 011 (X1 falls) on CARRY, heavy load  61.2          74.9" in lines
     assert "111 to 101" not in text
+
+    print("  mismatch runs")
+    assert ("Its deepest dip over the samples was 36.8% of VDD at tt_025C_3v30 (3 samples) and "
+            "38.1% of VDD at tt_025C_1v80 (4 samples).") in text
+
+    print("  rows and run named, stretch and binding rows")
+    assert ("The figures are the rows hazard_dip, hazard_past_half, hazard_recovery, hazard_driven and "
+            "hazard_mismatch_dip of") in text
     assert "from ``signoff run signoff/ahv.toml`` (signoff 9.9z, library ahv, verdict PASS). They are stretch rows" in text
+    assert ("They are stretch rows, printed and gating nothing. The binding rows are hazard_held_light, "
+            "hazard_held_heavy, hazard_driven_light, hazard_driven_heavy, hazard_dip_nominal, hazard_unsampled, "
+            "hazard_mismatch_held, hazard_mismatch_driven, hazard_timing_margin, and in that run their status "
+            "was pass.") in text
 
 
 def test_partial_run(tmp_path):
@@ -261,60 +329,155 @@ def hazard_text(folder, **changes):
     return text[text.index("CARRY hazard"):]
 
 
+def hazard_row(section, corner):
+    """Return a corner's row of the hazard table, split into its six fields."""
+    found = [fields for fields in (re.split(r"\s{2,}", line) for line in section.splitlines())
+             if fields[0] == corner and len(fields) == 6]
+    assert len(found) == 1, f"the hazard table has no single row at {corner}"
+    return found[0]
+
+
 @pytest.mark.parametrize("first, second", [(80.0, 60.0), (60.0, 80.0)])
 def test_hazard_worst_in_either_order(tmp_path, first, second):
     print(f"the worst dip is found with dips of {first} and {second} in that order")
-    tables = {"tt_025C_3v30": [["111", "011", "X1", "CARRY", first, first / 200, first / 100],
-                               ["000", "100", "X1", "CARRY", second, second / 200, second / 100]]}
+    tables = {"tt_025C_3v30": [["light", "111", "011", "X1", "CARRY", first, first / 200, first / 100, first + 10],
+                               ["light", "000", "100", "X1", "CARRY", second, second / 200, second / 100,
+                                second + 10]]}
     section = hazard_text(tmp_path, hazard=write_hazard(tmp_path, tables))
     cause = "111 to 011 (X1 falls)" if first > second else "000 to 100 (X1 rises)"
-    assert f"tt_025C_3v30  80.0         0.400           0.800          {cause} on CARRY" in section.splitlines()
+    assert (f"tt_025C_3v30  80.0         0.400           0.800          90.0                 "
+            f"{cause} on CARRY, light load") in section.splitlines()
+
+
+@pytest.mark.parametrize("heavy_first", [False, True])
+@pytest.mark.parametrize("light, heavy", [(80.0, 60.0), (60.0, 80.0)])
+def test_hazard_worst_over_both_loads(tmp_path, light, heavy, heavy_first):
+    print(f"the worst of each column over both loads, light dip {light}, heavy dip {heavy}, "
+          f"{'heavy' if heavy_first else 'light'} rows first")
+    rows = [["light", "111", "011", "X1", "CARRY", light, light / 200, light / 100, light + 10],
+            ["heavy", "111", "011", "X1", "CARRY", heavy, heavy / 200, heavy / 100, heavy + 10]]
+    tables = {"tt_025C_3v30": rows[::-1] if heavy_first else rows}
+    section = hazard_text(tmp_path, hazard=write_hazard(tmp_path, tables))
+    load = "light" if light > heavy else "heavy"
+    assert hazard_row(section, "tt_025C_3v30") == ["tt_025C_3v30", "80.0", "0.400", "0.800", "90.0",
+                                                   f"111 to 011 (X1 falls) on CARRY, {load} load"]
+
+
+def test_hazard_columns_at_their_own_loads(tmp_path):
+    print("each column, the driven gate too, takes its own worst over both loads and names its change and load")
+    tables = {"tt_025C_3v30": [["light", "111", "011", "X1", "CARRY", 80.0, 0.2, 0.8, 45.0],
+                               ["heavy", "000", "100", "X1", "CARRY", 60.0, 0.3, 0.9, 35.0],
+                               ["heavy", "111", "011", "X1", "CARRY", 55.0, 0.1, 0.7, 62.5]]}
+    section = hazard_text(tmp_path, hazard=write_hazard(tmp_path, tables))
+    row = hazard_row(section, "tt_025C_3v30")
+    print(f"  guide {' '.join(row[1:5])}, hand 80.0 0.300 0.900 62.5")
+    assert row[1:5] == ["80.0", "0.300", "0.900", "62.5"]
+    assert row[5] == ("dip at 111 to 011 (X1 falls) on CARRY, light load, "
+                      "past half at 000 to 100 (X1 rises) on CARRY, heavy load, "
+                      "recovery at 000 to 100 (X1 rises) on CARRY, heavy load, "
+                      "driven gate at 111 to 011 (X1 falls) on CARRY, heavy load")
 
 
 def test_hazard_causes_apart(tmp_path):
     print("figures caused by different changes name each change")
-    tables = {"tt_025C_3v30": [["111", "011", "X1", "CARRY", 80.0, 0.2, 0.8],
-                               ["000", "100", "X1", "CARRY", 60.0, 0.3, 0.9]]}
+    tables = {"tt_025C_3v30": [["light", "111", "011", "X1", "CARRY", 80.0, 0.2, 0.8, 85.0],
+                               ["light", "000", "100", "X1", "CARRY", 60.0, 0.3, 0.9, 70.0]]}
     section = hazard_text(tmp_path, hazard=write_hazard(tmp_path, tables))
-    assert ("dip at 111 to 011 (X1 falls) on CARRY, past half at 000 to 100 (X1 rises) on CARRY, "
-            "recovery at 000 to 100 (X1 rises) on CARRY") in section
+    assert ("dip at 111 to 011 (X1 falls) on CARRY, light load, past half at 000 to 100 (X1 rises) on CARRY, "
+            "light load, recovery at 000 to 100 (X1 rises) on CARRY, light load, "
+            "driven gate at 111 to 011 (X1 falls) on CARRY, light load") in section
 
 
+@pytest.mark.parametrize("load", ["light", "heavy"])
 @pytest.mark.parametrize("dip, listed", [(10.01, True), (9.99, False)])
-def test_hazard_band(tmp_path, dip, listed):
-    print(f"a change with a dip of {dip}% of VDD is listed only past the 10% band")
-    tables = {"tt_025C_3v30": [["111", "011", "X1", "CARRY", 80.0, 0.2, 0.8],
-                               ["111", "101", "X2", "CARRY", dip, 0.0, 0.1]]}
+def test_hazard_band(tmp_path, dip, listed, load):
+    print(f"a change with a dip of {dip}% of VDD at the {load} load is listed only past the 10% band")
+    tables = {"tt_025C_3v30": [["light", "111", "011", "X1", "CARRY", 80.0, 0.2, 0.8, 85.0],
+                               [load, "111", "101", "X2", "CARRY", dip, 0.0, 0.1, 1.0]]}
     section = hazard_text(tmp_path, hazard=write_hazard(tmp_path, tables))
-    assert ("111 to 101 (X2 falls) on CARRY" in section) == listed
+    assert (f"111 to 101 (X2 falls) on CARRY, {load} load" in section) == listed
 
 
-def test_hazard_binding_rows(tmp_path):
-    print("binding hazard rows are named as such, rows neither judged nor noted fail")
-    report = write_report(tmp_path)
-    data = json.loads(report.read_text())
-    data["checks"]["spec"]["items"] += [{"name": row, "status": "pass"}
-                                        for row in ("hazard_dip", "hazard_past_half", "hazard_recovery")]
-    data["checks"]["spec"]["notes"] = []
-    report.write_text(json.dumps(data))
+@pytest.mark.parametrize("dropped", ["hazard_dip", "hazard_past_half", "hazard_recovery", "hazard_driven"])
+def test_hazard_binding_rows(tmp_path, dropped):
+    print(f"binding hazard rows are named as such; with {dropped} neither judged nor noted, the guide fails")
+    rows = ["hazard_dip", "hazard_past_half", "hazard_recovery", "hazard_driven"]
+    report = edit_spec(write_report(tmp_path), items=lambda items: items + [{"name": row, "status": "pass"}
+                                                                             for row in rows],
+                       notes=lambda notes: [])
     assert "They are binding rows of the specification." in library_doc.library_doc(report, tmp_path / "out.rst")
-    data["checks"]["spec"]["items"] = data["checks"]["spec"]["items"][:2]
-    report.write_text(json.dumps(data))
+    edit_spec(report, items=lambda items: [item for item in items if item["name"] != dropped])
     with pytest.raises(library_doc.LibraryDocError, match="neither judges nor notes"):
         library_doc.library_doc(report, tmp_path / "out.rst")
 
 
-@pytest.mark.parametrize("shift, passes", [(0.00009, True), (0.00011, False)])
-def test_hazard_table_against_values(tmp_path, shift, passes):
-    print(f"a table {shift} away from spec/values.csv {'passes' if passes else 'fails'}")
+@pytest.mark.parametrize("dropped", ["hazard_dip", "hazard_past_half", "hazard_recovery", "hazard_driven"])
+def test_hazard_stretch_note_missing(tmp_path, dropped):
+    print(f"a spec check that notes every stretch row but {dropped} fails")
+    report = edit_spec(write_report(tmp_path),
+                       notes=lambda notes: [note for note in notes if not note.startswith(f"stretch row {dropped},")])
+    with pytest.raises(library_doc.LibraryDocError, match="neither judges nor notes"):
+        library_doc.library_doc(report, tmp_path / "out.rst")
+
+
+@pytest.mark.parametrize("missing", BINDING)
+def test_hazard_binding_row_not_judged(tmp_path, missing):
+    print(f"a spec check that does not judge the binding row {missing} fails naming it")
+    report = edit_spec(write_report(tmp_path), items=lambda items: [item for item in items if item["name"] != missing])
+    out = tmp_path / "library.rst"
+    message = (f"does not judge the row {missing}$" if missing == "hazard_timing_margin"
+               else f"does not judge the binding rows {missing}$")
+    with pytest.raises(library_doc.LibraryDocError, match=message):
+        library_doc.library_doc(report, out)
+    assert run(report, out) == 1
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("statuses, words", [
+    ({"swing_high": "fail"}, "pass"),
+    ({"hazard_mismatch_driven": "fail"}, "fail or pass"),
+    ({"hazard_held_light": "open", "hazard_timing_margin": "fail"}, "fail or open or pass"),
+])
+def test_hazard_binding_statuses(tmp_path, statuses, words):
+    print(f"the binding rows' statuses are stated: {', '.join(f'{row} {status}' for row, status in statuses.items())}")
+    report = edit_spec(write_report(tmp_path),
+                       items=lambda items: [{**item, "status": statuses.get(item["name"], item["status"])}
+                                            for item in items])
+    text = library_doc.library_doc(report, tmp_path / "out.rst")
+    assert f"hazard_mismatch_driven, hazard_timing_margin, and in that run their status was {words}." in text
+
+
+@pytest.mark.parametrize("case", ["hazard_held_light without a status", "hazard_timing_margin without a status",
+                                  "an item that is no object"])
+def test_hazard_garbled_spec_item_fails(tmp_path, case):
+    print(f"a spec check with {case} fails")
+    row = case.split()[0]
+
+    def garble(items):
+        if case == "an item that is no object":
+            return items + ["hazard_held_light pass"]
+        return [{"name": row} if item["name"] == row else item for item in items]
+
+    report = edit_spec(write_report(tmp_path), items=garble)
+    out = tmp_path / "library.rst"
+    with pytest.raises(library_doc.LibraryDocError, match="the report's spec check has a garbled item"):
+        library_doc.library_doc(report, out)
+    assert run(report, out) == 1
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("row, column, worst", [("hazard_dip", "dip_pct", 92.0758),
+                                                ("hazard_driven", "driven_pct", 99.1044)])
+@pytest.mark.parametrize("shift, passes", [(0.00009, True), (0.0001, True), (0.00011, False), (0.0002, False)])
+def test_hazard_table_against_values(tmp_path, row, column, worst, shift, passes):
+    print(f"a table {shift} away from {row} in spec/values.csv {'passes' if passes else 'fails'}")
     tables = hazard_tables()
-    values = hazard_values(tables)
-    values[1] = f"hazard_dip,tt_025C_1v80,{92.0758 + shift:.5f},%,layout"
+    values = replace_value(hazard_values(tables), row, "tt_025C_1v80", f"{worst + shift:.5f}")
     report = write_report(tmp_path, hazard=write_hazard(tmp_path, tables, values))
     if passes:
         library_doc.library_doc(report, tmp_path / "out.rst")
     else:
-        with pytest.raises(library_doc.LibraryDocError, match="tt_025C_1v80: the hazard table gives dip_pct 92.0758"):
+        with pytest.raises(library_doc.LibraryDocError, match=f"tt_025C_1v80: the hazard table gives {column} {worst}"):
             library_doc.library_doc(report, tmp_path / "out.rst")
 
 
@@ -326,6 +489,85 @@ def test_hazard_report_from_another_run(tmp_path):
         hazard_text(tmp_path, hazard=least)
 
 
+@pytest.mark.parametrize("shift, passes", [(0.0001, True), (0.0002, False)])
+def test_hazard_report_figure_against_values(tmp_path, shift, passes):
+    print(f"a report's driven figure {shift} away from spec/values.csv {'passes' if passes else 'fails'}")
+    least = write_hazard(tmp_path)
+    # The least over the corners of the driven column's worst, at tt_025C_3v30
+    least["spec.hazard_driven"] = 93.5521 + shift
+    if passes:
+        hazard_text(tmp_path, hazard=least)
+    else:
+        with pytest.raises(library_doc.LibraryDocError, match="spec.hazard_driven of 93.5523 is at no corner"):
+            hazard_text(tmp_path, hazard=least)
+
+
+@pytest.mark.parametrize("load", ["medium", "Light", ""])
+def test_hazard_unknown_load_fails(tmp_path, load):
+    print(f"a hazard table row at the load {load!r} fails")
+    tables = hazard_tables()
+    tables["tt_025C_1v80"][4][0] = load
+    report = write_report(tmp_path, hazard=write_hazard(tmp_path, tables))
+    out = tmp_path / "library.rst"
+    with pytest.raises(library_doc.LibraryDocError, match=f"hazard_transitions.txt line 7: no such load '{load}'"):
+        library_doc.library_doc(report, out)
+    assert run(report, out) == 1
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("corners", [CORNERS, CORNERS[::-1]], ids=["3v30 first", "1v80 first"])
+@pytest.mark.parametrize("reverse", [False, True], ids=["in order", "reversed"])
+def test_mismatch_greatest_at_each_corner(tmp_path, reverse, corners):
+    print(f"the deepest mismatch dip and the sample count at each corner, {corners[0]} first, "
+          f"samples {'reversed' if reverse else 'in order'}")
+    mismatch = {corner: MISMATCH[corner][::-1] if reverse else MISMATCH[corner] for corner in corners}
+    tables = hazard_tables()
+    hazard = write_hazard(tmp_path, tables, hazard_values(tables, mismatch))
+
+    # Hand figures: the greatest of MISMATCH at each corner, and its count of samples
+    worst, samples = library_doc.mismatch_worst(tmp_path / "spec" / "values.csv")
+    print(f"  worst {worst}, samples {samples}")
+    assert worst == {"tt_025C_3v30": 36.8391, "tt_025C_1v80": 38.0926}
+    assert samples == {"tt_025C_3v30": 3, "tt_025C_1v80": 4}
+    words = {"tt_025C_3v30": "36.8% of VDD at tt_025C_3v30 (3 samples)",
+             "tt_025C_1v80": "38.1% of VDD at tt_025C_1v80 (4 samples)"}
+    section = hazard_text(tmp_path, hazard=hazard)
+    assert f"Its deepest dip over the samples was {words[corners[0]]} and {words[corners[1]]}." in section
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("no rows", "has no hazard_mismatch_dip row"),
+    ("not at a sample", "line 18: hazard_mismatch_dip at tt_025C_1v80, not at a sample"),
+    ("sample unnumbered", "line 18: hazard_mismatch_dip at tt_025C_1v80 sample x, not at a sample"),
+    ("sample twice", "line 18: a second value of hazard_mismatch_dip at tt_025C_1v80 sample 2"),
+    ("letters", "line 18: '31.2255x' is not a number"),
+    ("nan", "line 18: 'nan' is not a finite number"),
+])
+def test_mismatch_garbled_fails(tmp_path, damage, message):
+    print(f"mismatch rows with {damage} fail")
+    lines = mismatch_lines()
+    third = lines.index("hazard_mismatch_dip,tt_025C_1v80 sample 3,31.2255,%,layout")
+    if damage == "no rows":
+        lines = []
+    elif damage == "not at a sample":
+        lines[third] = lines[third].replace(" sample 3", "")
+    elif damage == "sample unnumbered":
+        lines[third] = lines[third].replace("sample 3", "sample x")
+    elif damage == "sample twice":
+        lines[third] = lines[third].replace("sample 3", "sample 2")
+    elif damage == "letters":
+        lines[third] = lines[third].replace("31.2255", "31.2255x")
+    elif damage == "nan":
+        lines[third] = lines[third].replace("31.2255", "nan")
+    tables = hazard_tables()
+    report = write_report(tmp_path, hazard=write_hazard(tmp_path, tables, hazard_values(tables, {}) + lines))
+    out = tmp_path / "library.rst"
+    with pytest.raises(library_doc.LibraryDocError, match=message):
+        library_doc.library_doc(report, out)
+    assert run(report, out) == 1
+    assert not out.exists()
+
+
 @pytest.mark.parametrize("damage, message", [
     ("no values", "no spec values"),
     ("values header", "first line is not row,where,value,unit,netlist"),
@@ -333,14 +575,17 @@ def test_hazard_report_from_another_run(tmp_path):
     ("values letters", "'79.7472x' is not a number"),
     ("values nan", "'nan' is not a finite number"),
     ("values corner missing", "hazard_recovery is given at tt_025C_3v30, hazard_dip at"),
+    ("values driven corner missing", "hazard_driven is given at tt_025C_3v30, hazard_dip at"),
     ("no hazard rows", "no hazard_dip row"),
     ("no table", "tt_025C_1v80: no hazard table"),
     ("table corner", "does not name the corner tt_025C_1v80"),
     ("table header", "second line is not the header"),
-    ("table short line", "6 fields, expected 7"),
+    ("table short line", "8 fields, expected 9"),
     ("table nan", "'nan' is not a finite number"),
+    ("table driven letters", "'99.1044x' is not a number"),
     ("table empty", "no changes"),
     ("report figure missing", "the report has no figure spec.hazard_past_half"),
+    ("report driven figure missing", "the report has no figure spec.hazard_driven"),
 ])
 def test_hazard_garbled_input_fails(tmp_path, damage, message):
     print(f"a hazard input with {damage} fails")
@@ -360,8 +605,9 @@ def test_hazard_garbled_input_fails(tmp_path, damage, message):
     elif damage == "values nan":
         value_lines[2] = value_lines[2].replace("79.7472", "nan")
     elif damage == "values corner missing":
-        # Drop hazard_recovery at the last corner, which the two margin lines follow
-        value_lines = value_lines[:-3] + value_lines[-2:]
+        value_lines = [line for line in value_lines if not line.startswith("hazard_recovery,tt_025C_1v80,")]
+    elif damage == "values driven corner missing":
+        value_lines = [line for line in value_lines if not line.startswith("hazard_driven,tt_025C_1v80,")]
     elif damage == "no hazard rows":
         value_lines = value_lines[:2]
     elif damage == "no table":
@@ -374,11 +620,13 @@ def test_hazard_garbled_input_fails(tmp_path, damage, message):
         table_lines[3] = table_lines[3].rsplit("\t", 1)[0]
     elif damage == "table nan":
         table_lines[3] = table_lines[3].replace("92.0758", "nan")
+    elif damage == "table driven letters":
+        table_lines[3] = table_lines[3].replace("99.1044", "99.1044x")
     elif damage == "table empty":
         table_lines = table_lines[:2]
-    elif damage == "report figure missing":
+    elif damage in ("report figure missing", "report driven figure missing"):
         data = json.loads(report.read_text())
-        del data["figures"]["spec.hazard_past_half"]
+        del data["figures"]["spec.hazard_past_half" if damage == "report figure missing" else "spec.hazard_driven"]
         report.write_text(json.dumps(data))
     if values.exists():
         values.write_text("\n".join(value_lines) + "\n")
