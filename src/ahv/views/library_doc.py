@@ -275,7 +275,11 @@ def spec_items(report):
     spec = report.get("checks", {}).get("spec")
     if not isinstance(spec, dict):
         raise LibraryDocError("the report has no spec check")
-    items = {item.get("name"): item.get("status") for item in spec.get("items", []) if isinstance(item, dict)}
+    items = {}
+    for item in spec.get("items", []):
+        if not isinstance(item, dict) or not all(isinstance(item.get(key), str) for key in ("name", "status")):
+            raise LibraryDocError(f"the report's spec check has a garbled item {item!r}")
+        items[item["name"]] = item["status"]
     notes = [note for note in spec.get("notes", []) if isinstance(note, str)]
     return items, notes
 
