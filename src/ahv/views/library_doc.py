@@ -306,12 +306,16 @@ def mismatch_worst(path):
         lines = list(csv.reader(stream))
     worst = {}
     samples = {}
+    seen = set()
     for line_number, fields in enumerate(lines[1:], start=2):
         if len(fields) != len(VALUES_COLUMNS) or fields[0] != MISMATCH_ROW:
             continue
         corner, _, sample = fields[1].partition(" sample ")
-        if not sample:
+        if not sample.isdigit():
             raise LibraryDocError(f"{path} line {line_number}: {MISMATCH_ROW} at {fields[1]}, not at a sample")
+        if fields[1] in seen:
+            raise LibraryDocError(f"{path} line {line_number}: a second value of {MISMATCH_ROW} at {fields[1]}")
+        seen.add(fields[1])
         value = number(fields[2], f"{path} line {line_number}")
         worst[corner] = max(worst.get(corner, value), value)
         samples[corner] = samples.get(corner, 0) + 1
