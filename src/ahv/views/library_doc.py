@@ -153,6 +153,12 @@ def number(text, where):
     return value
 
 
+def apart(first, second):
+    """Tell whether two figures differ by more than the slack."""
+    # Round the difference first, because 92.0759 - 92.0758 comes out just over 0.0001 in binary
+    return round(abs(first - second), 9) > HAZARD_SLACK
+
+
 def read_values(path):
     """Return the hazard rows of spec/values.csv as {row: {corner: value}}, corners in run order."""
     path = Path(path)
@@ -238,7 +244,7 @@ def hazard_rows(report, spec_folder):
         value = figures[key]
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise LibraryDocError(f"the report's figure {key} is {value!r}, not a number")
-        if not any(abs(value - corner_value) <= HAZARD_SLACK for corner_value in by_corner.values()):
+        if all(apart(value, corner_value) for corner_value in by_corner.values()):
             raise LibraryDocError(f"the report's {key} of {value:g} is at no corner of "
                                   f"spec/values.csv; they come from different runs")
 
@@ -251,7 +257,7 @@ def hazard_rows(report, spec_folder):
         causes = []
         for row, column in HAZARD_ROWS.items():
             worst = hazard_worst(transitions, column)
-            if abs(worst[column] - values[row][corner]) > HAZARD_SLACK:
+            if apart(worst[column], values[row][corner]):
                 raise LibraryDocError(f"{corner}: the hazard table gives {column} {worst[column]:g}, "
                                       f"spec/values.csv gives {row} {values[row][corner]:g}; "
                                       "they come from different runs")
