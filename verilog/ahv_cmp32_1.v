@@ -15,11 +15,11 @@ module ahv_cmp32_1 (X1, X2, X3, SUM, CARRY, VPWR, VGND);
 
     // Path delays in ns from ahv__tt_025C_3v30.lib, table entry 2,2; written by python -m ahv.views.verilog
     specify
-        (X1 => SUM) = (0.4037, 0.4204);
-        (X2 => SUM) = (0.3914, 0.4603);
-        (X3 => SUM) = (0.1418, 0.1214);
-        (X1 => CARRY) = (0.3116, 0.2758);
-        (X2 => CARRY) = (0.3653, 0.3191);
-        (X3 => CARRY) = (0.0372, 0.0447);
+        (X1 => SUM) = (0.3972, 0.4160);
+        (X2 => SUM) = (0.4233, 0.5248);
+        (X3 => SUM) = (0.1420, 0.1214);
+        (X1 => CARRY) = (0.3814, 0.3153);
+        (X2 => CARRY) = (0.4951, 0.4103);
+        (X3 => CARRY) = (0.0378, 0.0453);
     endspecify
 endmodule
