@@ -4,8 +4,9 @@ Design review
 Before any design work, readers who had no part in the plan were given only the requirements
 and the plan, and asked to break it. Each finding below names a failing case, the fix taken
 into the plan and the test or run that covers it. Where the part does not exist yet, the row of
-``signoff/pending`` that stands for it is named instead. A second reading of the plan added case R2-1, and a review of the revised plan, worked on the
-extracted netlists of the 21-site compressor, added cases R3-1 to R3-4.
+``signoff/pending`` that stands for it is named instead. A second reading of the plan added
+case R2-1, a review of the revised plan, worked on the extracted netlists of the 21-site
+compressor, added cases R3-1 to R3-4, and a review of the changed plan added case R4-1.
 
 .. list-table::
    :header-rows: 1
@@ -49,8 +50,8 @@ extracted netlists of the 21-site compressor, added cases R3-1 to R3-4.
        gets the full table, because a single pick missed the slowest state by up to 20% at some
        points. The largest step is a quarter of the input ramp.
      - the characteriser's job count and core-seconds, printed by ``make lib`` in every CI log
-       (60 jobs for five cells at four corners and 1,154 core-seconds in the pin jobs, 182 s
-       wall on 8 cores, in ``make lib`` on commit 19ac4be), and the core-seconds of the whole
+       (60 jobs for five cells at four corners and 1,372 core-seconds in the pin jobs, 226 s
+       wall on 8 cores shared with another run, in ``make lib`` on commit ea16f85), and the core-seconds of the whole
        CI run printed at its end
    * - DR4
      - A cut XOR node floats near mid-rail, where a 50% threshold reports no mismatch, so the
@@ -59,8 +60,8 @@ extracted netlists of the 21-site compressor, added cases R3-1 to R3-4.
      - ``truth`` counts any output settling outside 10% of a rail as a mismatch and runs from two
        power-up states.
      - ``truth`` bench row ``truth_ahv_cmp32_1`` at every corner, and the ``[[fault]]``
-       ``xor_cut_design``, which fails that row (39 to 49 mismatches over the four corners in
-       the faults check of ``signoff run signoff/ahv.toml`` on commit 19ac4be)
+       ``xor_cut_design``, which fails that row (42 to 55 mismatches over the four corners in
+       the faults check of ``signoff run signoff/ahv.toml`` on commit ea16f85)
    * - DR5
      - ngspice's default gmin of 1e-12 S puts thousands of times the device leakage across every
        junction.
@@ -127,11 +128,10 @@ extracted netlists of the 21-site compressor, added cases R3-1 to R3-4.
        gate in place of the CARRY multiplexer removed the dip, at 8 more transistors and a slower
        fastest arc.
      - the stretch rows and the binding row ``hazard_timing_margin`` of the ``hazard`` bench at
-       every corner, and its second simulation in ``tests/test_second_simulation.py``; the binding
-       row fails at every corner (-0.074 ns at tt_025C_3v30, -0.091 ns at ss_100C_3v00,
-       -0.052 ns at ff_n40C_3v60 and -0.294 ns at tt_025C_1v80 in ``signoff run
-       signoff/ahv.toml`` on commit 19ac4be) and stands in
-       ``signoff/pending``
+       every corner, and its second simulation in ``tests/test_second_simulation.py``. On the
+       17-site cell the binding row failed at every corner (-0.074 ns at tt_025C_3v30, -0.294 ns
+       at tt_025C_1v80 in ``signoff run signoff/ahv.toml`` on commit 19ac4be). The circuit change
+       of R4-1 removed the crossing, and the row gives 0.035 to 0.140 ns in ``signoff run signoff/ahv.toml`` on commit ea16f85
    * - R3-2
      - The area goals sat below what can be drawn. 31.3 um2 for ``ahv_cmp32_1`` allows 16 sites,
        against a floor of 17 (33.2112 um2), and 5.86 um2 for ``ahv_inv_1`` is three sites
@@ -140,7 +140,9 @@ extracted netlists of the 21-site compressor, added cases R3-1 to R3-4.
      - medium
      - Each goal is a whole number of sites with its bound just above: ``ahv_inv_1`` 5.87 um2
        (3 sites), ``ahv_cmp32_1`` 33.22 um2 (17 sites).
-     - signoff ``goals`` in ``signoff/ahv.limits.toml``
+     - signoff ``goals`` in ``signoff/ahv.limits.toml``. Since R4-1 the compressor is 19 sites
+       (37.1184 um2), its floor with the new CARRY arrangement, so its goal fails and stands in
+       ``signoff/pending`` with that floor
    * - R3-3
      - A comparison report that sets the kit's Liberty energy and leakage beside the library's
        compares unlike figures. For ``sky130_fd_sc_hd__fa_1``, COUT from A, the kit's Liberty
@@ -166,3 +168,26 @@ extracted netlists of the 21-site compressor, added cases R3-1 to R3-4.
      - ``test_cell_that_is_not_self_dual_takes_true_inputs`` and
        ``test_half_adder_block_restores_its_inputs`` in ``tests/test_block_generate.py``, and the
        exhaustive gate-level testbench of the routed slice (``make block-check``)
+   * - R4-1
+     - 000 to 100 on a cell whose module forms xnor12 first, with the X1 pass devices of the
+       CARRY multiplexer narrowed: the worst dip was 42 to 47% of VDD with an ``ahv_inv_4`` on
+       CARRY, but 50 to 56% on an ``ahv_fa_1`` carry input and 69 to 76% on one ``ahv_inv_1``,
+       whose output then went to ground, and 14 mismatch samples at tt_025C_1v80 reached 49.5%.
+       The bench of that time loaded CARRY with an ``ahv_inv_4`` alone, so it could not see this.
+     - high
+     - The hazard rows bind at the lightest load a block gives CARRY and SUM (one ``ahv_inv_1``)
+       and at ``max_capacitance``, on the held output and on the gate it drives, with the worst
+       dip at nominal at most 40% of VDD and the changes that move a held output more than 10%
+       repeated over 30 mismatch samples at both typical corners. Arrangements were tried in
+       order of cost on scratch decks outside the project, at the light load: the cell as drawn
+       (18 transistors) dipped 95% at tt_025C_3v30 and 98% at tt_025C_1v80 on its schematic
+       with 2 fF on each inner net; xnor12 first with narrow X1 pass devices (18) dipped 59 to
+       63% over the four corners; X2 taken through two inverters as the agree input (20) dipped 24 to 31% there, but
+       37% and 61% on the extracted layout, where CARRY crossed at tt_025C_1v80. With the second
+       inverter 0.7 um long (20 transistors, 19 sites) the extracted cell met every row, and it is
+       the cell taken. The mirror majority gate (26) was not needed.
+     - ``hazard`` rows ``hazard_held_light``, ``hazard_held_heavy``, ``hazard_driven_light``,
+       ``hazard_driven_heavy``, ``hazard_dip_nominal`` (worst 32.95% at tt_025C_1v80),
+       ``hazard_unsampled`` and ``hazard_timing_margin``, and ``hazard_mc`` rows
+       ``hazard_mismatch_held`` and ``hazard_mismatch_driven`` (deepest dip over 60 samples
+       36.8%), all passing in ``signoff run signoff/ahv.toml`` on commit ea16f85

@@ -7,6 +7,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from ahv.characterise.setup import corners, header, read_config, spice_options
+
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/ahv.toml"
 CELL = "ahv_cmp32_1"
@@ -277,3 +279,69 @@ def test_hazard_matches_bench(tmp_path):
         ratio = point[name] / bench
         print(f"second simulation: {name} ratio second simulation to bench {ratio:.4f}")
         assert abs(ratio - 1) <= HAZARD_TOLERANCE
+
+
+# Pass-through pins of the compressor, each with a side state and edge, and the output load (pF)
+PIN_CASES = {"X1": ("fall", {"X2": 0, "X3": 1}), "X2": ("rise", {"X1": 0, "X3": 1}), "X3": ("fall", {"X1": 0, "X2": 1})}
+SMALLEST_LOAD = 0.0003
+LARGEST_LOAD = 0.03
+
+# The Liberty figure is the greatest over every state and edge, and charge over swing follows the ramp's slew
+PIN_TOLERANCE = 0.05
+
+
+def pin_charge_deck(netlist, head, pin, edge, sides, load):
+    start, end = (0, VDD) if edge == "rise" else (VDD, 0)
+    sources = "\n".join(f"V{side} {side} 0 {level * VDD}" for side, level in sides.items())
+    models = "\n".join(head)
+    return f"""second simulation of the charge that {pin} of {CELL} draws
+{models}
+.include {netlist}
+Vsupply VPWR 0 {{vdd}}
+Vin {pin} 0 PWL(0 {start} 1n {start} 1.0833n {end})
+{sources}
+xdut X1 X2 X3 SUM CARRY VPWR 0 {CELL}
+Csum SUM 0 {load * 1e-12}
+Ccarry CARRY 0 {load * 1e-12}
+
+.control
+set num_threads=1
+tran 1p 6n 0 5p
+meas tran charge INTEG i(vin) FROM=0.9n TO=6n
+let capacitance = 1e15 * abs(charge) / {VDD}
+echo "point_capacitance_ff = $&capacitance"
+.endc
+
+.end
+"""
+
+
+def test_pass_through_capacitance_against_load(tmp_path):
+    need_tool("ngspice")
+    config = read_config(CONFIG, ROOT)
+    corner = {entry.name: entry for entry in corners(config)}[CORNER]
+    head = header(corner, spice_options(config))
+    netlist = ROOT / "build" / "extracted" / f"{CELL}.spice"
+    assert netlist.is_file(), f"no {netlist}: run make first"
+    liberty = (ROOT / "lib" / f"ahv__{CORNER}.lib").read_text()
+    cell = liberty[liberty.index(f'cell ("{CELL}")'):]
+    print("second simulation: charge over swing of each pass-through pin at the smallest and the largest load")
+    for pin, (edge, sides) in PIN_CASES.items():
+        stated = 1000 * float(re.search(rf'pin \("{pin}"\) {{[^}}]*?capacitance : ([0-9.e-]+);', cell).group(1))
+        found = {}
+        for load in (SMALLEST_LOAD, LARGEST_LOAD):
+            deck = tmp_path / f"{pin}_{load}.sp"
+            deck.write_text(pin_charge_deck(netlist, head, pin, edge, sides, load))
+            output = run(["ngspice", "-b", str(deck)], tmp_path)
+            match = re.search(r"^point_capacitance_ff = (\S+)$", output, re.MULTILINE)
+            assert match, f"the run printed no capacitance:\n{output}"
+            found[load] = float(match.group(1))
+        print(f"second simulation: {pin} {edge}, stated {stated:.2f} fF, {found[SMALLEST_LOAD]:.2f} fF at "
+              f"{SMALLEST_LOAD * 1000:g} fF and {found[LARGEST_LOAD]:.2f} fF at {LARGEST_LOAD * 1000:g} fF")
+        assert abs(found[SMALLEST_LOAD] / stated - 1) <= PIN_TOLERANCE
+
+        # X3 feeds both multiplexers' data, so it charges the outputs; X1 and X2 reach only xor12
+        if pin == "X3":
+            assert found[LARGEST_LOAD] > 3 * stated
+        else:
+            assert abs(found[LARGEST_LOAD] / stated - 1) <= PIN_TOLERANCE
