@@ -195,8 +195,6 @@ ARC_PINS = {"ahv_inv_1": ("A",), "ahv_inv_4": ("A",), "ahv_cmp32_1": ("X1", "X2"
 FALLS = {
     ("ff_n40C_3v60", "ahv_cmp32_1", "X3"): "36 entries of the positive_unate fall_transition of SUM and CARRY, "
     "by up to 1.8% (CARRY 0.6169 ns at 6 fF, 0.6060 ns at 12 fF, input slew 0.64 ns)",
-    ("ff_n40C_3v60", "ahv_cmp32_1", "X1"): "one entry of the positive_unate fall_transition of CARRY "
-    "(0.1601 ns at 0.3 fF, 0.1597 ns at 0.9 fF, input slew 1.2 ns)",
     ("ss_100C_3v00", "ahv_cmp32_1", "X3"): "29 entries of the positive_unate fall_transition of SUM and CARRY, "
     "by up to 1.0% (CARRY 2.1907 ns at 12 fF, 2.1694 ns at 21 fF, input slew 2.25 ns)",
     ("tt_025C_1v80", "ahv_cmp32_1", "X3"): "12 entries of the positive_unate fall_transition of SUM and CARRY, "

@@ -88,14 +88,14 @@ The Liberty files `lib/ahv__CORNER.lib` come from the project's own characterise
 | energy | what VPWR gives beyond its static current, less C V2 of every rising load that VPWR charges, another output's load as well as the arc's own; a load that an input charges through a pass gate is left in. Which loads VPWR charges is told from how its charge grows between the smallest and the largest load, for the states that get full tables, because a point's energy always comes from one of them. Where the growth lies more than 0.3 from a whole count and there is one rising output, VPWR shares that load with an input through a pass gate while the select moves (`ahv_cmp32_1`, X2 rising with X1 low and X3 high), so the share measured at each slew row is taken off in place of a whole C V2 |
 | leakage | power from every source in each input state, at the `gmin` of `signoff/ahv.toml` |
 
-Each output's `max_capacitance` is the last load of its tables. At that load and the smallest slew of the table, where the output's edge comes from its own drive and not from the input's ramp, no output's 20 to 80% slew exceeds the bound of its corner. SUM of `ahv_cmp32_1` comes closest at every corner, and at 33 fF, 10% past its `max_capacitance`, it exceeds the bound (separate ngspice runs of the extracted netlist):
+Each output's `max_capacitance` is the last load of its tables. At that load and the smallest slew of the table, where the output's edge comes from its own drive and not from the input's ramp, no output's 20 to 80% slew exceeds the bound of its corner. CARRY of `ahv_cmp32_1` rising after X2 rises with X1 high comes closest at every corner, because CARRY then follows x2d through the multiplexer and the long second X2 inverter drives it. At 33 fF, 10% past its `max_capacitance`, it exceeds the bound (separate ngspice runs of the extracted netlist in `test_slew_bound_crossed_past_max_capacitance`):
 
-| corner | bound (ns) | greatest at `max_capacitance` (ns) | SUM of `ahv_cmp32_1` at 33 fF (ns) |
+| corner | bound (ns) | greatest at `max_capacitance` (ns) | CARRY of `ahv_cmp32_1` at 33 fF (ns) |
 |---|---|---|---|
-| tt_025C_3v30 | 0.7 | 0.675 | 0.732 |
-| ss_100C_3v00 | 1.0 | 0.952 | 1.034 |
-| ff_n40C_3v60 | 0.5 | 0.480 | 0.522 |
-| tt_025C_1v80 | 1.9 | 1.843 | 2.006 |
+| tt_025C_3v30 | 0.88 | 0.851 | 0.924 |
+| ss_100C_3v00 | 1.26 | 1.215 | 1.319 |
+| ff_n40C_3v60 | 0.62 | 0.596 | 0.648 |
+| tt_025C_1v80 | 2.49 | 2.401 | 2.615 |
 
 At the largest slew of the table, a pass-through output follows its input's ramp instead (X3 of `ahv_cmp32_1` gives 1.64 ns for a 1.5 ns input at tt_025C_3v30), so no bound is stated there. Every table entry, the ones at `max_capacitance` included, comes from a transient whose output ends within 10% of its rail, because the characteriser rejects any other.
 
