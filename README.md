@@ -10,7 +10,7 @@ The central cell is the 3-2 compressor of "Low Power High Speed 3-2 Compressor",
 |---|---|---|
 | `ahv_inv_1` | A Y VPWR VGND | Y = !A |
 | `ahv_inv_4` | A Y VPWR VGND | Y = !A, four fingers, the driver for pass-through inputs |
-| `ahv_cmp32_1` | X1 X2 X3 SUM CARRY VPWR VGND | SUM = X1 ^ X2 ^ X3, CARRY = majority(X1, X2, X3) |
+| `ahv_cmp32_1` | X1 X2 X3 SUM CARRY VPWR VGND | SUM = X1 ^ X2 ^ X3, CARRY = majority(X1, X2, X3), 19 sites |
 | `ahv_fa_1` | A B CI SUM COUT VPWR VGND | SUM = A ^ B ^ CI, COUT = majority(A, B, CI), a static mirror adder with output inverters |
 | `ahv_ha_1` | A B SUM COUT VPWR VGND | SUM = A ^ B, COUT = A & B |
 | `ahv_tap_1` | VPWR VGND | n-well and substrate tap, 2 sites wide |
@@ -21,6 +21,31 @@ Signal pins are on li1. VGND and VPWR are met1 rails 0.48 um wide along the bott
 ## How the layouts are made
 
 You get the layouts from Python: each cell is drawn with laygo2 templates and grids, and written to GDS through gdstk with the project's layer map. The project does not use laygo2's own GDS export, because that export needs gdspy. The LEF abstracts are read back from the GDS, and each pin takes its direction from the cell's Verilog model.
+
+## The 3-2 compressor
+
+`ahv_cmp32_1` is the circuit of "Low Power High Speed 3-2 Compressor", Section 3: an XOR-XNOR module selects two transmission-gate multiplexers, and there is no output buffer. The module is an X2 inverter (x2b), a transmission gate that passes X1, a pair switched by X1, and an inverter that makes xnor12 from xor12. SUM follows equation (4). CARRY follows equation (5) with one change: where X1 and X2 agree, the multiplexer passes X2 taken through two inverters (x2b, then x2d) in place of X1. Both are equal in that case, so the function is unchanged. X1 itself would move with the select, and on 111 to 011 it pulled the held CARRY down to 14% of VDD at tt_025C_3v30, so the gate it drove passed a full pulse on. The late copy of X2 changes only after the select has moved. The second inverter is drawn 0.7 um long to slow it further, because at 0.5 um the extracted cell's CARRY still crossed half VDD on 000 to 010 at tt_025C_1v80.
+
+The cell has 20 transistors in 19 sites (37.1184 um2), against an area goal of 17 sites. The PMOS network has four nodes of odd degree (x2b, X1, X2, xnor12), so it needs two strips and one diffusion break. Ten gate columns with that break and the one long gate span 8.80 um between the outer diffusion ends, and 0.15 um to each side needs 9.10 um of the 9.12 um of 19 sites.
+
+### CARRY hazard bench
+
+The `hazard` bench (`benches/hazard.sp`) applies every single-input change from every state to two copies of the cell, with each input driven through `ahv_inv_1` and then `ahv_inv_4`. In the light copy each output drives one `ahv_inv_1`, the least load that a block gives it. In the heavy copy each output also carries 25.5 fF, which with the `ahv_inv_1` pin (3.9 to 4.4 fF over the corners) lies within 1% of the 30 fF `max_capacitance` and never past it. The `hazard_mc` bench (`benches/hazard_mc.sp`) repeats the changes listed in `MISMATCH_CHANGES` of `benches/hazard_post.py` over 30 mismatch samples at tt_025C_3v30 and tt_025C_1v80.
+
+| row | what it counts or measures | bound | where |
+|---|---|---|---|
+| `hazard_held_light`, `hazard_held_heavy` | changes in which an output that must hold crosses half VDD | 0 | every corner |
+| `hazard_driven_light`, `hazard_driven_heavy` | changes in which the `ahv_inv_1` that a held output drives crosses half VDD | 0 | every corner |
+| `hazard_dip_nominal` | deepest excursion of a held output over both loads | at most 40% of VDD | tt_025C_3v30, tt_025C_1v80 |
+| `hazard_unsampled` | changes that move a held output more than 10% of VDD but are missing from the mismatch deck | 0 | tt_025C_3v30, tt_025C_1v80 |
+| `hazard_mismatch_held`, `hazard_mismatch_driven` | crossings of half VDD in the mismatch runs | 0 in every sample | tt_025C_3v30, tt_025C_1v80 |
+| `hazard_timing_margin` | least margin of the Liberty's slowest arc over a held output's return across half VDD | at least 0 | every corner |
+
+The dip, the time past half VDD, the recovery (back within 10% of VDD) and the driven gate's excursion are stretch rows, printed for the datasheet.
+
+`hazard_timing_margin` takes, for every change in which an output must hold, the Liberty's slowest arc from the changing input to that output at the pin's measured slew and the load's capacitance, and subtracts the time after the input's 50% crossing at which the output last comes back across half VDD. An output that never passes half VDD returns at once, so its return time is zero and its margin is the slowest arc itself. With no crossing left, the row therefore reports the fastest of those slowest arcs.
+
+Each run of either deck calls `benches/cpu_seconds.py` from ngspice, which writes the run's own processor time, and the post script prints it as `core_seconds`.
 
 ## Commands
 
@@ -60,23 +85,23 @@ The Liberty files `lib/ahv__CORNER.lib` come from the project's own characterise
 | side states | every state is simulated at the table's four corners and its centre; each state that comes within 25% of the slowest at one of those points gets the full table |
 | table entries | at every point, the delay is that of the slowest of the states with full tables, and the energy goes with that state; the slew is the greatest over those states, which need not be the slowest one's |
 | pin capacitance | charge over swing at the smallest load, the largest over every side state and edge |
-| energy | what VPWR gives beyond its static current, less C V2 of every rising load that VPWR charges, another output's load as well as the arc's own; a load that an input charges through a pass gate is left in |
+| energy | what VPWR gives beyond its static current, less C V2 of every rising load that VPWR charges, another output's load as well as the arc's own; a load that an input charges through a pass gate is left in. Which loads VPWR charges is told from how its charge grows between the smallest and the largest load, for the states that get full tables, because a point's energy always comes from one of them. Where the growth lies more than 0.3 from a whole count and there is one rising output, VPWR shares that load with an input through a pass gate while the select moves (`ahv_cmp32_1`, X2 rising with X1 low and X3 high), so the share measured at each slew row is taken off in place of a whole C V2 |
 | leakage | power from every source in each input state, at the `gmin` of `signoff/ahv.toml` |
 
-Each output's `max_capacitance` is the last load of its tables. At that load and the smallest slew of the table, where the output's edge comes from its own drive and not from the input's ramp, no output's 20 to 80% slew exceeds the bound of its corner. SUM of `ahv_cmp32_1` comes closest at every corner, and at 33 fF, 10% past its `max_capacitance`, it exceeds the bound (separate ngspice runs of the extracted netlist):
+Each output's `max_capacitance` is the last load of its tables. At that load and the smallest slew of the table, where the output's edge comes from its own drive and not from the input's ramp, no output's 20 to 80% slew exceeds the bound of its corner. CARRY of `ahv_cmp32_1` rising after X2 rises with X1 high comes closest at every corner, because CARRY then follows x2d through the multiplexer and the long second X2 inverter drives it. At 33 fF, 10% past its `max_capacitance`, it exceeds the bound (separate ngspice runs of the extracted netlist in `test_slew_bound_crossed_past_max_capacitance`):
 
-| corner | bound (ns) | greatest at `max_capacitance` (ns) | SUM of `ahv_cmp32_1` at 33 fF (ns) |
+| corner | bound (ns) | greatest at `max_capacitance` (ns) | CARRY of `ahv_cmp32_1` at 33 fF (ns) |
 |---|---|---|---|
-| tt_025C_3v30 | 0.7 | 0.675 | 0.732 |
-| ss_100C_3v00 | 1.0 | 0.952 | 1.034 |
-| ff_n40C_3v60 | 0.5 | 0.480 | 0.522 |
-| tt_025C_1v80 | 1.9 | 1.843 | 2.006 |
+| tt_025C_3v30 | 0.88 | 0.851 | 0.924 |
+| ss_100C_3v00 | 1.26 | 1.215 | 1.319 |
+| ff_n40C_3v60 | 0.62 | 0.596 | 0.648 |
+| tt_025C_1v80 | 2.49 | 2.401 | 2.615 |
 
 At the largest slew of the table, a pass-through output follows its input's ramp instead (X3 of `ahv_cmp32_1` gives 1.64 ns for a 1.5 ns input at tt_025C_3v30), so no bound is stated there. Every table entry, the ones at `max_capacitance` included, comes from a transient whose output ends within 10% of its rail, because the characteriser rejects any other.
 
 The transition tables rise with load, except the positive_unate `fall_transition` of X3 of `ahv_cmp32_1` to SUM and CARRY, which falls by up to 1.8% between neighbouring loads at the fourth input slew of the table and above, and one entry of X1 to CARRY at ff_n40C_3v60 (0.1601 ns at 0.3 fF, 0.1597 ns at 0.9 fF).
 
-The capacitance of a pass-through input grows with the output load, because the input charges that load through a transmission gate: X1 of `ahv_cmp32_1` at tt_025C_3v30 takes 28.8 fF at the smallest load (`lib/ahv__tt_025C_3v30.lib`) and about 54 fF at 30 fF (charge over swing in the characteriser's transients at that load, 50 ps slew, X1 falling with X2 low and X3 high). The Liberty gives the smallest-load figure, as the sign-off measures it, so no `[models] differs` entry is used. The drive rule (an `ahv_inv_4` on every pass-through input) covers the rest, and the `chain` bench that will measure it is not built yet.
+The capacitance of a pass-through input that reaches an output grows with the output load, because the input charges that load through a transmission gate: X3 of `ahv_cmp32_1` at tt_025C_3v30 takes 11.4 fF at the smallest load (`lib/ahv__tt_025C_3v30.lib`) and 41.1 fF with 30 fF on both outputs (charge over swing, 50 ps slew, X3 falling with X1 low and X2 high, printed by `test_pass_through_capacitance_against_load` in `tests/test_second_simulation.py`). X1 and X2 reach only xor12 inside the cell, so theirs stays at 19.9 and 25.9 fF at either load in the same test. The Liberty gives the smallest-load figure, as the sign-off measures it, so no `[models] differs` entry is used. The drive rule (an `ahv_inv_4` on every pass-through input) covers the rest, and the `chain` bench that will measure it is not built yet.
 
 The characteriser is held to the kit's own tables by a second configuration, `signoff/hd_reference.toml` (kind `models`). It characterises the kit's `sky130_fd_sc_hd__inv_1`, `sky130_fd_sc_hd__fa_1` and `sky130_fd_sc_hd__ha_1`, extracted from the kit's layouts, at tt_025C_1v80 on the kit's own table indices, with their functions and areas from the kit's Liberty. The Liberty written for them stays in `build/reference`, because these cells are a yardstick and not part of the library.
 
