@@ -1,14 +1,14 @@
 # Library build, tests and sign-off
 
 PYTHON ?= .venv/bin/python
-CELLS = ahv_inv_1 ahv_inv_4 ahv_cmp32_1 ahv_fa_1 ahv_ha_1 ahv_tap_1 ahv_fill_1
+CELLS = ahv_inv_1 ahv_inv_4 ahv_cmp32_1 ahv_fa_1 ahv_ha_1 ahv_buf_1 ahv_buf_4 ahv_conb_1 ahv_tap_1 ahv_fill_1
 SITE = ahv_site
 TYPICAL = tt_025C_3v30
 
-# Kit cells that the characteriser is held to, and the adders that the report sets beside them
+# Kit cells that the characteriser is held to, and the library cells that the report sets beside them
 KIT_LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 REFERENCE = build/reference/hd_reference__tt_025C_1v80.lib
-ADDERS = ahv_cmp32_1 ahv_fa_1 ahv_ha_1
+COMPARED = ahv_cmp32_1 ahv_fa_1 ahv_ha_1 ahv_buf_1 ahv_buf_4
 
 VENV = .venv/.installed
 SOURCES = $(shell find src/ahv -type f -not -path '*/__pycache__/*')
@@ -65,10 +65,10 @@ $(REFERENCE): build/reference/.extracted $(SOURCES) | $(VENV)
 	$(PYTHON) -m ahv.characterise signoff/hd_reference.toml build/reference --reference $(KIT_LIBERTY) \
 	    --work build/characterise/reference
 
-# Comparison with the kit's adders, from the last run of both configurations
+# Comparison with the kit's adders and buffers, from the last run of both configurations
 report: | $(VENV)
 	$(PYTHON) -m ahv.views.comparison build/signoff/ahv/report.json build/signoff/hd_reference/report.json \
-	    $(REFERENCE) $(KIT_LIBERTY) doc/comparison.rst --cells $(ADDERS)
+	    $(REFERENCE) $(KIT_LIBERTY) doc/comparison.rst --cells $(COMPARED)
 
 # Verilog models with delays from the typical Liberty
 build/verilog/.built: build/lib/.built $(CELLS:%=verilog/%.v) | $(VENV)
@@ -97,7 +97,7 @@ check:
 	echo "== signoff/pending"; \
 	if [ -f signoff/pending ]; then cat signoff/pending; else echo "no signoff/pending file"; fi; \
 	$(PYTHON) -m ahv.views.comparison build/signoff/ahv/report.json build/signoff/hd_reference/report.json \
-	    $(REFERENCE) $(KIT_LIBERTY) build/report/comparison.rst --cells $(ADDERS) || status=1; \
+	    $(REFERENCE) $(KIT_LIBERTY) build/report/comparison.rst --cells $(COMPARED) || status=1; \
 	if ! cmp -s build/report/comparison.rst doc/comparison.rst; then \
 	    echo "error: doc/comparison.rst differs from the report just written (build/report/comparison.rst)"; \
 	    diff doc/comparison.rst build/report/comparison.rst || true; status=1; \

@@ -260,3 +260,63 @@ def test_missing_inputs(tmp_path):
     (tmp_path / "tiny.gds").write_bytes(b"this is no stream file\n")
     with pytest.raises(CellCheckError, match="tiny: can't read"):
         read_top(tmp_path / "tiny.gds", "tiny")
+
+
+def poly_spans(top, x):
+    """Return the y spans (nm) of the poly that runs through x, touching pieces joined."""
+    pieces = sorted((bottom, top_edge) for left, bottom, right, top_edge in boxes(top, "poly") if left <= x <= right)
+    spans = []
+    for bottom, top_edge in pieces:
+        if spans and bottom <= spans[-1][1]:
+            spans[-1] = (spans[-1][0], max(spans[-1][1], top_edge))
+        else:
+            spans.append((bottom, top_edge))
+    return spans
+
+
+# Written-out rule numbers of the floors (nm): the contacted gate pitch, the gate length, and a
+# diffusion end, which holds a contact 55 nm from the gate and 40 nm inside the diffusion
+CONTACTED, GATE, END = 780, 500, 55 + 170 + 40
+DIFF_TO_SIDE, POLY_SPACE, WELL = 150, 210, 1880
+
+
+@pytest.mark.parametrize("cell, gates, span, sites", [
+    ("ahv_buf_1", 2, 780 + 500 + 2 * 265 + 2 * 150, 5),
+    ("ahv_buf_4", 5, 4 * 780 + 500 + 2 * 265 + 2 * 150, 10),
+    ("ahv_conb_1", 1, 500 + 2 * 265 + 2 * 150, 3),
+])
+def test_buffer_and_tie_floor(tmp_path, cell, gates, span, sites):
+    print(f"{cell}: one strip a row of {gates} contacted gates, {span} nm from side to side, in {sites} sites")
+    path = tmp_path / f"{cell}.gds"
+    GENERATORS[cell]().write(path)
+    top = read_top(path, cell)
+    nmos = [strip for strip in boxes(top, "diff") if strip[3] <= WELL]
+    pmos = [strip for strip in boxes(top, "diff") if strip[1] >= WELL]
+    assert len(nmos) == 1 and len(pmos) == 1
+    columns = gate_centres(top, nmos[0])
+    assert len(columns) == gates and gate_centres(top, pmos[0]) == columns
+    assert [right - left for left, right in zip(columns, columns[1:])] == [CONTACTED] * (gates - 1)
+
+    least = columns[-1] - columns[0] + 2 * (GATE // 2 + END) + 2 * DIFF_TO_SIDE
+    print(f"  {least} nm at the least in {check_frame(top)} sites of {SITE} nm")
+    assert least == span
+    assert check_frame(top) == sites
+    assert (sites - 1) * SITE < least <= sites * SITE
+
+
+@pytest.mark.parametrize("cell, pieces", [("ahv_buf_1", 1), ("ahv_buf_4", 1), ("ahv_conb_1", 2)])
+def test_gate_columns_whole_or_split(tmp_path, cell, pieces):
+    print(f"{cell}: {pieces} poly pieces along each gate column")
+    path = tmp_path / f"{cell}.gds"
+    GENERATORS[cell]().write(path)
+    top = read_top(path, cell)
+    (nmos,) = [strip for strip in boxes(top, "diff") if strip[3] <= WELL]
+    (pmos,) = [strip for strip in boxes(top, "diff") if strip[1] >= WELL]
+    for x in gate_centres(top, nmos):
+        spans = poly_spans(top, x)
+        print(f"  column at {x} nm: poly {spans}")
+        assert len(spans) == pieces
+        assert spans[0][0] < nmos[1] and spans[-1][1] > pmos[3]
+        if pieces == 2:
+            assert spans[0][1] > nmos[3] and spans[1][0] < pmos[1]
+            assert spans[1][0] - spans[0][1] >= POLY_SPACE

@@ -14,8 +14,8 @@ from ahv.views import library_doc
 import liberty_case
 
 SCHEMATICS = Path(__file__).resolve().parents[1] / "cells"
-SITES = {"ahv_inv_1": 3, "ahv_inv_4": 8, "ahv_cmp32_1": 19, "ahv_fa_1": 25, "ahv_ha_1": 14, "ahv_tap_1": 2,
-         "ahv_fill_1": 1}
+SITES = {"ahv_inv_1": 3, "ahv_inv_4": 8, "ahv_cmp32_1": 19, "ahv_fa_1": 25, "ahv_ha_1": 14, "ahv_buf_1": 5,
+         "ahv_buf_4": 10, "ahv_conb_1": 3, "ahv_tap_1": 2, "ahv_fill_1": 1}
 
 
 def areas():
@@ -670,6 +670,9 @@ MADE_UP_CELLS = [
         ("X1", "CARRY"): ([(0.254, 0.301, 0.180, 0.220)], (0.0112, 0.0139))}),
     ("ahv_fa_1", 48.84, {}),
     ("ahv_ha_1", 27.3504, {}),
+    ("ahv_buf_1", 9.768, {}),
+    ("ahv_buf_4", 19.536, {}),
+    ("ahv_conb_1", 5.8608, {}),
 ]
 
 # Hand figures: the slower rise and fall of either sense, and rise plus fall energy in fJ
