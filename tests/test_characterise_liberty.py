@@ -189,7 +189,7 @@ def test_slew_bound_crossed_past_max_capacitance(tmp_path, corner_name):
 
 # Input pins of every cell with arcs
 ARC_PINS = {"ahv_inv_1": ("A",), "ahv_inv_4": ("A",), "ahv_cmp32_1": ("X1", "X2", "X3"),
-            "ahv_fa_1": ("A", "B", "CI"), "ahv_ha_1": ("A", "B")}
+            "ahv_fa_1": ("A", "B", "CI"), "ahv_ha_1": ("A", "B"), "ahv_buf_1": ("A",), "ahv_buf_4": ("A",)}
 
 # Transition tables that fall with load, as characterised
 FALLS = {

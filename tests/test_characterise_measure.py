@@ -158,6 +158,14 @@ def test_indices_end_at_max_capacitance():
         tables.slews("nokit_corner")
 
 
+def test_buffers_take_their_output_stages_limits():
+    # ahv_buf_1 ends in ahv_inv_1's devices and ahv_buf_4 in ahv_inv_4's four fingers
+    for cell, like, largest in (("ahv_buf_1", "ahv_inv_1", 0.05), ("ahv_buf_4", "ahv_inv_4", 0.15)):
+        print(f"checking that {cell} takes the {largest * 1000:g} fF of {like}")
+        assert tables.loads(cell)[-1] == pytest.approx(largest)
+        assert tables.loads(cell) == tables.loads(like)
+
+
 # Senses and side states from the models
 
 def test_compressor_senses_and_side_states():

@@ -347,8 +347,12 @@ def test_each_specify_delay_is_its_table_entry():
             assert not paths, f"{cell} has specify delays but no Liberty cell"
             continue
         expected = specify_entries(library, cell)
-        assert expected, f"{cell} has no arc in the typical Liberty"
         timed.append(cell)
+        if not re.search(r"^\s*input\b", text, re.M):
+            print(f"checking that {cell}, which has no input, has no arc and no specify delay")
+            assert not expected and not paths, f"{cell} has no input but arcs {sorted(expected)} {sorted(paths)}"
+            continue
+        assert expected, f"{cell} has no arc in the typical Liberty"
         print(f"checking {len(paths)} specify delays of {cell} at {SPECIFY_SLEW} ns and "
               f"{SPECIFY_LOAD_SHARE:.0%} of max_capacitance")
         assert sorted(paths) == sorted(expected), f"{cell}: specify arcs {sorted(paths)}, Liberty {sorted(expected)}"

@@ -33,7 +33,12 @@ def work(job):
 
 
 def indices_of(model, corner, reference):
-    """Return a cell's table indices: the library's own, or a kit cell's from its first arc."""
+    """Return a cell's table indices: the library's own, or a kit cell's from its first arc.
+
+    A cell with no input, such as a tie cell, has no arc and so no tables.
+    """
+    if not model.inputs:
+        return None
     if reference is None:
         return Indices(tables.slews(corner.name), tables.loads(model.name))
     timings = find_pin(reference, model.name, model.outputs[0]).get_groups("timing")

@@ -1,5 +1,6 @@
 """Liberty functions and timing senses"""
 
+import re
 from collections import namedtuple
 from itertools import product
 from pathlib import Path
@@ -10,6 +11,9 @@ from sympy import Symbol
 from ahv.model import TOKEN, Function, ModelError, read_function
 
 Model = namedtuple("Model", "name inputs outputs function liberty")
+
+# A tie output is a lone constant, which Liberty writes as "1" or "0"
+CONSTANT = re.compile(r"1'b[01]|[01]")
 
 
 class FunctionError(ValueError):
@@ -111,6 +115,10 @@ def read_model(path, cell):
         raise FunctionError(str(error)) from error
     liberty = {}
     for output, text in function.expressions.items():
+        constant = CONSTANT.fullmatch(text.strip())
+        if constant:
+            liberty[output] = constant.group(0)[-1]
+            continue
         expression = Expression(text)
         wires = [name for name in expression.names() if name not in function.inputs]
         if wires:

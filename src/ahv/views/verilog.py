@@ -93,9 +93,10 @@ def main(arguments=None):
                 raise VerilogError(f"{cell}: no Verilog model {path}")
             text = path.read_text()
             has_output = re.search(r"^\s*output\b", text, re.M)
+            has_input = re.search(r"^\s*input\b", text, re.M)
             arcs = delays(library, cell) if has_output else []
-            if has_output and not arcs:
-                raise VerilogError(f"{cell}: the Liberty has no arc for a cell with outputs")
+            if has_output and has_input and not arcs:
+                raise VerilogError(f"{cell}: the Liberty has no arc for a cell with inputs and outputs")
             source = f"{Path(options.liberty).name}"
             (Path(options.out) / f"{cell}.v").write_text(with_specify(text, cell, arcs, source))
             print(f"verilog: wrote {Path(options.out) / (cell + '.v')} with {len(arcs)} path delays")
