@@ -123,8 +123,8 @@ def test_delay_in_a_fresh_run(tmp_path):
     assert max(found["fall"]) == pytest.approx(fall, rel=0.05)
 
 
-# Made-up pair: ahv_ha_1 at both library corners beside the kit's half adder, whose full adder only
-# has to be there. A timing group gives cell_rise, cell_fall, rise_transition and fall_transition (ns),
+# Made-up pair: ahv_ha_1 at both library corners beside the kit's half adder, whose full adder and
+# buffers only have to be there. A timing group gives cell_rise, cell_fall, rise_transition and fall_transition (ns),
 # and an arc's energy is its rise and fall power (pJ).
 OWN = {
     "tt_025C_3v30": (30.03, 0.062, {
@@ -141,6 +141,10 @@ KIT_PUBLISHED = (12.51, 0.0029, {
     ("A", "SUM"): ([(0.38, 0.27, 0.09, 0.07)], (0.0, 0.0)),
     ("B", "SUM"): ([(0.31, 0.33, 0.08, 0.10)], (0.0, 0.0))})
 GAP = 4.26
+
+# The kit's other cells, with their made-up areas and leakage and no arc
+KIT_OTHERS = [("sky130_fd_sc_hd__fa_1", 20.02, 0.0041), ("sky130_fd_sc_hd__buf_1", 3.75, 0.0012),
+              ("sky130_fd_sc_hd__buf_4", 7.51, 0.0025)]
 
 # Hand figures of the made-up pair: the slowest arc is B to SUM falling for ahv_ha_1 and A to SUM
 # rising for the kit cell, and the energies are every arc's rise plus fall, added up
@@ -185,8 +189,8 @@ def made_up_pair(folder, reversed_order=False, drop=None):
         cell = liberty_case.cell("ahv_ha_1", area, leakage, arcs(figures))
         (folder / "lib" / f"ahv__{corner}.lib").write_text(liberty_case.library(f"ahv__{corner}", [cell]))
     for name, (area, leakage, figures) in (("characterised", KIT_CHARACTERISED), ("published", KIT_PUBLISHED)):
-        cells = [liberty_case.cell("sky130_fd_sc_hd__fa_1", 20.02, 0.0041, {}),
-                 liberty_case.cell("sky130_fd_sc_hd__ha_1", area, leakage, arcs(figures))]
+        cells = [liberty_case.cell(*other, {}) for other in KIT_OTHERS]
+        cells.append(liberty_case.cell("sky130_fd_sc_hd__ha_1", area, leakage, arcs(figures)))
         (folder / f"{name}.lib").write_text(liberty_case.library(name, cells))
 
     # Reports with a distinct status for every check, so that none can stand in for another
@@ -238,6 +242,8 @@ def test_ratios_against_hand_figures(tmp_path, reversed_order):
     assert rows["ahv_ha_1"] == hand, "area table row of ahv_ha_1"
     assert rows["sky130_fd_sc_hd__ha_1"] == ["sky130_fd_sc_hd__ha_1", "12.51"]
     assert rows["sky130_fd_sc_hd__fa_1"] == ["sky130_fd_sc_hd__fa_1", "20.02"]
+    assert rows["sky130_fd_sc_hd__buf_1"] == ["sky130_fd_sc_hd__buf_1", "3.75"]
+    assert rows["sky130_fd_sc_hd__buf_4"] == ["sky130_fd_sc_hd__buf_4", "7.51"]
 
 
 @pytest.mark.parametrize("reversed_order", [False, True], ids=["as written", "reversed"])
@@ -311,8 +317,8 @@ def test_arcs_apart_fail(tmp_path, side, change, message):
         cells = [liberty_case.cell("ahv_ha_1", area, leakage, figures)]
     else:
         path = tmp_path / f"{side}.lib"
-        cells = [liberty_case.cell("sky130_fd_sc_hd__fa_1", 20.02, 0.0041, {}),
-                 liberty_case.cell("sky130_fd_sc_hd__ha_1", area, leakage, figures)]
+        cells = [liberty_case.cell(*other, {}) for other in KIT_OTHERS]
+        cells.append(liberty_case.cell("sky130_fd_sc_hd__ha_1", area, leakage, figures))
     path.write_text(liberty_case.library(path.stem, cells))
     with pytest.raises(comparison.ComparisonError, match=message):
         comparison.comparison(arguments[0], arguments[1], arguments[6], arguments[2], arguments[3],

@@ -13,6 +13,9 @@ The central cell is the 3-2 compressor of "Low Power High Speed 3-2 Compressor",
 | `ahv_cmp32_1` | X1 X2 X3 SUM CARRY VPWR VGND | SUM = X1 ^ X2 ^ X3, CARRY = majority(X1, X2, X3), 19 sites |
 | `ahv_fa_1` | A B CI SUM COUT VPWR VGND | SUM = A ^ B ^ CI, COUT = majority(A, B, CI), a static mirror adder with output inverters |
 | `ahv_ha_1` | A B SUM COUT VPWR VGND | SUM = A ^ B, COUT = A & B |
+| `ahv_buf_1` | A X VPWR VGND | X = A, two inverters of `ahv_inv_1`'s devices, 5 sites |
+| `ahv_buf_4` | A X VPWR VGND | X = A, an `ahv_inv_1` stage and an output stage of four fingers, 10 sites |
+| `ahv_conb_1` | HI LO VPWR VGND | HI = 1, LO = 0, each through a device, 3 sites |
 | `ahv_tap_1` | VPWR VGND | n-well and substrate tap, 2 sites wide |
 | `ahv_fill_1` | VPWR VGND | filler, 1 site wide |
 
@@ -47,13 +50,28 @@ The dip, the time past half VDD, the recovery (back within 10% of VDD) and the d
 
 Each run of either deck calls `benches/cpu_seconds.py` from ngspice, which writes the run's own processor time, and the post script prints it as `core_seconds`.
 
+## The buffers and the tie cell
+
+`ahv_buf_1` is two inverters of `ahv_inv_1`'s devices (NMOS 0.75/0.5, PMOS 1.5/0.5) on one diffusion strip a row, which share the supply region between them. `ahv_buf_4` drives an output stage of four fingers, as in `ahv_inv_4`, from one finger of the same devices. Each gate is contacted on both sides at the 0.78 um pitch, so a strip of n gates spans (n - 1) x 0.78 + 0.5 + 2 x 0.265 um of diffusion, and 0.15 um to each side makes 2.11 um for `ahv_buf_1` (5 sites) and 4.45 um for `ahv_buf_4` (10 sites). A first stage of two fingers would take one more gate and 11 sites.
+
+`ahv_conb_1` is one PMOS from VPWR to HI, gated by LO, and one NMOS from VGND to LO, gated by HI, in a gate column cut in the gap. The gates that HI and LO drive, in the cell and beyond it, therefore meet a drain and never a rail. Nothing pulls HI down or LO up, and the junction and channel leakage of both devices pulls HI up and LO down, so HI high with LO low is the only settled state. The HI gate is contacted below the NMOS row and the LO gate above the cut, and HI crosses LO's path on li1 between the ground strap and the LO contact. One gate column and its diffusion take 1.33 um, so the cell is 3 sites wide.
+
+The `tie` bench (`benches/tie.sp`) loads each output with four `ahv_inv_4` inputs and prints both levels as shares of VDD, at the operating point and 4 us after a power-up from every node at 0 V:
+
+| row | what it measures | bound | where |
+|---|---|---|---|
+| `tie_hi_pct` | level of HI | 90 to 110% of VDD | every corner |
+| `tie_lo_pct` | level of LO | -10 to 10% of VDD | every corner |
+
+At power-up LO starts low, so the PMOS is on from the first and HI follows VPWR. With HI held low and LO held high by `.ic` at the start of a transient, the cell leaves that state by leakage alone. HI reached 90% of VDD after about 0.27 ms at ss_100C_3v00, 4 ms at tt_025C_3v30, 8 ms at tt_025C_1v80 and 0.16 s at ff_n40C_3v60 (separate ngspice runs of the extracted netlist with the bench's load).
+
 ## Commands
 
 | command | what it does |
 |---|---|
 | `make` | creates `.venv` if it is missing, then writes the layouts to `build/gds`, the LEF views to `build/lef`, the extracted netlists to `build/extracted`, the Liberty files to `build/lib` and the Verilog models with delays to `build/verilog` |
 | `make lib` | extracts the cells with `signoff extract` and characterises them at every corner into `build/lib` |
-| `make reference` | extracts the kit's `sky130_fd_sc_hd__inv_1`, `sky130_fd_sc_hd__fa_1` and `sky130_fd_sc_hd__ha_1` and characterises them at tt_025C_1v80 into `build/reference` |
+| `make reference` | extracts the kit's `sky130_fd_sc_hd__inv_1`, `sky130_fd_sc_hd__fa_1`, `sky130_fd_sc_hd__ha_1`, `sky130_fd_sc_hd__buf_1` and `sky130_fd_sc_hd__buf_4` and characterises them at tt_025C_1v80 into `build/reference` |
 | `make report` | writes `doc/comparison.rst` from the Liberty files and the last runs of both sign-off configurations |
 | `make views` | copies the LEF views, the Liberty files and the Verilog models from `build` into `lef`, `lib` and `verilog`, the committed views |
 | `make block` | places and routes the column-compression slice of the columns of weight 4, 8 and 16 (`block/slice.v`, written by `block/generate.py` from `block/plans/slice.py`) with OpenROAD and streams its GDS to `build/block` |
@@ -81,7 +99,7 @@ The Liberty files `lib/ahv__CORNER.lib` come from the project's own characterise
 | input edge | a straight ramp; the table's slew is its 20 to 80% time |
 | delay | 50% of the input to the last 50% crossing of the output |
 | slew | 20 to 80% of the output's last edge |
-| tables | 7 slews by 7 loads; the loads end at each cell's `max_capacitance` (`ahv_inv_1` 50 fF, `ahv_inv_4` 150 fF, `ahv_cmp32_1` 30 fF, `ahv_fa_1` 50 fF, `ahv_ha_1` 50 fF), the slews at 1.5 ns at tt_025C_3v30, scaled for the other corners |
+| tables | 7 slews by 7 loads; the loads end at each cell's `max_capacitance` (`ahv_inv_1` 50 fF, `ahv_inv_4` 150 fF, `ahv_cmp32_1` 30 fF, `ahv_fa_1` 50 fF, `ahv_ha_1` 50 fF, `ahv_buf_1` 50 fF, `ahv_buf_4` 150 fF), the slews at 1.5 ns at tt_025C_3v30, scaled for the other corners |
 | side states | every state is simulated at the table's four corners and its centre; each state that comes within 25% of the slowest at one of those points gets the full table |
 | table entries | at every point, the delay is that of the slowest of the states with full tables, and the energy goes with that state; the slew is the greatest over those states, which need not be the slowest one's |
 | pin capacitance | charge over swing at the smallest load, the largest over every side state and edge |
@@ -103,7 +121,9 @@ The transition tables rise with load, except the positive_unate `fall_transition
 
 The capacitance of a pass-through input that reaches an output grows with the output load, because the input charges that load through a transmission gate: X3 of `ahv_cmp32_1` at tt_025C_3v30 takes 11.4 fF at the smallest load (`lib/ahv__tt_025C_3v30.lib`) and 41.1 fF with 30 fF on both outputs (charge over swing, 50 ps slew, X3 falling with X1 low and X2 high, printed by `test_pass_through_capacitance_against_load` in `tests/test_second_simulation.py`). X1 and X2 reach only xor12 inside the cell, so theirs stays at 19.9 and 25.9 fF at either load in the same test. The Liberty gives the smallest-load figure, as the sign-off measures it, so no `[models] differs` entry is used. The drive rule (an `ahv_inv_4` on every pass-through input) covers the rest, and the `chain` bench that will measure it is not built yet.
 
-The characteriser is held to the kit's own tables by a second configuration, `signoff/hd_reference.toml` (kind `models`). It characterises the kit's `sky130_fd_sc_hd__inv_1`, `sky130_fd_sc_hd__fa_1` and `sky130_fd_sc_hd__ha_1`, extracted from the kit's layouts, at tt_025C_1v80 on the kit's own table indices, with their functions and areas from the kit's Liberty. The Liberty written for them stays in `build/reference`, because these cells are a yardstick and not part of the library.
+The characteriser is held to the kit's own tables by a second configuration, `signoff/hd_reference.toml` (kind `models`). It characterises the kit's `sky130_fd_sc_hd__inv_1`, `sky130_fd_sc_hd__fa_1`, `sky130_fd_sc_hd__ha_1`, `sky130_fd_sc_hd__buf_1` and `sky130_fd_sc_hd__buf_4`, extracted from the kit's layouts, at tt_025C_1v80 on the kit's own table indices, with their functions and areas from the kit's Liberty. The Liberty written for them stays in `build/reference`, because these cells are a yardstick and not part of the library. The sign-off bounds the median over the five cells together, which is 7.3%. Taken alone, `sky130_fd_sc_hd__buf_1` lies a median of 10.2% from the kit's tables, most of it in the rising output (16% in `rise_transition`, 12% in `cell_rise`).
+
+`ahv_conb_1` has no input, so its Liberty cell holds the functions of HI ("1") and LO ("0"), the area and the leakage of its one state, and no arc, `max_capacitance` or leakage condition.
 
 The Verilog models get a `specify` delay for every arc from the typical Liberty (tt_025C_3v30), at an input slew of 0.1 ns and a load of a tenth of the output's `max_capacitance`, which are the third slew and the third load of each table (`python -m ahv.views.verilog`). Where an arc is split by sense, the slower of the two is used.
 
@@ -116,7 +136,7 @@ You need the installed `signoff` command, which judges what the project has buil
 | document | what it holds |
 |---|---|
 | `doc/library.rst` | the row numbers as built, the cells with their width, area and transistor count, the typical timing of every arc, and the CARRY hazard at every corner, generated by `python -m ahv.views.library_doc build/signoff/ahv/report.json doc/library.rst` after a whole sign-off run |
-| `doc/comparison.rst` | area, delay, slew, energy and leakage of every adder against `sky130_fd_sc_hd__fa_1` or `sky130_fd_sc_hd__ha_1`, generated by `make report` after both sign-off runs |
+| `doc/comparison.rst` | area, delay, slew, energy and leakage of every adder and buffer against `sky130_fd_sc_hd__fa_1`, `sky130_fd_sc_hd__ha_1`, `sky130_fd_sc_hd__buf_1` or `sky130_fd_sc_hd__buf_4`, generated by `make report` after both sign-off runs |
 | `doc/design_review.rst` | the failing cases found in the plan, their fixes and the test or pending row that covers each |
 
 ## Planted faults
