@@ -1,0 +1,11 @@
+// Tie cell model
+`timescale 1ns/1ps
+module ahv_conb_1 (HI, LO, VPWR, VGND);
+    output HI;
+    output LO;
+    inout VPWR;
+    inout VGND;
+
+    assign HI = 1'b1;
+    assign LO = 1'b0;
+endmodule
