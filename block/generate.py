@@ -2,29 +2,37 @@
 
 import argparse
 import importlib.util
+import itertools
 import re
 import sys
 from collections import namedtuple
 from pathlib import Path
 
-from ahv.block.drive_rule import DriveError, read_schematic
+from ahv.block.drive_rule import DriveError, pass_gate_ports, read_schematic
 from ahv.model import ModelError, read_function, self_dual
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = "block/generate.py"
 
-# Inputs of each role; a plan may leave out the full adder and the half adder
-ROLES = {"inverter": 1, "driver": 1, "compressor": 3, "full_adder": 3, "half_adder": 2}
-OPTIONAL = {"full_adder", "half_adder"}
+# Inputs of each role; a plan may leave out all but the inverter, the driver and the compressor
+ROLES = {"inverter": 1, "driver": 1, "compressor": 3, "full_adder": 3, "half_adder": 2, "compressor42": 5,
+         "buffer": 1, "strong_buffer": 1, "tie": 0}
+OPTIONAL = {"full_adder", "half_adder", "compressor42", "buffer", "strong_buffer", "tie"}
 THREE_TO_TWO = ("compressor", "full_adder")
-LABELS = {"compressor": "cmp", "full_adder": "fa", "half_adder": "ha"}
+LABELS = {"compressor": "cmp", "full_adder": "fa", "half_adder": "ha", "compressor42": "c42_"}
 INVERTER_PINS = (["A"], "Y")
+BUFFER_PINS = (["A"], "X")
+TIE_PINS = {"HI": 1, "LO": 0}
 SUPPLIES = ["VPWR", "VGND"]
+CARRIES = {"compressor42": ("CARRY", "COUT")}
+CARRIES.update({role: ("CARRY",) for role in ("compressor", "full_adder", "half_adder")})
+TIED_LOW = ("constant", 0)
 PARTIAL_PRODUCT = re.compile(r"pp(\d+)_(\d+)")
 
-# Cell of a role: its inputs, its sum and carry outputs (an inverter's one output as sum), its
-# pass-through inputs, and whether inverting every input inverts every output
-Cell = namedtuple("Cell", "name inputs sum carry passing self_dual")
+# Cell of a role: its inputs, its sum and carry outputs (an inverter's or a buffer's one output as sum), its
+# pass-through inputs, whether inverting every input inverts every output, the carry out of a 4:2 cell, and
+# the outputs that a pass gate drives
+Cell = namedtuple("Cell", "name inputs sum carry passing self_dual cout weak", defaults=(None, None))
 
 
 class PlanError(Exception):
@@ -66,21 +74,53 @@ def read_role(role, cell, cells_dir, models_dir):
     if len(function.inputs) != ROLES[role]:
         raise PlanError(f"cell {cell} as {role} lacks pins: the role needs {ROLES[role]} inputs, the model has "
                         f"{' '.join(function.inputs) or 'none'}")
+    try:
+        weak = [pin for pin in pass_gate_ports(path, cell) if pin in function.outputs]
+    except DriveError as error:
+        raise PlanError(str(error)) from error
+    passing = [pin for pin in function.inputs if pin in terminals]
+    rows = [(vector, dict(zip(function.outputs, result))) for vector, result in function.table.items()]
 
-    # Inverters: Y = !A
-    if role not in LABELS:
-        inputs, output = INVERTER_PINS
+    # Inverters, Y = !A, and buffers, X = A
+    if role in ("inverter", "driver", "buffer", "strong_buffer"):
+        inverting = role in ("inverter", "driver")
+        inputs, output = INVERTER_PINS if inverting else BUFFER_PINS
         if function.inputs != inputs or function.outputs != [output] or any(
-                result[0] == vector[0] for vector, result in function.table.items()):
-            raise PlanError(f"cell {cell} as {role} is no inverter from A to Y")
-        return Cell(cell, inputs, output, None, [pin for pin in inputs if pin in terminals], self_dual(function))
+                row[output] != (1 - vector[0] if inverting else vector[0]) for vector, row in rows):
+            raise PlanError(f"cell {cell} as {role} is no {'inverter' if inverting else 'buffer'} "
+                            f"from {inputs[0]} to {output}")
+        return Cell(cell, inputs, output, None, passing, self_dual(function), weak=weak)
+
+    # Tie: HI = 1 and LO = 0
+    if role == "tie":
+        if sorted(function.outputs) != sorted(TIE_PINS) or any(
+                row[pin] != value for _vector, row in rows for pin, value in TIE_PINS.items()):
+            given = ", ".join(f"{pin} = {rows[0][1][pin]}" for pin in function.outputs)
+            raise PlanError(f"cell {cell} as tie gives {given or 'no output'}, where the role needs HI = 1 and LO = 0")
+        return Cell(cell, [], None, None, [], False, weak=weak)
+
+    # 4:2 compressors: SUM + 2 (CARRY + COUT) counts the ones, and COUT ignores the fifth input, the carry in
+    if role == "compressor42":
+        counting = [(sum_pin, carry_pin, cout_pin)
+                    for sum_pin, carry_pin, cout_pin in itertools.permutations(function.outputs)
+                    if len(function.outputs) == 3 and carry_pin < cout_pin and all(
+                        row[sum_pin] + 2 * (row[carry_pin] + row[cout_pin]) == sum(vector) for vector, row in rows)]
+        if not counting:
+            raise PlanError(f"cell {cell} as {role}: SUM + 2 (CARRY + COUT) is not the count of ones, whichever of "
+                            f"its outputs {' '.join(function.outputs)} is taken as SUM")
+        carry_in = function.inputs[-1]
+        sum_pin, first, second = counting[0]
+        for carry_pin, cout_pin in ((first, second), (second, first)):
+            if all(row[cout_pin] == function.table[vector[:-1] + (1 - vector[-1],)][function.outputs.index(cout_pin)]
+                   for vector, row in rows):
+                return Cell(cell, function.inputs, sum_pin, carry_pin, passing, self_dual(function), cout_pin, weak)
+        raise PlanError(f"cell {cell} as {role}: both {first} and {second} change with the fifth input {carry_in}, "
+                        f"so neither can be the carry out")
 
     # Adders: one output is the sum and the other the carry of the count of ones
     for sum_pin, carry_pin in (function.outputs, function.outputs[::-1]) if len(function.outputs) == 2 else ():
-        rows = [dict(zip(function.outputs, result)) for result in function.table.values()]
-        if all(row[sum_pin] + 2 * row[carry_pin] == sum(vector) for row, vector in zip(rows, function.table)):
-            return Cell(cell, function.inputs, sum_pin, carry_pin,
-                        [pin for pin in function.inputs if pin in terminals], self_dual(function))
+        if all(row[sum_pin] + 2 * row[carry_pin] == sum(vector) for vector, row in rows):
+            return Cell(cell, function.inputs, sum_pin, carry_pin, passing, self_dual(function), weak=weak)
     raise PlanError(f"cell {cell} as {role}: SUM + 2 CARRY is not the count of ones, whichever of its outputs "
                     f"{' '.join(function.outputs)} is taken as SUM")
 
@@ -93,6 +133,11 @@ def check_plan(module, cells, columns, height, cells_dir, models_dir, order=("co
     if not isinstance(cells, dict) or not set(required) <= set(cells) <= set(ROLES):
         raise PlanError(f"CELLS must name a cell for each role {', '.join(required)}, "
                         f"and may name one for {', '.join(sorted(OPTIONAL))}")
+    if len({"buffer", "strong_buffer"} & set(cells)) == 1:
+        raise PlanError("CELLS names one of buffer and strong_buffer without the other; the block's outputs "
+                        "need both, the strong one for bits from pass-gate outputs")
+    if "compressor42" in cells and "tie" not in cells:
+        raise PlanError("CELLS names a compressor42 but no tie, and the tie holds its unused carry input")
     roles = {role: read_role(role, cell, cells_dir, models_dir) for role, cell in cells.items()}
     if not isinstance(order, (list, tuple)) or not order or any(role not in THREE_TO_TWO or role not in roles
                                                                   for role in order):
@@ -123,10 +168,11 @@ def check_plan(module, cells, columns, height, cells_dir, models_dir, order=("co
 
 # Reduction
 
-def reduce_columns(columns, height, half_adder=False, order=("compressor",)):
+def reduce_columns(columns, height, half_adder=False, order=("compressor",), compressor42=False):
     """Compress each column to the height; return the adders and the bits left by weight.
 
-    The 3-2 compressions take the roles of order in turn.
+    A 4:2 compressor takes four partial products where it fits, with its carry in tied to 0, and the 3-2
+    compressions take the roles of order in turn.
     """
     left = {weight: [("input", bit) for bit in bits] for weight, bits in columns.items()}
     adders = []
@@ -138,18 +184,24 @@ def reduce_columns(columns, height, half_adder=False, order=("compressor",)):
             # Use a half adder where one bit too many is left, as a compressor would take the column below the
             # height, but only where the bits it leaves are adder outputs: a partial product must not reach
             # an output uncompressed
-            outputs_held = sum(1 for bit in column if bit[0] != "input")
-            if half_adder and len(column) == height + 1 and outputs_held >= height - 1:
+            inputs_held = sum(1 for bit in column if bit[0] == "input")
+            if compressor42 and inputs_held >= 4 and len(column) >= height + 3:
+                role = "compressor42"
+            elif half_adder and len(column) == height + 1 and len(column) - inputs_held >= height - 1:
                 role = "half_adder"
             else:
                 role = order[turn % len(order)]
                 turn += 1
-            size = ROLES[role]
+
+            # Partial products stand first in a column, so a 4:2 compressor takes four of them
+            size = 4 if role == "compressor42" else ROLES[role]
             taken, column[:size] = column[:size], []
+            if role == "compressor42":
+                taken.append(TIED_LOW)
             index = len(adders)
             adders.append((role, weight, taken))
             column.append((role, index, "SUM"))
-            left.setdefault(weight * 2, []).append((role, index, "CARRY"))
+            left.setdefault(weight * 2, []).extend((role, index, carry) for carry in CARRIES[role])
         weight *= 2
     return adders, {weight: bits for weight, bits in sorted(left.items()) if bits}
 
@@ -157,10 +209,26 @@ def reduce_columns(columns, height, half_adder=False, order=("compressor",)):
 # Polarity
 
 def inverters(source, target, passing):
-    """Count the inverters between a net and an input pin that needs the target polarity."""
+    """Count the inverters between a net and an input pin that needs the target polarity.
+
+    A source of None is a tie, which gives either polarity and needs only the x4 driver of a pass-through input.
+    """
+    if source is None:
+        return 1 if passing else 0
     if passing:
         return 1 if source != target else 2
     return 0 if source == target else 1
+
+
+def tie_output(value, target, passing):
+    """Return the tie output that holds an input pin at a logical value in a cell worked at the target polarity.
+
+    A pass-through input takes the tie through an x4 inverter, so it takes the other output.
+    """
+    level = value if target else 1 - value
+    if passing:
+        level = 1 - level
+    return "HI" if level else "LO"
 
 
 def choose_polarity(cell, pins, sources):
@@ -174,7 +242,8 @@ def choose_polarity(cell, pins, sources):
 
 def build(module, roles, columns, height, command, order=("compressor",)):
     """Return the netlist text of the block and its port list with weights."""
-    adders, left = reduce_columns(columns, height, "half_adder" in roles, order)
+    adders, left = reduce_columns(columns, height, "half_adder" in roles, order, "compressor42" in roles)
+    buffered = "buffer" in roles
 
     # Output names
     names = {}
@@ -191,6 +260,8 @@ def build(module, roles, columns, height, command, order=("compressor",)):
     def base(bit):
         if bit[0] == "input":
             return bit[1]
+        if buffered:
+            return f"{LABELS[bit[0]]}{bit[1]}_{bit[2].lower()}"
         return names.get(bit, f"{LABELS[bit[0]]}{bit[1]}_{bit[2].lower()}")
 
     def net(bit, true):
@@ -208,16 +279,32 @@ def build(module, roles, columns, height, command, order=("compressor",)):
     # A self-dual cell fed inverted inputs gives inverted outputs, so one x4 inverter both drives a pass-through
     # input and flips its polarity. A cell that is not self-dual, such as a half adder, is fed true inputs.
     polarity = {("input", bit): True for bit, _weight in inputs}
+    polarity[TIED_LOW] = None
     body = []
+    tie = []
     for index, (role, weight, taken) in enumerate(adders):
         cell = roles[role]
         label = f"{LABELS[role]}{index}"
         pins_in = cell.inputs
         target, count = choose_polarity(cell, pins_in, [polarity[bit] for bit in taken])
-        body.append(f"    // {label}: column {weight}, bits {' '.join(base(bit) for bit in taken)}, "
+        bits = " ".join(base(bit) for bit in taken if bit != TIED_LOW)
+        tied = [pin for pin, bit in zip(pins_in, taken) if bit == TIED_LOW]
+        body.append(f"    // {label}: column {weight}, bits {bits}{''.join(f', {pin} tied' for pin in tied)}, "
                     f"taken {'true' if target else 'inverted'} through {count} inverters")
         pins = {}
         for pin, bit in zip(pins_in, taken):
+            # Unused carry input, held at 0 in the polarity that the cell is worked in
+            if bit == TIED_LOW:
+                if not tie:
+                    tie.append(instance("tie", "tie", {"HI": "tie_hi", "LO": "tie_lo"}))
+                source = f"tie_{tie_output(bit[1], target, pin in cell.passing).lower()}"
+                if pin in cell.passing:
+                    pins[pin] = f"{label}_{pin.lower()}_x4"
+                    body.append(instance("driver", f"drv_{label}_{pin.lower()}", {"A": source, "Y": pins[pin]}))
+                else:
+                    pins[pin] = source
+                continue
+
             source = net(bit, polarity[bit])
             if pin in cell.passing:
                 if polarity[bit] == target:
@@ -229,15 +316,30 @@ def build(module, roles, columns, height, command, order=("compressor",)):
                 if polarity[bit] != target:
                     body.append(instance("inverter", f"inv_{base(bit)}", {"A": source, "Y": net(bit, target)}))
                 pins[pin] = net(bit, target)
-        for output, pin in (("SUM", cell.sum), ("CARRY", cell.carry)):
-            polarity[(role, index, output)] = target
-            pins[pin] = net((role, index, output), target)
+        for output, pin in (("SUM", cell.sum), ("CARRY", cell.carry), ("COUT", cell.cout)):
+            if pin is not None:
+                polarity[(role, index, output)] = target
+                pins[pin] = net((role, index, output), target)
         body.append(instance(role, label, pins))
         body.append("")
+    if tie:
+        body = ["    // Tie for the unused carry inputs", *tie, ""] + body
 
     # Block outputs in true polarity
     restored = [bit for bits in left.values() for bit in bits if not polarity[bit]]
-    if restored:
+    if buffered:
+        # A bit from a pass-gate output leaves through the strong buffer, restored first or not, so that the
+        # output stage does not change with the polarity that the tracker chose
+        body.append("    // Outputs, each through a buffer")
+        for bit in (bit for bits in left.values() for bit in bits):
+            if bit in restored:
+                body.append(instance("inverter", f"inv_{base(bit)}", {"A": net(bit, False), "Y": net(bit, True)}))
+            cell = roles[bit[0]]
+            pin = {"SUM": cell.sum, "CARRY": cell.carry, "COUT": cell.cout}[bit[2]]
+            role = "strong_buffer" if pin in cell.weak else "buffer"
+            buffer = roles[role]
+            body.append(instance(role, f"buf_{names[bit]}", {buffer.inputs[0]: net(bit, True), buffer.sum: names[bit]}))
+    elif restored:
         body.append("    // Inverted outputs restored")
         for bit in restored:
             body.append(instance("inverter", f"inv_{base(bit)}", {"A": net(bit, False), "Y": net(bit, True)}))

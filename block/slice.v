@@ -2,7 +2,7 @@
 // Column compression slice ahv_slice_c2_c4: columns 4, 8, 16
 // Identity, sum over outputs of bit x weight = sum over inputs of bit x weight:
 //   4*w4_0 + 8*(w8_0 + w8_1) + 16*(w16_0 + w16_1) + 32*(w32_0 + w32_1) = 4*(pp0_2 + pp1_1 + pp2_0) + 8*(pp0_3 + pp1_2 + pp2_1 + pp3_0) + 16*(pp1_3 + pp2_2 + pp3_1)
-// Cells: 4 ahv_inv_1, 6 ahv_inv_4, 2 ahv_cmp32_1, 1 ahv_fa_1, 2 ahv_ha_1
+// Cells: 5 ahv_inv_1, 8 ahv_inv_4, 1 ahv_cmp32_1, 1 ahv_fa_1, 1 ahv_ha_1, 1 ahv_cmp42_1, 4 ahv_buf_1, 3 ahv_buf_4, 1 ahv_conb_1
 
 module ahv_slice_c2_c4 (pp0_2, pp1_1, pp2_0, pp0_3, pp1_2, pp2_1, pp3_0, pp1_3, pp2_2, pp3_1, w4_0, w8_0, w8_1, w16_0, w16_1, w32_0, w32_1, VPWR, VGND);
     input pp0_2;  // weight 4
@@ -28,41 +28,62 @@ module ahv_slice_c2_c4 (pp0_2, pp1_1, pp2_0, pp0_3, pp1_2, pp2_1, pp3_0, pp1_3, 
     wire pp0_2_n_x4;
     wire pp1_1_n_x4;
     wire pp2_0_n_x4;
-    wire w4_0_n;
+    wire cmp0_sum_n;
     wire cmp0_carry_n;
-    wire fa1_carry;
+    wire pp0_3_n_x4;
+    wire pp1_2_n_x4;
+    wire pp2_1_n_x4;
+    wire pp3_0_n_x4;
+    wire tie_hi;
+    wire tie_lo;
+    wire c42_1_cin_x4;
+    wire c42_1_sum_n;
+    wire c42_1_carry_n;
+    wire c42_1_cout_n;
+    wire fa2_sum;
+    wire fa2_carry;
+    wire c42_1_carry;
+    wire c42_1_cout;
+    wire ha3_sum;
+    wire ha3_carry;
+    wire cmp0_sum;
     wire cmp0_carry;
-    wire ha2_carry;
-    wire pp1_3_n_x4;
-    wire pp2_2_n_x4;
-    wire pp3_1_n_x4;
-    wire w16_0_n;
-    wire w32_0_n;
+    wire c42_1_sum;
+
+    // Tie for the unused carry inputs
+    ahv_conb_1 tie (.HI(tie_hi), .LO(tie_lo), .VPWR(VPWR), .VGND(VGND));
 
     // cmp0: column 4, bits pp0_2 pp1_1 pp2_0, taken inverted through 3 inverters
     ahv_inv_4 drv_pp0_2 (.A(pp0_2), .Y(pp0_2_n_x4), .VPWR(VPWR), .VGND(VGND));
     ahv_inv_4 drv_pp1_1 (.A(pp1_1), .Y(pp1_1_n_x4), .VPWR(VPWR), .VGND(VGND));
     ahv_inv_4 drv_pp2_0 (.A(pp2_0), .Y(pp2_0_n_x4), .VPWR(VPWR), .VGND(VGND));
-    ahv_cmp32_1 cmp0 (.X1(pp0_2_n_x4), .X2(pp1_1_n_x4), .X3(pp2_0_n_x4), .SUM(w4_0_n), .CARRY(cmp0_carry_n), .VPWR(VPWR), .VGND(VGND));
+    ahv_cmp32_1 cmp0 (.X1(pp0_2_n_x4), .X2(pp1_1_n_x4), .X3(pp2_0_n_x4), .SUM(cmp0_sum_n), .CARRY(cmp0_carry_n), .VPWR(VPWR), .VGND(VGND));
 
-    // fa1: column 8, bits pp0_3 pp1_2 pp2_1, taken true through 0 inverters
-    ahv_fa_1 fa1 (.A(pp0_3), .B(pp1_2), .CI(pp2_1), .SUM(w8_0), .COUT(fa1_carry), .VPWR(VPWR), .VGND(VGND));
+    // c42_1: column 8, bits pp0_3 pp1_2 pp2_1 pp3_0, CIN tied, taken inverted through 5 inverters
+    ahv_inv_4 drv_pp0_3 (.A(pp0_3), .Y(pp0_3_n_x4), .VPWR(VPWR), .VGND(VGND));
+    ahv_inv_4 drv_pp1_2 (.A(pp1_2), .Y(pp1_2_n_x4), .VPWR(VPWR), .VGND(VGND));
+    ahv_inv_4 drv_pp2_1 (.A(pp2_1), .Y(pp2_1_n_x4), .VPWR(VPWR), .VGND(VGND));
+    ahv_inv_4 drv_pp3_0 (.A(pp3_0), .Y(pp3_0_n_x4), .VPWR(VPWR), .VGND(VGND));
+    ahv_inv_4 drv_c42_1_cin (.A(tie_lo), .Y(c42_1_cin_x4), .VPWR(VPWR), .VGND(VGND));
+    ahv_cmp42_1 c42_1 (.X1(pp0_3_n_x4), .X2(pp1_2_n_x4), .X3(pp2_1_n_x4), .X4(pp3_0_n_x4), .CIN(c42_1_cin_x4), .SUM(c42_1_sum_n), .CARRY(c42_1_carry_n), .COUT(c42_1_cout_n), .VPWR(VPWR), .VGND(VGND));
 
-    // ha2: column 8, bits pp3_0 cmp0_carry, taken true through 1 inverters
+    // fa2: column 16, bits pp1_3 pp2_2 pp3_1, taken true through 0 inverters
+    ahv_fa_1 fa2 (.A(pp1_3), .B(pp2_2), .CI(pp3_1), .SUM(fa2_sum), .COUT(fa2_carry), .VPWR(VPWR), .VGND(VGND));
+
+    // ha3: column 16, bits c42_1_carry c42_1_cout, taken true through 2 inverters
+    ahv_inv_1 inv_c42_1_carry (.A(c42_1_carry_n), .Y(c42_1_carry), .VPWR(VPWR), .VGND(VGND));
+    ahv_inv_1 inv_c42_1_cout (.A(c42_1_cout_n), .Y(c42_1_cout), .VPWR(VPWR), .VGND(VGND));
+    ahv_ha_1 ha3 (.A(c42_1_carry), .B(c42_1_cout), .SUM(ha3_sum), .COUT(ha3_carry), .VPWR(VPWR), .VGND(VGND));
+
+    // Outputs, each through a buffer
+    ahv_inv_1 inv_cmp0_sum (.A(cmp0_sum_n), .Y(cmp0_sum), .VPWR(VPWR), .VGND(VGND));
+    ahv_buf_4 buf_w4_0 (.A(cmp0_sum), .X(w4_0), .VPWR(VPWR), .VGND(VGND));
     ahv_inv_1 inv_cmp0_carry (.A(cmp0_carry_n), .Y(cmp0_carry), .VPWR(VPWR), .VGND(VGND));
-    ahv_ha_1 ha2 (.A(pp3_0), .B(cmp0_carry), .SUM(w8_1), .COUT(ha2_carry), .VPWR(VPWR), .VGND(VGND));
-
-    // cmp3: column 16, bits pp1_3 pp2_2 pp3_1, taken inverted through 3 inverters
-    ahv_inv_4 drv_pp1_3 (.A(pp1_3), .Y(pp1_3_n_x4), .VPWR(VPWR), .VGND(VGND));
-    ahv_inv_4 drv_pp2_2 (.A(pp2_2), .Y(pp2_2_n_x4), .VPWR(VPWR), .VGND(VGND));
-    ahv_inv_4 drv_pp3_1 (.A(pp3_1), .Y(pp3_1_n_x4), .VPWR(VPWR), .VGND(VGND));
-    ahv_cmp32_1 cmp3 (.X1(pp1_3_n_x4), .X2(pp2_2_n_x4), .X3(pp3_1_n_x4), .SUM(w16_0_n), .CARRY(w32_0_n), .VPWR(VPWR), .VGND(VGND));
-
-    // ha4: column 16, bits fa1_carry ha2_carry, taken true through 0 inverters
-    ahv_ha_1 ha4 (.A(fa1_carry), .B(ha2_carry), .SUM(w16_1), .COUT(w32_1), .VPWR(VPWR), .VGND(VGND));
-
-    // Inverted outputs restored
-    ahv_inv_1 inv_w4_0 (.A(w4_0_n), .Y(w4_0), .VPWR(VPWR), .VGND(VGND));
-    ahv_inv_1 inv_w16_0 (.A(w16_0_n), .Y(w16_0), .VPWR(VPWR), .VGND(VGND));
-    ahv_inv_1 inv_w32_0 (.A(w32_0_n), .Y(w32_0), .VPWR(VPWR), .VGND(VGND));
+    ahv_buf_4 buf_w8_0 (.A(cmp0_carry), .X(w8_0), .VPWR(VPWR), .VGND(VGND));
+    ahv_inv_1 inv_c42_1_sum (.A(c42_1_sum_n), .Y(c42_1_sum), .VPWR(VPWR), .VGND(VGND));
+    ahv_buf_4 buf_w8_1 (.A(c42_1_sum), .X(w8_1), .VPWR(VPWR), .VGND(VGND));
+    ahv_buf_1 buf_w16_0 (.A(fa2_sum), .X(w16_0), .VPWR(VPWR), .VGND(VGND));
+    ahv_buf_1 buf_w16_1 (.A(ha3_sum), .X(w16_1), .VPWR(VPWR), .VGND(VGND));
+    ahv_buf_1 buf_w32_0 (.A(fa2_carry), .X(w32_0), .VPWR(VPWR), .VGND(VGND));
+    ahv_buf_1 buf_w32_1 (.A(ha3_carry), .X(w32_1), .VPWR(VPWR), .VGND(VGND));
 endmodule

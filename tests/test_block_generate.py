@@ -88,13 +88,15 @@ def test_committed_slice_matches_the_plan(tmp_path):
 def test_slice_contents():
     text = NETLIST.read_text()
     counts = {cell: len(re.findall(rf"^\s+{cell} ", text, re.M))
-              for cell in ("ahv_inv_1", "ahv_inv_4", "ahv_cmp32_1", "ahv_fa_1", "ahv_ha_1")}
+              for cell in ("ahv_inv_1", "ahv_inv_4", "ahv_cmp32_1", "ahv_cmp42_1", "ahv_fa_1", "ahv_ha_1", "ahv_buf_1",
+                           "ahv_buf_4", "ahv_conb_1")}
     print("cells:", counts)
-    assert counts == {"ahv_inv_1": 4, "ahv_inv_4": 6, "ahv_cmp32_1": 2, "ahv_fa_1": 1, "ahv_ha_1": 2}
+    assert counts == {"ahv_inv_1": 5, "ahv_inv_4": 8, "ahv_cmp32_1": 1, "ahv_cmp42_1": 1, "ahv_fa_1": 1, "ahv_ha_1": 1,
+                      "ahv_buf_1": 4, "ahv_buf_4": 3, "ahv_conb_1": 1}
     assert ("4*w4_0 + 8*(w8_0 + w8_1) + 16*(w16_0 + w16_1) + 32*(w32_0 + w32_1) = 4*(pp0_2 + pp1_1 + pp2_0) + "
             "8*(pp0_3 + pp1_2 + pp2_1 + pp3_0) + 16*(pp1_3 + pp2_2 + pp3_1)") in text
     instances = re.findall(r"^\s+ahv_\w+ \w+ \((.*)\);$", text, re.M)
-    assert len(instances) == 15
+    assert len(instances) == 25
     assert all(".VPWR(VPWR), .VGND(VGND)" in line for line in instances)
 
 
@@ -108,7 +110,7 @@ def test_slice_testbench_passes(tmp_path):
 
 def test_swapped_sum_and_carry_fails_the_testbench(tmp_path):
     text = NETLIST.read_text()
-    bugged = text.replace(".SUM(w4_0_n), .CARRY(cmp0_carry_n)", ".SUM(cmp0_carry_n), .CARRY(w4_0_n)")
+    bugged = text.replace(".SUM(cmp0_sum_n), .CARRY(cmp0_carry_n)", ".SUM(cmp0_carry_n), .CARRY(cmp0_sum_n)")
     assert bugged != text
     lines = bugged.splitlines()
     lines[0] = "// Deliberate test bug: SUM and CARRY of cmp0 swapped, so the testbench must fail"
@@ -127,8 +129,9 @@ def test_self_duality_comes_from_the_models(tmp_path):
     compressor = generate.read_role("compressor", "ahv_cmp32_1", cells, models)
     half_adder = generate.read_role("half_adder", "case_half_adder", cells, models)
     print(compressor, half_adder, sep="\n")
-    assert compressor == generate.Cell("ahv_cmp32_1", ["X1", "X2", "X3"], "SUM", "CARRY", ["X1", "X2", "X3"], True)
-    assert half_adder == generate.Cell("case_half_adder", ["A", "B"], "SUM", "CARRY", ["A"], False)
+    assert compressor == generate.Cell("ahv_cmp32_1", ["X1", "X2", "X3"], "SUM", "CARRY", ["X1", "X2", "X3"], True,
+                                       weak=["SUM", "CARRY"])
+    assert half_adder == generate.Cell("case_half_adder", ["A", "B"], "SUM", "CARRY", ["A"], False, weak=["SUM"])
 
 
 @pytest.mark.parametrize("sources, target, count", [
@@ -301,3 +304,246 @@ def test_half_adder_never_leaves_a_partial_product():
     assert roles[0] == ("compressor", 4)
     assert ("half_adder", 8) in roles
     assert all(bit[0] != "input" for bits in left.values() for bit in bits)
+
+
+# 4:2 compressors, buffers and the tie
+
+FULL_CELLS = ('{"inverter": "ahv_inv_1", "driver": "ahv_inv_4", "compressor": "ahv_cmp32_1", '
+              '"compressor42": "ahv_cmp42_1", "buffer": "ahv_buf_1", "strong_buffer": "ahv_buf_4", "tie": "ahv_conb_1"}')
+FOUR_TWO_COLUMNS = '{4: ["pp0_2", "pp1_1", "pp2_0"], 8: ["pp0_3", "pp1_2", "pp2_1", "pp3_0"]}'
+FOUR_TWO_MODEL = """module ahv_cmp42_1 (X1, X2, X3, X4, CIN, SUM, CARRY, COUT, VPWR, VGND);
+    input X1;
+    input X2;
+    input X3;
+    input X4;
+    input CIN;
+    output SUM;
+    output CARRY;
+    output COUT;
+    inout VPWR;
+    inout VGND;
+
+    assign SUM = {sum};
+    assign CARRY = {carry};
+    assign COUT = {cout};
+endmodule
+"""
+BUFFER_MODEL = """module {cell} (A, X, VPWR, VGND);
+    input A;
+    output X;
+    inout VPWR;
+    inout VGND;
+
+    assign X = {x};
+endmodule
+"""
+TIE_MODEL = """module ahv_conb_1 (HI, LO, VPWR, VGND);
+    output HI;
+    output LO;
+    inout VPWR;
+    inout VGND;
+
+    assign HI = {hi};
+    assign LO = {lo};
+endmodule
+"""
+
+
+def four_two_block(folder):
+    """Generate the block of columns 4 and 8 with a 4:2 compressor; return the netlist and testbench paths."""
+    plan = write_plan(folder, MODULE='"case_four_two"', CELLS=FULL_CELLS, COLUMNS=FOUR_TWO_COLUMNS,
+                      ORDER='["compressor"]')
+    netlist, testbench = folder / "case_four_two.v", folder / "case_four_two_tb.v"
+    code, _output = run_generator(plan, netlist, "--testbench", str(testbench))
+    assert code == 0
+    return netlist, testbench
+
+
+def test_new_roles_come_from_the_models(tmp_path):
+    cells, models = ROOT / "cells", ROOT / "verilog"
+    print("reading the 4:2 compressor, the two buffers and the tie against their roles")
+    four_two = generate.read_role("compressor42", "ahv_cmp42_1", cells, models)
+    buffer = generate.read_role("buffer", "ahv_buf_1", cells, models)
+    strong = generate.read_role("strong_buffer", "ahv_buf_4", cells, models)
+    tie = generate.read_role("tie", "ahv_conb_1", cells, models)
+    adder = generate.read_role("full_adder", "ahv_fa_1", cells, models)
+    print(four_two, buffer, strong, tie, adder, sep="\n")
+    inputs = ["X1", "X2", "X3", "X4", "CIN"]
+    assert four_two == generate.Cell("ahv_cmp42_1", inputs, "SUM", "CARRY", inputs, True, "COUT", ["SUM", "CARRY", "COUT"])
+    assert buffer == generate.Cell("ahv_buf_1", ["A"], "X", None, [], True, None, [])
+    assert strong == generate.Cell("ahv_buf_4", ["A"], "X", None, [], True, None, [])
+    assert tie == generate.Cell("ahv_conb_1", [], None, None, [], False, None, [])
+    assert adder.weak == []
+
+
+@pytest.mark.parametrize("cell, model, message", [
+    ("ahv_cmp42_1", FOUR_TWO_MODEL.format(sum="X1 ^ X2 ^ X3 ^ X4", carry="(X4 & CIN) | (X4 & (X1 ^ X2 ^ X3)) | "
+                                          "(CIN & (X1 ^ X2 ^ X3))", cout="(X1 & X2) | (X1 & X3) | (X2 & X3)"),
+     "ahv_cmp42_1 as compressor42: SUM + 2 (CARRY + COUT) is not the count of ones"),
+    ("ahv_cmp42_1", FOUR_TWO_MODEL.format(sum="X1 ^ X2 ^ X3 ^ X4 ^ CIN", carry="(X4 & X3) | (X4 & (X1 ^ X2 ^ CIN)) | "
+                                          "(X3 & (X1 ^ X2 ^ CIN))", cout="(X1 & X2) | (X1 & CIN) | (X2 & CIN)"),
+     "ahv_cmp42_1 as compressor42: both CARRY and COUT change with the fifth input CIN"),
+    ("ahv_buf_1", BUFFER_MODEL.format(cell="ahv_buf_1", x="!A"), "ahv_buf_1 as buffer is no buffer from A to X"),
+    ("ahv_buf_4", BUFFER_MODEL.format(cell="ahv_buf_4", x="!A"), "ahv_buf_4 as strong_buffer is no buffer from A to X"),
+    ("ahv_conb_1", TIE_MODEL.format(hi="1'b0", lo="1'b0"),
+     "ahv_conb_1 as tie gives HI = 0, LO = 0, where the role needs HI = 1 and LO = 0"),
+    ("ahv_conb_1", TIE_MODEL.format(hi="1'b1", lo="1'b1"),
+     "ahv_conb_1 as tie gives HI = 1, LO = 1, where the role needs HI = 1 and LO = 0"),
+])
+def test_new_role_with_the_wrong_function_fails(tmp_path, cell, model, message):
+    cells, models = case_library(tmp_path)
+    (models / f"{cell}.v").write_text(model)
+    print(f"checking that the slice plan refuses a wrong model of {cell}")
+    code, output = run_generator(PLAN, tmp_path / "out.v", "--cells", str(cells), "--models", str(models))
+    assert code == 1
+    assert message in output
+    assert not (tmp_path / "out.v").exists()
+
+
+def test_right_four_two_model_written_as_the_wrong_ones_passes(tmp_path):
+    cells, models = case_library(tmp_path)
+    (models / "ahv_cmp42_1.v").write_text(FOUR_TWO_MODEL.format(
+        sum="X1 ^ X2 ^ X3 ^ X4 ^ CIN", carry="(X4 & CIN) | (X4 & (X1 ^ X2 ^ X3)) | (CIN & (X1 ^ X2 ^ X3))",
+        cout="(X1 & X2) | (X1 & X3) | (X2 & X3)"))
+    print("checking that the model text of the refusal cases, with the right function, is accepted")
+    code, _output = run_generator(PLAN, tmp_path / "out.v", "--cells", str(cells), "--models", str(models))
+    assert code == 0
+
+
+@pytest.mark.parametrize("cells, message", [
+    (FULL_CELLS.replace(', "strong_buffer": "ahv_buf_4"', ""), "names one of buffer and strong_buffer without the other"),
+    (FULL_CELLS.replace('"buffer": "ahv_buf_1", ', ""), "names one of buffer and strong_buffer without the other"),
+    (FULL_CELLS.replace(', "tie": "ahv_conb_1"', ""), "names a compressor42 but no tie"),
+])
+def test_plan_without_a_partner_role_fails(tmp_path, cells, message):
+    plan = write_plan(tmp_path, CELLS=cells, ORDER='["compressor"]')
+    print("checking a plan that leaves out a role that another needs")
+    code, output = run_generator(plan, tmp_path / "out.v")
+    assert code == 1 and message in output
+
+
+@pytest.mark.parametrize("target, passing, output", [
+    (True, True, "HI"),
+    (False, True, "LO"),
+    (True, False, "LO"),
+    (False, False, "HI"),
+])
+def test_tie_takes_the_polarity_of_its_cell(target, passing, output):
+    print(f"tie of a 0 on a {'pass-through' if passing else 'gate'} input of a cell worked "
+          f"{'true' if target else 'inverted'}")
+    assert generate.tie_output(0, target, passing) == output
+
+
+def test_tie_needs_only_the_driver_of_a_pass_through_input():
+    four_two = generate.Cell("ahv_cmp42_1", ["X1", "X2", "X3", "X4", "CIN"], "SUM", "CARRY",
+                             ["X1", "X2", "X3", "X4", "CIN"], True, "COUT")
+    assert generate.choose_polarity(four_two, four_two.inputs, (True, True, True, True, None)) == (False, 5)
+    assert generate.choose_polarity(four_two, four_two.inputs, (False, False, False, True, None)) == (True, 6)
+    gates = four_two._replace(passing=[])
+    assert generate.choose_polarity(gates, gates.inputs, (True, True, True, True, None)) == (True, 0)
+
+
+def test_four_two_compressor_where_it_fits():
+    print("checking that the 4:2 compressor takes four partial products only where the column keeps its height")
+    four = ["pp0_3", "pp1_2", "pp2_1", "pp3_0"]
+    adders, _left = generate.reduce_columns({8: four}, 2, compressor42=True)
+    assert [role for role, _weight, _taken in adders] == ["compressor"]
+    adders, _left = generate.reduce_columns({4: ["pp0_2", "pp1_1", "pp2_0"], 8: four}, 2, compressor42=True)
+    assert [(role, weight) for role, weight, _taken in adders] == [("compressor", 4), ("compressor42", 8)]
+    assert adders[1][2] == [("input", bit) for bit in four] + [("constant", 0)]
+    five = ["pp0_4", "pp1_3", "pp2_2", "pp3_1", "pp4_0"]
+    adders, left = generate.reduce_columns({16: five}, 2, compressor42=True)
+    assert [(role, weight) for role, weight, _taken in adders] == [("compressor42", 16)]
+    assert left[16] == [("input", "pp4_0"), ("compressor42", 0, "SUM")]
+    assert left[32] == [("compressor42", 0, "CARRY"), ("compressor42", 0, "COUT")]
+
+    # Three partial products and two carries make five bits, but too few partial products
+    adders, _left = generate.reduce_columns({8: four, 16: ["pp1_3", "pp2_2", "pp3_1"]}, 2, compressor42=True)
+    assert [(role, weight) for role, weight, _taken in adders] == [("compressor", 8), ("compressor", 16)]
+    adders, _left = generate.reduce_columns({16: five}, 2, compressor42=False)
+    assert [role for role, _weight, _taken in adders] == ["compressor", "compressor"]
+
+
+def test_slice_reduction_keeps_the_identity():
+    columns = {4: ["pp0_2", "pp1_1", "pp2_0"], 8: ["pp0_3", "pp1_2", "pp2_1", "pp3_0"],
+               16: ["pp1_3", "pp2_2", "pp3_1"]}
+    adders, left = generate.reduce_columns(columns, 2, half_adder=True, order=["compressor", "full_adder"],
+                                           compressor42=True)
+    roles = [(role, weight) for role, weight, _taken in adders]
+    print("adders:", roles)
+    assert roles == [("compressor", 4), ("compressor42", 8), ("full_adder", 16), ("half_adder", 16)]
+
+    # Weighted sums over every input vector, COUT the majority of the first three inputs
+    names = [bit for bits in columns.values() for bit in bits]
+    weights = {bit: weight for weight, bits in columns.items() for bit in bits}
+    for vector in range(2 ** len(names)):
+        values = {("input", bit): (vector >> position) & 1 for position, bit in enumerate(names)}
+        values[("constant", 0)] = 0
+        for index, (role, _weight, taken) in enumerate(adders):
+            ones = [values[bit] for bit in taken]
+            carry_out = 1 if role == "compressor42" and sum(ones[:3]) >= 2 else 0
+            values[(role, index, "SUM")] = sum(ones) & 1
+            values[(role, index, "CARRY")] = (sum(ones) >> 1) - carry_out
+            values[(role, index, "COUT")] = carry_out
+        inputs = sum(weights[bit] * values[("input", bit)] for bit in names)
+        outputs = sum(weight * values[bit] for weight, bits in left.items() for bit in bits)
+        assert outputs == inputs, f"vector {vector:b}"
+    print(f"{2 ** len(names)} vectors keep the identity")
+
+
+def test_four_two_block_passes_every_vector(tmp_path):
+    netlist, testbench = four_two_block(tmp_path)
+    text = netlist.read_text()
+    print("checking that each input of the 4:2 compressor has its own x4 driver")
+    four_two = re.search(r"^\s+ahv_cmp42_1 (\w+) \((.*)\);$", text, re.M)
+    assert four_two is not None
+    pins = dict(re.findall(r"\.(\w+)\((\w+)\)", four_two.group(2)))
+    for pin in ("X1", "X2", "X3", "X4", "CIN"):
+        assert len(re.findall(rf"^\s+ahv_inv_4 \w+ \(\.A\(\w+\), \.Y\({pins[pin]}\),", text, re.M)) == 1, pin
+    assert drive_rule.check(netlist, ROOT / "cells", ROOT / "verilog") == []
+    code, output = simulate(tmp_path, netlist, testbench)
+    assert code == 0 and "128 passed, 0 failed" in output
+
+
+def test_tie_in_an_inverted_cell_keeps_the_product(tmp_path):
+    netlist, testbench = four_two_block(tmp_path)
+    text = netlist.read_text()
+    print("checking that the 4:2 compressor of column 8 is worked inverted and reads a 0 from LO")
+    assert re.search(r"// c42_\d+: column 8, .*CIN tied, taken inverted", text)
+    assert "ahv_conb_1 tie (.HI(tie_hi), .LO(tie_lo)," in text
+    driver = re.search(r"^\s+ahv_inv_4 drv_(c42_\d+)_cin \(\.A\((\w+)\), \.Y\((\w+)\),", text, re.M)
+    assert driver is not None and driver.group(2) == "tie_lo"
+    assert f".CIN({driver.group(3)})" in text
+    code, output = simulate(tmp_path, netlist, testbench)
+    assert code == 0 and "128 passed, 0 failed" in output
+
+    # A tie that ignores the working polarity carries 1 into column 8, so every product comes out 8 too high
+    lines = text.replace(f"drv_{driver.group(1)}_cin (.A(tie_lo)", f"drv_{driver.group(1)}_cin (.A(tie_hi)").splitlines()
+    lines[0] = "// Deliberate test bug: the carry in of the inverted 4:2 compressor reads HI, so the testbench must fail"
+    bugged = tmp_path / "case_four_two_bug.v"
+    bugged.write_text("\n".join(lines) + "\n")
+    code, output = simulate(tmp_path, bugged, testbench)
+    failures = [(int(expected), int(got)) for expected, got in
+                re.findall(r"FAIL vector \w+: inputs weigh (\d+), outputs weigh (\d+)", output)]
+    assert code != 0 and "0 passed, 128 failed" in output
+    assert len(failures) == 128 and all(got - expected == 8 for expected, got in failures)
+
+
+def test_slice_outputs_leave_through_buffers(tmp_path):
+    code, _output = run_generator(PLAN, tmp_path / "slice.v")
+    assert code == 0
+    text = (tmp_path / "slice.v").read_text()
+    buffers = dict((port, (cell, source)) for cell, port, source in
+                   re.findall(r"^\s+(ahv_buf_\d) buf_(\w+) \(\.A\((\w+)\), \.X\(\2\),", text, re.M))
+    print("output buffers:", buffers)
+    assert buffers == {
+        "w4_0": ("ahv_buf_4", "cmp0_sum"),
+        "w8_0": ("ahv_buf_4", "cmp0_carry"),
+        "w8_1": ("ahv_buf_4", "c42_1_sum"),
+        "w16_0": ("ahv_buf_1", "fa2_sum"),
+        "w16_1": ("ahv_buf_1", "ha3_sum"),
+        "w32_0": ("ahv_buf_1", "fa2_carry"),
+        "w32_1": ("ahv_buf_1", "ha3_carry"),
+    }
+    for restored in ("cmp0_sum", "cmp0_carry", "c42_1_sum"):
+        assert f"ahv_inv_1 inv_{restored} (.A({restored}_n), .Y({restored})," in text

@@ -61,7 +61,7 @@ def test_compliant_netlist_passes():
 def test_generated_slice_passes():
     code, output = run(ROOT / "block" / "slice.v")
     assert code == 0
-    assert "6 pass-through inputs" in output
+    assert "8 pass-through inputs" in output
 
 
 def test_x1_driver_fails_naming_the_net():
@@ -86,6 +86,38 @@ def test_x4_driver_on_pass_through_and_gate_fails():
     code, output = run(CASES / "extra_load.v")
     assert code == 1
     assert "net an" in output and "tap_a.A" in output
+
+
+def test_x4_buffer_drives_a_pass_through_input():
+    code, output = run(CASES / "strong_buffer.v")
+    assert code == 0
+    assert "3 pass-through inputs" in output and "drive_rule: PASS" in output
+
+
+def test_x1_buffer_on_a_pass_through_input_fails(tmp_path):
+    netlist = tmp_path / "weak_buffer.v"
+    netlist.write_text((CASES / "strong_buffer.v").read_text().replace("ahv_buf_4 drv_a", "ahv_buf_1 drv_a"))
+    code, output = run(netlist)
+    assert code == 1
+    assert "net ax: pass-through input cmp.X1 is driven by drv_a.X" in output
+
+
+def test_tie_straight_on_a_pass_through_input_fails():
+    code, output = run(CASES / "tie_on_carry_input.v")
+    assert code == 1
+    assert "net hi: pass-through input c42.CIN is driven by tie.HI" in output
+    assert "drive_rule: FAIL, 1 breaches" in output
+
+
+def test_tie_through_an_x4_inverter_passes(tmp_path):
+    netlist = tmp_path / "tie_driven.v"
+    text = (CASES / "tie_on_carry_input.v").read_text()
+    text = text.replace("wire an,", "wire cin, an,").replace(".CIN(hi)", ".CIN(cin)")
+    netlist.write_text(text.replace("    ahv_cmp42_1", "    ahv_inv_4 drv_cin (.A(lo), .Y(cin), .VPWR(VPWR), .VGND(VGND));\n"
+                                    "    ahv_cmp42_1"))
+    code, output = run(netlist)
+    assert code == 0
+    assert "5 pass-through inputs" in output
 
 
 def test_block_input_fails_until_declared_x4():

@@ -9,7 +9,7 @@ from ahv.schematic import SchematicError, read_subckt
 from ahv.views.lef import LefError, read_directions
 
 # Restoring outputs of x4 strength
-X4_OUTPUTS = {("ahv_inv_4", "Y")}
+X4_OUTPUTS = {("ahv_inv_4", "Y"), ("ahv_buf_4", "X")}
 SUPPLIES = ("VPWR", "VGND")
 NAME = r"[A-Za-z_]\w*"
 
@@ -28,6 +28,20 @@ def read_schematic(path, cell):
         raise DriveError(f"cell {error}") from error
     terminals = {node for device in devices for node in (device.drain, device.source)}
     return ports, [port for port in ports if port in terminals]
+
+
+def pass_gate_ports(path, cell):
+    """Return the ports of a cell that a transistor channel joins to a net other than a rail."""
+    try:
+        ports, devices = read_subckt(path, cell)[1:]
+    except SchematicError as error:
+        raise DriveError(f"cell {error}") from error
+    joined = set()
+    for device in devices:
+        for node, other in ((device.drain, device.source), (device.source, device.drain)):
+            if other not in SUPPLIES:
+                joined.add(node)
+    return [port for port in ports if port in joined and port not in SUPPLIES]
 
 
 def read_cell(cells_dir, models_dir, cell):

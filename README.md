@@ -68,9 +68,64 @@ The cells are listed once, as `CELLS` in the Makefile. `make block` passes that 
 
 ## The routed slice
 
-`block/generate.py` writes the slice's structural Verilog from a plan (`block/plans/slice.py`), which names the cell of each role, the columns of partial products and the height to reduce them to. Each 3-2 compression takes the roles of the plan's `ORDER` in turn (`ahv_cmp32_1`, then `ahv_fa_1`), and a half adder, where the plan names one, takes a column that is exactly one bit over the height. The generator tracks the polarity of every net: a self-dual cell, such as a 3-2 compressor or a full adder, may take all its inputs inverted and then gives inverted outputs, so one `ahv_inv_4` both drives a pass-through input and flips it, while a cell that is not self-dual always takes true inputs. Every input that reaches a source or drain in a cell's schematic gets its own `ahv_inv_4`, and the block's outputs come out true.
+`block/generate.py` writes the slice's structural Verilog and its exhaustive testbench from a plan (`block/plans/slice.py`), which names the cell of each role, the columns of partial products and the height to reduce them to. The committed `block/slice.v` and `block/slice_tb.v` are its output, and `make test` fails when they are older than the plan. You write them again with `.venv/bin/python block/generate.py block/plans/slice.py block/slice.v --testbench block/slice_tb.v`.
 
-`make block-check` holds the routed netlist to the drive rule (`python -m ahv.block.drive_rule`) and runs the exhaustive gate-level testbench that the generator writes beside the netlist.
+The generator checks each cell against its role from the cell's Verilog model and schematic, and refuses a plan whose cell does not fit with a message that names the cell and the role.
+
+| role | cell in the slice | function required |
+|---|---|---|
+| `inverter` | `ahv_inv_1` | Y = !A |
+| `driver` | `ahv_inv_4` | Y = !A |
+| `compressor` | `ahv_cmp32_1` | SUM + 2 CARRY is the count of ones of its three inputs |
+| `full_adder` | `ahv_fa_1` | as `compressor` |
+| `half_adder` | `ahv_ha_1` | SUM + 2 CARRY is the count of ones of its two inputs |
+| `compressor42` | `ahv_cmp42_1` | SUM + 2 (CARRY + COUT) is the count of ones of its five inputs, and COUT does not change with the fifth input (CIN) |
+| `buffer` | `ahv_buf_1` | X = A |
+| `strong_buffer` | `ahv_buf_4` | X = A |
+| `tie` | `ahv_conb_1` | HI = 1 and LO = 0 |
+
+A plan must name the inverter, the driver and the compressor, and may leave out the rest. It names both buffers or neither, and a plan with a 4:2 compressor must name a tie.
+
+### Reduction
+
+The columns are reduced from the lowest weight up. In each column that holds more bits than the height, the cells are taken in this order:
+
+1. A 4:2 compressor takes four partial products where the column holds at least four of them and at least three bits over the height, so that the column does not fall below the height. Its CIN is tied to 0.
+2. A half adder takes a column that is exactly one bit over the height, where the bits that it leaves beside its sum are adder outputs, so that no partial product reaches an output uncompressed.
+3. Otherwise a 3-2 compression takes the next role of the plan's `ORDER` (`ahv_cmp32_1`, then `ahv_fa_1`).
+
+The generator tracks the polarity of every net. A self-dual cell, such as a 3-2 or 4:2 compressor or a full adder, may take all its inputs inverted and then gives inverted outputs, so one `ahv_inv_4` both drives a pass-through input and flips it. A cell that is not self-dual always takes true inputs. Every input that reaches a source or drain in a cell's schematic gets its own `ahv_inv_4`.
+
+### Ties
+
+One `ahv_conb_1` serves the block. A tied input is held at a logical 0 in the polarity that its cell is worked in, because a first-level cell that is fed inverted would read a tie low as a 1 (design review case R4-4). A tie output is no restoring driver, so a pass-through input, such as the CIN of `ahv_cmp42_1`, takes the tie through its own `ahv_inv_4`.
+
+| input | cell worked true | cell worked inverted |
+|---|---|---|
+| pass-through | HI through `ahv_inv_4` | LO through `ahv_inv_4` |
+| gate only | LO | HI |
+
+### Outputs
+
+Where the plan names the buffers, every block output leaves through one. A bit that comes from a pass-gate output leaves through `ahv_buf_4`, and any other bit through `ahv_buf_1`. An output counts as a pass-gate output when a transistor in its cell's schematic joins it to a net other than VPWR and VGND, which holds for every output of `ahv_cmp32_1` and `ahv_cmp42_1`. Such an output has no drive of its own. An inverted bit is first restored by `ahv_inv_1` and still leaves through the buffer of the output that it came from, so the output stage does not change with the polarity that the generator picks. Without buffers in the plan, an inverted bit is restored by `ahv_inv_1` and a true bit is the output itself.
+
+### The slice
+
+The slice takes the columns of weight 4, 8 and 16 of the 4 x 4 multiplier, 10 partial products, and reduces them to two rows of weights 4 to 32. Column 4 goes to `ahv_cmp32_1`, the four partial products of column 8 to `ahv_cmp42_1`, and column 16 to `ahv_fa_1` and then `ahv_ha_1`, which takes the two carries of the 4:2 compressor. The slice holds every row cell of the library:
+
+| cell | count |
+|---|---|
+| `ahv_inv_1` | 5 |
+| `ahv_inv_4` | 8 |
+| `ahv_cmp32_1` | 1 |
+| `ahv_cmp42_1` | 1 |
+| `ahv_fa_1` | 1 |
+| `ahv_ha_1` | 1 |
+| `ahv_buf_1` | 4 |
+| `ahv_buf_4` | 3 |
+| `ahv_conb_1` | 1 |
+
+The flow adds `ahv_tap_1` and `ahv_fill_1`. `make block-check` holds the routed netlist to the drive rule (`python -m ahv.block.drive_rule`), in which `ahv_inv_4` and `ahv_buf_4` are the restoring x4 outputs, and runs the exhaustive gate-level testbench on it.
 
 ## Timing views
 
