@@ -435,6 +435,7 @@ def test_tie_takes_the_polarity_of_its_cell(target, passing, output):
 
 
 def test_tie_needs_only_the_driver_of_a_pass_through_input():
+    print("counting the inverters of a 4:2 compressor whose carry in is tied")
     four_two = generate.Cell("ahv_cmp42_1", ["X1", "X2", "X3", "X4", "CIN"], "SUM", "CARRY",
                              ["X1", "X2", "X3", "X4", "CIN"], True, "COUT")
     assert generate.choose_polarity(four_two, four_two.inputs, (True, True, True, True, None)) == (False, 5)
