@@ -245,17 +245,32 @@ def build(module, roles, columns, height, command, order=("compressor",)):
     adders, left = reduce_columns(columns, height, "half_adder" in roles, order, "compressor42" in roles)
     buffered = "buffer" in roles
 
-    # Output names
+    # Output names, and with a tie in the plan the empty positions of the columns that end short
     names = {}
     outputs = []
-    for weight, bits in left.items():
+    filled = []
+    weight = min(left)
+    while weight <= max(left):
+        bits = left.get(weight, [])
         for position, bit in enumerate(bits):
             if bit[0] == "input":
                 raise PlanError(f"partial product {bit[1]} reaches an output uncompressed; "
                                 f"column {weight} needs more than {height} bits to start")
             names[bit] = f"w{weight}_{position}"
             outputs.append((names[bit], weight))
+        if "tie" in roles:
+            for position in range(len(bits), height):
+                filled.append(f"w{weight}_{position}")
+                outputs.append((filled[-1], weight))
+        weight *= 2
     inputs = [(bit, weight) for weight, bits in sorted(columns.items()) for bit in bits]
+
+    # A tie output is no driver, so a tied position leaves through the buffer, whose input must be a gate
+    if filled and not buffered:
+        raise PlanError(f"output {filled[0]} is tied to 0, and the plan names no buffer to carry the tie to it")
+    if filled and roles["buffer"].passing:
+        raise PlanError(f"output {filled[0]} is tied to 0, but input {roles['buffer'].passing[0]} of buffer "
+                        f"{roles['buffer'].name} is pass-through, and a tie output drives only gates")
 
     def base(bit):
         if bit[0] == "input":
@@ -269,11 +284,17 @@ def build(module, roles, columns, height, command, order=("compressor",)):
 
     ports = {name for name, _weight in inputs + outputs}
     wires = []
+    tie = []
 
     def instance(role, label, pins):
         wires.extend(value for value in pins.values() if value not in ports and value not in wires)
         connections = ", ".join(f".{pin}({value})" for pin, value in list(pins.items()) + [(s, s) for s in SUPPLIES])
         return f"    {roles[role].name} {label} ({connections});"
+
+    def tie_net(output):
+        if not tie:
+            tie.append(instance("tie", "tie", {"HI": "tie_hi", "LO": "tie_lo"}))
+        return f"tie_{output.lower()}"
 
     # Adders, each fed at the polarity that needs the fewest inverters
     # A self-dual cell fed inverted inputs gives inverted outputs, so one x4 inverter both drives a pass-through
@@ -281,7 +302,6 @@ def build(module, roles, columns, height, command, order=("compressor",)):
     polarity = {("input", bit): True for bit, _weight in inputs}
     polarity[TIED_LOW] = None
     body = []
-    tie = []
     for index, (role, weight, taken) in enumerate(adders):
         cell = roles[role]
         label = f"{LABELS[role]}{index}"
@@ -295,9 +315,7 @@ def build(module, roles, columns, height, command, order=("compressor",)):
         for pin, bit in zip(pins_in, taken):
             # Unused carry input, held at 0 in the polarity that the cell is worked in
             if bit == TIED_LOW:
-                if not tie:
-                    tie.append(instance("tie", "tie", {"HI": "tie_hi", "LO": "tie_lo"}))
-                source = f"tie_{tie_output(bit[1], target, pin in cell.passing).lower()}"
+                source = tie_net(tie_output(bit[1], target, pin in cell.passing))
                 if pin in cell.passing:
                     pins[pin] = f"{label}_{pin.lower()}_x4"
                     body.append(instance("driver", f"drv_{label}_{pin.lower()}", {"A": source, "Y": pins[pin]}))
@@ -322,8 +340,6 @@ def build(module, roles, columns, height, command, order=("compressor",)):
                 pins[pin] = net((role, index, output), target)
         body.append(instance(role, label, pins))
         body.append("")
-    if tie:
-        body = ["    // Tie for the unused carry inputs", *tie, ""] + body
 
     # Block outputs in true polarity
     restored = [bit for bits in left.values() for bit in bits if not polarity[bit]]
@@ -331,7 +347,14 @@ def build(module, roles, columns, height, command, order=("compressor",)):
         # A bit from a pass-gate output leaves through the strong buffer, restored first or not, so that the
         # output stage does not change with the polarity that the tracker chose
         body.append("    // Outputs, each through a buffer")
-        for bit in (bit for bits in left.values() for bit in bits):
+        named = {name: bit for bit, name in names.items()}
+        for name, _weight in outputs:
+            if name in filled:
+                buffer = roles["buffer"]
+                source = tie_net(tie_output(0, True, False))
+                body.append(instance("buffer", f"buf_{name}", {buffer.inputs[0]: source, buffer.sum: name}))
+                continue
+            bit = named[name]
             if bit in restored:
                 body.append(instance("inverter", f"inv_{base(bit)}", {"A": net(bit, False), "Y": net(bit, True)}))
             cell = roles[bit[0]]
@@ -345,6 +368,8 @@ def build(module, roles, columns, height, command, order=("compressor",)):
             body.append(instance("inverter", f"inv_{base(bit)}", {"A": net(bit, False), "Y": net(bit, True)}))
     else:
         body = body[:-1]
+    if tie:
+        body = ["    // Tie", *tie, ""] + body
 
     # Identity of the weighted sums
     def weighted(ports):
@@ -363,6 +388,7 @@ def build(module, roles, columns, height, command, order=("compressor",)):
         "// Identity, sum over outputs of bit x weight = sum over inputs of bit x weight:",
         f"//   {identity}",
         f"// Cells: {', '.join(f'{count} {cell}' for cell, count in counts.items())}",
+        *([f"// Tied to 0: {', '.join(filled)}"] if filled else []),
         "",
         f"module {module} ({', '.join(port_names)});",
         *[f"    input {name};  // weight {weight}" for name, weight in inputs],
@@ -454,6 +480,9 @@ def main(arguments=None):
     Path(options.out).write_text(text)
     print(f"generate: wrote {options.out}: {', '.join(f'{count} {cell}' for cell, count in counts.items())}", flush=True)
     print(f"generate: {len(inputs)} inputs, {len(outputs)} outputs; {identity}", flush=True)
+    tied = [line for line in text.splitlines() if line.startswith("// Tied to 0: ")]
+    if tied:
+        print(f"generate: tied to 0: {tied[0].split(': ', 1)[1]}", flush=True)
     if options.testbench:
         Path(options.testbench).write_text(testbench(module, inputs, outputs, command))
         print(f"generate: wrote {options.testbench}", flush=True)

@@ -7,6 +7,7 @@ module ahv_slice_c2_c4_tb;
     supply0 VGND;
     reg [9:0] vector;
     wire w4_0;
+    wire w4_1;
     wire w8_0;
     wire w8_1;
     wire w16_0;
@@ -15,7 +16,7 @@ module ahv_slice_c2_c4_tb;
     wire w32_1;
     integer index, expected, got, passed, failed;
 
-    ahv_slice_c2_c4 block (.pp0_2(vector[0]), .pp1_1(vector[1]), .pp2_0(vector[2]), .pp0_3(vector[3]), .pp1_2(vector[4]), .pp2_1(vector[5]), .pp3_0(vector[6]), .pp1_3(vector[7]), .pp2_2(vector[8]), .pp3_1(vector[9]), .w4_0(w4_0), .w8_0(w8_0), .w8_1(w8_1), .w16_0(w16_0), .w16_1(w16_1), .w32_0(w32_0), .w32_1(w32_1), .VPWR(VPWR), .VGND(VGND));
+    ahv_slice_c2_c4 block (.pp0_2(vector[0]), .pp1_1(vector[1]), .pp2_0(vector[2]), .pp0_3(vector[3]), .pp1_2(vector[4]), .pp2_1(vector[5]), .pp3_0(vector[6]), .pp1_3(vector[7]), .pp2_2(vector[8]), .pp3_1(vector[9]), .w4_0(w4_0), .w4_1(w4_1), .w8_0(w8_0), .w8_1(w8_1), .w16_0(w16_0), .w16_1(w16_1), .w32_0(w32_0), .w32_1(w32_1), .VPWR(VPWR), .VGND(VGND));
 
     initial begin
         passed = 0;
@@ -25,9 +26,9 @@ module ahv_slice_c2_c4_tb;
             vector = index;
             #10;
             expected = 4 * vector[0] + 4 * vector[1] + 4 * vector[2] + 8 * vector[3] + 8 * vector[4] + 8 * vector[5] + 8 * vector[6] + 16 * vector[7] + 16 * vector[8] + 16 * vector[9];
-            got = 4 * w4_0 + 8 * w8_0 + 8 * w8_1 + 16 * w16_0 + 16 * w16_1 + 32 * w32_0 + 32 * w32_1;
+            got = 4 * w4_0 + 4 * w4_1 + 8 * w8_0 + 8 * w8_1 + 16 * w16_0 + 16 * w16_1 + 32 * w32_0 + 32 * w32_1;
             // An unknown or floating output counts as a mismatch
-            if (^{w4_0, w8_0, w8_1, w16_0, w16_1, w32_0, w32_1} === 1'bx || got !== expected) begin
+            if (^{w4_0, w4_1, w8_0, w8_1, w16_0, w16_1, w32_0, w32_1} === 1'bx || got !== expected) begin
                 failed = failed + 1;
                 $display("FAIL vector %b: inputs weigh %0d, outputs weigh %0d", vector, expected, got);
             end else begin

@@ -65,7 +65,7 @@ def write_plan(folder, **changes):
 
 
 def case_library(folder):
-    """Copy the library's views and the half adder case into a folder of schematics and one of models."""
+    """Copy the library's views and the block cases into a folder of schematics and one of models."""
     for kind, source, pattern in (("cells", ROOT / "cells", "*.spice"), ("models", ROOT / "verilog", "*.v")):
         (folder / kind).mkdir()
         for path in [*source.glob(pattern), *CASES.glob(pattern)]:
@@ -91,12 +91,13 @@ def test_slice_contents():
               for cell in ("ahv_inv_1", "ahv_inv_4", "ahv_cmp32_1", "ahv_cmp42_1", "ahv_fa_1", "ahv_ha_1", "ahv_buf_1",
                            "ahv_buf_4", "ahv_conb_1")}
     print("cells:", counts)
-    assert counts == {"ahv_inv_1": 5, "ahv_inv_4": 8, "ahv_cmp32_1": 1, "ahv_cmp42_1": 1, "ahv_fa_1": 1, "ahv_ha_1": 1,
-                      "ahv_buf_1": 4, "ahv_buf_4": 3, "ahv_conb_1": 1}
-    assert ("4*w4_0 + 8*(w8_0 + w8_1) + 16*(w16_0 + w16_1) + 32*(w32_0 + w32_1) = 4*(pp0_2 + pp1_1 + pp2_0) + "
+    assert counts == {"ahv_inv_1": 4, "ahv_inv_4": 6, "ahv_cmp32_1": 2, "ahv_cmp42_1": 0, "ahv_fa_1": 1, "ahv_ha_1": 2,
+                      "ahv_buf_1": 5, "ahv_buf_4": 3, "ahv_conb_1": 1}
+    assert ("4*(w4_0 + w4_1) + 8*(w8_0 + w8_1) + 16*(w16_0 + w16_1) + 32*(w32_0 + w32_1) = 4*(pp0_2 + pp1_1 + pp2_0) + "
             "8*(pp0_3 + pp1_2 + pp2_1 + pp3_0) + 16*(pp1_3 + pp2_2 + pp3_1)") in text
     instances = re.findall(r"^\s+ahv_\w+ \w+ \((.*)\);$", text, re.M)
-    assert len(instances) == 25
+    assert len(instances) == 24
+    assert "// Tied to 0: w4_1\n" in text
     assert all(".VPWR(VPWR), .VGND(VGND)" in line for line in instances)
 
 
@@ -310,6 +311,9 @@ def test_half_adder_never_leaves_a_partial_product():
 
 FULL_CELLS = ('{"inverter": "ahv_inv_1", "driver": "ahv_inv_4", "compressor": "ahv_cmp32_1", '
               '"compressor42": "ahv_cmp42_1", "buffer": "ahv_buf_1", "strong_buffer": "ahv_buf_4", "tie": "ahv_conb_1"}')
+EVERY_ROLE_CELLS = ('{"inverter": "ahv_inv_1", "driver": "ahv_inv_4", "compressor": "ahv_cmp32_1", "full_adder": "ahv_fa_1", '
+                    '"half_adder": "ahv_ha_1", "compressor42": "ahv_cmp42_1", "buffer": "ahv_buf_1", '
+                    '"strong_buffer": "ahv_buf_4", "tie": "ahv_conb_1"}')
 FOUR_TWO_COLUMNS = '{4: ["pp0_2", "pp1_1", "pp2_0"], 8: ["pp0_3", "pp1_2", "pp2_1", "pp3_0"]}'
 FOUR_TWO_MODEL = """module ahv_cmp42_1 (X1, X2, X3, X4, CIN, SUM, CARRY, COUT, VPWR, VGND);
     input X1;
@@ -350,17 +354,20 @@ endmodule
 
 
 def four_two_block(folder):
-    """Generate the block of columns 4 and 8 with a 4:2 compressor; return the netlist and testbench paths."""
+    """Generate the block of columns 4 and 8 with the 4:2 compressor of the case folder; return the netlist,
+    testbench, schematics and models paths."""
+    cells, models = case_library(folder)
     plan = write_plan(folder, MODULE='"case_four_two"', CELLS=FULL_CELLS, COLUMNS=FOUR_TWO_COLUMNS,
                       ORDER='["compressor"]')
     netlist, testbench = folder / "case_four_two.v", folder / "case_four_two_tb.v"
-    code, _output = run_generator(plan, netlist, "--testbench", str(testbench))
+    code, _output = run_generator(plan, netlist, "--testbench", str(testbench), "--cells", str(cells),
+                                  "--models", str(models))
     assert code == 0
-    return netlist, testbench
+    return netlist, testbench, cells, models
 
 
 def test_new_roles_come_from_the_models(tmp_path):
-    cells, models = ROOT / "cells", ROOT / "verilog"
+    cells, models = case_library(tmp_path)
     print("reading the 4:2 compressor, the two buffers and the tie against their roles")
     four_two = generate.read_role("compressor42", "ahv_cmp42_1", cells, models)
     buffer = generate.read_role("buffer", "ahv_buf_1", cells, models)
@@ -393,8 +400,11 @@ def test_new_roles_come_from_the_models(tmp_path):
 def test_new_role_with_the_wrong_function_fails(tmp_path, cell, model, message):
     cells, models = case_library(tmp_path)
     (models / f"{cell}.v").write_text(model)
-    print(f"checking that the slice plan refuses a wrong model of {cell}")
-    code, output = run_generator(PLAN, tmp_path / "out.v", "--cells", str(cells), "--models", str(models))
+
+    # The slice plan names no 4:2 compressor, so the 4:2 model is read by a plan that names every role
+    plan = write_plan(tmp_path, CELLS=EVERY_ROLE_CELLS) if cell == "ahv_cmp42_1" else PLAN
+    print(f"checking that {'a plan of every role' if plan != PLAN else 'the slice plan'} refuses a wrong model of {cell}")
+    code, output = run_generator(plan, tmp_path / "out.v", "--cells", str(cells), "--models", str(models))
     assert code == 1
     assert message in output
     assert not (tmp_path / "out.v").exists()
@@ -406,7 +416,8 @@ def test_right_four_two_model_written_as_the_wrong_ones_passes(tmp_path):
         sum="X1 ^ X2 ^ X3 ^ X4 ^ CIN", carry="(X4 & CIN) | (X4 & (X1 ^ X2 ^ X3)) | (CIN & (X1 ^ X2 ^ X3))",
         cout="(X1 & X2) | (X1 & X3) | (X2 & X3)"))
     print("checking that the model text of the refusal cases, with the right function, is accepted")
-    code, _output = run_generator(PLAN, tmp_path / "out.v", "--cells", str(cells), "--models", str(models))
+    plan = write_plan(tmp_path, CELLS=EVERY_ROLE_CELLS)
+    code, _output = run_generator(plan, tmp_path / "out.v", "--cells", str(cells), "--models", str(models))
     assert code == 0
 
 
@@ -465,7 +476,31 @@ def test_four_two_compressor_where_it_fits():
     assert [role for role, _weight, _taken in adders] == ["compressor", "compressor"]
 
 
-def test_slice_reduction_keeps_the_identity():
+def test_slice_reduction_without_the_four_two():
+    columns = {4: ["pp0_2", "pp1_1", "pp2_0"], 8: ["pp0_3", "pp1_2", "pp2_1", "pp3_0"],
+               16: ["pp1_3", "pp2_2", "pp3_1"]}
+    adders, left = generate.reduce_columns(columns, 2, half_adder=True, order=["compressor", "full_adder"])
+    roles = [(role, weight) for role, weight, _taken in adders]
+    print("adders:", roles, "bits left by weight:", {weight: len(bits) for weight, bits in left.items()})
+    assert roles == [("compressor", 4), ("full_adder", 8), ("half_adder", 8), ("compressor", 16), ("half_adder", 16)]
+    assert {weight: len(bits) for weight, bits in left.items()} == {4: 1, 8: 2, 16: 2, 32: 2}
+
+    # Weighted sums over every input vector
+    names = [bit for bits in columns.values() for bit in bits]
+    weights = {bit: weight for weight, bits in columns.items() for bit in bits}
+    for vector in range(2 ** len(names)):
+        values = {("input", bit): (vector >> position) & 1 for position, bit in enumerate(names)}
+        for index, (role, _weight, taken) in enumerate(adders):
+            count = sum(values[bit] for bit in taken)
+            values[(role, index, "SUM")] = count & 1
+            values[(role, index, "CARRY")] = count >> 1
+        inputs = sum(weights[bit] * values[("input", bit)] for bit in names)
+        outputs = sum(weight * values[bit] for weight, bits in left.items() for bit in bits)
+        assert outputs == inputs, f"vector {vector:b}"
+    print(f"{2 ** len(names)} vectors keep the identity")
+
+
+def test_slice_columns_with_a_four_two_keep_the_identity():
     columns = {4: ["pp0_2", "pp1_1", "pp2_0"], 8: ["pp0_3", "pp1_2", "pp2_1", "pp3_0"],
                16: ["pp1_3", "pp2_2", "pp3_1"]}
     adders, left = generate.reduce_columns(columns, 2, half_adder=True, order=["compressor", "full_adder"],
@@ -493,7 +528,7 @@ def test_slice_reduction_keeps_the_identity():
 
 
 def test_four_two_block_passes_every_vector(tmp_path):
-    netlist, testbench = four_two_block(tmp_path)
+    netlist, testbench, cells, models = four_two_block(tmp_path)
     text = netlist.read_text()
     print("checking that each input of the 4:2 compressor has its own x4 driver")
     four_two = re.search(r"^\s+ahv_cmp42_1 (\w+) \((.*)\);$", text, re.M)
@@ -501,13 +536,13 @@ def test_four_two_block_passes_every_vector(tmp_path):
     pins = dict(re.findall(r"\.(\w+)\((\w+)\)", four_two.group(2)))
     for pin in ("X1", "X2", "X3", "X4", "CIN"):
         assert len(re.findall(rf"^\s+ahv_inv_4 \w+ \(\.A\(\w+\), \.Y\({pins[pin]}\),", text, re.M)) == 1, pin
-    assert drive_rule.check(netlist, ROOT / "cells", ROOT / "verilog") == []
-    code, output = simulate(tmp_path, netlist, testbench)
+    assert drive_rule.check(netlist, cells, models) == []
+    code, output = simulate(tmp_path, netlist, testbench, sorted(models.glob("*.v")))
     assert code == 0 and "128 passed, 0 failed" in output
 
 
 def test_tie_in_an_inverted_cell_keeps_the_product(tmp_path):
-    netlist, testbench = four_two_block(tmp_path)
+    netlist, testbench, _cells, models = four_two_block(tmp_path)
     text = netlist.read_text()
     print("checking that the 4:2 compressor of column 8 is worked inverted and reads a 0 from LO")
     assert re.search(r"// c42_\d+: column 8, .*CIN tied, taken inverted", text)
@@ -515,7 +550,7 @@ def test_tie_in_an_inverted_cell_keeps_the_product(tmp_path):
     driver = re.search(r"^\s+ahv_inv_4 drv_(c42_\d+)_cin \(\.A\((\w+)\), \.Y\((\w+)\),", text, re.M)
     assert driver is not None and driver.group(2) == "tie_lo"
     assert f".CIN({driver.group(3)})" in text
-    code, output = simulate(tmp_path, netlist, testbench)
+    code, output = simulate(tmp_path, netlist, testbench, sorted(models.glob("*.v")))
     assert code == 0 and "128 passed, 0 failed" in output
 
     # A tie that ignores the working polarity carries 1 into column 8, so every product comes out 8 too high
@@ -523,7 +558,7 @@ def test_tie_in_an_inverted_cell_keeps_the_product(tmp_path):
     lines[0] = "// Deliberate test bug: the carry in of the inverted 4:2 compressor reads HI, so the testbench must fail"
     bugged = tmp_path / "case_four_two_bug.v"
     bugged.write_text("\n".join(lines) + "\n")
-    code, output = simulate(tmp_path, bugged, testbench)
+    code, output = simulate(tmp_path, bugged, testbench, sorted(models.glob("*.v")))
     failures = [(int(expected), int(got)) for expected, got in
                 re.findall(r"FAIL vector \w+: inputs weigh (\d+), outputs weigh (\d+)", output)]
     assert code != 0 and "0 passed, 128 failed" in output
@@ -539,12 +574,121 @@ def test_slice_outputs_leave_through_buffers(tmp_path):
     print("output buffers:", buffers)
     assert buffers == {
         "w4_0": ("ahv_buf_4", "cmp0_sum"),
-        "w8_0": ("ahv_buf_4", "cmp0_carry"),
-        "w8_1": ("ahv_buf_4", "c42_1_sum"),
-        "w16_0": ("ahv_buf_1", "fa2_sum"),
-        "w16_1": ("ahv_buf_1", "ha3_sum"),
-        "w32_0": ("ahv_buf_1", "fa2_carry"),
-        "w32_1": ("ahv_buf_1", "ha3_carry"),
+        "w4_1": ("ahv_buf_1", "tie_lo"),
+        "w8_0": ("ahv_buf_1", "fa1_sum"),
+        "w8_1": ("ahv_buf_1", "ha2_sum"),
+        "w16_0": ("ahv_buf_4", "cmp3_sum"),
+        "w16_1": ("ahv_buf_1", "ha4_sum"),
+        "w32_0": ("ahv_buf_4", "cmp3_carry"),
+        "w32_1": ("ahv_buf_1", "ha4_carry"),
     }
-    for restored in ("cmp0_sum", "cmp0_carry", "c42_1_sum"):
+    for restored in ("cmp0_sum", "cmp3_sum", "cmp3_carry"):
         assert f"ahv_inv_1 inv_{restored} (.A({restored}_n), .Y({restored})," in text
+
+
+# Tied output positions
+
+TIE_CELLS = ('{"inverter": "ahv_inv_1", "driver": "ahv_inv_4", "compressor": "ahv_cmp32_1", "half_adder": "ahv_ha_1", '
+             '"buffer": "ahv_buf_1", "strong_buffer": "ahv_buf_4", "tie": "ahv_conb_1"}')
+FIVE_COLUMN = '{16: ["pp0_4", "pp1_3", "pp2_2", "pp3_1", "pp4_0"]}'
+
+
+def tie_block(folder, columns, cells=TIE_CELLS, *extra):
+    """Generate a block of the tie cases; return the exit code, output, netlist and testbench paths."""
+    plan = write_plan(folder, MODULE='"case_tie"', CELLS=cells, COLUMNS=columns, ORDER='["compressor"]')
+    netlist, testbench = folder / "case_tie.v", folder / "case_tie_tb.v"
+    code, output = run_generator(plan, netlist, "--testbench", str(testbench), *extra)
+    return code, output, netlist, testbench
+
+
+def output_buffers(text):
+    return {port: (cell, source) for cell, port, source in
+            re.findall(r"^\s+(ahv_buf_\d) buf_(\w+) \(\.A\((\w+)\), \.X\(\2\),", text, re.M)}
+
+
+def test_short_column_gets_a_tied_buffered_zero(tmp_path):
+    # Column 4 holds three partial products and keeps only the sum of its compressor. Column 8 holds four and
+    # a carry, which a compressor and a half adder take to two bits, and column 16 holds their two carries.
+    code, _output, netlist, testbench = tie_block(tmp_path, FOUR_TWO_COLUMNS)
+    assert code == 0
+    text = netlist.read_text()
+    buffers = output_buffers(text)
+    print("output buffers:", buffers)
+    assert "// Tied to 0: w4_1\n" in text
+    assert "    output w4_1;  // weight 4" in text
+    assert buffers["w4_1"] == ("ahv_buf_1", "tie_lo")
+    assert [port for port, (_cell, source) in buffers.items() if source.startswith("tie_")] == ["w4_1"]
+    assert sorted(buffers) == ["w16_0", "w16_1", "w4_0", "w4_1", "w8_0", "w8_1"]
+    assert len(re.findall(r"^\s+ahv_conb_1 tie \(\.HI\(tie_hi\), \.LO\(tie_lo\),", text, re.M)) == 1
+    print("checking that the tie reaches no input but the buffer's")
+    assert re.findall(r"\((tie_\w+)\)", text) == ["tie_hi", "tie_lo", "tie_lo"]
+    assert drive_rule.check(netlist, ROOT / "cells", ROOT / "verilog") == []
+    code, output = simulate(tmp_path, netlist, testbench)
+    assert code == 0 and "128 passed, 0 failed" in output
+
+    # A tied position that reads HI weighs 4 in every vector
+    lines = text.replace("buf_w4_1 (.A(tie_lo)", "buf_w4_1 (.A(tie_hi)").splitlines()
+    lines[0] = "// Deliberate test bug: the tied position of column 4 reads HI, so the testbench must fail"
+    bugged = tmp_path / "case_tie_bug.v"
+    bugged.write_text("\n".join(lines) + "\n")
+    code, output = simulate(tmp_path, bugged, testbench)
+    failures = [(int(expected), int(got)) for expected, got in
+                re.findall(r"FAIL vector \w+: inputs weigh (\d+), outputs weigh (\d+)", output)]
+    assert code != 0 and "0 passed, 128 failed" in output
+    assert len(failures) == 128 and all(got - expected == 4 for expected, got in failures)
+
+
+def test_column_at_the_height_gets_no_tie(tmp_path):
+    # Five partial products of column 16 go to a compressor and a half adder, two sums and two carries
+    code, _output, netlist, testbench = tie_block(tmp_path, FIVE_COLUMN)
+    assert code == 0
+    text = netlist.read_text()
+    buffers = output_buffers(text)
+    print("output buffers:", buffers)
+    assert sorted(buffers) == ["w16_0", "w16_1", "w32_0", "w32_1"]
+    assert not any(source.startswith("tie_") for _cell, source in buffers.values())
+    assert "Tied to 0" not in text and ", 0 ahv_conb_1\n" in text
+    assert not re.search(r"^\s+ahv_conb_1 ", text, re.M)
+    code, output = simulate(tmp_path, netlist, testbench)
+    assert code == 0 and "32 passed, 0 failed" in output
+
+
+def test_empty_column_between_two_gets_both_positions_tied(tmp_path):
+    # Column 4 leaves its sum and a carry into column 8, column 16 is empty, and six partial products of
+    # column 32 go to two compressors
+    columns = '{4: ["pp0_2", "pp1_1", "pp2_0"], 32: ["pp0_5", "pp1_4", "pp2_3", "pp3_2", "pp4_1", "pp5_0"]}'
+    code, _output, netlist, testbench = tie_block(tmp_path, columns)
+    assert code == 0
+    text = netlist.read_text()
+    buffers = output_buffers(text)
+    print("output buffers:", buffers)
+    assert "// Tied to 0: w4_1, w8_1, w16_0, w16_1\n" in text
+    assert sorted(port for port, (_cell, source) in buffers.items() if source == "tie_lo") == [
+        "w16_0", "w16_1", "w4_1", "w8_1"]
+    assert sorted(buffers) == ["w16_0", "w16_1", "w32_0", "w32_1", "w4_0", "w4_1", "w64_0", "w64_1", "w8_0", "w8_1"]
+    code, output = simulate(tmp_path, netlist, testbench)
+    assert code == 0 and "512 passed, 0 failed" in output
+
+
+def test_tied_position_without_a_buffer_fails(tmp_path):
+    cells = '{"inverter": "ahv_inv_1", "driver": "ahv_inv_4", "compressor": "ahv_cmp32_1", "half_adder": "ahv_ha_1", "tie": "ahv_conb_1"}'
+    print("checking a plan with a tie and no buffers, first with every column at the height")
+    code, _output, _netlist, _testbench = tie_block(tmp_path, FIVE_COLUMN, cells)
+    assert code == 0
+    code, output, netlist, _testbench = tie_block(tmp_path, FOUR_TWO_COLUMNS, cells)
+    assert code == 1
+    assert "output w4_1 is tied to 0, and the plan names no buffer to carry the tie to it" in output
+
+
+def test_tie_on_a_pass_through_buffer_input_fails(tmp_path):
+    cells, models = case_library(tmp_path)
+    buffer = cells / "ahv_buf_1.spice"
+    assert "XMN1 ab A VGND VGND" in buffer.read_text()
+    buffer.write_text(buffer.read_text().replace("XMN1 ab A VGND VGND", "XMN1 ab VGND A VGND"))
+    print("checking a short column whose tie would reach a source of the buffer")
+    folders = ("--cells", str(cells), "--models", str(models))
+    code, _output, _netlist, _testbench = tie_block(tmp_path, FIVE_COLUMN, TIE_CELLS, *folders)
+    assert code == 0
+    code, output, _netlist, _testbench = tie_block(tmp_path, FOUR_TWO_COLUMNS, TIE_CELLS, *folders)
+    assert code == 1
+    assert "output w4_1 is tied to 0, but input A of buffer ahv_buf_1 is pass-through" in output

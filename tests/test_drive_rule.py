@@ -13,16 +13,26 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "drive_rule"
 CELLS = ROOT / "cells"
 MODELS = ROOT / "verilog"
+BLOCK_CASES = ROOT / "tests" / "cases" / "block"
 
 
-def run(netlist, cells=CELLS, *extra):
+def run(netlist, cells=CELLS, *extra, models=MODELS):
     """Run the check as a command; return the exit code and the whole output."""
     command = [sys.executable, "-m", "ahv.block.drive_rule", str(netlist), "--cells", str(cells),
-               "--models", str(MODELS), *extra]
+               "--models", str(models), *extra]
     print("running", " ".join(command[1:]))
     result = subprocess.run(command, capture_output=True, text=True, timeout=60)
     print(result.stdout + result.stderr)
     return result.returncode, result.stdout + result.stderr
+
+
+def four_two_library(folder):
+    """Copy the library's views and the 4:2 compressor of the block cases into folders of schematics and models."""
+    for kind, source, suffix in (("cells", CELLS, ".spice"), ("models", MODELS, ".v")):
+        (folder / kind).mkdir()
+        for path in [*source.glob(f"*{suffix}"), BLOCK_CASES / f"ahv_cmp42_1{suffix}"]:
+            shutil.copy(path, folder / kind)
+    return folder / "cells", folder / "models"
 
 
 # Pass-through inputs from the schematics
@@ -61,7 +71,7 @@ def test_compliant_netlist_passes():
 def test_generated_slice_passes():
     code, output = run(ROOT / "block" / "slice.v")
     assert code == 0
-    assert "8 pass-through inputs" in output
+    assert "6 pass-through inputs" in output
 
 
 def test_x1_driver_fails_naming_the_net():
@@ -102,20 +112,22 @@ def test_x1_buffer_on_a_pass_through_input_fails(tmp_path):
     assert "net ax: pass-through input cmp.X1 is driven by drv_a.X" in output
 
 
-def test_tie_straight_on_a_pass_through_input_fails():
-    code, output = run(CASES / "tie_on_carry_input.v")
+def test_tie_straight_on_a_pass_through_input_fails(tmp_path):
+    cells, models = four_two_library(tmp_path)
+    code, output = run(CASES / "tie_on_carry_input.v", cells, models=models)
     assert code == 1
     assert "net hi: pass-through input c42.CIN is driven by tie.HI" in output
     assert "drive_rule: FAIL, 1 breaches" in output
 
 
 def test_tie_through_an_x4_inverter_passes(tmp_path):
+    cells, models = four_two_library(tmp_path)
     netlist = tmp_path / "tie_driven.v"
     text = (CASES / "tie_on_carry_input.v").read_text()
     text = text.replace("wire an,", "wire cin, an,").replace(".CIN(hi)", ".CIN(cin)")
     netlist.write_text(text.replace("    ahv_cmp42_1", "    ahv_inv_4 drv_cin (.A(lo), .Y(cin), .VPWR(VPWR), .VGND(VGND));\n"
                                     "    ahv_cmp42_1"))
-    code, output = run(netlist)
+    code, output = run(netlist, cells, models=models)
     assert code == 0
     assert "5 pass-through inputs" in output
 

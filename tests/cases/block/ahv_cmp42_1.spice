@@ -1,4 +1,5 @@
 * ahv_cmp42_1 4:2 compressor of two 3-2 stages
+* Copy of cells/ahv_cmp42_1.spice on branch i16-cmp42, held out of this release, for the block generator tests
 
 * Nets of the first stage end in _a and of the second in _b. sum1b is the first
 * stage's sum inverted (its SUM multiplexer takes X3 and x3b_a swapped), sum1 is

@@ -1,4 +1,5 @@
 // 4:2 compressor model
+// Copy of verilog/ahv_cmp42_1.v on branch i16-cmp42, held out of this release, for the block generator tests
 `timescale 1ns/1ps
 module ahv_cmp42_1 (X1, X2, X3, X4, CIN, SUM, CARRY, COUT, VPWR, VGND);
     input X1;

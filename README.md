@@ -79,12 +79,14 @@ The generator checks each cell against its role from the cell's Verilog model an
 | `compressor` | `ahv_cmp32_1` | SUM + 2 CARRY is the count of ones of its three inputs |
 | `full_adder` | `ahv_fa_1` | as `compressor` |
 | `half_adder` | `ahv_ha_1` | SUM + 2 CARRY is the count of ones of its two inputs |
-| `compressor42` | `ahv_cmp42_1` | SUM + 2 (CARRY + COUT) is the count of ones of its five inputs, and COUT does not change with the fifth input (CIN) |
+| `compressor42` | none | SUM + 2 (CARRY + COUT) is the count of ones of its five inputs, and COUT does not change with the fifth input (CIN) |
 | `buffer` | `ahv_buf_1` | X = A |
 | `strong_buffer` | `ahv_buf_4` | X = A |
 | `tie` | `ahv_conb_1` | HI = 1 and LO = 0 |
 
 A plan must name the inverter, the driver and the compressor, and may leave out the rest. It names both buffers or neither, and a plan with a 4:2 compressor must name a tie.
+
+`ahv_cmp42_1` is held out of this release, so the slice has no 4:2 compressor. The generator's tests take its schematic and model from `tests/cases/block`.
 
 ### Reduction
 
@@ -98,7 +100,11 @@ The generator tracks the polarity of every net. A self-dual cell, such as a 3-2 
 
 ### Ties
 
-One `ahv_conb_1` serves the block. A tied input is held at a logical 0 in the polarity that its cell is worked in, because a first-level cell that is fed inverted would read a tie low as a 1 (design review case R4-4). A tie output is no restoring driver, so a pass-through input, such as the CIN of `ahv_cmp42_1`, takes the tie through its own `ahv_inv_4`.
+One `ahv_conb_1` serves the block, and it is placed only where a position or an input is tied. A tie output is no restoring driver, so it drives gates only and never a pass-through input directly.
+
+The block hands `HEIGHT` rows to the final adder. A column that ends with fewer bits than `HEIGHT`, or a column between the lowest and the highest that ends with none, leaves positions of the upper rows empty. Each such position is still an output port, driven by LO of the tie through its own `ahv_buf_1`, so every row holds a bit in every column and the final adder reads a defined 0 at the tied positions. The generator lists them in the netlist's header (`Tied to 0`). It refuses a plan whose tied position has no buffer to leave through, or whose buffer takes its input on a source or drain. Without a tie in the plan, a short column stays short.
+
+A carry input that a 4:2 compressor leaves unused is held at a logical 0 in the polarity that its cell is worked in, because a first-level cell that is fed inverted would read a tie low as a 1 (design review case R4-4). A pass-through input, such as the CIN of `ahv_cmp42_1`, takes the tie through its own `ahv_inv_4`.
 
 | input | cell worked true | cell worked inverted |
 |---|---|---|
@@ -111,19 +117,29 @@ Where the plan names the buffers, every block output leaves through one. A bit t
 
 ### The slice
 
-The slice takes the columns of weight 4, 8 and 16 of the 4 x 4 multiplier, 10 partial products, and reduces them to two rows of weights 4 to 32. Column 4 goes to `ahv_cmp32_1`, the four partial products of column 8 to `ahv_cmp42_1`, and column 16 to `ahv_fa_1` and then `ahv_ha_1`, which takes the two carries of the 4:2 compressor. The slice holds every row cell of the library:
+The slice takes the columns of weight 4, 8 and 16 of the 4 x 4 multiplier, 10 partial products, and reduces them to two rows of weights 4 to 32. Its 3-2 compressions take `ahv_cmp32_1` and `ahv_fa_1` in turn.
+
+| column | cells | bits left |
+|---|---|---|
+| 4 | `ahv_cmp32_1` on the three partial products | its SUM (`w4_0`), and `w4_1` tied to 0 |
+| 8 | `ahv_fa_1` on three partial products, then `ahv_ha_1` on the fourth and the carry of column 4 | both SUMs (`w8_0`, `w8_1`) |
+| 16 | `ahv_cmp32_1` on the three partial products, then `ahv_ha_1` on the two carries of column 8 | both SUMs (`w16_0`, `w16_1`) |
+| 32 | none | the two carries of column 16 (`w32_0`, `w32_1`) |
+
+The slice holds every row cell of the library:
 
 | cell | count |
 |---|---|
-| `ahv_inv_1` | 5 |
-| `ahv_inv_4` | 8 |
-| `ahv_cmp32_1` | 1 |
-| `ahv_cmp42_1` | 1 |
+| `ahv_inv_1` | 4 |
+| `ahv_inv_4` | 6 |
+| `ahv_cmp32_1` | 2 |
 | `ahv_fa_1` | 1 |
-| `ahv_ha_1` | 1 |
-| `ahv_buf_1` | 4 |
+| `ahv_ha_1` | 2 |
+| `ahv_buf_1` | 5 |
 | `ahv_buf_4` | 3 |
 | `ahv_conb_1` | 1 |
+
+The testbench applies all 1024 input vectors and adds the two rows with their weights, `w4_1` included, against the weighted sum of the partial products. An unknown output counts as a mismatch.
 
 The flow adds `ahv_tap_1` and `ahv_fill_1`. `make block-check` holds the routed netlist to the drive rule (`python -m ahv.block.drive_rule`), in which `ahv_inv_4` and `ahv_buf_4` are the restoring x4 outputs, and runs the exhaustive gate-level testbench on it.
 
