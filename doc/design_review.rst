@@ -50,9 +50,13 @@ compressor, added cases R3-1 to R3-4, and a review of the changed plan added cas
        gets the full table, because a single pick missed the slowest state by up to 20% at some
        points. The largest step is a quarter of the input ramp.
      - the characteriser's job count and core-seconds, printed by ``make lib`` in every CI log
-       (60 jobs for five cells at four corners and 1,372 core-seconds in the pin jobs, 226 s
-       wall on 8 cores shared with another run, in ``make lib`` on commit ea16f85), and the core-seconds of the whole
-       CI run printed at its end
+       (80 jobs for seven cells at four corners and 1,548 core-seconds in the pin jobs, 440 s
+       wall on 8 cores shared with other runs, in ``make`` on the branch that adds the buffers
+       and the tie cell), and the core-seconds of the whole CI run printed at its end. The fix is
+       not enough for ``ahv_cmp42_1`` itself: nearly every side state came within 25% of the
+       slowest, so each pin ran 1,572 transients and a corner about 1,900 core-seconds on a
+       separate run of the drawn cell. The cell is held out of the release and stands in
+       ``signoff/pending`` until the characteriser is cheaper
    * - DR4
      - A cut XOR node floats near mid-rail, where a 50% threshold reports no mismatch, so the
        planted fault is missed.
