@@ -13,16 +13,26 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "drive_rule"
 CELLS = ROOT / "cells"
 MODELS = ROOT / "verilog"
+BLOCK_CASES = ROOT / "tests" / "cases" / "block"
 
 
-def run(netlist, cells=CELLS, *extra):
+def run(netlist, cells=CELLS, *extra, models=MODELS):
     """Run the check as a command; return the exit code and the whole output."""
     command = [sys.executable, "-m", "ahv.block.drive_rule", str(netlist), "--cells", str(cells),
-               "--models", str(MODELS), *extra]
+               "--models", str(models), *extra]
     print("running", " ".join(command[1:]))
     result = subprocess.run(command, capture_output=True, text=True, timeout=60)
     print(result.stdout + result.stderr)
     return result.returncode, result.stdout + result.stderr
+
+
+def four_two_library(folder):
+    """Copy the library's views and the 4:2 compressor of the block cases into folders of schematics and models."""
+    for kind, source, suffix in (("cells", CELLS, ".spice"), ("models", MODELS, ".v")):
+        (folder / kind).mkdir()
+        for path in [*source.glob(f"*{suffix}"), BLOCK_CASES / f"ahv_cmp42_1{suffix}"]:
+            shutil.copy(path, folder / kind)
+    return folder / "cells", folder / "models"
 
 
 # Pass-through inputs from the schematics
@@ -86,6 +96,40 @@ def test_x4_driver_on_pass_through_and_gate_fails():
     code, output = run(CASES / "extra_load.v")
     assert code == 1
     assert "net an" in output and "tap_a.A" in output
+
+
+def test_x4_buffer_drives_a_pass_through_input():
+    code, output = run(CASES / "strong_buffer.v")
+    assert code == 0
+    assert "3 pass-through inputs" in output and "drive_rule: PASS" in output
+
+
+def test_x1_buffer_on_a_pass_through_input_fails(tmp_path):
+    netlist = tmp_path / "weak_buffer.v"
+    netlist.write_text((CASES / "strong_buffer.v").read_text().replace("ahv_buf_4 drv_a", "ahv_buf_1 drv_a"))
+    code, output = run(netlist)
+    assert code == 1
+    assert "net ax: pass-through input cmp.X1 is driven by drv_a.X" in output
+
+
+def test_tie_straight_on_a_pass_through_input_fails(tmp_path):
+    cells, models = four_two_library(tmp_path)
+    code, output = run(CASES / "tie_on_carry_input.v", cells, models=models)
+    assert code == 1
+    assert "net hi: pass-through input c42.CIN is driven by tie.HI" in output
+    assert "drive_rule: FAIL, 1 breaches" in output
+
+
+def test_tie_through_an_x4_inverter_passes(tmp_path):
+    cells, models = four_two_library(tmp_path)
+    netlist = tmp_path / "tie_driven.v"
+    text = (CASES / "tie_on_carry_input.v").read_text()
+    text = text.replace("wire an,", "wire cin, an,").replace(".CIN(hi)", ".CIN(cin)")
+    netlist.write_text(text.replace("    ahv_cmp42_1", "    ahv_inv_4 drv_cin (.A(lo), .Y(cin), .VPWR(VPWR), .VGND(VGND));\n"
+                                    "    ahv_cmp42_1"))
+    code, output = run(netlist, cells, models=models)
+    assert code == 0
+    assert "5 pass-through inputs" in output
 
 
 def test_block_input_fails_until_declared_x4():
