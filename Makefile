@@ -37,8 +37,8 @@ $(GDS_DONE): $(SOURCES) | $(VENV)
 build/lef/$(SITE).lef: src/ahv/views/site.py src/ahv/views/lef.py src/ahv/tech.py | $(VENV)
 	$(PYTHON) -m ahv.views.site $@
 
-build/lef/%.lef: $(GDS_DONE) verilog/%.v src/ahv/views/lef.py | $(VENV)
-	$(PYTHON) -m ahv.views.lef build/gds build/lef $*
+build/lef/%.lef: $(GDS_DONE) verilog/%.v cells/%.spice src/ahv/views/lef.py | $(VENV)
+	$(PYTHON) -m ahv.views.lef build/gds build/lef $* --cells cells
 
 # Extracted netlists, the ones that the sign-off simulates
 build/extracted/.built: $(GDS_DONE) $(CELLS:%=cells/%.spice) signoff/ahv.toml
@@ -104,27 +104,43 @@ check:
 	fi; \
 	exit $$status
 
-# Routed slice
+# Routed block of a plan
+# The plan's file name names its committed netlist and testbench in block/, and its MODULE the files in build/block.
+PLAN ?= block/plans/multiplier4.py
+PLAN_NAME = $(basename $(notdir $(PLAN)))
+MODULE = $(shell sed -n 's/^MODULE = "\([A-Za-z_][A-Za-z0-9_]*\)"$$/\1/p' $(PLAN))
+BLOCK = build/block/$(MODULE)
 BLOCK_LEF = $(CELLS:%=lef/%.lef) lef/$(SITE).lef
 
-block: build/block/slice.gds
+block: $(BLOCK).gds
+
+# Netlist and testbench, written as the README gives the command
+block/%.v block/%_tb.v: block/plans/%.py block/generate.py $(CELLS:%=verilog/%.v) | $(VENV)
+	$(PYTHON) block/generate.py $< block/$*.v --testbench block/$*_tb.v
 
 build/block/tech.tcl: block/tech_tcl.py src/ahv/tech.py | $(VENV)
-	mkdir -p build/block
 	$(PYTHON) block/tech_tcl.py $@
 
+$(BLOCK).tcl: $(PLAN) block/$(PLAN_NAME).v $(BLOCK_LEF) src/ahv/block/floorplan.py src/ahv/tech.py | $(VENV)
+	@test -n "$(MODULE)" || { echo "error: $(PLAN) gives no MODULE = \"name\" line"; exit 1; }
+	$(PYTHON) -m ahv.block.floorplan block/$(PLAN_NAME).v $@ --plan $(PLAN)
+
 # The flow and the stream script take CELLS, so the Makefile holds the one list of cells
-build/block/slice.odb: Makefile block/flow.tcl block/slice.v build/block/tech.tcl $(BLOCK_LEF)
-	AHV_CELLS="$(CELLS)" openroad -exit -no_init -log build/block/flow.log block/flow.tcl
+$(BLOCK).odb: Makefile block/flow.tcl $(BLOCK).tcl build/block/tech.tcl $(BLOCK_LEF)
+	AHV_CELLS="$(CELLS)" AHV_TECH=build/block/tech.tcl AHV_BLOCK=$(BLOCK).tcl \
+	    openroad -exit -no_init -log $(BLOCK).log block/flow.tcl
+	test -f $(BLOCK).report || { echo "error: the flow wrote no $(BLOCK).report"; exit 1; }
 
-build/block/slice.gds: Makefile block/stream.py build/block/slice.odb $(GDS_DONE)
-	klayout -b -r block/stream.py -rd cells="$(CELLS)" -rd def=build/block/slice.def -rd out=$@
+$(BLOCK).gds: Makefile block/stream.py $(BLOCK).odb $(GDS_DONE)
+	klayout -b -r block/stream.py -rd cells="$(CELLS)" -rd def=$(BLOCK).def -rd out=$@
 
-# Routed netlist against the drive rule and, gate by gate, against the arithmetic
+# Routed netlist against the drive rule, its wires against the antenna rules, and gate by gate against the arithmetic
 block-check: block
-	$(PYTHON) -m ahv.block.drive_rule build/block/slice.v --cells cells
-	iverilog -g2012 -o build/block/slice_tb.vvp block/slice_tb.v build/block/slice.v $(CELLS:%=verilog/%.v)
-	vvp -n build/block/slice_tb.vvp
+	$(PYTHON) -m ahv.block.drive_rule $(BLOCK).v --cells cells
+	AHV_ODB=$(BLOCK).odb openroad -exit -no_init -log $(BLOCK)_antenna.log block/antenna.tcl \
+	    || { echo "error: the antenna check of $(BLOCK).odb failed or could not run"; exit 1; }
+	iverilog -g2012 -o $(BLOCK)_tb.vvp block/$(PLAN_NAME)_tb.v $(BLOCK).v $(CELLS:%=verilog/%.v)
+	vvp -n $(BLOCK)_tb.vvp
 
 clean:
 	rm -rf build

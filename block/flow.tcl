@@ -1,6 +1,4 @@
-# Slice place and route
-
-set out build/block
+# Block place and route
 
 # Cells of the library
 # make block sets AHV_CELLS from the Makefile's CELLS, the one list of the cells.
@@ -9,14 +7,20 @@ if {![info exists ::env(AHV_CELLS)] || [llength $::env(AHV_CELLS)] == 0} {
 }
 set cells $::env(AHV_CELLS)
 
-# block/tech_tcl.py writes this file from ahv.tech, so no number of the row is typed twice.
-source $out/tech.tcl
+# Row numbers and the block of the plan
+# block/tech_tcl.py writes the row numbers from ahv.tech, and python -m ahv.block.floorplan writes the plan's
+# module, netlist, output prefix and core size, so no name or number is typed here.
+foreach variable {AHV_TECH AHV_BLOCK} {
+    if {![info exists ::env($variable)] || ![file isfile $::env($variable)]} {
+        error "flow: $variable names no file; run the flow through make block"
+    }
+    source $::env($variable)
+}
+set out $block_prefix
 
 # Core size in sites and rows
-# The core stays narrower than 28 um, the case of design review DR6, where tapcell places one tap
-# every other row and the rows between are tied through the wells they share.
-set core_sites 56
-set core_rows 6
+set core_sites $block_core_sites
+set core_rows $block_core_rows
 set margin_x [expr {4 * $tech_site_width}]
 # The floorplan snaps the core's lower edge to a whole row, so the margin is one row.
 set margin_y $tech_row_height
@@ -34,9 +38,9 @@ foreach cell $cells {
 }
 
 # Netlist
-step "reading block/slice.v"
-read_verilog block/slice.v
-link_design ahv_slice_c2_c4
+step "reading $block_netlist, module $block_module, $core_sites sites x $core_rows rows"
+read_verilog $block_netlist
+link_design $block_module
 
 # Floorplan
 step "floorplan"
@@ -90,12 +94,36 @@ check_placement -verbose
 step "routing"
 set_routing_layers -signal met1-met3
 global_route
-detailed_route -output_drc $out/route_drc.rpt
+detailed_route -output_drc ${out}_drc.rpt
 
 # Results
-step "writing $out/slice.odb, slice.def and slice.v"
-write_db $out/slice.odb
-write_def $out/slice.def
-write_verilog -include_pwr_gnd $out/slice.v
+step "writing $out.odb, $out.def and $out.v"
+write_db $out.odb
+write_def $out.def
+write_verilog -include_pwr_gnd $out.v
 report_design_area
+
+# Block report, one line a figure, for the library guide
+set block [ord::get_db_block]
+set micron [$block getDbUnitsPerMicron]
+set counts [dict create]
+set widths [dict create]
+foreach inst [$block getInsts] {
+    set master [$inst getMaster]
+    dict incr counts [$master getName]
+    dict set widths [$master getName] [expr {double([$master getWidth]) / $micron}]
+}
+set core [$block getCoreArea]
+set report [open $out.report w]
+puts $report "plan $block_plan"
+puts $report "module $block_module"
+puts $report "openroad [ord::openroad_version]"
+puts $report "core [expr {double([$core dx]) / $micron}] [expr {double([$core dy]) / $micron}]"
+puts $report "row_height $tech_row_height"
+puts $report "utilisation_bound $block_utilisation"
+foreach name [lsort [dict keys $counts]] {
+    puts $report "cell $name [dict get $counts $name] [dict get $widths $name]"
+}
+close $report
+step "wrote $out.report"
 step "done"

@@ -1,6 +1,7 @@
 """Flow numbers from ahv.tech"""
 
 import sys
+from pathlib import Path
 
 from ahv import tech
 
@@ -29,6 +30,7 @@ def main(path):
         "strap_pitch": tech.STRAP_PITCH,
         "strap_offset": tech.STRAP_OFFSET,
     }
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w") as out:
         out.write("# Flow numbers written from ahv.tech\n")
         for name, value in values.items():

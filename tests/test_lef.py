@@ -268,3 +268,53 @@ def test_site_size(tmp_path):
     assert f"SITE {tech.SITE_NAME}" in text
     assert f"  SIZE {lef.number(tech.SITE_WIDTH)} BY {lef.number(tech.ROW_HEIGHT)} ;" in text
     assert "  SIZE 0.480 BY 4.070 ;" in text
+
+
+# Antenna gate area
+SCHEMATIC = """* tiny inverter
+.subckt tiny A Y VPWR VGND
+XMN1 Y A VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMP1 Y A VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.6
+.ends
+"""
+
+
+def write_schematic(folder, text=SCHEMATIC):
+    schematics = folder / "cells"
+    schematics.mkdir(exist_ok=True)
+    (schematics / "tiny.spice").write_text(text)
+    return schematics
+
+
+def test_input_gets_its_gate_area(tmp_path):
+    print("an input pin carries the summed W x L of the gates on it, an output carries none")
+    gds_dir, verilog_dir = write_cell(tmp_path)
+    text = lef.build_lef(gds_dir, "tiny", verilog_dir, write_schematic(tmp_path))
+
+    # 0.75 x 0.5 + 1.5 x 0.6
+    assert "    ANTENNAGATEAREA 1.2750 ;" in section(text, "  PIN A", "  END A")
+    assert not any("ANTENNA" in line for line in section(text, "  PIN Y", "  END Y"))
+    assert text.count("ANTENNA") == 1
+
+
+def test_input_without_a_gate_gets_no_area(tmp_path):
+    print("an input that reaches only a source or drain carries no gate area")
+    gds_dir, verilog_dir = write_cell(tmp_path)
+    schematic = SCHEMATIC.replace("XMN1 Y A VGND", "XMN1 A Y VGND").replace("XMP1 Y A VPWR", "XMP1 A Y VPWR")
+    text = lef.build_lef(gds_dir, "tiny", verilog_dir, write_schematic(tmp_path, schematic))
+    assert "ANTENNA" not in text
+
+
+def test_missing_or_garbled_schematic_fails(tmp_path):
+    print("a missing schematic, or a transistor without a plain w and l, fails")
+    gds_dir, verilog_dir = write_cell(tmp_path)
+    schematics = tmp_path / "cells"
+    schematics.mkdir()
+    with pytest.raises(lef.LefError, match="no schematic"):
+        lef.build_lef(gds_dir, "tiny", verilog_dir, schematics)
+
+    for broken in (SCHEMATIC.replace("w=0.75 l=0.5", "w=0.75"), SCHEMATIC.replace("l=0.6", "l=0.6u"),
+                   SCHEMATIC.replace("l=0.5", "l=0.5 m=2")):
+        write_schematic(tmp_path, broken)
+        with pytest.raises(lef.LefError, match="a transistor needs w and l alone"):
+            lef.build_lef(gds_dir, "tiny", verilog_dir, schematics)

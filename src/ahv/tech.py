@@ -83,3 +83,10 @@ def li1_tracks(sites):
 def on_grid(value):
     """Tell whether a length lies on the manufacturing grid."""
     return abs(value / GRID - round(value / GRID)) < 1e-6
+
+
+# Block floorplan
+# The core is 56 sites (26.88 um) wide, narrower than 28 um as in design review case DR6, and takes as many rows
+# as keep the generated cells at or below this share of the core. The slice routed clean at 62% of 56 x 6 sites.
+BLOCK_SITES = 56
+BLOCK_UTILISATION = 0.65

@@ -9,6 +9,7 @@ import gdstk
 
 from ahv import tech
 from ahv.layout.layers import LABELS, LAYERS
+from ahv.schematic import SchematicError, read_subckt, statements
 
 # Supply pins and their LEF direction and use
 SUPPLIES = {"VPWR": ("INOUT", "POWER"), "VGND": ("INOUT", "GROUND")}
@@ -178,11 +179,42 @@ def geometry(layers, indent):
     return lines
 
 
-def build_lef(gds_dir, cell, verilog_dir):
-    """Return the LEF text of one cell."""
+def gate_areas(path, cell):
+    """Return the gate area in um2 on each net of a cell's schematic."""
+    try:
+        read_subckt(path, cell)
+    except SchematicError as error:
+        raise LefError(str(error)) from error
+    areas = {}
+    for number, line in statements(Path(path)):
+        words = line.split()
+        if line.startswith("*") or words[0][0].lower() not in "xm":
+            continue
+        nodes = [word for word in words[1:] if "=" not in word]
+        parameters = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+        try:
+            if set(parameters) != {"w", "l"}:
+                raise ValueError
+            area = float(parameters["w"]) * float(parameters["l"])
+        except ValueError:
+            raise LefError(f"{path}:{number}: a transistor needs w and l alone, as numbers in um: {line}") from None
+        areas[nodes[1]] = areas.get(nodes[1], 0.0) + area
+    return areas
+
+
+def antenna_lines(areas, name, direction):
+    """Return the antenna gate area of an input pin; an input with no gate on it gets none."""
+    if direction != "INPUT" or not areas.get(name):
+        return []
+    return [f"    ANTENNAGATEAREA {areas[name]:.4f} ;"]
+
+
+def build_lef(gds_dir, cell, verilog_dir, schematics=None):
+    """Return the LEF text of one cell, with the gate area of its inputs where a schematic folder is given."""
     top = read_layout(Path(gds_dir) / f"{cell}.gds", cell)
     width, height = read_size(top, cell)
     directions = read_directions(Path(verilog_dir) / f"{cell}.v", cell)
+    areas = gate_areas(Path(schematics) / f"{cell}.spice", cell) if schematics is not None else {}
     pins, obstructions = split_metal(top, cell)
 
     # Every label a port, every port labelled
@@ -214,6 +246,7 @@ def build_lef(gds_dir, cell, verilog_dir):
         lines += [f"  PIN {name}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
         if name in SUPPLIES:
             lines.append("    SHAPE ABUTMENT ;")
+        lines += antenna_lines(areas, name, direction)
         lines += ["    PORT", *geometry(pins[name], "      "), "    END", f"  END {name}"]
 
     # Obstructions
@@ -230,13 +263,14 @@ def main(arguments=None):
     parser.add_argument("out_dir")
     parser.add_argument("cells", nargs="+", metavar="cell")
     parser.add_argument("--verilog", default="verilog", help="folder of the Verilog models (default: verilog)")
+    parser.add_argument("--cells", dest="schematics", help="folder of the cell schematics, for the gate area of each input")
     options = parser.parse_args(arguments)
 
     out_dir = Path(options.out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     for cell in options.cells:
         try:
-            text = build_lef(options.gds_dir, cell, options.verilog)
+            text = build_lef(options.gds_dir, cell, options.verilog, options.schematics)
         except LefError as error:
             print(f"lef: error: {error}", file=sys.stderr)
             return 1
