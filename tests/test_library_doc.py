@@ -737,3 +737,109 @@ def test_timing_from_a_damaged_liberty_fails(tmp_path, monkeypatch, damage, mess
     with pytest.raises(library_doc.LibraryDocError, match=message):
         library_doc.library_doc(write_report(tmp_path), out, SCHEMATICS)
     assert not out.exists()
+
+
+# Routed block
+
+BLOCK_REPORT = """plan plans/case.py
+module case_block
+openroad 0.0test
+core 9.6 4
+row_height 2
+utilisation_bound 0.3
+cell ahv_cmp32_1 1 1.92
+cell ahv_fa_1 1 1.44
+cell ahv_inv_1 2 0.48
+cell ahv_tap_1 1 0.96
+cell ahv_fill_1 5 0.48
+"""
+
+
+def write_block(folder, text=BLOCK_REPORT):
+    path = folder / "case_block.report"
+    path.write_text(text)
+    return path
+
+
+def quantity(lines, name):
+    """Return the value column of a quantity row."""
+    found = [line[len(name):].strip() for line in lines if line.startswith(name + "  ")]
+    assert len(found) == 1, f"no single row {name}"
+    return found[0]
+
+
+def test_block_section_figures(tmp_path):
+    print("checking the block section of a made-up report: a 9.6 x 4 um core, 8.64 um2 of cells, two 3-2 cells")
+    lines = library_doc.block_section(write_block(tmp_path))
+    assert lines[:2] == ["Routed block", "------------"]
+    text = "\n".join(lines)
+    assert "Its figures come from ``make block PLAN=plans/case.py`` (OpenROAD 0.0test), which wrote" in text
+    assert "case_block" in text
+
+    # 1.92 x 2 + 1.44 x 2 + 2 x 0.48 x 2 = 8.64 of logic; taps add 1.92; the core is 38.4
+    assert quantity(lines, "Core") == "9.6 x 4 um, 38.4000 um2"
+    assert quantity(lines, "Cell area, taps and fill left out") == "8.6400 um2"
+    assert quantity(lines, "Utilisation, taps and fill left out") == "22.5% (at most 30% by the floorplan)"
+    assert quantity(lines, "Utilisation with taps") == "27.5%"
+    assert quantity(lines, "3-2 compressions") == "2 (ahv_cmp32_1, ahv_fa_1)"
+    assert quantity(lines, "Cell area per 3-2 compression") == "4.3200 um2"
+
+    print("checking the cell rows: count, width in sites and area")
+    assert re.search(r"^ahv_cmp32_1\s+1\s+4\s+3\.8400$", text, re.M)
+    assert re.search(r"^ahv_inv_1\s+2\s+1\s+1\.9200$", text, re.M)
+    assert re.search(r"^ahv_fill_1\s+5\s+1\s+4\.8000$", text, re.M)
+
+
+def test_block_with_one_kind_of_three_to_two_cell(tmp_path):
+    # Three full adders alone: 3 x 1.44 x 2 = 8.64 of logic over three compressions
+    text = BLOCK_REPORT.replace("cell ahv_cmp32_1 1 1.92\n", "").replace("cell ahv_fa_1 1 1.44", "cell ahv_fa_1 3 1.44")
+    text = text.replace("cell ahv_inv_1 2 0.48\n", "")
+    lines = library_doc.block_section(write_block(tmp_path, text))
+    print("checking three full adders and no compressor")
+    assert quantity(lines, "Cell area per 3-2 compression") == "2.8800 um2"
+    assert quantity(lines, "3-2 compressions") == "3 (ahv_cmp32_1, ahv_fa_1)"
+
+
+def test_block_in_the_guide(tmp_path):
+    print("checking that the guide names the block report in its first line and ends with the block")
+    out = tmp_path / "library.rst"
+    block = write_block(tmp_path)
+    assert library_doc.main([str(write_report(tmp_path)), str(out), "--cells", str(SCHEMATICS),
+                             "--block", str(block)]) == 0
+    lines = out.read_text().splitlines()
+    assert lines[0].endswith(f" --block {block.name}, do not edit.")
+    assert "Routed block" in lines
+    assert quantity(lines, "Cell area per 3-2 compression") == "4.3200 um2"
+
+
+@pytest.mark.parametrize("change, message", [
+    (("cell ahv_inv_1 2 0.48", "cell ahv_inv_1 two 0.48"), "unparsed block report line: cell ahv_inv_1 two 0.48"),
+    (("cell ahv_inv_1 2 0.48", "cell ahv_inv_1 0 0.48"), "unparsed block report line: cell ahv_inv_1 0 0.48"),
+    (("cell ahv_inv_1 2 0.48", "cell ahv_inv_1 2 0"), "unparsed block report line: cell ahv_inv_1 2 0"),
+    (("cell ahv_inv_1 2 0.48", "cell ahv_fa_1 2 0.48"), "unparsed block report line: cell ahv_fa_1 2 0.48"),
+    (("core 9.6 4", "core 9.6"), "unparsed block report line: core 9.6"),
+    (("core 9.6 4", "core 9.6 0"), "unparsed block report line: core 9.6 0"),
+    (("core 9.6 4\n", ""), "the block report lacks core"),
+    (("openroad 0.0test\n", ""), "the block report lacks openroad"),
+    (("row_height 2", "row height 2"), "unparsed block report line: row height 2"),
+    (("cell ahv_cmp32_1 1 1.92\ncell ahv_fa_1 1 1.44\n", ""), "holds no 3-2 compression"),
+])
+def test_garbled_block_report_fails(tmp_path, change, message):
+    print(f"checking that a block report changed from {change[0]!r} to {change[1]!r} fails")
+    text = BLOCK_REPORT.replace(*change)
+    assert text != BLOCK_REPORT
+    with pytest.raises(library_doc.LibraryDocError, match=re.escape(message)):
+        library_doc.block_section(write_block(tmp_path, text))
+
+
+def test_missing_block_report_fails(tmp_path):
+    print("checking that a missing block report fails, and the guide is not written")
+    out = tmp_path / "library.rst"
+    with pytest.raises(library_doc.LibraryDocError, match="no block report"):
+        library_doc.block_section(tmp_path / "absent.report")
+    assert library_doc.main([str(write_report(tmp_path)), str(out), "--cells", str(SCHEMATICS),
+                             "--block", str(tmp_path / "absent.report")]) == 1
+    assert not out.exists()
+    with pytest.raises(library_doc.LibraryDocError, match="lacks plan, module, openroad, core, row_height, "
+                                                          "utilisation_bound, cell lines"):
+        library_doc.block_section(write_block(tmp_path, "\n"))

@@ -71,6 +71,12 @@ def shown(path):
         return path.name
 
 
+# Routed block report, as block/flow.tcl writes it
+BLOCK_KEYS = ("plan", "module", "openroad", "core", "row_height", "utilisation_bound")
+FILL_CELL = "ahv_fill_1"
+THREE_TO_TWO = ("ahv_cmp32_1", "ahv_fa_1")
+
+
 # Report
 def read_report(path):
     """Read the sign-off report and check the fields the guide uses."""
@@ -489,6 +495,81 @@ def read_schematic(path, cell):
 
 
 # Document
+def read_block(path):
+    """Read the flow's block report: its keys, and the count and width in um of each cell."""
+    path = Path(path)
+    if not path.is_file():
+        raise LibraryDocError(f"no block report {path}; run make block")
+    values = {}
+    cells = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        where = f"{path}:{number}"
+        if not words:
+            continue
+        try:
+            if words[0] == "cell" and len(words) == 4:
+                count, width = int(words[2]), float(words[3])
+                if words[1] in cells or count < 1 or not width > 0:
+                    raise ValueError
+                cells[words[1]] = (count, width)
+            elif words[0] in ("core",) and len(words) == 3:
+                values["core"] = tuple(float(word) for word in words[1:])
+                if not min(values["core"]) > 0:
+                    raise ValueError
+            elif words[0] in ("row_height", "utilisation_bound") and len(words) == 2:
+                values[words[0]] = float(words[1])
+                if not values[words[0]] > 0:
+                    raise ValueError
+            elif words[0] in ("plan", "module", "openroad") and len(words) == 2:
+                values[words[0]] = words[1]
+            else:
+                raise ValueError
+        except ValueError:
+            raise LibraryDocError(f"{where}: unparsed block report line: {line}") from None
+    missing = [key for key in BLOCK_KEYS if key not in values]
+    if missing or not cells:
+        raise LibraryDocError(f"{path}: the block report lacks {', '.join(missing + ([] if cells else ['cell lines']))}")
+    return values, cells
+
+
+def block_section(path):
+    """Return the lines of the routed block: cells by type, core area and utilisation, area per 3-2 compression."""
+    values, cells = read_block(path)
+    height = values["row_height"]
+    core_width, core_height = values["core"]
+    core_area = core_width * core_height
+    logic = {cell: entry for cell, entry in cells.items() if cell not in (tech.TAP_CELL, FILL_CELL)}
+    logic_area = sum(count * width * height for count, width in logic.values())
+    placed_area = sum(count * width * height for cell, (count, width) in cells.items() if cell != FILL_CELL)
+    compressions = sum(cells.get(cell, (0, 0))[0] for cell in THREE_TO_TWO)
+    if compressions == 0:
+        raise LibraryDocError(f"{path}: the block holds no 3-2 compression ({' or '.join(THREE_TO_TWO)})")
+    rows = [[cell, str(count), f"{width / tech.SITE_WIDTH:g}", f"{count * width * height:.4f}"]
+            for cell, (count, width) in sorted(cells.items())]
+    run = f"``make block PLAN={values['plan']}`` (OpenROAD {values['openroad']})"
+    return [
+        "Routed block",
+        "------------",
+        "",
+        f"The routed block {values['module']} reduces the partial products of a 4 x 4 multiplier to two rows. "
+        f"Its figures come from {run}, which wrote {shown(path)}.",
+        "",
+        *table(["Cell", "Instances", "Width (sites)", "Area (um2)"], rows),
+        "",
+        *table(["Quantity", "Value"], [
+            ["Core", f"{core_width:g} x {core_height:g} um, {core_area:.4f} um2"],
+            ["Cell area, taps and fill left out", f"{logic_area:.4f} um2"],
+            ["Utilisation, taps and fill left out", f"{100 * logic_area / core_area:.1f}% "
+                                                   f"(at most {100 * values['utilisation_bound']:g}% by the floorplan)"],
+            ["Utilisation with taps", f"{100 * placed_area / core_area:.1f}%"],
+            ["3-2 compressions", f"{compressions} ({', '.join(THREE_TO_TWO)})"],
+            ["Cell area per 3-2 compression", f"{logic_area / compressions:.4f} um2"],
+        ]),
+        "",
+    ]
+
+
 def table(header, rows):
     """Return an reStructuredText simple table."""
     widths = [max(len(str(row[column])) for row in [header] + rows) for column in range(len(header))]
@@ -552,15 +633,16 @@ def cell_rows(report, schematics):
     return rows
 
 
-def library_doc(report_path, out_path, schematics="cells"):
-    """Return the text of the library guide."""
+def library_doc(report_path, out_path, schematics="cells", block=None):
+    """Return the text of the library guide, with the routed block where its report is given."""
     report = read_report(report_path)
+    routed = block_section(block) if block is not None else []
     cells = cell_rows(report, schematics)
     hazard = hazard_section(report, Path(report_path).parent / "spec")
     tap_width = tech.TAP_SITES * tech.SITE_WIDTH
     lines = [
-        f".. Generated by python -m ahv.views.library_doc {shown(report_path)} {shown(out_path)}, "
-        "do not edit.",
+        f".. Generated by python -m ahv.views.library_doc {shown(report_path)} {shown(out_path)}"
+        f"{f' --block {shown(block)}' if block is not None else ''}, do not edit.",
         "",
         "AssortedHvAdders library",
         "========================",
@@ -602,6 +684,7 @@ def library_doc(report_path, out_path, schematics="cells"):
         "",
         *timing_section(report),
         *hazard,
+        *routed,
     ]
     return "\n".join(lines)
 
@@ -612,10 +695,11 @@ def main(arguments=None):
     parser.add_argument("report", help="sign-off report, build/signoff/ahv/report.json")
     parser.add_argument("out", help="reStructuredText file to write")
     parser.add_argument("--cells", default="cells", help="folder of the cell schematics")
+    parser.add_argument("--block", help="routed block report that make block writes, build/block/MODULE.report")
     options = parser.parse_args(arguments)
 
     try:
-        text = library_doc(options.report, options.out, options.cells)
+        text = library_doc(options.report, options.out, options.cells, options.block)
     except LibraryDocError as error:
         print(f"library_doc: {error}", file=sys.stderr)
         return 1
