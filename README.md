@@ -23,7 +23,7 @@ Signal pins are on li1. VGND and VPWR are met1 rails 0.48 um wide along the bott
 
 ## How the layouts are made
 
-You get the layouts from Python: each cell is drawn with laygo2 templates and grids, and written to GDS through gdstk with the project's layer map. The project does not use laygo2's own GDS export, because that export needs gdspy. The LEF abstracts are read back from the GDS, and each pin takes its direction from the cell's Verilog model.
+You get the layouts from Python: each cell is drawn with laygo2 templates and grids, and written to GDS through gdstk with the project's layer map. The project does not use laygo2's own GDS export, because that export needs gdspy. The LEF abstracts are read back from the GDS, and each pin takes its direction from the cell's Verilog model. Each input pin that reaches a gate carries `ANTENNAGATEAREA`, the summed W x L of the gates on it in the cell's schematic. No pin carries a diffusion area, so the antenna check of a block judges every wire as if no junction protected it.
 
 ## The 3-2 compressor
 
@@ -74,8 +74,8 @@ At power-up LO starts low, so the PMOS is on from the first and HI follows VPWR.
 | `make reference` | extracts the kit's `sky130_fd_sc_hd__inv_1`, `sky130_fd_sc_hd__fa_1`, `sky130_fd_sc_hd__ha_1`, `sky130_fd_sc_hd__buf_1` and `sky130_fd_sc_hd__buf_4` and characterises them at tt_025C_1v80 into `build/reference` |
 | `make report` | writes `doc/comparison.rst` from the Liberty files and the last runs of both sign-off configurations |
 | `make views` | copies the LEF views, the Liberty files and the Verilog models from `build` into `lef`, `lib` and `verilog`, the committed views |
-| `make block` | places and routes the column-compression slice of the columns of weight 4, 8 and 16 (`block/slice.v`, written by `block/generate.py` from `block/plans/slice.py`) with OpenROAD and streams its GDS to `build/block` |
-| `make block-check` | runs the drive-rule check and the gate-level testbench on the routed netlist |
+| `make block` | places and routes the block of a plan with OpenROAD and streams its GDS, into `build/block/MODULE.*`. The default plan is the 4 x 4 multiplier (`block/plans/multiplier4.py`), and `make block PLAN=block/plans/slice.py` builds the slice |
+| `make block-check` | runs the drive-rule check, OpenROAD's `check_antennas` and the gate-level testbench on the routed block of the same `PLAN` |
 | `make test` | runs the tests |
 | `make check` | runs `make`, `make reference`, `make block-check` and `make test`, signs off both configurations, prints `signoff/pending`, and fails if `doc/comparison.rst` differs from a report written anew |
 | `make clean` | removes `build` |
@@ -84,13 +84,28 @@ At power-up LO starts low, so the PMOS is on from the first and HI follows VPWR.
 
 The cells are listed once, as `CELLS` in the Makefile. `make block` passes that list to the flow (`AHV_CELLS`) and to the stream script (`-rd cells=`), and both stop without it. The `[library]` cells of `signoff/ahv.toml` and the layout generators must name the same cells, which `make test` checks.
 
-## The routed slice
+## The routed block
 
-`block/generate.py` writes the slice's structural Verilog and its exhaustive testbench from a plan (`block/plans/slice.py`), which names the cell of each role, the columns of partial products and the height to reduce them to. The committed `block/slice.v` and `block/slice_tb.v` are its output, and `make test` fails when they are older than the plan. You write them again with `.venv/bin/python block/generate.py block/plans/slice.py block/slice.v --testbench block/slice_tb.v`.
+The routed block reduces the 16 partial products of a 4 x 4 unsigned multiplier (ppI_J = a[I] & b[J], of weight 2^(I+J), in columns of weight 1 to 64) to the two rows of a final adder. It uses every row cell of this release:
+
+| cell | count |
+|---|---|
+| `ahv_inv_1` | 4 |
+| `ahv_inv_4` | 6 |
+| `ahv_cmp32_1` | 2 |
+| `ahv_fa_1` | 2 |
+| `ahv_ha_1` | 2 |
+| `ahv_buf_1` | 12 |
+| `ahv_buf_4` | 2 |
+| `ahv_conb_1` | 1 |
+
+The library of this release is `ahv_inv_1`, `ahv_inv_4`, `ahv_cmp32_1`, `ahv_fa_1`, `ahv_ha_1`, `ahv_buf_1`, `ahv_buf_4`, `ahv_conb_1`, `ahv_tap_1` and `ahv_fill_1`, and "every cell of the library" means these ten. `ahv_cmp42_1` is held out, because its characterisation costs more than CI can spend for now, so the block has no 4:2 compressor.
+
+`block/generate.py` writes a block's structural Verilog and its testbench from a plan in `block/plans`, which names the module, the cell of each role, the columns of partial products and the height to reduce them to. The committed `block/PLAN.v` and `block/PLAN_tb.v` are its output for the plan `block/plans/PLAN.py`, and `make test` fails when they are older than the plan. You write them again with `.venv/bin/python block/generate.py block/plans/multiplier4.py block/multiplier4.v --testbench block/multiplier4_tb.v`, and `make block` writes them for a plan that has none.
 
 The generator checks each cell against its role from the cell's Verilog model and schematic, and refuses a plan whose cell does not fit with a message that names the cell and the role.
 
-| role | cell in the slice | function required |
+| role | cell in both plans | function required |
 |---|---|---|
 | `inverter` | `ahv_inv_1` | Y = !A |
 | `driver` | `ahv_inv_4` | Y = !A |
@@ -104,11 +119,11 @@ The generator checks each cell against its role from the cell's Verilog model an
 
 A plan must name the inverter, the driver and the compressor, and may leave out the rest. It names both buffers or neither, and a plan with a 4:2 compressor must name a tie.
 
-`ahv_cmp42_1` is held out of this release, so the slice has no 4:2 compressor. The generator's tests take its schematic and model from `tests/cases/block`.
+The generator's tests take the schematic and model of `ahv_cmp42_1` from `tests/cases/block`.
 
 ### Reduction
 
-The columns are reduced from the lowest weight up. In each column that holds more bits than the height, the cells are taken in this order:
+The columns are reduced from the lowest weight up. A column that holds no more bits than the height passes them on as outputs. In each column that holds more, the cells are taken in this order:
 
 1. A 4:2 compressor takes four partial products where the column holds at least four of them and at least three bits over the height, so that the column does not fall below the height. Its CIN is tied to 0.
 2. A half adder takes a column that is exactly one bit over the height, where the bits that it leaves beside its sum are adder outputs, so that no partial product reaches an output uncompressed.
@@ -131,9 +146,28 @@ A carry input that a 4:2 compressor leaves unused is held at a logical 0 in the 
 
 ### Outputs
 
-Where the plan names the buffers, every block output leaves through one. A bit that comes from a pass-gate output leaves through `ahv_buf_4`, and any other bit through `ahv_buf_1`. An output counts as a pass-gate output when a transistor in its cell's schematic joins it to a net other than VPWR and VGND, which holds for every output of `ahv_cmp32_1` and `ahv_cmp42_1`. Such an output has no drive of its own. An inverted bit is first restored by `ahv_inv_1` and still leaves through the buffer of the output that it came from, so the output stage does not change with the polarity that the generator picks. Without buffers in the plan, an inverted bit is restored by `ahv_inv_1` and a true bit is the output itself.
+Where the plan names the buffers, every block output leaves through one. A bit that comes from a pass-gate output leaves through `ahv_buf_4`, and any other bit through `ahv_buf_1`. A partial product that no cell takes, such as the bits of the columns of weight 1, 2 and 64, is a block input and leaves through `ahv_buf_1`. A plan without buffers must compress every partial product, because an input port cannot drive an output port, and the generator refuses it otherwise (`partial product pp0_2 reaches output w4_0 uncompressed, and the plan names no buffer to carry it there`). An output counts as a pass-gate output when a transistor in its cell's schematic joins it to a net other than VPWR and VGND, which holds for every output of `ahv_cmp32_1` and `ahv_cmp42_1`. Such an output has no drive of its own. An inverted bit is first restored by `ahv_inv_1` and still leaves through the buffer of the output that it came from, so the output stage does not change with the polarity that the generator picks. Without buffers in the plan, an inverted bit is restored by `ahv_inv_1` and a true bit is the output itself.
+
+### The multiplier
+
+The plan `block/plans/multiplier4.py` (module `ahv_mult4_cc`) takes every column, and its 3-2 compressions take `ahv_cmp32_1` and `ahv_fa_1` in turn.
+
+| column | cells | bits left |
+|---|---|---|
+| 1 | none | `pp0_0` (`w1_0`), and `w1_1` tied to 0 |
+| 2 | none | `pp0_1` and `pp1_0` (`w2_0`, `w2_1`) |
+| 4 | `ahv_cmp32_1` on the three partial products | its SUM (`w4_0`), and `w4_1` tied to 0 |
+| 8 | `ahv_fa_1` on three partial products, then `ahv_ha_1` on the fourth and the carry of column 4 | both SUMs (`w8_0`, `w8_1`) |
+| 16 | `ahv_cmp32_1` on the three partial products, then `ahv_ha_1` on the two carries of column 8 | both SUMs (`w16_0`, `w16_1`) |
+| 32 | `ahv_fa_1` on the two partial products and the carry of the compressor of column 16 | the carry of the half adder of column 16 and the SUM (`w32_0`, `w32_1`) |
+| 64 | none | `pp3_3` and the carry of column 32 (`w64_0`, `w64_1`) |
+
+No 4:2 compressor is used, so no carry input is left unused and the block ties only output positions. Its testbench forms the partial products from a and b and applies all 256 pairs. The two rows, added with their weights, must equal a x b, and an unknown output counts as a mismatch.
 
 ### The slice
+
+The slice plan stays as a second plan, which `make block PLAN=block/plans/slice.py` builds.
+
 
 The slice takes the columns of weight 4, 8 and 16 of the 4 x 4 multiplier, 10 partial products, and reduces them to two rows of weights 4 to 32. Its 3-2 compressions take `ahv_cmp32_1` and `ahv_fa_1` in turn.
 
@@ -159,7 +193,22 @@ The slice holds every row cell of the library:
 
 The testbench applies all 1024 input vectors and adds the two rows with their weights, `w4_1` included, against the weighted sum of the partial products. An unknown output counts as a mismatch.
 
-The flow adds `ahv_tap_1` and `ahv_fill_1`. `make block-check` holds the routed netlist to the drive rule (`python -m ahv.block.drive_rule`), in which `ahv_inv_4` and `ahv_buf_4` are the restoring x4 outputs, and runs the exhaustive gate-level testbench on it.
+### Flow
+
+One flow (`block/flow.tcl`) serves every plan. `make block` writes the plan's netlist if it is missing, then `python -m ahv.block.floorplan` reads the module name and the cells from the netlist and their sizes from the LEF, and writes the module, netlist, output prefix and core size to `build/block/MODULE.tcl`. `block/tech_tcl.py` writes the row numbers of `ahv.tech` to `build/block/tech.tcl`. The flow reads both files through `AHV_BLOCK` and `AHV_TECH`, so no name or size is typed in it.
+
+The core is 56 sites (26.88 um) wide, narrower than 28 um as in design review case DR6, with a tap every 14 um (`tapcell -distance 14`). It has the fewest rows that keep the netlist's cells at or below 65% of the core, the figure in `ahv.tech` (`BLOCK_UTILISATION`). The slice routed clean at 62% of its 56 x 6 sites. Taps and fill are added by the flow and are not counted.
+
+| plan | module | core | cells, taps and fill left out | utilisation |
+|---|---|---|---|---|
+| `block/plans/multiplier4.py` | `ahv_mult4_cc` | 56 sites x 8 rows, 26.88 x 32.56 um | 505.98 um2 | 57.8% |
+| `block/plans/slice.py` | `ahv_slice_c2_c4` | 56 sites x 6 rows, 26.88 x 24.42 um | 408.30 um2 | 62.2% |
+
+The flow writes `build/block/MODULE.odb`, `.def`, `.v` (the routed netlist), `.log`, `_drc.rpt` and `.report`, a line for each figure of the library guide, and the stream script writes `build/block/MODULE.gds`. The `[routed]` block of `signoff/ahv.toml` is the multiplier's. In `make block` of the multiplier, detailed routing ended with 0 violations, and `signoff run signoff/ahv.toml --only routed -j 2` passed 13 of 13 items.
+
+`make block-check` holds the routed netlist to the drive rule (`python -m ahv.block.drive_rule`), in which `ahv_inv_4` and `ahv_buf_4` are the restoring x4 outputs. It runs `check_antennas` on the routed database (`block/antenna.tcl`) and fails on any violation, and also when no input pin of the block carries a gate area, because the check would then judge nothing. It then runs the gate-level testbench on the routed netlist. On the multiplier, `check_antennas` judged 40 input pins and found 0 net and 0 pin violations, so the flow has no `repair_antennas` step, and the testbench gave 256 of 256 products right.
+
+The library guide gives the block's cells by type, core area, utilisation and cell area per 3-2 compression from `build/block/MODULE.report`.
 
 ## Timing views
 
@@ -206,7 +255,7 @@ You need the installed `signoff` command, which judges what the project has buil
 
 | document | what it holds |
 |---|---|
-| `doc/library.rst` | the row numbers as built, the cells with their width, area and transistor count, the typical timing of every arc, and the CARRY hazard at every corner, generated by `python -m ahv.views.library_doc build/signoff/ahv/report.json doc/library.rst` after a whole sign-off run |
+| `doc/library.rst` | the row numbers as built, the cells with their width, area and transistor count, the typical timing of every arc, and the CARRY hazard at every corner, and the routed block, generated by `python -m ahv.views.library_doc build/signoff/ahv/report.json doc/library.rst --block build/block/ahv_mult4_cc.report` after a whole sign-off run and `make block` |
 | `doc/comparison.rst` | area, delay, slew, energy and leakage of every adder and buffer against `sky130_fd_sc_hd__fa_1`, `sky130_fd_sc_hd__ha_1`, `sky130_fd_sc_hd__buf_1` or `sky130_fd_sc_hd__buf_4`, generated by `make report` after both sign-off runs |
 | `doc/design_review.rst` | the failing cases found in the plan, their fixes and the test or pending row that covers each |
 
