@@ -781,3 +781,41 @@ def test_tie_on_a_pass_through_buffer_input_fails(tmp_path):
     code, output, _netlist, _testbench = tie_block(tmp_path, FOUR_TWO_COLUMNS, TIE_CELLS, *folders)
     assert code == 1
     assert "output w4_1 is tied to 0, but input A of buffer ahv_buf_1 is pass-through" in output
+
+
+# Refusals of plans that can't be built
+
+@pytest.mark.parametrize("changes, message", [
+    ({"MODULE": '"2slice"'}, "module name '2slice' is no Verilog name"),
+    ({"CELLS": '{"inverter": "ahv_inv_1", "compressor": "ahv_cmp32_1"}'},
+     "CELLS must name a cell for each role compressor, driver, inverter"),
+    ({"CELLS": '{"inverter": "ahv_inv_1", "driver": "ahv_inv_4", "compressor": "ahv_cmp32_1", "adder": "ahv_fa_1"}'},
+     "CELLS must name a cell for each role"),
+    ({"COLUMNS": "[]"}, "COLUMNS must map weights to lists of partial products"),
+    ({"COLUMNS": '{6: ["pp0_2"]}'}, "column weight 6 is no power of two"),
+    ({"COLUMNS": '{4: "pp0_2"}'}, "column 4 holds no list of partial products"),
+    ({"COLUMNS": '{4: []}'}, "column 4 holds no list of partial products"),
+    ({"COLUMNS": '{4: ["pp0_2", "a1_1"]}'}, "column 4: 'a1_1' is no partial product ppI_J"),
+    ({"COLUMNS": '{4: ["pp0_2", "pp1_1", "pp0_2"]}'}, "partial product pp0_2 is in the plan twice"),
+    ({"HEIGHT": "2.5"}, "HEIGHT 2.5 must be an integer of at least 2"),
+    ({"ORDER": "[]"}, "ORDER [] must list 3-2 roles of the plan's CELLS"),
+])
+def test_plan_refusals(tmp_path, changes, message):
+    print(f"checking that the plan changed by {changes} is refused")
+    plan = write_plan(tmp_path, **changes)
+    code, output = run_generator(plan, tmp_path / "out.v")
+    assert code == 1
+    assert message in output
+    assert not (tmp_path / "out.v").exists()
+
+
+def test_cell_whose_schematic_lacks_a_model_pin_fails(tmp_path):
+    cells, models = case_library(tmp_path)
+    schematic = cells / "ahv_ha_1.spice"
+    text = schematic.read_text()
+    assert ".subckt ahv_ha_1 A B SUM COUT VPWR VGND" in text
+    schematic.write_text(text.replace(".subckt ahv_ha_1 A B SUM COUT VPWR VGND", ".subckt ahv_ha_1 A B SUM CO VPWR VGND"))
+    print("checking a half adder whose schematic names its carry CO where the model names it COUT")
+    code, output = run_generator(PLAN, tmp_path / "out.v", "--cells", str(cells), "--models", str(models))
+    assert code == 1
+    assert "cell ahv_ha_1 as half_adder lacks pins COUT in its schematic" in output
