@@ -36,7 +36,7 @@ compressor, added cases R3-1 to R3-4, and a review of the changed plan added cas
      - Drive rule taken from the schematic (every input that reaches a source or drain needs an
        x4 restoring driver), ``max_capacitance`` on SUM and CARRY, and a one-sided ``chain``
        bound (OpenSTA at most 2% faster, at most 25% slower than ngspice).
-     - the drive-rule netlist check (``src/ahv/block/drive_rule.py``), run on the routed slice
+     - the drive-rule netlist check (``src/ahv/block/drive_rule.py``), run on the routed block
        by ``make block-check``; not built yet: ``library:bench:chain``. The Liberty capacitance of
        a pass-through input is the sign-off's own measure, at the smallest load, with no
        ``[models] differs`` entry, so until the ``chain`` bench exists the driver's extra load is
@@ -83,14 +83,15 @@ compressor, added cases R3-1 to R3-4, and a review of the changed plan added cas
      - medium
      - ``tapcell -distance 14``, stated in ``src/ahv/tech.py``. The tap cell is two sites
        wide, so the tap positions differ from the plan's by up to one site.
-     - ``routed`` DRC of the slice (``block/flow.tcl``, core 26.88 um wide), whose Magic rules
+     - ``routed`` DRC of the 4 x 4 block (core 26.88 um wide, 56 sites by 8 rows, from the plan's
+       cell area and the utilisation bound of ``src/ahv/tech.py``), whose Magic rules
        include the latch-up distances LU.2 and LU.3
    * - DR7
      - With met1 rails only, a block of five rows has three VPWR pieces, which LVS rejects.
      - medium
      - Vertical straps with vias to every rail, and VPWR and VGND block pins, pitch in
        ``src/ahv/tech.py``.
-     - ``routed`` LVS of the slice
+     - ``routed`` LVS of the 4 x 4 block
    * - DR8
      - Datasheets generated before any bench values exist, or left stale after a resize, would
        pass CI.
@@ -110,7 +111,7 @@ compressor, added cases R3-1 to R3-4, and a review of the changed plan added cas
        switches that many cells at once.
      - ``tests/test_drive_rule.py`` (an x4 output on two pass-through inputs, and on one
        pass-through input and an inverter gate, each fail the check), and ``make block-check``,
-       which runs the check on the routed slice
+       which runs the check on the routed block
    * - R3-1
      - X1 falls from 111 (111 to 011) on ``ahv_cmp32_1`` with every input driven through
        ``ahv_inv_4`` and CARRY loading one ``ahv_inv_4``. CARRY follows X1 through the multiplexer
@@ -171,7 +172,7 @@ compressor, added cases R3-1 to R3-4, and a review of the changed plan added cas
      - The generator restores true polarity in front of every cell that is not self-dual.
      - ``test_cell_that_is_not_self_dual_takes_true_inputs`` and
        ``test_half_adder_block_restores_its_inputs`` in ``tests/test_block_generate.py``, and the
-       exhaustive gate-level testbench of the routed slice (``make block-check``)
+       gate-level testbench of the routed block over every a, b pair (``make block-check``)
    * - R4-1
      - 000 to 100 on a cell whose module forms xnor12 first, with the X1 pass devices of the
        CARRY multiplexer narrowed: the worst dip was 42 to 47% of VDD with an ``ahv_inv_4`` on
