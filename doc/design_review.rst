@@ -54,9 +54,10 @@ compressor, added cases R3-1 to R3-4, and a review of the changed plan added cas
        wall on 8 cores shared with other runs, in ``make`` on the branch that adds the buffers
        and the tie cell), and the core-seconds of the whole CI run printed at its end. The fix is
        not enough for ``ahv_cmp42_1`` itself: nearly every side state came within 25% of the
-       slowest, so each pin ran 1,572 transients and a corner about 1,900 core-seconds on a
-       separate run of the drawn cell. The cell is held out of the release and stands in
-       ``signoff/pending`` until the characteriser is cheaper
+       slowest, so each pin ran 1,572 transients, and with it the library took 9,622
+       core-seconds in the pin jobs at four corners (2,162 to 2,632 a corner, ``make`` on branch
+       i16-cmp42). The cell is kept out of the release and stands in ``signoff/pending`` until
+       the characteriser is cheaper
    * - DR4
      - A cut XOR node floats near mid-rail, where a 50% threshold reports no mismatch, so the
        planted fault is missed.
