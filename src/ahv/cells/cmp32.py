@@ -5,7 +5,7 @@ from ahv.layout import grids
 from ahv.layout.cell import POLY_CONTACT_BOTTOM, CellLayout
 from ahv.layout.templates import (CONTACTED_REGION, DIFF_SPACE, END_REGION, LICON, POLY_ENCLOSE_LICON,
                                   POLY_ENDCAP, POLY_LICON_TO_NDIFF, POLY_LICON_TO_PDIFF, POLY_SPACE,
-                                  contact, mos_strip, nm)
+                                  LayoutError, contact, mos_strip, nm)
 
 SITES = 19
 LENGTH = nm(tech.MIN_LENGTH)
@@ -51,9 +51,27 @@ BELOW_LICON = nm(tech.NDIFF_BOTTOM) - POLY_LICON_TO_NDIFF - LICON
 CUT_LICON = NDIFF_TOP + POLY_ENDCAP + POLY_SPACE + POLY_ENCLOSE_LICON
 PWIDTH = nm(tech.PDIFF_TOP) - CUT_LICON - LICON - POLY_LICON_TO_PDIFF
 
+# Gate routes on met1: track, the gate pads it takes (below or above the
+# poly cut) and their net, which also joins its strap. A column whose two
+# gates share a net has one pad, taken by the first route of that net.
+ROUTES = (
+    (1, "lower", "xnor12"),
+    (2, "lower", "xor12"),
+    (3, "lower", "x2b"),
+    (4, "lower", "X1"),
+    (4, "lower", "X3"),
+    (5, "upper", "X2"),
+    (5, "upper", "xnor12"),
+    (6, "upper", "xor12"),
+)
+
 # Pins cover the three upper met1 tracks, which the cell leaves free
 PIN_TRACKS = (7, 9)
 PIN_LI1_TRACKS = {"X1": 0, "X2": 3, "CARRY": 9, "X3": 11, "SUM": 13}
+PORTS = tuple(PIN_LI1_TRACKS)
+
+# Inner nets named for the benches
+LABELLED = ("xor12", "xnor12", "x2d")
 
 
 def length_of(name):
@@ -61,12 +79,12 @@ def length_of(name):
     return SLOW_LENGTH if name == "x2d_inverter" else LENGTH
 
 
-def gate_columns():
+def gate_columns(columns=COLUMNS):
     """Return the centre x (nm) of every gate column, by what it holds."""
     found = {}
     x = FIRST
     previous = None
-    for name, _, _ in COLUMNS:
+    for name, _, _ in columns:
         if previous is not None:
             x += BREAK if previous == BREAK_AFTER else STEP
             x += (length_of(previous) - LENGTH) // 2 + (length_of(name) - LENGTH) // 2
@@ -75,13 +93,16 @@ def gate_columns():
     return found
 
 
-def build():
-    """Draw ahv_cmp32_1: an XOR-XNOR module, two inverters of X2 and two transmission-gate multiplexers."""
-    cell = CellLayout("ahv_cmp32_1", SITES)
-    cell.frame()
-    cell.implants()
-    cell.npc()
-    gate = gate_columns()
+def draw_stage(cell, offset, nets, ports=PORTS, columns=COLUMNS):
+    """Draw one 3-2 stage into a cell, moved right by offset (nm, whole li1 pitches).
+
+    nets maps the stage's own net names to the cell's, ports names the stage nets that
+    get a pin, and columns may give the gate nets of each column anew. Return the stage's
+    li1 wires (x, (y0, y1)) by the stage's own net names.
+    """
+    if offset % nm(tech.LI1_PITCH):
+        raise LayoutError(f"{cell.name}: a stage offset of {offset} nm is off the li1 track pitch")
+    gate = {name: x + offset for name, x in gate_columns(columns).items()}
     xs = list(gate.values())
     lengths = [length_of(name) for name in gate]
     split = list(gate).index(BREAK_AFTER) + 1
@@ -103,19 +124,19 @@ def build():
     lower = [contact(nmos, index) for index in range(len(REGIONS))]
     upper = [contact(xor, index) for index in range(split)]
     upper += [contact(pmos, index) for index in range(len(REGIONS) - split)]
-    strap = {}
+    wire = {}
     for net, (x, (low, top)), (_, (bottom, high)) in zip(REGIONS, lower, upper, strict=True):
         if net == "supply":
             cell.li1(x, 0, top)
             cell.li1(x, bottom, cell.height)
         else:
             cell.li1(x, low, high)
-            strap[net] = (x, (low, high))
-    x2_source = contact(xor, split)
+            wire[net] = (x, (low, high))
+    wire["X2"] = contact(xor, split)
 
     # Draw the gate poly and contacts; split columns are cut in the gap
-    lower_pad, upper_pad = {}, {}
-    for index, (name, n_net, p_net) in enumerate(COLUMNS):
+    pads = {"lower": {}, "upper": {}}
+    for index, (name, n_net, p_net) in enumerate(columns):
         x = xs[index]
         half = lengths[index] // 2
         n_top = int(nmos.pins[f"G{index}"].xy[1][1])
@@ -124,48 +145,49 @@ def build():
         p_bottom = int(p_strip.pins[f"G{p_index}"].xy[0][1])
         if n_net == p_net:
             cell.rect("poly", x - half, n_top, x + half, p_bottom)
-            lower_pad[name] = upper_pad[name] = (x, cell.gate_contact(x, POLY_CONTACT_BOTTOM))
+            pads["lower"][name] = pads["upper"][name] = (x, cell.gate_contact(x, POLY_CONTACT_BOTTOM))
         else:
             cell.rect("poly", x - half, BELOW_LICON - POLY_ENCLOSE_LICON, x + half, n_bottom)
             cell.rect("poly", x - half, CUT_LICON - POLY_ENCLOSE_LICON, x + half, p_bottom)
-            lower_pad[name] = (x, cell.gate_contact(x, BELOW_LICON, npc=True))
-            upper_pad[name] = (x, cell.gate_contact(x, CUT_LICON, npc=True))
+            pads["lower"][name] = (x, cell.gate_contact(x, BELOW_LICON, npc=True))
+            pads["upper"][name] = (x, cell.gate_contact(x, CUT_LICON, npc=True))
 
-    # Route the lower xnor12 gates on track 1
-    cell.route(1, [lower_pad["carry_x2d"], lower_pad["sum_x3"], strap["xnor12"]])
-
-    # Route the lower xor12 gates on track 2
-    cell.route(2, [strap["xor12"], lower_pad["carry_x3"], lower_pad["sum_x3b"], lower_pad["xnor_inverter"]])
-
-    # Route x2b to the XOR and the second X2 inverter on track 3
-    cell.route(3, [lower_pad["xor_x2"], strap["x2b"], lower_pad["x2d_inverter"]])
-
-    # Route X1 and X3 to their gates on track 4
-    cell.route(4, [strap["X1"], lower_pad["xor_x1"]])
-    cell.route(4, [strap["X3"], lower_pad["x3_inverter"]])
-
-    # Route X2 and the upper xnor12 gates on track 5
-    cell.route(5, [upper_pad["xor_x2"], x2_source, upper_pad["x2_inverter"]])
-    cell.route(5, [upper_pad["carry_x3"], upper_pad["sum_x3b"], strap["xnor12"]])
-
-    # Route the upper xor12 gates on track 6
-    cell.route(6, [strap["xor12"], upper_pad["carry_x2d"], upper_pad["sum_x3"]])
+    # Route each gate net from its strap to the pads it drives
+    taken = set()
+    for track, side, net in ROUTES:
+        driven = []
+        for name, n_net, p_net in columns:
+            pad = pads[side][name]
+            if (n_net if side == "lower" else p_net) == net and pad not in taken:
+                driven.append(pad)
+                taken.add(pad)
+        cell.route(track, [wire[net], *driven])
 
     # Place the ports on li1 tracks
     pin_low = grids.met1_track_y(PIN_TRACKS[0]) - LICON // 2
     pin_high = grids.met1_track_y(PIN_TRACKS[1]) + LICON // 2
-    wires = {"X1": strap["X1"], "X2": x2_source, "CARRY": strap["CARRY"], "X3": strap["X3"], "SUM": strap["SUM"]}
-    for net, (x, (y0, y1)) in wires.items():
-        track = PIN_LI1_TRACKS[net]
+    for net in ports:
+        x, (y0, y1) = wire[net]
+        track = PIN_LI1_TRACKS[net] + offset // nm(tech.LI1_PITCH)
         pin_x = grids.li1_track_x(track)
         if y0 > pin_low or y1 < pin_high:
             cell.li1(x, min(y0, pin_low), max(y1, pin_high))
         if x != pin_x:
             cell.rect("li1", min(x, pin_x) - LICON // 2, pin_low, max(x, pin_x) + LICON // 2, pin_high)
-        cell.signal_pin(net, track, pin_low, pin_high)
+        cell.signal_pin(nets[net], track, pin_low, pin_high)
 
     # Name the inner nets for the benches
-    for net in ("xor12", "xnor12", "x2d"):
-        x, _ = strap[net]
-        cell.label(net, "li1", x, (NDIFF_TOP + CUT_LICON) // 2)
+    for net in LABELLED:
+        x, _ = wire[net]
+        cell.label(nets[net], "li1", x, (NDIFF_TOP + CUT_LICON) // 2)
+    return wire
+
+
+def build():
+    """Draw ahv_cmp32_1: an XOR-XNOR module, two inverters of X2 and two transmission-gate multiplexers."""
+    cell = CellLayout("ahv_cmp32_1", SITES)
+    cell.frame()
+    cell.implants()
+    cell.npc()
+    draw_stage(cell, 0, {net: net for net in PORTS + LABELLED})
     return cell
