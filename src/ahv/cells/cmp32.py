@@ -73,6 +73,9 @@ PORTS = tuple(PIN_LI1_TRACKS)
 # Inner nets named for the benches
 LABELLED = ("xor12", "xnor12", "x2d")
 
+# Every net of a stage, each of which a net map must name
+NETS = ("X1", "X2", "X3", "SUM", "CARRY", "xor12", "xnor12", "x2b", "x2d", "x3b")
+
 
 def length_of(name):
     """Return the gate length (nm) of a column."""
@@ -102,6 +105,8 @@ def draw_stage(cell, offset, nets, ports=PORTS, columns=COLUMNS):
     """
     if offset % nm(tech.LI1_PITCH):
         raise LayoutError(f"{cell.name}: a stage offset of {offset} nm is off the li1 track pitch")
+    if sorted(nets) != sorted(NETS):
+        raise LayoutError(f"{cell.name}: the net map names {' '.join(sorted(nets))}, not every stage net")
     gate = {name: x + offset for name, x in gate_columns(columns).items()}
     xs = list(gate.values())
     lengths = [length_of(name) for name in gate]
@@ -189,5 +194,5 @@ def build():
     cell.frame()
     cell.implants()
     cell.npc()
-    draw_stage(cell, 0, {net: net for net in PORTS + LABELLED})
+    draw_stage(cell, 0, {net: net for net in NETS})
     return cell
