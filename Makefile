@@ -1,14 +1,14 @@
 # Library build, tests and sign-off
 
 PYTHON ?= .venv/bin/python
-CELLS = ahv_inv_1 ahv_inv_4 ahv_cmp32_1 ahv_fa_1 ahv_ha_1 ahv_tap_1 ahv_fill_1
+CELLS = ahv_inv_1 ahv_inv_4 ahv_cmp32_1 ahv_cmp42_1 ahv_fa_1 ahv_ha_1 ahv_tap_1 ahv_fill_1
 SITE = ahv_site
 TYPICAL = tt_025C_3v30
 
 # Kit cells that the characteriser is held to, and the adders that the report sets beside them
 KIT_LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 REFERENCE = build/reference/hd_reference__tt_025C_1v80.lib
-ADDERS = ahv_cmp32_1 ahv_fa_1 ahv_ha_1
+ADDERS = ahv_cmp32_1 ahv_cmp42_1 ahv_fa_1 ahv_ha_1
 
 VENV = .venv/.installed
 SOURCES = $(shell find src/ahv -type f -not -path '*/__pycache__/*')

@@ -12,20 +12,25 @@ ROOT = Path(__file__).resolve().parents[1]
 # inputs and outputs: ports in the deck's column order, with their weights in
 # equation (1) of Low Power High Speed 3-2 Compressor, Section 1, so that the
 # weighted inputs equal the weighted outputs. table: the expected outputs,
-# either a tab-separated file with its columns named for each port, or a rule
-# that maps a dict of input bits to a dict of output bits. A file's "fixed"
-# map names columns that no port takes and the value each must hold, so that
-# only those rows are read. The cell's own ports must still satisfy equation
-# (1), which with a fixed input at zero is the paper's equation without it. A
-# new cell needs an entry here and an instance in the deck that writes
-# truth_CELL.txt; its state numbers take the first input as the most
-# significant bit.
+# either a tab-separated file with its columns named for each port, a rule
+# that maps a dict of input bits to a dict of output bits, or stages. A file's
+# "fixed" map names columns that no port takes and the value each must hold,
+# so that only those rows are read. Stages are files read in turn, each with
+# its own weighted inputs and outputs, which may name an inner net that a
+# later stage takes; each stage and the whole cell must satisfy equation (1).
+# The cell's own ports must still satisfy equation (1), which with a fixed
+# input at zero is the paper's equation without it. unchanged maps an output
+# to an input that must not move it anywhere in the table, which equation (1)
+# can't tell because CARRY and COUT weigh the same. A new cell needs an entry
+# here and an instance in the deck that writes truth_CELL.txt; its state
+# numbers take the first input as the most significant bit.
+FIXTURE = "tests/fixtures/compressor32_truth_table.tsv"
 CELLS = {
     "ahv_cmp32_1": {
         "inputs": {"X1": 1, "X2": 1, "X3": 1},
         "outputs": {"SUM": 1, "CARRY": 2},
         "table": {
-            "file": "tests/fixtures/compressor32_truth_table.tsv",
+            "file": FIXTURE,
             "columns": {"X1": "X1", "X2": "X2", "X3": "Cin", "SUM": "Sum", "CARRY": "Carry"},
         },
     },
@@ -33,7 +38,7 @@ CELLS = {
         "inputs": {"A": 1, "B": 1, "CI": 1},
         "outputs": {"SUM": 1, "COUT": 2},
         "table": {
-            "file": "tests/fixtures/compressor32_truth_table.tsv",
+            "file": FIXTURE,
             "columns": {"A": "X1", "B": "X2", "CI": "Cin", "SUM": "Sum", "COUT": "Carry"},
         },
     },
@@ -41,9 +46,24 @@ CELLS = {
         "inputs": {"A": 1, "B": 1},
         "outputs": {"SUM": 1, "COUT": 2},
         "table": {
-            "file": "tests/fixtures/compressor32_truth_table.tsv",
+            "file": FIXTURE,
             "columns": {"A": "X1", "B": "X2", "SUM": "Sum", "COUT": "Carry"},
             "fixed": {"Cin": 0},
+        },
+    },
+    "ahv_cmp42_1": {
+        "inputs": {"X1": 1, "X2": 1, "X3": 1, "X4": 1, "CIN": 1},
+        "outputs": {"SUM": 1, "CARRY": 2, "COUT": 2},
+        "unchanged": {"COUT": "CIN"},
+        "table": {
+            "stages": [
+                {"file": FIXTURE,
+                 "inputs": {"X1": 1, "X2": 1, "X3": 1}, "outputs": {"s1": 1, "COUT": 2},
+                 "columns": {"X1": "X1", "X2": "X2", "X3": "Cin", "s1": "Sum", "COUT": "Carry"}},
+                {"file": FIXTURE,
+                 "inputs": {"X4": 1, "CIN": 1, "s1": 1}, "outputs": {"SUM": 1, "CARRY": 2},
+                 "columns": {"X4": "X1", "CIN": "X2", "s1": "Cin", "SUM": "Sum", "CARRY": "Carry"}},
+            ],
         },
     },
 }
@@ -122,26 +142,70 @@ def read_table_file(path, columns, inputs, outputs, fixed=None):
     return table
 
 
+def check_equation(table, inputs, outputs, where=""):
+    """Check every row of a table against equation (1), with the weights of its inputs and outputs."""
+    for key, expected in table.items():
+        if sorted(expected) != sorted(outputs) or any(bit not in (0, 1) for bit in expected.values()):
+            raise TruthError(f"{where}input vector {key}: the table gives {expected}")
+        count_in = sum(weight * bit for weight, bit in zip(inputs.values(), key))
+        count_out = sum(weight * expected[port] for port, weight in outputs.items())
+        if count_in != count_out:
+            raise TruthError(f"{where}input vector {' '.join(map(str, key))}: the table gives "
+                             f"{' '.join(f'{port}={bit}' for port, bit in expected.items())}, "
+                             f"which makes {count_out} where equation (1) makes {count_in}")
+
+
+def staged_table(spec, stages, root):
+    """Return a cell's table worked out stage by stage, each stage from its own file."""
+    tables = []
+    for number, stage in enumerate(stages, start=1):
+        table = read_table_file(root / stage["file"], stage["columns"], stage["inputs"], stage["outputs"])
+        check_equation(table, stage["inputs"], stage["outputs"], f"stage {number}: ")
+        tables.append(table)
+    table = {}
+    for key in product((0, 1), repeat=len(spec["inputs"])):
+        values = dict(zip(spec["inputs"], key))
+        for number, (stage, stage_table) in enumerate(zip(stages, tables), start=1):
+            unknown = [name for name in stage["inputs"] if name not in values]
+            if unknown:
+                raise TruthError(f"stage {number} takes {' '.join(unknown)}, which no input or earlier stage gives")
+            values.update(stage_table[tuple(values[name] for name in stage["inputs"])])
+        missing = [port for port in spec["outputs"] if port not in values]
+        if missing:
+            raise TruthError(f"no stage gives {' '.join(missing)}")
+        table[key] = {port: values[port] for port in spec["outputs"]}
+    return table
+
+
+def check_unchanged(table, spec):
+    """Check that no change of the named input moves the named output, anywhere in the table."""
+    names = list(spec["inputs"])
+    for output, pin in spec.get("unchanged", {}).items():
+        if output not in spec["outputs"] or pin not in names:
+            raise TruthError(f"unchanged names {output} and {pin}, which are not an output and an input")
+        place = names.index(pin)
+        for key, expected in table.items():
+            other = key[:place] + (1 - key[place],) + key[place + 1:]
+            if table[other][output] != expected[output]:
+                raise TruthError(f"input vector {' '.join(map(str, key))}: the table moves {output} "
+                                 f"when {pin} changes")
+
+
 def expected_table(spec, root=ROOT):
     source = spec["table"]
     if "file" in source:
         table = read_table_file(root / source["file"], source["columns"], spec["inputs"], spec["outputs"],
                                 source.get("fixed"))
+    elif "stages" in source:
+        table = staged_table(spec, source["stages"], root)
     else:
         table = {}
         for key in product((0, 1), repeat=len(spec["inputs"])):
             table[key] = dict(source["rule"](dict(zip(spec["inputs"], key))))
 
-    # Each row must satisfy equation (1)
-    for key, expected in table.items():
-        if sorted(expected) != sorted(spec["outputs"]) or any(bit not in (0, 1) for bit in expected.values()):
-            raise TruthError(f"input vector {key}: the table gives {expected}")
-        count_in = sum(weight * bit for weight, bit in zip(spec["inputs"].values(), key))
-        count_out = sum(weight * expected[port] for port, weight in spec["outputs"].items())
-        if count_in != count_out:
-            raise TruthError(f"input vector {' '.join(map(str, key))}: the table gives "
-                             f"{' '.join(f'{port}={bit}' for port, bit in expected.items())}, "
-                             f"which makes {count_out} where equation (1) makes {count_in}")
+    # Each row must satisfy equation (1), and the named inputs must leave their outputs alone
+    check_equation(table, spec["inputs"], spec["outputs"])
+    check_unchanged(table, spec)
     return table
 
 
@@ -207,7 +271,8 @@ def check_coverage(run, keys, width):
     predecessors = {key: set() for key in product((0, 1), repeat=width)}
     previous = "power-up"
     for key in keys:
-        predecessors[key].add(previous)
+        if key != previous:
+            predecessors[key].add(previous)
         previous = key
     for key, entered_from in predecessors.items():
         if len(entered_from) < 2:

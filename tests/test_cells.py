@@ -6,8 +6,10 @@ import gdstk
 import pytest
 
 from ahv import tech
-from ahv.cells import GENERATORS
+from ahv.cells import GENERATORS, cmp32
+from ahv.layout.cell import CellLayout
 from ahv.layout.layers import LABELS, LAYERS
+from ahv.layout.templates import LayoutError
 from ahv.schematic import SchematicError, read_subckt
 
 SCHEMATICS = Path(__file__).resolve().parents[1] / "cells"
@@ -260,3 +262,50 @@ def test_missing_inputs(tmp_path):
     (tmp_path / "tiny.gds").write_bytes(b"this is no stream file\n")
     with pytest.raises(CellCheckError, match="tiny: can't read"):
         read_top(tmp_path / "tiny.gds", "tiny")
+
+
+def test_compressor42_floor(tmp_path):
+    print("ahv_cmp42_1: two 3-2 stages and a four-finger inverter, each on its own diffusion, in the least whole sites")
+    path = tmp_path / "ahv_cmp42_1.gds"
+    GENERATORS["ahv_cmp42_1"]().write(path)
+    top = read_top(path, "ahv_cmp42_1")
+    li1 = [polygon for polygon in top.get_polygons() if (polygon.layer, polygon.datatype) == LAYERS["li1"]]
+    for net in ("xor12_a", "xnor12_a", "xor12_b", "xnor12_b", "sum1b", "sum1"):
+        placed = [label.origin for label in top.labels
+                  if label.text == net and (label.layer, label.texttype) == LAYERS["li1"]]
+        print(f"  inner net {net} named at {placed}")
+        assert len(placed) == 1 and gdstk.inside(placed, li1)[0]
+
+    # A stage spans its gate pitches and two diffusion ends, as ahv_cmp32_1 does; the inverter four contacted gates
+    contacted, gate, licon, licon_to_gate, diff_enclose, diff_space, side = 780, 500, 170, 55, 40, 300, 150
+    end = licon_to_gate + licon + diff_enclose
+    across = contacted - (2 * licon_to_gate + licon) + 2 * end + diff_space
+    beside_long = contacted + (700 - gate) // 2
+    stage = contacted + across + 2 * beside_long + 5 * contacted + gate + 2 * end
+    inverter = 3 * contacted + gate + 2 * end
+    print(f"  stage {stage} nm, inverter {inverter} nm between diffusion ends")
+
+    well = round(tech.NWELL_BOTTOM * 1000)
+    nmos = [strip for strip in boxes(top, "diff") if strip[3] <= well]
+    pmos = [strip for strip in boxes(top, "diff") if strip[1] >= well]
+    assert [right - left for left, _, right, _ in nmos] == [stage, inverter, stage]
+    assert [len(gate_centres(top, strip)) for strip in nmos] == [10, 4, 10]
+    assert [len(gate_centres(top, strip)) for strip in pmos] == [2, 8, 4, 2, 8]
+    gaps = [second[0] - first[2] for first, second in zip(nmos, nmos[1:])]
+    print(f"  diffusion gaps {gaps} nm")
+    assert min(gaps) >= diff_space
+
+    floor = 2 * side + 2 * stage + inverter + 2 * diff_space
+    sites = check_frame(top)
+    print(f"  {floor} nm from side to side at the least, in {sites} sites of {SITE} nm")
+    assert (sites - 1) * SITE < floor <= sites * SITE
+
+
+def test_stage_guards():
+    print("a 3-2 stage half a track off, or with a net map that leaves out a stage net, is refused")
+    nets = {net: net for net in ("X1", "X2", "X3", "SUM", "CARRY", "xor12", "xnor12", "x2b", "x2d", "x3b")}
+    with pytest.raises(LayoutError, match="offset of 240 nm is off the li1 track pitch"):
+        cmp32.draw_stage(CellLayout("tiny", 40), 240, nets)
+    with pytest.raises(LayoutError, match="not every stage net"):
+        cmp32.draw_stage(CellLayout("tiny", 40), 480, {net: name for net, name in nets.items() if net != "x3b"})
+    cmp32.draw_stage(CellLayout("tiny", 40), 480, nets)

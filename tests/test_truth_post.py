@@ -2,6 +2,7 @@
 
 import importlib.util
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -20,6 +21,8 @@ SEQUENCE = [0, 1, 2, 3, 4, 5, 6, 7, 0, 2, 4, 6, 1, 3, 5, 7, 0, 1, 3, 2, 6, 7, 5,
 HALF_HEADER = "run step a b sum cout vpwr"
 DECK_HALF_SEQUENCE = [0, 1, 2, 3, 0, 2, 1, 3, 2, 0, 3, 1, 0]
 OTHER_ORDER = [0, 4, 5, 7, 6, 2, 3, 1, 0, 7, 5, 3, 1, 6, 4, 2, 0, 7, 6, 5, 4, 3, 2, 1, 0]
+QUAD_HEADER = "run step x1 x2 x3 x4 cin sum carry cout vpwr"
+QUAD_SEQUENCE = list(range(32)) + list(range(0, 32, 2)) + list(range(1, 32, 2))
 VDD = 3.3
 
 
@@ -91,10 +94,31 @@ def write_half_levels(folder, rows):
     write_levels(folder, rows, header=HALF_HEADER, name="truth_ahv_ha_1.txt")
 
 
+def quad_row(run, step, state):
+    x1, x2, x3, x4, cin = ((state >> shift) & 1 for shift in (4, 3, 2, 1, 0))
+    first = x1 + x2 + x3
+    second = x4 + cin + (first & 1)
+    return {"run": run, "step": step, "x1": x1 * VDD, "x2": x2 * VDD, "x3": x3 * VDD, "x4": x4 * VDD,
+            "cin": cin * VDD, "sum": (second & 1) * VDD, "carry": (second >> 1) * VDD,
+            "cout": (first >> 1) * VDD, "vpwr": VDD}
+
+
+def quad_rows(sequence=QUAD_SEQUENCE):
+    rows = [quad_row("low", step, state) for step, state in enumerate(sequence)]
+    rows += [quad_row("high", step, 31 - state) for step, state in enumerate(sequence)]
+    return rows
+
+
+def write_quad_levels(folder, rows):
+    write_levels(folder, rows, header=QUAD_HEADER, name="truth_ahv_cmp42_1.txt")
+
+
 def run_post(folder, vdd=None):
-    # Give the half adder ideal levels unless the test wrote its own
+    # Give the half adder and the 4:2 compressor ideal levels unless the test wrote their own
     if not (folder / "truth_ahv_ha_1.txt").exists():
         write_half_levels(folder, half_rows())
+    if not (folder / "truth_ahv_cmp42_1.txt").exists():
+        write_quad_levels(folder, quad_rows())
     return post_script.run_post(SCRIPT, folder, vdd)
 
 
@@ -451,6 +475,7 @@ def test_garbled_half_adder_levels_fail(tmp_path, damage):
     if damage == "header":
         path.write_text(path.read_text().replace("cout", "carry", 1))
     write_levels(tmp_path, ideal_rows())
+    write_quad_levels(tmp_path, quad_rows())
     if damage == "missing":
         path.unlink()
         environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
@@ -544,6 +569,220 @@ def test_full_adder_broken_levels_fail(tmp_path, damage):
     assert result.returncode != 0
     assert "truth: error" in result.stderr
     assert "mismatches_ahv_fa_1" not in figures
+
+
+# 4:2 compressor, stage by stage
+
+DECK = ROOT / "benches" / "truth.sp"
+
+
+def quad_index_of(rows, run, state, visit=0):
+    want = quad_row(run, 0, state)
+    places = [number for number, row in enumerate(rows)
+              if row["run"] == run and all(row[pin] == want[pin] for pin in ("x1", "x2", "x3", "x4", "cin"))]
+    return places[visit]
+
+
+def quad_figures(folder, rows):
+    write_quad_levels(folder, rows)
+    return figures_of(folder, ideal_rows())
+
+
+def quad_spec(**stage_changes):
+    """Return the 4:2 compressor's entry with some of its stages' columns or files replaced."""
+    spec = dict(truth.CELLS["ahv_cmp42_1"])
+    stages = [dict(stage) for stage in spec["table"]["stages"]]
+    for number, changes in stage_changes.items():
+        stages[int(number[-1]) - 1].update(changes)
+    spec["table"] = {"stages": stages}
+    return spec
+
+
+def test_quad_table_stage_by_stage():
+    print("checking the 4:2 table against SUM = X1^X2^X3^X4^CIN, CARRY = majority(X4, CIN, X1^X2^X3), "
+          "COUT = majority(X1, X2, X3)")
+    table = truth.expected_table(truth.CELLS["ahv_cmp42_1"])
+    hand = {}
+    for state in range(32):
+        row = quad_row("low", 0, state)
+        key = tuple(round(row[pin] / VDD) for pin in ("x1", "x2", "x3", "x4", "cin"))
+        hand[key] = {port: round(row[port.lower()] / VDD) for port in ("SUM", "CARRY", "COUT")}
+    assert table == hand
+    assert table[(1, 1, 0, 1, 1)] == {"SUM": 0, "CARRY": 1, "COUT": 1}
+
+
+def test_quad_ideal_levels(tmp_path):
+    print("checking ideal 4:2 levels in both runs")
+    figures = quad_figures(tmp_path, quad_rows())
+    assert figures["mismatches_ahv_cmp42_1"] == 0
+    assert figures["mismatches_ahv_cmp42_1_run_low"] == 0
+    assert figures["mismatches_ahv_cmp42_1_run_high"] == 0
+    assert figures["level_pct_ahv_cmp42_1_s27_carry"] == 100
+    assert figures["level_pct_ahv_cmp42_1_s27_cout"] == 100
+    assert figures["level_pct_ahv_cmp42_1_s27_sum"] == 0
+
+
+@pytest.mark.parametrize("output", ["sum", "carry", "cout"])
+@pytest.mark.parametrize("expected, share, count", [
+    (0, 0.101, 1), (0, 0.099, 0), (1, 0.899, 1), (1, 0.901, 0),
+])
+def test_quad_mismatch_near_limit(tmp_path, output, expected, share, count):
+    print(f"checking the 4:2 {output} expected {expected} read at {share} of VDD")
+    state = {("sum", 0): 3, ("sum", 1): 1, ("carry", 0): 28, ("carry", 1): 3,
+             ("cout", 0): 19, ("cout", 1): 28}[(output, expected)]
+    rows = quad_rows()
+    place = quad_index_of(rows, "high", state, 1)
+    assert rows[place][output] == expected * VDD
+    rows[place][output] = share * VDD
+    figures = quad_figures(tmp_path, rows)
+    assert figures["mismatches_ahv_cmp42_1"] == count
+    assert figures["mismatches_ahv_cmp42_1_run_high"] == count
+    assert figures[f"mismatches_ahv_cmp42_1_s{state}"] == count
+    assert figures[f"level_pct_ahv_cmp42_1_s{state}_{output}"] == pytest.approx(100 * share)
+
+
+def test_cout_following_cin_is_counted(tmp_path):
+    print("checking a COUT that follows CIN wherever the first three inputs make it low")
+    rows = quad_rows()
+    for row in rows:
+        if row["cin"] and not row["cout"]:
+            row["cout"] = VDD
+
+    # Four of the eight states of X1 X2 X3 give a low COUT; with CIN high and X4 either way that
+    # makes eight states, which each run visits twice
+    hand = 4 * 2 * 2 * 2
+    figures = quad_figures(tmp_path, rows)
+    print(f"  {figures['mismatches_ahv_cmp42_1']:.0f} mismatches, hand {hand}")
+    assert figures["mismatches_ahv_cmp42_1"] == hand
+    assert figures["mismatches_ahv_cmp42_1_run_low"] == hand // 2
+    assert figures["mismatches_ahv_cmp42_1_s1"] == 4
+    assert figures["mismatches_ahv_cmp42_1_s0"] == 0
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("first stage takes CIN", "the table moves COUT when CIN changes"),
+    ("second stage takes X3", "which makes"),
+    ("sum and carry swapped", "stage 1: input vector"),
+    ("inner net unknown", "stage 2 takes s2, which no input or earlier stage gives"),
+    ("COUT from no stage", "no stage gives COUT"),
+])
+def test_wrong_quad_table_fails(tmp_path, damage, message):
+    print(f"checking a 4:2 table made wrong: {damage}")
+    columns = dict(truth.CELLS["ahv_cmp42_1"]["table"]["stages"][0]["columns"])
+    if damage == "first stage takes CIN":
+        spec = quad_spec(
+            stage1={"inputs": {"X1": 1, "X2": 1, "CIN": 1},
+                    "columns": {"X1": "X1", "X2": "X2", "CIN": "Cin", "s1": "Sum", "COUT": "Carry"}},
+            stage2={"inputs": {"X4": 1, "X3": 1, "s1": 1},
+                    "columns": {"X4": "X1", "X3": "X2", "s1": "Cin", "SUM": "Sum", "CARRY": "Carry"}})
+    elif damage == "second stage takes X3":
+        spec = quad_spec(stage2={"inputs": {"X4": 1, "CIN": 1, "X3": 1},
+                                 "columns": {"X4": "X1", "CIN": "X2", "X3": "Cin", "SUM": "Sum",
+                                             "CARRY": "Carry"}})
+    elif damage == "sum and carry swapped":
+        spec = quad_spec(stage1={"columns": dict(columns, s1="Carry", COUT="Sum")})
+    elif damage == "inner net unknown":
+        spec = quad_spec(stage2={"inputs": {"X4": 1, "CIN": 1, "s2": 1},
+                                 "columns": {"X4": "X1", "CIN": "X2", "s2": "Cin", "SUM": "Sum",
+                                             "CARRY": "Carry"}})
+    else:
+        spec = quad_spec(stage1={"outputs": {"s1": 1, "C1": 2},
+                                 "columns": dict({key: value for key, value in columns.items() if key != "COUT"},
+                                                 C1="Carry")})
+    with pytest.raises(truth.TruthError, match=message) as caught:
+        truth.expected_table(spec, ROOT)
+    print(f"  refused: {caught.value}")
+
+
+@pytest.mark.parametrize("stage", ["stage1", "stage2"])
+def test_quad_table_missing_row_fails(tmp_path, stage):
+    print(f"checking a 4:2 table whose {stage} reads a file without the row 1 0 1")
+    lines = [line for line in fixture_lines() if line.split("\t")[:3] != ["1", "0", "1"]]
+    path = write_table(tmp_path, lines)
+    with pytest.raises(truth.TruthError, match="no row for input vector 1 0 1"):
+        truth.expected_table(quad_spec(**{stage: {"file": str(path)}}), ROOT)
+
+
+def test_quad_table_with_a_flipped_row_fails(tmp_path):
+    print("checking a 4:2 table from a file whose Sum of 1 1 0 is flipped")
+    lines = fixture_lines()
+    fields = lines[8].split("\t")
+    assert fields[:3] == ["1", "1", "0"]
+    fields[3] = str(1 - int(fields[3]))
+    lines[8] = "\t".join(fields)
+    path = write_table(tmp_path, lines)
+    with pytest.raises(truth.TruthError, match="stage 2: input vector 1 1 0"):
+        truth.expected_table(quad_spec(stage2={"file": str(path)}), ROOT)
+
+
+@pytest.mark.parametrize("unchanged", [{"COUT": "X5"}, {"C2": "CIN"}])
+def test_unchanged_naming_no_pin_fails(unchanged):
+    print(f"checking an unchanged entry {unchanged} that names no pin")
+    spec = dict(truth.CELLS["ahv_cmp42_1"], unchanged=unchanged)
+    with pytest.raises(truth.TruthError, match="not an output and an input"):
+        truth.expected_table(spec)
+
+
+@pytest.mark.parametrize("damage", ["missing", "header", "state missing", "one predecessor", "held in place",
+                                    "input off rail"])
+def test_garbled_quad_levels_fail(tmp_path, damage):
+    print(f"checking a 4:2 levels file with {damage}, beside good files of the other cells")
+    rows = quad_rows()
+    if damage == "state missing":
+        rows = quad_rows([state for state in QUAD_SEQUENCE if state != 17])
+    elif damage == "one predecessor":
+        rows = quad_rows(QUAD_SEQUENCE[:32] * 2)
+    elif damage == "held in place":
+        # State 31 is entered from 30 and then from itself, which is no other state
+        rows = quad_rows(QUAD_SEQUENCE[:32] + list(range(31, -1, -1)))
+    elif damage == "input off rail":
+        rows[40]["x4"] = 0.2 * VDD
+    write_quad_levels(tmp_path, rows)
+    path = tmp_path / "truth_ahv_cmp42_1.txt"
+    if damage == "header":
+        path.write_text(path.read_text().replace("cout", "carry2", 1))
+    write_levels(tmp_path, ideal_rows())
+    write_full_adder(tmp_path)
+    write_half_levels(tmp_path, half_rows())
+    if damage == "missing":
+        path.unlink()
+        environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+        environment.pop("SIGNOFF_VDD", None)
+        result = subprocess.run([sys.executable, str(SCRIPT)], env=environment,
+                                capture_output=True, text=True, timeout=60)
+    else:
+        result, _ = run_post(tmp_path)
+    print(f"  {result.stderr.strip()}")
+    assert result.returncode != 0
+    assert "truth: error" in result.stderr
+    assert "mismatches_ahv_cmp42_1" not in result.stdout
+
+
+def deck_levels(name, times):
+    """Return a PWL source's level (0 or 1) at each time (ns), read from the deck."""
+    text = DECK.read_text().replace("\n+", " ")
+    found = re.search(rf"^V{name} \S+ 0 PWL\(([^)]*)\)", text, re.M)
+    assert found, f"no PWL source V{name} in {DECK}"
+    words = found.group(1).split()
+    points = [(float(time.rstrip("n")), {"{low_level}": 0, "{high_level}": 1}[level])
+              for time, level in zip(words[::2], words[1::2])]
+    levels = []
+    for time in times:
+        before = [level for at, level in points if at <= time]
+        levels.append(before[-1])
+    return levels
+
+
+def test_deck_quad_sequence():
+    print("checking the deck's 4:2 vectors 2 ns before each edge: the hand order, each state entered from two others")
+    times = [(row + 1) * 200 - 2 for row in range(64)]
+    bits = [deck_levels(name, times) for name in ("qx1", "qx2", "qx3", "qx4", "qcin")]
+    states = [sum(bit << shift for bit, shift in zip(column, (4, 3, 2, 1, 0))) for column in zip(*bits)]
+    assert states == QUAD_SEQUENCE
+    entered = {state: set() for state in range(32)}
+    for previous, state in zip(["power-up"] + states, states):
+        entered[state].add(previous)
+    assert all(len(sources - {state}) >= 2 for state, sources in entered.items())
 
 
 # Another cell by a table entry

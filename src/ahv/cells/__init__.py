@@ -1,11 +1,12 @@
 """Cell generators"""
 
-from ahv.cells import cmp32, fa, fill, ha, inv, tap
+from ahv.cells import cmp32, cmp42, fa, fill, ha, inv, tap
 
 GENERATORS = {
     "ahv_inv_1": inv.build,
     "ahv_inv_4": inv.build_x4,
     "ahv_cmp32_1": cmp32.build,
+    "ahv_cmp42_1": cmp42.build,
     "ahv_fa_1": fa.build,
     "ahv_ha_1": ha.build,
     "ahv_tap_1": tap.build,

@@ -7,8 +7,10 @@ SLEW_SCALE = {"tt_025C_3v30": 1.0, "ss_100C_3v00": 1.5, "ff_n40C_3v60": 0.8, "tt
 # Output loads as shares of max_capacitance (pF) of each cell. The outputs of
 # ahv_fa_1 are inverters with the devices of ahv_inv_1, so they take its 50 fF.
 LOAD_SHARES = [0.01, 0.03, 0.1, 0.2, 0.4, 0.7, 1.0]
-# ahv_fa_1 and ahv_ha_1 drive their outputs from inverters of ahv_inv_1's devices, so they take that cell's limit
-MAX_CAPACITANCE = {"ahv_inv_1": 0.05, "ahv_inv_4": 0.15, "ahv_cmp32_1": 0.03, "ahv_fa_1": 0.05, "ahv_ha_1": 0.05}
+# ahv_fa_1 and ahv_ha_1 drive their outputs from inverters of ahv_inv_1's devices, so they take that cell's limit.
+# The outputs of ahv_cmp42_1 are the transmission gates of ahv_cmp32_1, so it takes that cell's.
+MAX_CAPACITANCE = {"ahv_inv_1": 0.05, "ahv_inv_4": 0.15, "ahv_cmp32_1": 0.03, "ahv_cmp42_1": 0.03,
+                   "ahv_fa_1": 0.05, "ahv_ha_1": 0.05}
 
 class TableError(ValueError):
     """Indices or results that can't make a table."""

@@ -11,6 +11,7 @@ The central cell is the 3-2 compressor of "Low Power High Speed 3-2 Compressor",
 | `ahv_inv_1` | A Y VPWR VGND | Y = !A |
 | `ahv_inv_4` | A Y VPWR VGND | Y = !A, four fingers, the driver for pass-through inputs |
 | `ahv_cmp32_1` | X1 X2 X3 SUM CARRY VPWR VGND | SUM = X1 ^ X2 ^ X3, CARRY = majority(X1, X2, X3), 19 sites |
+| `ahv_cmp42_1` | X1 X2 X3 X4 CIN SUM CARRY COUT VPWR VGND | X1 + X2 + X3 + X4 + CIN = SUM + 2 (CARRY + COUT), COUT = majority(X1, X2, X3) whatever CIN, two 3-2 stages, 46 sites |
 | `ahv_fa_1` | A B CI SUM COUT VPWR VGND | SUM = A ^ B ^ CI, COUT = majority(A, B, CI), a static mirror adder with output inverters |
 | `ahv_ha_1` | A B SUM COUT VPWR VGND | SUM = A ^ B, COUT = A & B |
 | `ahv_tap_1` | VPWR VGND | n-well and substrate tap, 2 sites wide |
@@ -47,6 +48,26 @@ The dip, the time past half VDD, the recovery (back within 10% of VDD) and the d
 
 Each run of either deck calls `benches/cpu_seconds.py` from ngspice, which writes the run's own processor time, and the post script prints it as `core_seconds`.
 
+## The 4:2 compressor
+
+`ahv_cmp42_1` is two stages of the 3-2 circuit with a four-finger inverter between them, 48 transistors in all. The first stage takes X1, X2 and X3 and gives COUT as its CARRY. The second stage takes X4 on its X1, CIN on its X2 and the first stage's sum on its X3, and gives SUM and CARRY. Each stage has its own XOR-XNOR module and second X2 inverter, as in `ahv_cmp32_1`.
+
+The first stage's sum arrives last, so it takes X3 of the second stage, the fast path. X3 reaches the data inputs of both multiplexers directly, while X1 and X2 pass through the XOR-XNOR module first. A multiplexer output may not drive a pass-through input without a restoring driver (design review case DR2), so the first stage's sum is restored by the inverter, which has the devices of `ahv_inv_4`. The first stage's SUM multiplexer takes X3 and x3b the other way round from `ahv_cmp32_1`, so it gives its sum inverted and the one inverter brings it back true.
+
+| net | polarity |
+|---|---|
+| `xor12_a`, `xnor12_a` | X1 ^ X2 and its complement |
+| `sum1b` | !(X1 ^ X2 ^ X3), the first stage's sum inverted |
+| `sum1` | X1 ^ X2 ^ X3, driven by the inverter onto X3 of the second stage |
+| `xor12_b`, `xnor12_b` | X4 ^ CIN and its complement |
+| `x2d_a`, `x2d_b` | X2 and CIN, each through two inverters |
+
+Each name is a label on li1 in the layout, and the schematic uses the same names. Nets of the first stage end in `_a` and those of the second in `_b`.
+
+The cell is 46 sites wide (89.8656 um2), against an area goal of 42 sites. Each stage is drawn as `ahv_cmp32_1` and spans 8.80 um between its outer diffusion ends, and the inverter's four contacted gates span 3.37 um. Every path through the NMOS network of a stage must start and end at X1 and xnor12, its two nodes of odd degree, so neither end of a stage is a supply that the inverter's sources could share. Three diffusions 0.30 um apart, 0.15 um from each side, need 21.87 um of the 22.08 um of 46 sites. The second stage is moved by whole li1 pitches, so its pins stay on the tracks of `ahv_cmp32_1`. `sum1b` runs to the inverter's gates on met1 track 3. `sum1` runs on track 1 under the second stage's XOR, rises on li1 beside the CIN source and reaches X3 of the second stage on track 4. The pins cover met1 tracks 7 to 9, as in `ahv_cmp32_1`.
+
+The `truth` bench applies all 32 input states to the cell from both power-up states, each state entered from two others. The expected outputs are worked out stage by stage from the table of "Low Power High Speed 3-2 Compressor", Section 1, Figure 1(b): the first stage maps X1, X2 and X3 to its sum and COUT, and the second maps X4, CIN and that sum to SUM and CARRY. Each stage and the whole cell must satisfy equation (1) of the paper, and COUT must not change with CIN anywhere in the table.
+
 ## Commands
 
 | command | what it does |
@@ -81,7 +102,7 @@ The Liberty files `lib/ahv__CORNER.lib` come from the project's own characterise
 | input edge | a straight ramp; the table's slew is its 20 to 80% time |
 | delay | 50% of the input to the last 50% crossing of the output |
 | slew | 20 to 80% of the output's last edge |
-| tables | 7 slews by 7 loads; the loads end at each cell's `max_capacitance` (`ahv_inv_1` 50 fF, `ahv_inv_4` 150 fF, `ahv_cmp32_1` 30 fF, `ahv_fa_1` 50 fF, `ahv_ha_1` 50 fF), the slews at 1.5 ns at tt_025C_3v30, scaled for the other corners |
+| tables | 7 slews by 7 loads; the loads end at each cell's `max_capacitance` (`ahv_inv_1` 50 fF, `ahv_inv_4` 150 fF, `ahv_cmp32_1` 30 fF, `ahv_cmp42_1` 30 fF, `ahv_fa_1` 50 fF, `ahv_ha_1` 50 fF), the slews at 1.5 ns at tt_025C_3v30, scaled for the other corners |
 | side states | every state is simulated at the table's four corners and its centre; each state that comes within 25% of the slowest at one of those points gets the full table |
 | table entries | at every point, the delay is that of the slowest of the states with full tables, and the energy goes with that state; the slew is the greatest over those states, which need not be the slowest one's |
 | pin capacitance | charge over swing at the smallest load, the largest over every side state and edge |
@@ -116,7 +137,7 @@ You need the installed `signoff` command, which judges what the project has buil
 | document | what it holds |
 |---|---|
 | `doc/library.rst` | the row numbers as built, the cells with their width, area and transistor count, the typical timing of every arc, and the CARRY hazard at every corner, generated by `python -m ahv.views.library_doc build/signoff/ahv/report.json doc/library.rst` after a whole sign-off run |
-| `doc/comparison.rst` | area, delay, slew, energy and leakage of every adder against `sky130_fd_sc_hd__fa_1` or `sky130_fd_sc_hd__ha_1`, generated by `make report` after both sign-off runs |
+| `doc/comparison.rst` | area, delay, slew, energy and leakage of every adder against `sky130_fd_sc_hd__fa_1` or `sky130_fd_sc_hd__ha_1`, and area and slowest path to SUM of `ahv_cmp42_1` against two `sky130_fd_sc_hd__fa_1`, generated by `make report` after both sign-off runs |
 | `doc/design_review.rst` | the failing cases found in the plan, their fixes and the test or pending row that covers each |
 
 ## Planted faults
@@ -127,5 +148,7 @@ The sign-off plants each fault of `signoff/ahv.toml` in a copy of the project an
 |---|---|---|
 | `xor_cut_layout` | the XOR net of `ahv_cmp32_1` between the XOR-XNOR module and the gates it drives, in the layout only | `lvs` |
 | `xor_cut_design` | the same net in the schematic and the layout, so that the views agree | the `truth` row of `ahv_cmp32_1` |
+| `xor42_cut_layout` | the XOR net `xor12_b` of the second stage of `ahv_cmp42_1` between its XOR-XNOR module and the gates it drives, in the layout only | `lvs` |
+| `xor42_cut_design` | the same net in the schematic and the layout | the `truth` row of `ahv_cmp42_1` |
 | `fa_carry_cut_layout` | the inverted carry `coutb` of `ahv_fa_1` between the carry stage and the gates of the sum stage, in the layout only | `lvs` |
 | `fa_carry_cut_design` | the same net in the schematic and the layout | the `truth` row of `ahv_fa_1` |
