@@ -317,3 +317,133 @@ def test_arcs_apart_fail(tmp_path, side, change, message):
     with pytest.raises(comparison.ComparisonError, match=message):
         comparison.comparison(arguments[0], arguments[1], arguments[6], arguments[2], arguments[3],
                               ["ahv_ha_1"])
+
+
+# Made-up chain: ahv_cmp42_1 at both library corners beside two of the kit's full adders, the second
+# taking the first one's SUM on CIN. The arcs to CARRY and COUT are slower than every arc to SUM, and the
+# kit cell's CIN to COUT is its slowest arc, so that no pick may stray to another output or input.
+QUAD_OWN = {
+    "tt_025C_3v30": (89.87, 0.090, {
+        ("X1", "SUM"): ([(0.70, 0.65, 0.2, 0.2), (0.60, 0.72, 0.2, 0.2)], (0.1, 0.1)),
+        ("X2", "SUM"): ([(0.61, 0.80, 0.2, 0.2), (0.77, 0.66, 0.2, 0.2)], (0.1, 0.1)),
+        ("X3", "SUM"): ([(0.75, 0.52, 0.2, 0.2), (0.50, 0.55, 0.2, 0.2)], (0.1, 0.1)),
+        ("X4", "SUM"): ([(0.40, 0.35, 0.2, 0.2), (0.30, 0.38, 0.2, 0.2)], (0.1, 0.1)),
+        ("CIN", "SUM"): ([(0.45, 0.41, 0.2, 0.2), (0.42, 0.44, 0.2, 0.2)], (0.1, 0.1)),
+        ("X1", "CARRY"): ([(0.95, 0.90, 0.2, 0.2)], (0.1, 0.1)),
+        ("X2", "COUT"): ([(0.99, 0.91, 0.2, 0.2)], (0.1, 0.1))}),
+    "tt_025C_1v80": (89.87, 0.030, {
+        ("X1", "SUM"): ([(2.10, 1.80, 0.5, 0.5), (1.70, 1.90, 0.5, 0.5)], (0.03, 0.03)),
+        ("X2", "SUM"): ([(1.85, 1.95, 0.5, 0.5), (1.60, 1.75, 0.5, 0.5)], (0.03, 0.03)),
+        ("X3", "SUM"): ([(1.50, 1.40, 0.5, 0.5), (2.00, 1.30, 0.5, 0.5)], (0.03, 0.03)),
+        ("X4", "SUM"): ([(1.00, 0.90, 0.5, 0.5), (0.95, 0.85, 0.5, 0.5)], (0.03, 0.03)),
+        ("CIN", "SUM"): ([(1.20, 1.10, 0.5, 0.5), (1.05, 1.15, 0.5, 0.5)], (0.03, 0.03)),
+        ("X1", "CARRY"): ([(2.50, 2.40, 0.5, 0.5)], (0.03, 0.03))}),
+}
+QUAD_KIT = {
+    "characterised": {
+        ("A", "SUM"): ([(0.60, 0.50, 0.1, 0.1), (0.55, 0.58, 0.1, 0.1)], (0.01, 0.01)),
+        ("B", "SUM"): ([(0.52, 0.66, 0.1, 0.1), (0.50, 0.62, 0.1, 0.1)], (0.01, 0.01)),
+        ("CIN", "SUM"): ([(0.45, 0.47, 0.1, 0.1), (0.49, 0.44, 0.1, 0.1)], (0.01, 0.01)),
+        ("A", "COUT"): ([(0.30, 0.80, 0.1, 0.1)], (0.01, 0.01)),
+        ("B", "COUT"): ([(0.28, 0.70, 0.1, 0.1)], (0.01, 0.01)),
+        ("CIN", "COUT"): ([(0.90, 0.40, 0.1, 0.1)], (0.01, 0.01))},
+    "published": {
+        ("A", "SUM"): ([(0.58, 0.49, 0.1, 0.1)], (0.0, 0.0)),
+        ("B", "SUM"): ([(0.51, 0.63, 0.1, 0.1)], (0.0, 0.0)),
+        ("CIN", "SUM"): ([(0.47, 0.43, 0.1, 0.1)], (0.0, 0.0)),
+        ("A", "COUT"): ([(0.29, 0.78, 0.1, 0.1)], (0.0, 0.0)),
+        ("B", "COUT"): ([(0.27, 0.69, 0.1, 0.1)], (0.0, 0.0)),
+        ("CIN", "COUT"): ([(0.88, 0.39, 0.1, 0.1)], (0.0, 0.0))},
+}
+QUAD_AREA = 89.8656
+KIT_AREA = 20.02
+
+# Hand figures: the slowest arc to SUM is X2 to SUM at tt_025C_3v30 and X1 to SUM at tt_025C_1v80; the
+# kit pair's path is B to SUM falling, then CIN to SUM rising
+QUAD_HAND = {
+    "area": QUAD_AREA / (2 * KIT_AREA),
+    "path characterised": 0.66 + 0.49,
+    "path published": 0.63 + 0.47,
+    "ratio tt_025C_1v80": 2.10 / (0.66 + 0.49),
+    "ratio tt_025C_3v30": 0.80 / (0.66 + 0.49),
+}
+
+
+def made_up_chain(folder, reversed_order=False, kit_changes=None, own_dropped=None):
+    """Write the made-up Liberty files and reports of the chain; return the comparison's arguments."""
+    def arcs(figures):
+        return reverse(figures) if reversed_order else figures
+
+    folder.mkdir(exist_ok=True)
+    (folder / "lib").mkdir(exist_ok=True)
+    for corner, (area, leakage, figures) in QUAD_OWN.items():
+        figures = {key: value for key, value in figures.items() if key[1] != own_dropped}
+        cell = liberty_case.cell("ahv_cmp42_1", area, leakage, arcs(figures))
+        (folder / "lib" / f"ahv__{corner}.lib").write_text(liberty_case.library(f"ahv__{corner}", [cell]))
+    for name, figures in QUAD_KIT.items():
+        figures = {**figures, **(kit_changes or {}).get(name, {})}
+        figures = {key: value for key, value in figures.items() if value is not None}
+        cells = [liberty_case.cell("sky130_fd_sc_hd__fa_1", KIT_AREA, 0.0041, arcs(figures)),
+                 liberty_case.cell("sky130_fd_sc_hd__ha_1", 12.51, 0.0034, {})]
+        (folder / f"{name}.lib").write_text(liberty_case.library(name, cells))
+    own = {"name": "ahv", "version": "9.9z", "verdict": "OPEN", "not_run": [],
+           "figures": {"ahv_cmp42_1.area_um2": QUAD_AREA},
+           "checks": {"liberty": {"status": "pass"}, "arcs": {"status": "pass"}}}
+    kit = {"name": "hd_reference", "version": "9.9z", "verdict": "PASS", "not_run": [],
+           "figures": {"kit_median_error_tt_025C_1v80_extracted_pct": GAP},
+           "checks": {"reference": {"status": "pass"}, "arcs": {"status": "pass"}}}
+    for name, report in (("ahv", own), ("hd_reference", kit)):
+        (folder / f"{name}.json").write_text(json.dumps(report))
+    return [str(folder / "ahv.json"), str(folder / "hd_reference.json"), str(folder / "characterised.lib"),
+            str(folder / "published.lib"), str(folder / "comparison.rst"), "--lib", str(folder / "lib"),
+            "--cells", "ahv_cmp42_1"]
+
+
+@pytest.mark.parametrize("reversed_order", [False, True], ids=["as written", "reversed"])
+def test_chain_against_hand_figures(tmp_path, reversed_order):
+    order = "arcs, senses and edges reversed" if reversed_order else "arcs as written"
+    print(f"checking the 4:2 compressor beside two kit full adders, {order}")
+    text = written(made_up_chain(tmp_path, reversed_order))
+    rows = {line.split()[0]: re.split(r"\s{2,}", line.strip()) for line in text.splitlines()
+            if line.startswith(("ahv_cmp42_1  ", "slowest path", "from  "))}
+
+    hand = ["ahv_cmp42_1", "89.87", f"{QUAD_HAND['area']:.2f} of 2 sky130_fd_sc_hd__fa_1"]
+    print(f"  area table: report {' '.join(rows['ahv_cmp42_1'][1:])}, hand {' '.join(hand[1:])}")
+    assert rows["ahv_cmp42_1"] == hand
+
+    hand = ["slowest path to SUM (ps)", "800", "2100", f"{QUAD_HAND['path characterised'] * 1000:.0f}",
+            f"{QUAD_HAND['path published'] * 1000:.0f}"]
+    print(f"  paths: report {' '.join(rows['slowest'][1:])}, hand {' '.join(hand[1:])}")
+    assert rows["slowest"] == hand
+    assert rows["from"] == ["from", "X2 to SUM", "X1 to SUM", "B to SUM, then CIN to SUM",
+                            "B to SUM, then CIN to SUM"]
+
+    found = re.search(r"ahv_cmp42_1 takes (\S+) times the area of 2 fa_1\. At tt_025C_1v80, its slowest "
+                      r"arc to SUM is (\S+) times as slow as their slowest path to SUM, and at "
+                      r"tt_025C_3v30, its own supply, (\S+) times as slow\.", text)
+    assert found, "the report has no ratios of ahv_cmp42_1"
+    for name, value in zip(["area", "ratio tt_025C_1v80", "ratio tt_025C_3v30"], found.groups()):
+        print(f"  {name}: report {value}, hand {QUAD_HAND[name]:.2f}")
+        assert value == f"{QUAD_HAND[name]:.2f}"
+
+
+@pytest.mark.parametrize("side, change, message", [
+    ("characterised", {("CIN", "SUM"): None}, "sky130_fd_sc_hd__fa_1 has no arc CIN to SUM"),
+    ("published", {("A", "SUM"): None, ("B", "SUM"): None, ("CIN", "SUM"): None},
+     "sky130_fd_sc_hd__fa_1 in the kit's own Liberty has no arc from any input to SUM"),
+])
+def test_chain_without_an_arc_fails(tmp_path, side, change, message):
+    print(f"checking a chain whose {side} kit cell lacks {' '.join(' to '.join(key) for key in change)}")
+    arguments = made_up_chain(tmp_path, kit_changes={side: change})
+    with pytest.raises(comparison.ComparisonError, match=message):
+        comparison.comparison(arguments[0], arguments[1], arguments[6], arguments[2], arguments[3],
+                              ["ahv_cmp42_1"])
+    assert comparison.main(arguments) == 1
+
+
+def test_chain_without_own_arcs_to_sum_fails(tmp_path):
+    print("checking a 4:2 Liberty whose arcs to SUM are all missing")
+    arguments = made_up_chain(tmp_path, own_dropped="SUM")
+    with pytest.raises(comparison.ComparisonError, match="ahv_cmp42_1 at tt_025C_3v30 has no arc from any input to SUM"):
+        comparison.comparison(arguments[0], arguments[1], arguments[6], arguments[2], arguments[3],
+                              ["ahv_cmp42_1"])
