@@ -138,9 +138,13 @@ def test_load_count_just_inside_and_just_past_the_tolerance():
         print(f"checking growths of {past[0]} and {past[1]} loads, past 0.3 of a whole count and of a share")
         with pytest.raises(SimulationError, match="can't be told"):
             job.supplied_loads(charges_by_corner(past, loads, vdd), key, loads, vdd)
-    print("checking a growth of 0.69 loads with two rising outputs, which no share describes")
-    with pytest.raises(SimulationError, match="can't be told"):
-        job.supplied_loads(charges_by_corner((0.69, 0.69), loads, vdd, ("rise", "rise")), key, loads, vdd)
+    print("checking growths past 0.3 of a whole count with two rising outputs: a shared load")
+    for shared in ((0.69, 0.69), (1.11, 1.33), (1.5, 2.29), (-0.29, 0.5)):
+        assert job.supplied_loads(charges_by_corner(shared, loads, vdd, ("rise", "rise")), key, loads, vdd) is None
+    print("checking growths past the two rising loads and a share")
+    for past in ((2.31, 2.31), (1.5, 2.31), (-0.31, 0.5)):
+        with pytest.raises(SimulationError, match="can't be told"):
+            job.supplied_loads(charges_by_corner(past, loads, vdd, ("rise", "rise")), key, loads, vdd)
 
 
 def test_load_count_outside_the_rising_outputs_fails():
@@ -151,9 +155,8 @@ def test_load_count_outside_the_rising_outputs_fails():
     for counts in ((2.0, 2.0), (-1.0, -1.0)):
         with pytest.raises(SimulationError, match="can't be told"):
             job.supplied_loads(charges_by_corner(counts, loads, vdd), key, loads, vdd)
-    print("checking one load's growth with two rising outputs, which the energy tables can't split")
-    with pytest.raises(SimulationError, match="can't split"):
-        job.supplied_loads(charges_by_corner((1.0, 1.0), loads, vdd, ("rise", "rise")), key, loads, vdd)
+    print("checking one load's growth with two rising outputs: VPWR charges one and an input the other")
+    assert job.supplied_loads(charges_by_corner((1.0, 1.0), loads, vdd, ("rise", "rise")), key, loads, vdd) == 1
     both = charges_by_corner((2.0, 2.0), loads, vdd, ("rise", "rise"))
     assert job.supplied_loads(both, key, loads, vdd) == 2
 
@@ -437,6 +440,39 @@ def test_shared_load_measured_row_by_row():
         results[(key, 1, 2)] = {"supply_charge": 2e-15 + wrong * loads[2] * 1e-12 * vdd}
         with pytest.raises(SimulationError, match="outside a share"):
             job.supplied_rows(results, key, None, loads, vdd)
+
+
+def test_shared_load_beside_a_whole_one_measured_row_by_row():
+    loads = [0.0005, 0.005, 0.05]
+    vdd = 3.3
+    key = ("rise", (("X1", 0), ("X3", 1)))
+    print("checking VPWR's charge of one whole load and a share of another, two rising loads")
+    growths = [1.11, 1.22, 1.33]
+    results = {(key, i, j): {"supply_charge": 2e-15 + growth * loads[j] * 1e-12 * vdd}
+               for i, growth in enumerate(growths) for j in (0, 2)}
+    shares = job.supplied_rows(results, key, None, loads, vdd, rising=2)
+    assert shares == pytest.approx(growths, abs=1e-9)
+
+    # 500 fJ from VPWR at 50 fF and 3.3 V, less 1.33 of 0.05 pF x 3.3 V squared (724.185 fJ), is -224.185 fJ
+    assert job.energy({"supply_energy": 500e-15}, shares[2], 0.05, vdd) == pytest.approx(-224.185e-15, rel=1e-6)
+    for wrong, rising in ((2.31, 2), (-0.31, 2), (1.31, 1)):
+        print(f"checking a growth of {wrong} loads at one row, outside a share of {rising} rising loads")
+        for j in (0, 2):
+            results[(key, 1, j)] = {"supply_charge": 2e-15 + wrong * loads[j] * 1e-12 * vdd}
+        with pytest.raises(SimulationError, match=f"outside a share of its {rising} rising loads"):
+            job.supplied_rows(results, key, None, loads, vdd, rising=rising)
+    print("checking a growth of 2.29 loads at one row, just inside two rising loads")
+    for j in (0, 2):
+        results[(key, 1, j)] = {"supply_charge": 2e-15 + 2.29 * loads[j] * 1e-12 * vdd}
+    assert job.supplied_rows(results, key, None, loads, vdd, rising=2)[1] == pytest.approx(2.29, abs=1e-9)
+
+
+def test_rising_outputs_counted():
+    key = ("fall", (("X3", 1),))
+    print("checking the count of rising outputs in an edge that moves three")
+    results = {(key, 0, 0): {"outputs": {"SUM": {"edge": "rise"}, "CARRY": {"edge": "fall"},
+                                         "COUT": {"edge": "rise"}}}}
+    assert job.rising_outputs(results, key) == 2
 
 
 def test_loads_attributed_only_for_states_with_full_tables():

@@ -14,7 +14,7 @@ from ahv.views import library_doc
 import liberty_case
 
 SCHEMATICS = Path(__file__).resolve().parents[1] / "cells"
-SITES = {"ahv_inv_1": 3, "ahv_inv_4": 8, "ahv_cmp32_1": 19, "ahv_fa_1": 25, "ahv_ha_1": 14, "ahv_tap_1": 2,
+SITES = {"ahv_inv_1": 3, "ahv_inv_4": 8, "ahv_cmp32_1": 19, "ahv_cmp42_1": 46, "ahv_fa_1": 25, "ahv_ha_1": 14, "ahv_tap_1": 2,
          "ahv_fill_1": 1}
 
 

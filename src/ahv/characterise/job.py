@@ -104,42 +104,48 @@ def load_growth(results, key, i, loads, vdd):
     return growth / ((loads[last] - loads[0]) * 1e-12 * vdd)
 
 
+def rising_outputs(results, key):
+    """Return how many outputs rise in a side state's edge."""
+    return sum(1 for result in results[(key, 0, 0)]["outputs"].values() if result["edge"] == "rise")
+
+
 def supplied_loads(screened, key, loads, vdd):
     """Count the rising loads that VPWR charges in a side state, from its charge against load.
 
     Between the smallest and the largest load, VPWR's charge grows by C V for each rising load
-    that it charges, and stays flat where an input charges the load through a pass gate. Where
-    the one rising load is shared between VPWR and an input, so that the growth lies between
-    0 and 1 by more than the tolerance, None is returned and the share is measured row by row.
+    that it charges, and stays flat where an input charges the load through a pass gate. VPWR
+    may charge some of several rising loads and an input the others (ahv_cmp42_1, whose COUT
+    follows X3 while its SUM comes from the inverter of sum1); the count comes off the
+    transient's energy all the same, because every output at a point has the same load. Where
+    a rising load is shared between VPWR and an input, so that the growth lies between 0 and
+    the number of rising loads but more than the tolerance from a whole count, None is
+    returned and the share is measured row by row.
     """
     last = len(loads) - 1
     counts = [load_growth(screened, key, i, loads, vdd) for i in (0, last)]
-    rising = sum(1 for result in screened[(key, 0, 0)]["outputs"].values() if result["edge"] == "rise")
+    rising = rising_outputs(screened, key)
     count = round(counts[0])
     whole = all(abs(value - count) <= LOAD_COUNT_TOLERANCE for value in counts) and 0 <= count <= rising
-    if not whole and rising == 1 and all(-LOAD_COUNT_TOLERANCE <= value <= 1 + LOAD_COUNT_TOLERANCE
-                                         for value in counts):
+    if not whole and rising and all(-LOAD_COUNT_TOLERANCE <= value <= rising + LOAD_COUNT_TOLERANCE
+                                    for value in counts):
         return None
     if not whole:
         raise SimulationError(f"{describe(key)}: VPWR's charge grows by {counts[0]:.2f} and {counts[1]:.2f} "
                               f"C V with the load, so it can't be told which of {rising} rising loads it charges")
-    if 0 < count < rising:
-        raise SimulationError(f"{describe(key)}: VPWR charges {count} of {rising} rising loads, which the "
-                              f"energy tables can't split")
     return count
 
 
-def supplied_rows(results, key, count, loads, vdd):
-    """Return VPWR's share of the rising load at every slew row: the whole count, or the row's own growth."""
+def supplied_rows(results, key, count, loads, vdd, rising=1):
+    """Return VPWR's share of the rising loads at every slew row: the whole count, or the row's own growth."""
     size = len(loads)
     if count is not None:
         return [count] * size
     shares = []
     for i in range(size):
         share = load_growth(results, key, i, loads, vdd)
-        if not -LOAD_COUNT_TOLERANCE <= share <= 1 + LOAD_COUNT_TOLERANCE:
+        if not -LOAD_COUNT_TOLERANCE <= share <= rising + LOAD_COUNT_TOLERANCE:
             raise SimulationError(f"{describe(key)}: VPWR's charge grows by {share:.2f} C V with the load at "
-                                  f"slew row {i}, outside a share of its one rising load")
+                                  f"slew row {i}, outside a share of its {rising} rising loads")
         shares.append(share)
     return shares
 
@@ -223,7 +229,7 @@ def run_pin(model, corner, options, netlist, folder, pin, indices):
     # Tell which loads VPWR charges in each state whose energy can enter a table
     everything = {**screened, **full}
     supplied = {key: supplied_rows(everything, key, supplied_loads(screened, key, load_index, corner.vdd),
-                                   load_index, corner.vdd)
+                                   load_index, corner.vdd, rising_outputs(screened, key))
                 for key in energy_states(kept)}
 
     # Assemble each table point by point
