@@ -161,6 +161,29 @@ def test_load_count_outside_the_rising_outputs_fails():
     assert job.supplied_loads(both, key, loads, vdd) == 2
 
 
+def test_glitch_on_held_outputs_stays_in_the_energy():
+    loads = [0.0005, 0.005, 0.05]
+    vdd = 3.3
+    key = ("rise", ())
+    print("checking growths above one rising load, with two outputs held: a glitch, the count is the one load")
+    for inside in ((1.06, 1.33), (0.71, 1.33), (1.0, 3.29), (3.29, 1.0)):
+        found = job.supplied_loads(charges_by_corner(inside, loads, vdd), key, loads, vdd, held=2)
+        print(f"  growths {inside[0]} and {inside[1]}: {found}")
+        assert found == 1
+    for past in ((1.0, 3.31), (0.69, 1.33)):
+        print(f"checking growths of {past[0]} and {past[1]} loads with two outputs held, past the glitch's room")
+        with pytest.raises(SimulationError, match="can't be told"):
+            job.supplied_loads(charges_by_corner(past, loads, vdd), key, loads, vdd, held=2)
+    print("checking the same growths with no output held, which no glitch explains")
+    with pytest.raises(SimulationError, match="can't be told"):
+        job.supplied_loads(charges_by_corner((1.06, 1.33), loads, vdd), key, loads, vdd)
+    print("checking half a load's growth with only falling outputs and one held")
+    falling = charges_by_corner((0.5, 0.5), loads, vdd, ("fall",))
+    assert job.supplied_loads(falling, key, loads, vdd, held=1) == 0
+    with pytest.raises(SimulationError, match="can't be told"):
+        job.supplied_loads(falling, key, loads, vdd)
+
+
 # One table point from the states simulated there
 
 def point_result(delay, slew, supply_energy):

@@ -109,7 +109,7 @@ def rising_outputs(results, key):
     return sum(1 for result in results[(key, 0, 0)]["outputs"].values() if result["edge"] == "rise")
 
 
-def supplied_loads(screened, key, loads, vdd):
+def supplied_loads(screened, key, loads, vdd, held=0):
     """Count the rising loads that VPWR charges in a side state, from its charge against load.
 
     Between the smallest and the largest load, VPWR's charge grows by C V for each rising load
@@ -120,12 +120,20 @@ def supplied_loads(screened, key, loads, vdd):
     a rising load is shared between VPWR and an input, so that the growth lies between 0 and
     the number of rising loads but more than the tolerance from a whole count, None is
     returned and the share is measured row by row.
+
+    held counts the outputs that the edge leaves where they were. Where VPWR charges every
+    rising load, charge beyond them, up to one load for each held output, is a glitch on a
+    held output that goes back to ground (the CARRY race of a stage, at slow input slews), so
+    it stays in the energy and the count is the rising loads.
     """
     last = len(loads) - 1
     counts = [load_growth(screened, key, i, loads, vdd) for i in (0, last)]
     rising = rising_outputs(screened, key)
     count = round(counts[0])
     whole = all(abs(value - count) <= LOAD_COUNT_TOLERANCE for value in counts) and 0 <= count <= rising
+    glitch = all(rising - LOAD_COUNT_TOLERANCE <= value <= rising + held + LOAD_COUNT_TOLERANCE for value in counts)
+    if not whole and glitch:
+        return rising
     if not whole and rising and all(-LOAD_COUNT_TOLERANCE <= value <= rising + LOAD_COUNT_TOLERANCE
                                     for value in counts):
         return None
@@ -228,9 +236,11 @@ def run_pin(model, corner, options, netlist, folder, pin, indices):
 
     # Tell which loads VPWR charges in each state whose energy can enter a table
     everything = {**screened, **full}
-    supplied = {key: supplied_rows(everything, key, supplied_loads(screened, key, load_index, corner.vdd),
-                                   load_index, corner.vdd, rising_outputs(screened, key))
-                for key in energy_states(kept)}
+    supplied = {}
+    for key in energy_states(kept):
+        held = len(model.outputs) - len(moves_of(model, pin, key))
+        count = supplied_loads(screened, key, load_index, corner.vdd, held)
+        supplied[key] = supplied_rows(everything, key, count, load_index, corner.vdd, rising_outputs(screened, key))
 
     # Assemble each table point by point
     arcs = {}

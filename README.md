@@ -106,7 +106,7 @@ The Liberty files `lib/ahv__CORNER.lib` come from the project's own characterise
 | side states | every state is simulated at the table's four corners and its centre; each state that comes within 25% of the slowest at one of those points gets the full table |
 | table entries | at every point, the delay is that of the slowest of the states with full tables, and the energy goes with that state; the slew is the greatest over those states, which need not be the slowest one's |
 | pin capacitance | charge over swing at the smallest load, the largest over every side state and edge |
-| energy | what VPWR gives beyond its static current, less C V2 of every rising load that VPWR charges, another output's load as well as the arc's own; a load that an input charges through a pass gate is left in. Which loads VPWR charges is told from how its charge grows between the smallest and the largest load, for the states that get full tables, because a point's energy always comes from one of them. VPWR may charge some of several rising loads while inputs charge the others (`ahv_cmp42_1`, X1 rising with X2 low, X3 and X4 high and CIN low, where COUT follows X3 and SUM comes from the inverter), and then that count is taken off, because every output at a point has the same load. Where the growth lies more than 0.3 from a whole count but within the rising loads, VPWR shares a load with an input through a pass gate while the select moves (`ahv_cmp32_1`, X2 rising with X1 low and X3 high), so the share measured at each slew row is taken off in place of a whole C V2 |
+| energy | what VPWR gives beyond its static current, less C V2 of every rising load that VPWR charges, another output's load as well as the arc's own; a load that an input charges through a pass gate is left in. Which loads VPWR charges is told from how its charge grows between the smallest and the largest load, for the states that get full tables, because a point's energy always comes from one of them. VPWR may charge some of several rising loads while inputs charge the others (`ahv_cmp42_1`, X1 rising with X2 low, X3 and X4 high and CIN low, where COUT follows X3 and SUM comes from the inverter), and then that count is taken off, because every output at a point has the same load. Where the growth lies more than 0.3 from a whole count but within the rising loads, VPWR shares a load with an input through a pass gate while the select moves (`ahv_cmp32_1`, X2 rising with X1 low and X3 high), so the share measured at each slew row is taken off in place of a whole C V2. Where VPWR charges every rising load and its charge grows by more, up to one load for each output that the edge holds, the rest is a glitch on a held output that goes back to ground (the CARRY race of a stage at slow input slews, `ahv_cmp42_1`, X2 rising from all inputs low at tt_025C_1v80), so it stays in the energy |
 | leakage | power from every source in each input state, at the `gmin` of `signoff/ahv.toml` |
 
 Each output's `max_capacitance` is the last load of its tables. At that load and the smallest slew of the table, where the output's edge comes from its own drive and not from the input's ramp, no output's 20 to 80% slew exceeds the bound of its corner. SUM of `ahv_cmp32_1` comes closest at every corner, and at 33 fF, 10% past its `max_capacitance`, it exceeds the bound (separate ngspice runs of the extracted netlist):
