@@ -189,7 +189,7 @@ def test_slew_bound_crossed_past_max_capacitance(tmp_path, corner_name):
 
 # Input pins of every cell with arcs
 ARC_PINS = {"ahv_inv_1": ("A",), "ahv_inv_4": ("A",), "ahv_cmp32_1": ("X1", "X2", "X3"),
-            "ahv_fa_1": ("A", "B", "CI"), "ahv_ha_1": ("A", "B")}
+            "ahv_cmp42_1": ("X1", "X2", "X3", "X4", "CIN"), "ahv_fa_1": ("A", "B", "CI"), "ahv_ha_1": ("A", "B")}
 
 # Transition tables that fall with load, as characterised
 FALLS = {
@@ -203,6 +203,14 @@ FALLS = {
     "by up to 0.8% (CARRY 2.9317 ns at 3 fF, 2.9097 ns at 6 fF, input slew 3 ns)",
     ("tt_025C_3v30", "ahv_cmp32_1", "X3"): "32 entries of the positive_unate fall_transition of SUM and CARRY, "
     "by up to 1.5% (CARRY 0.7698 ns at 6 fF, 0.7581 ns at 12 fF, input slew 0.8 ns)",
+    ("ff_n40C_3v60", "ahv_cmp42_1", "X3"): "18 entries of the positive_unate fall_transition of COUT, "
+    "by up to 1.7% (0.6178 ns at 6 fF, 0.6072 ns at 12 fF, input slew 0.64 ns)",
+    ("ss_100C_3v00", "ahv_cmp42_1", "X3"): "14 entries of the positive_unate fall_transition of COUT, "
+    "by up to 0.9% (2.1932 ns at 12 fF, 2.1734 ns at 21 fF, input slew 2.25 ns)",
+    ("tt_025C_1v80", "ahv_cmp42_1", "X3"): "5 entries of the positive_unate fall_transition of COUT, "
+    "by up to 0.6% (2.9366 ns at 3 fF, 2.9182 ns at 6 fF, input slew 3 ns)",
+    ("tt_025C_3v30", "ahv_cmp42_1", "X3"): "15 entries of the positive_unate fall_transition of COUT, "
+    "by up to 1.4% (0.7713 ns at 6 fF, 0.7604 ns at 12 fF, input slew 0.8 ns)",
 }
 
 

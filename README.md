@@ -120,7 +120,7 @@ Each output's `max_capacitance` is the last load of its tables. At that load and
 
 At the largest slew of the table, a pass-through output follows its input's ramp instead (X3 of `ahv_cmp32_1` gives 1.64 ns for a 1.5 ns input at tt_025C_3v30), so no bound is stated there. Every table entry, the ones at `max_capacitance` included, comes from a transient whose output ends within 10% of its rail, because the characteriser rejects any other.
 
-The transition tables rise with load, except the positive_unate `fall_transition` of X3 of `ahv_cmp32_1` to SUM and CARRY, which falls by up to 1.8% between neighbouring loads at the fourth input slew of the table and above, and one entry of X1 to CARRY at ff_n40C_3v60 (0.1601 ns at 0.3 fF, 0.1597 ns at 0.9 fF).
+The transition tables rise with load, except the positive_unate `fall_transition` of X3 of `ahv_cmp32_1` to SUM and CARRY, which falls by up to 1.8% between neighbouring loads at the fourth input slew of the table and above, the same table of X3 of `ahv_cmp42_1` to COUT, its first stage's CARRY (by up to 1.7%), and one entry of X1 to CARRY at ff_n40C_3v60 (0.1601 ns at 0.3 fF, 0.1597 ns at 0.9 fF).
 
 The capacitance of a pass-through input that reaches an output grows with the output load, because the input charges that load through a transmission gate: X3 of `ahv_cmp32_1` at tt_025C_3v30 takes 11.4 fF at the smallest load (`lib/ahv__tt_025C_3v30.lib`) and 41.1 fF with 30 fF on both outputs (charge over swing, 50 ps slew, X3 falling with X1 low and X2 high, printed by `test_pass_through_capacitance_against_load` in `tests/test_second_simulation.py`). X1 and X2 reach only xor12 inside the cell, so theirs stays at 19.9 and 25.9 fF at either load in the same test. The Liberty gives the smallest-load figure, as the sign-off measures it, so no `[models] differs` entry is used. The drive rule (an `ahv_inv_4` on every pass-through input) covers the rest, and the `chain` bench that will measure it is not built yet.
 
