@@ -10,18 +10,25 @@ from pathlib import Path
 import truth_post
 from ahv.characterise.liberty import LibertyError, capacitance, read_library, slowest
 
-CELL = "ahv_cmp32_1"
 WAVES_FILE = "hazard_waves.txt"
 TABLE_FILE = "hazard_transitions.txt"
 CPU_FILE = "hazard_cpu.txt"
-INPUTS = ["X1", "X2", "X3"]
-OUTPUTS = ["SUM", "CARRY"]
-COLUMNS = ["time"] + [f"v({port.lower()})" for port in INPUTS + OUTPUTS] + ["v(vpwr)"]
 TABLE_COLUMNS = ["load", "from", "to", "input", "output", "dip_pct", "past_half_ns", "recovery_ns", "driven_pct"]
+
+# Cells that the hazard benches drive, with their ports in the decks' order and the changes
+# (state before, input) that the mismatch deck applies. A change that moves a held output
+# further than MOVE_BAND at a nominal corner must be there; a cell with no mismatch deck lists none.
+HAZARD_CELLS = {
+    "ahv_cmp32_1": {"inputs": ["X1", "X2", "X3"], "outputs": ["SUM", "CARRY"],
+                    "mismatch": [((0, 0, 0), "X2"), ((1, 1, 1), "X2")]},
+    "ahv_cmp42_1": {"inputs": ["X1", "X2", "X3", "X4", "CIN"], "outputs": ["SUM", "CARRY", "COUT"],
+                    "mismatch": []},
+}
 
 # Copies of the cell in the deck, with the suffix of their nets and the
 # capacitance (pF) beside the ahv_inv_1 input on each output
 COPIES = {"light": ("l", 0.0), "heavy": ("h", 0.0255)}
+
 
 # Each output drives an inverter, whose output is named for it with a b after the copy's suffix
 def copy_columns(suffix):
@@ -32,12 +39,23 @@ def copy_columns(suffix):
     return list(zip(names, columns))
 
 
-WAVE_COLUMNS = (["time"] + [column for suffix, _ in COPIES.values() for _, column in copy_columns(suffix)]
-                + ["v(vpwr)"])
+def configure(cell):
+    """Set the cell whose waveforms the script reads; every function below follows it.
 
-# Changes that the mismatch deck applies, as the state before and the input that changes.
-# A change that moves a held output further than MOVE_BAND at a nominal corner must be here.
-MISMATCH_CHANGES = [((0, 0, 0), "X2"), ((1, 1, 1), "X2")]
+    The bench runs one cell a process, so the ports are module settings rather than arguments.
+    """
+    global CELL, INPUTS, OUTPUTS, COLUMNS, WAVE_COLUMNS, MISMATCH_CHANGES
+    if cell not in HAZARD_CELLS:
+        raise HazardError(f"no hazard bench for cell {cell}")
+    CELL = cell
+    INPUTS = list(HAZARD_CELLS[cell]["inputs"])
+    OUTPUTS = list(HAZARD_CELLS[cell]["outputs"])
+    COLUMNS = ["time"] + [f"v({port.lower()})" for port in INPUTS + OUTPUTS] + ["v(vpwr)"]
+    WAVE_COLUMNS = (["time"] + [column for suffix, _ in COPIES.values() for _, column in copy_columns(suffix)]
+                    + ["v(vpwr)"])
+    MISMATCH_CHANGES = list(HAZARD_CELLS[cell]["mismatch"])
+
+
 MOVE_BAND = 0.10
 NOMINAL = {"tt_025C_3v30", "tt_025C_1v80"}
 
@@ -61,6 +79,9 @@ SLEW_HIGH = 0.8
 
 class HazardError(Exception):
     pass
+
+
+configure("ahv_cmp32_1")
 
 
 def bits_of(state):
@@ -396,8 +417,9 @@ def report(records, excursions, copy):
     return lines
 
 
-def unsampled(results, changes=MISMATCH_CHANGES):
+def unsampled(results, changes=None):
     """Held outputs moved past MOVE_BAND by a change that the mismatch deck does not apply."""
+    changes = MISMATCH_CHANGES if changes is None else changes
     missing = set()
     for records, _ in results.values():
         for (before, port, output), record in records.items():
@@ -428,8 +450,22 @@ def measure_copies(waves, table, nominal_vdd, required):
 
 
 def main(argv):
-    arguments = [word for word in argv[1:] if not word.startswith("--")]
-    mismatch = "--mismatch" in argv[1:]
+    words = list(argv[1:])
+    cell = "ahv_cmp32_1"
+    if "--cell" in words:
+        place = words.index("--cell")
+        if place + 1 >= len(words):
+            print("hazard: --cell needs a cell name", file=sys.stderr)
+            return 1
+        cell = words[place + 1]
+        del words[place:place + 2]
+    try:
+        configure(cell)
+    except HazardError as error:
+        print(f"hazard: error: {error}", file=sys.stderr)
+        return 1
+    arguments = [word for word in words if not word.startswith("--")]
+    mismatch = "--mismatch" in words
     directory = arguments[0] if arguments else os.environ.get("SIGNOFF_DIR")
     if not directory:
         print("hazard: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
@@ -475,13 +511,14 @@ def main(argv):
     if mismatch:
         return 0
 
-    # List what the mismatch deck leaves out
-    missing = unsampled(results)
-    for before, port, output in missing:
-        print(f"hazard: {change(before, port)} moves {output} past {MOVE_BAND:.0%} of VDD, "
-              "but the mismatch deck does not apply it")
-    if corner in NOMINAL:
-        print(f"unsampled_moves = {len(missing)}")
+    # List what the mismatch deck leaves out, for a cell that has one
+    if MISMATCH_CHANGES:
+        missing = unsampled(results)
+        for before, port, output in missing:
+            print(f"hazard: {change(before, port)} moves {output} past {MOVE_BAND:.0%} of VDD, "
+                  "but the mismatch deck does not apply it")
+        if corner in NOMINAL:
+            print(f"unsampled_moves = {len(missing)}")
     print(f"past_half_ns = {max(record[1] for record in every.values()):.4f}")
     print(f"recovery_ns = {max(record[2] for record in every.values()):.4f}")
     print(f"driven_pct = {max(max(excursions.values()) for _, excursions in results.values()):.4f}")
