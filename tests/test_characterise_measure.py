@@ -189,3 +189,44 @@ def test_missing_model_fails(tmp_path):
     print("checking a missing model")
     with pytest.raises(FunctionError):
         read_model(tmp_path / "ahv_inv_1.v", "ahv_inv_1")
+
+
+def test_screen_is_a_three_by_three_grid():
+    print("checking the screened points of a 7 x 7 table and the cell around a point")
+    assert tables.screen(7) == [(i, j) for i in (0, 3, 6) for j in (0, 3, 6)]
+    assert tables.enclosing((1, 4), 7) == [(0, 3), (0, 6), (3, 3), (3, 6)]
+    assert tables.enclosing((3, 5), 7) == [(3, 3), (3, 6)]
+    assert tables.enclosing((6, 6), 7) == [(6, 6)]
+    print("checking a point outside the table and a table too small to screen")
+    with pytest.raises(tables.TableError, match="outside"):
+        tables.enclosing((7, 0), 7)
+    with pytest.raises(tables.TableError, match="no centre"):
+        tables.screen(2)
+
+
+def test_twins_within_the_tolerance_in_both_orders():
+    sig = ("rise", (("SUM", "rise"),))
+    for gap, joined in ((0.0049, True), (0.0051, False)):
+        for order in (0, 1):
+            slow = ("rise", (("X1", 1),))
+            near = ("rise", (("X1", 0),))
+            figures = {slow: (sig, [1.0, 2.0]), near: (sig, [1.0 - gap, 2.0])}
+            if order:
+                figures = dict(reversed(list(figures.items())))
+            print(f"checking a state {gap} short of the slowest at one point, order {order}")
+            standing = tables.twins(figures, tolerance=0.005)
+            assert standing[slow] == slow
+            assert standing[near] == (slow if joined else near)
+
+
+def test_twins_need_the_same_signature():
+    slow, near = ("rise", (("X1", 1),)), ("rise", (("X1", 0),))
+    print("checking equal figures with different moved outputs stay apart")
+    standing = tables.twins({slow: (("rise", (("SUM", "rise"),)), [1.0]),
+                             near: (("rise", (("SUM", "rise"), ("CARRY", "rise"))), [1.0])})
+    assert standing == {slow: slow, near: near}
+    print("checking an empty set and uneven figures of one signature")
+    with pytest.raises(tables.TableError, match="no side state"):
+        tables.twins({})
+    with pytest.raises(tables.TableError, match="different numbers"):
+        tables.twins({slow: (("rise", ()), [1.0]), near: (("rise", ()), [1.0, 2.0])})

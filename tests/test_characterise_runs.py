@@ -502,8 +502,106 @@ def test_rising_outputs_counted():
     assert job.rising_outputs(results, key) == 2
 
 
-def test_loads_attributed_only_for_states_with_full_tables():
-    whole, shared = ("rise", (("X1", 1),)), ("rise", (("X1", 0),))
-    print("checking that loads are told for the states that get a full table in any group")
-    assert job.energy_states({("CARRY", "rise"): [whole]}) == [whole]
-    assert job.energy_states({("CARRY", "rise"): [shared, whole], ("SUM", "fall"): [whole]}) == [shared, whole]
+def test_shared_load_taken_between_screened_rows():
+    loads = [0.0005, 0.001, 0.002, 0.005, 0.01, 0.02, 0.05]
+    vdd = 3.3
+    key = ("rise", (("X1", 0),))
+    print("checking a share measured at rows 0, 3 and 6 and taken linearly at the rows between")
+    measured = {0: 0.10, 3: 0.40, 6: 0.25}
+    results = {(key, i, j): {"supply_charge": 2e-15 + share * loads[j] * 1e-12 * vdd}
+               for i, share in measured.items() for j in (0, 6)}
+    shares = job.supplied_rows(results, key, None, loads, vdd, rows=(0, 3, 6))
+    assert shares == pytest.approx([0.10, 0.20, 0.30, 0.40, 0.35, 0.30, 0.25], abs=1e-9)
+
+    print("checking that a share left unmeasured at the last row fails")
+    with pytest.raises(SimulationError, match="not measured at the first and last"):
+        job.supplied_rows(results, key, None, loads, vdd, rows=(0, 3))
+
+
+def test_chosen_states_near_the_slowest_delay_or_slew():
+    fast, slow, edge, twin = (("rise", (("X1", value),)) for value in (0, 1, 2, 3))
+    screen = tables.screen(7)
+
+    def result(delay, slew):
+        return {"outputs": {"SUM": {"delay": delay, "slew": slew}}}
+
+    # slow is the slowest everywhere; edge has the slowest output edge at one corner of the lower-left cell
+    screened = {}
+    for point in screen:
+        screened[(slow, *point)] = result(1.00, 0.10)
+        screened[(fast, *point)] = result(0.50, 0.05)
+        screened[(edge, *point)] = result(0.50, 0.30 if point == (3, 0) else 0.05)
+        screened[(twin, *point)] = result(1.00, 0.10)
+    groups = {("SUM", "rise", "positive_unate"): [edge, fast, slow, twin]}
+    standing = {fast: fast, slow: slow, edge: edge, twin: slow}
+    print("checking states at (1, 1): the slowest delay, the slowest edge at a corner, a twin stood for")
+    chosen = job.chosen_states(groups, screened, standing, 7)
+    assert chosen[(1, 1)] == sorted([slow, edge])
+    print("checking states at (5, 5), whose cell has no corner at (3, 0)")
+    assert chosen[(5, 5)] == [slow]
+    assert not set(chosen) & set(screen)
+
+    for delay, inside in ((0.951, True), (0.949, False)):
+        print(f"checking a delay of {delay} against 1.0 at one corner, margin 0.05")
+        screened[(fast, 3, 3)] = result(delay, 0.05)
+        chosen = job.chosen_states(groups, screened, standing, 7)
+        assert (fast in chosen[(4, 4)]) == inside
+        assert (fast in chosen[(2, 2)]) == inside
+    screened[(fast, 3, 3)] = result(0.50, 0.05)
+
+    print("checking that a state missing from the screen fails")
+    del screened[(edge, 3, 0)]
+    with pytest.raises(KeyError):
+        job.chosen_states(groups, screened, standing, 7)
+
+
+def test_settle_bound_takes_the_cell_corners():
+    key = ("rise", (("X1", 0),))
+    screened = {(key, i, j): {"outputs": {"SUM": {"settle": 1.0 + i + 10 * j}}}
+                for i, j in tables.screen(7)}
+    print("checking the settling bound at (1, 1), (4, 2) and (6, 6) from the corners of their screened cells")
+    assert job.settle_bound(screened, (1, 1), 7) == 1.0 + 3 + 30
+    assert job.settle_bound(screened, (4, 2), 7) == 1.0 + 6 + 30
+    assert job.settle_bound(screened, (6, 6), 7) == 1.0 + 6 + 60
+    print("checking that a point with no screened corner fails")
+    with pytest.raises(SimulationError, match="no screened settling time"):
+        job.settle_bound({}, (1, 1), 7)
+
+
+def test_deck_saves_the_moved_pin_and_steps_by_ramp_or_window():
+    model = read_model(ROOT / "verilog" / "ahv_cmp32_1.v", "ahv_cmp32_1")
+    corner = CORNERS["tt_025C_3v30"]
+    fast = Transient("X1", "rise", {"X2": 0, "X3": 1}, 0.02e-9, 0.001, 25e-9)
+    slow = Transient("X1", "fall", {"X2": 1, "X3": 0}, 1.5e-9, 0.001, 3e-9)
+    deck = transient_deck(model, corner, "", extracted("ahv_cmp32_1"), [fast, slow], "t")
+    print("checking the saved vectors and each transient's largest step")
+    (saved,) = [line for line in deck.splitlines() if line.startswith("save ")]
+    assert saved.split()[1:] == ["v(x1)", "v(sum)", "v(carry)", "i(vx1)", "i(vvpwr)"]
+    steps = [float(line.split()[4]) for line in deck.splitlines() if line.startswith("tran ")]
+    # 25 ns x 0.02 is 0.5 ns; a 1.5 ns slew ramps in 2.5 ns, a quarter of which is 0.625 ns
+    assert steps == pytest.approx([0.5e-9, 0.625e-9], rel=1e-3)
+
+    print("checking that a deck moving two pins fails")
+    other = Transient("X2", "rise", {"X1": 0, "X3": 1}, 0.02e-9, 0.001, 25e-9)
+    with pytest.raises(SimulationError, match="one input pin"):
+        transient_deck(model, corner, "", extracted("ahv_cmp32_1"), [fast, other], "t")
+
+
+def test_transient_options_against_the_resimulation_tolerance(tmp_path):
+    model = read_model(ROOT / "verilog" / "ahv_cmp32_1.v", "ahv_cmp32_1")
+    corner = CORNERS["tt_025C_1v80"]
+    slew = tables.slews(corner.name)[-1]
+    load = tables.loads("ahv_cmp32_1")[0]
+    side = {"X1": 0, "X2": 1}
+    transient = Transient("X3", "fall", side, slew * 1e-9, load, 20e-9)
+    moves = job.moves_of(model, "X3", ("fall", tuple(sorted(side.items()))))
+    print(f"checking X3 falling to CARRY of ahv_cmp32_1 at {slew} ns and {load} pF, at trtol 0.15 and as characterised")
+    deck = transient_deck(model, corner, spice_options(CONFIG), extracted("ahv_cmp32_1"), [transient], "t")
+    delays = {}
+    for name, text in (("characterised", deck), ("resimulated", re.sub(r"trtol=\S+", "trtol=0.15", deck))):
+        assert text.count("trtol=") == 1
+        run_ngspice(text, tmp_path / name, "t", name)
+        data = read_data(tmp_path / name / "t.0.txt", name)
+        delays[name] = measure(data, model, transient, moves, corner.vdd, name)["outputs"]["CARRY"]["delay"]
+        print(f"  {name}: {delays[name] * 1e12:.1f} ps")
+    assert delays["characterised"] == pytest.approx(delays["resimulated"], rel=0.015)

@@ -77,18 +77,55 @@ def simulate(model, corner, options, netlist, folder, name, pin, plan, indices):
     return results
 
 
-def estimate_settle(screened, i, j, last):
-    """Estimate the settling time at a point from the screened corners, bilinear in index space."""
-    u, v = i / last, j / last
-    corner_values = {}
-    for a, b in ((0, 0), (0, last), (last, 0), (last, last)):
-        values = [result["settle"] for (key, x, y), outputs in screened.items() if (x, y) == (a, b)
-                  for result in outputs["outputs"].values()]
-        if not values:
-            raise SimulationError(f"no screened settling time at point {a},{b}")
-        corner_values[(a, b)] = max(values)
-    return ((1 - u) * (1 - v) * corner_values[(0, 0)] + (1 - u) * v * corner_values[(0, last)]
-            + u * (1 - v) * corner_values[(last, 0)] + u * v * corner_values[(last, last)])
+def settle_bound(screened, point, size):
+    """Return the longest screened settling time at the corners of the screened cell around a point."""
+    corners = tables.enclosing(point, size)
+    values = [result["settle"] for (key, i, j), outputs in screened.items() if (i, j) in corners
+              for result in outputs["outputs"].values()]
+    if not values:
+        raise SimulationError(f"no screened settling time around point {point[0]},{point[1]}")
+    return max(values)
+
+
+def signature(model, pin, key):
+    """Return what a side state's edge does: the input edge and each output it moves, with its edge."""
+    return (key[0], tuple(sorted(moves_of(model, pin, key).items())))
+
+
+def standing_twins(model, pin, keys, screened, screen):
+    """Map each side state to the twin that is simulated for it between screened points."""
+    figures = {}
+    for key in keys:
+        values = []
+        for output in sorted(moves_of(model, pin, key)):
+            values += [screened[(key, i, j)]["outputs"][output][name] for name in ("delay", "slew")
+                       for i, j in screen]
+        figures[key] = (signature(model, pin, key), values)
+    return tables.twins(figures)
+
+
+def chosen_states(arc_groups, screened, standing, size):
+    """Return the side states to simulate at each point off the screen, for every output edge.
+
+    A state is taken where it comes near the slowest delay or the slowest output slew, because
+    the table's slew is the greatest over the states simulated at a point.
+    """
+    screen = tables.screen(size)
+    chosen = {}
+    for i in range(size):
+        for j in range(size):
+            if (i, j) in screen:
+                continue
+            corners = tables.enclosing((i, j), size)
+            found = set()
+            for group, members in sorted(arc_groups.items()):
+                output = group[0]
+                for name in ("delay", "slew"):
+                    candidates = {key: [screened[(key, *corner)]["outputs"][output][name] for corner in corners]
+                                  for key in members}
+                    found |= {standing[key] for key in tables.contenders(candidates)}
+            chosen[(i, j)] = sorted(found)
+    return chosen
 
 
 def core_seconds():
@@ -143,28 +180,33 @@ def supplied_loads(screened, key, loads, vdd, held=0):
     return count
 
 
-def supplied_rows(results, key, count, loads, vdd, rising=1):
-    """Return VPWR's share of the rising loads at every slew row: the whole count, or the row's own growth."""
+def supplied_rows(results, key, count, loads, vdd, rising=1, rows=None):
+    """Return VPWR's share of the rising loads at every slew row.
+
+    That is the whole count, or where VPWR shares a load the growth measured at each of rows
+    (every row by default) and taken linearly in the index between them.
+    """
     size = len(loads)
     if count is not None:
         return [count] * size
-    shares = []
-    for i in range(size):
+    measured = {}
+    for i in rows if rows is not None else range(size):
         share = load_growth(results, key, i, loads, vdd)
         if not -LOAD_COUNT_TOLERANCE <= share <= rising + LOAD_COUNT_TOLERANCE:
             raise SimulationError(f"{describe(key)}: VPWR's charge grows by {share:.2f} C V with the load at "
                                   f"slew row {i}, outside a share of its {rising} rising loads")
-        shares.append(share)
+        measured[i] = share
+    if 0 not in measured or size - 1 not in measured:
+        raise SimulationError(f"{describe(key)}: VPWR's share is not measured at the first and last slew rows")
+    shares = []
+    for i in range(size):
+        lower = max(row for row in measured if row <= i)
+        upper = min(row for row in measured if row >= i)
+        if lower == upper:
+            shares.append(measured[i])
+        else:
+            shares.append(measured[lower] + (measured[upper] - measured[lower]) * (i - lower) / (upper - lower))
     return shares
-
-
-def energy_states(kept):
-    """Return the side states whose energy can enter a table: those with full tables.
-
-    A table point takes the energy of its slowest state, which is always one of them, and only
-    they have results at every slew row to measure a shared load's charge from.
-    """
-    return sorted({key for members in kept.values() for key in members})
 
 
 def energy(result, supplied, load, vdd):
@@ -195,7 +237,7 @@ def table_point(results, contenders, output, supplied, load, vdd):
 
 
 def run_pin(model, corner, options, netlist, folder, pin, indices):
-    """Characterise one input pin: screen every side state, then the full table for the slowest."""
+    """Characterise one input pin: screen every side state, then each point with the states near its slowest."""
     began = core_seconds()
     wall = time.time()
     arc_groups = groups(model, pin)
@@ -206,61 +248,61 @@ def run_pin(model, corner, options, netlist, folder, pin, indices):
         raise tables.TableError(f"{model.name}: {size} slews and {len(load_index)} loads; tables must be square")
     screen = tables.screen(size)
 
-    # Screen every side state at five points
+    # Screen every side state on the grid
     plan = [(key, i, j, ramp(Transient(pin, key[0], {}, slew_index[i] * 1e-9, 0, 0))[1] + SCREEN_WINDOW)
             for key in keys for i, j in screen]
     screened = simulate(model, corner, options, netlist, folder, "screen", pin, plan, indices)
 
-    # Keep the states that come near the slowest of each output edge
+    # Pick the states to simulate between screened points
     picks = {}
-    kept = {}
     for group, members in sorted(arc_groups.items()):
         output = group[0]
-        candidates = {key: [screened[(key, i, j)]["outputs"][output]["delay"] for i, j in screen]
-                      for key in members}
-        picks[group] = tables.slowest(candidates)
-        kept[group] = tables.contenders(candidates)
+        picks[group] = tables.slowest({key: [screened[(key, i, j)]["outputs"][output]["delay"] for i, j in screen]
+                                       for key in members})
+    standing = standing_twins(model, pin, keys, screened, screen)
+    chosen = chosen_states(arc_groups, screened, standing, size)
 
-    # Run the full table for every kept state
-    needed = sorted({key for members in kept.values() for key in members})
+    # Run every chosen state at its points
     plan = []
-    for key in needed:
-        for i in range(size):
-            for j in range(size):
-                if (i, j) in screen:
-                    continue
-                start, stop = ramp(Transient(pin, key[0], {}, slew_index[i] * 1e-9, 0, 0))
-                window = stop + WINDOW_FACTOR * estimate_settle(screened, i, j, size - 1) + WINDOW_MARGIN
-                plan.append((key, i, j, window))
+    for (i, j), states in sorted(chosen.items()):
+        for key in states:
+            start, stop = ramp(Transient(pin, key[0], {}, slew_index[i] * 1e-9, 0, 0))
+            window = stop + WINDOW_FACTOR * settle_bound(screened, (i, j), size) + WINDOW_MARGIN
+            plan.append((key, i, j, window))
     full = simulate(model, corner, options, netlist, folder, "table", pin, plan, indices)
 
-    # Tell which loads VPWR charges in each state whose energy can enter a table
-    everything = {**screened, **full}
+    # Tell which loads VPWR charges in each state
+    rows = tables.screen_axis(size)
     supplied = {}
-    for key in energy_states(kept):
+    for key in keys:
         held = len(model.outputs) - len(moves_of(model, pin, key))
         count = supplied_loads(screened, key, load_index, corner.vdd, held)
-        supplied[key] = supplied_rows(everything, key, count, load_index, corner.vdd, rising_outputs(screened, key))
+        supplied[key] = supplied_rows(screened, key, count, load_index, corner.vdd, rising_outputs(screened, key),
+                                      rows)
 
     # Assemble each table point by point
     arcs = {}
+    kept = {}
     for group, members in sorted(arc_groups.items()):
         output = group[0]
         table = {"delay": [], "slew": [], "energy": [], "states": []}
+        simulated = set()
         for i in range(size):
-            rows = {name: [] for name in table}
+            rows_found = {name: [] for name in table}
             for j in range(size):
                 if (i, j) in screen:
                     results = {key: screened[(key, i, j)] for key in members}
                 else:
-                    results = {key: full[(key, i, j)] for key in kept[group]}
+                    results = {key: full[(key, i, j)] for key in chosen[(i, j)] if key in members}
+                simulated |= set(results)
                 shares = {key: rows_of_key[i] for key, rows_of_key in supplied.items()}
-                found = table_point(results, kept[group], output, shares, load_index[j], corner.vdd)
+                found = table_point(results, sorted(results), output, shares, load_index[j], corner.vdd)
                 for name in table:
-                    rows[name].append(found[name])
+                    rows_found[name].append(found[name])
             for name in table:
-                table[name].append(rows[name])
+                table[name].append(rows_found[name])
         arcs[group] = table
+        kept[group] = sorted(simulated)
 
     # Pin capacitance: charge over swing at the smallest load, the worst state and edge
     charges = [abs(result["charge"]) for (key, i, j), result in screened.items() if j == 0]

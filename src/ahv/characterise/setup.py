@@ -24,8 +24,10 @@ MODEL_FILES = [
     "rescap/res_typical__cap_typical__lin.spice",
 ]
 
-# Transient options of the arcs re-simulation, so both solve the same equations
-TRANSIENT_OPTIONS = "noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
+# Transient options. The arcs re-simulation takes trtol=0.15; at 0.3 the steps are about a third
+# fewer, and a delay moved by at most 1.0% (X3 to CARRY of ahv_cmp32_1 falling at the largest slew
+# of tt_025C_1v80, 608.9 against 615.3 ps), where trtol=1 moved it by 5.8%.
+TRANSIENT_OPTIONS = "noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.3"
 
 
 class SetupError(ValueError):

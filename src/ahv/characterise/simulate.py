@@ -13,8 +13,11 @@ from ahv.characterise.setup import TRANSIENT_OPTIONS, header
 RAMP_START = 0.1e-9
 SLEW_SHARE = 0.6
 
-# Transient steps: the largest step is a share of the ramp, so a fast edge is never stepped over
+# Transient steps: the largest step is a share of the ramp or of the window, whichever is longer.
+# The ramp's corners are breakpoints, so a fast edge is never stepped over, and the tail of a
+# long window needs no fast edge's step.
 STEP_SHARE = 0.25
+WINDOW_STEP_SHARE = 0.02
 SMALLEST_MAX_STEP = 2e-12
 
 Transient = namedtuple("Transient", "pin edge side slew load window")
@@ -79,14 +82,18 @@ def deck_head(model, corner, options, netlist, prefix):
 def transient_deck(model, corner, options, netlist, transients, prefix):
     """Return the deck text that runs the transients and writes one data file each."""
     vdd = corner.vdd
+    pins = {transient.pin for transient in transients}
+    if len(pins) != 1:
+        raise SimulationError(f"{model.name}: one deck must move one input pin, not {' '.join(sorted(pins)) or 'none'}")
+    (moved,) = pins
     lines = deck_head(model, corner, options, netlist, prefix)
     for pin in model.inputs:
         lines.append(f"{source_name(pin)} {pin.lower()} 0 pwl(0 0 1000 0)")
     for output in model.outputs:
         lines.append(f"cload_{output.lower()} {output.lower()} 0 1f")
     lines.append(f".option {TRANSIENT_OPTIONS} abstol={vdd * 1e-9:.3g}")
-    vectors = ([f"v({port.lower()})" for port in model.inputs + model.outputs]
-               + [f"i({source_name(port)})" for port in model.inputs] + ["i(vvpwr)"])
+    vectors = ([f"v({port.lower()})" for port in [moved] + model.outputs]
+               + [f"i({source_name(moved)})", "i(vvpwr)"])
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"save {' '.join(vectors)}"]
     for index, transient in enumerate(transients):
@@ -100,8 +107,9 @@ def transient_deck(model, corner, options, netlist, transients, prefix):
                 lines.append(f"alter @{source_name(pin)}[pwl] = {pwl(start, stop, level, level)}")
         for output in model.outputs:
             lines.append(f"alter cload_{output.lower()} = {transient.load * 1e-12:.6g}")
-        largest = max(SMALLEST_MAX_STEP, (stop - start) * STEP_SHARE)
-        lines.append(f"tran {largest / 4:.4g} {transient.window:.6g} 0 {largest:.4g}")
+        largest = max(SMALLEST_MAX_STEP, (stop - start) * STEP_SHARE, transient.window * WINDOW_STEP_SHARE)
+        first = max(SMALLEST_MAX_STEP, (stop - start) * STEP_SHARE) / 4
+        lines.append(f"tran {first:.4g} {transient.window:.6g} 0 {largest:.4g}")
         lines.append(f"wrdata {prefix}.{index}.txt {' '.join(vectors)}")
         lines.append(f"echo \"{prefix}: transient {index + 1} of {len(transients)} done\"")
         lines.append("destroy all")

@@ -18,15 +18,39 @@ class TableError(ValueError):
 
 
 def screen(size):
-    """Return the points at which every side state is simulated: the four corners and the centre."""
+    """Return the points at which every side state is simulated: the first, middle and last rows and columns."""
     if size < 3:
         raise TableError(f"a table of {size} points a side has no centre to screen")
-    last = size - 1
-    return [(0, 0), (0, last), (last, 0), (last, last), (last // 2, last // 2)]
+    axis = screen_axis(size)
+    return [(i, j) for i in axis for j in axis]
 
-# A side state within this share of the slowest at any screened point gets the full table too,
-# because the slowest state can change from point to point by more than the 5% that arcs allows
-CONTENDER_MARGIN = 0.25
+
+def screen_axis(size):
+    last = size - 1
+    return (0, last // 2, last)
+
+
+def enclosing(point, size):
+    """Return the screened points at the corners of the screened cell that holds a point."""
+    axis = screen_axis(size)
+    spans = []
+    for index in point:
+        if not 0 <= index < size:
+            raise TableError(f"point {point} lies outside a table of {size} points a side")
+        spans.append((max(a for a in axis if a <= index), min(a for a in axis if a >= index)))
+    return sorted({(i, j) for i in spans[0] for j in spans[1]})
+
+
+# A side state within this share of the slowest at a corner of the screened cell around a point
+# is simulated at that point too. On complete tables of every state of ahv_cmp32_1, ahv_cmp42_1,
+# ahv_fa_1 and ahv_ha_1 at the four corners, a margin of 0.02 already found the slowest
+# state at every point, and none missed it by more than 0.5% with no margin at all.
+CONTENDER_MARGIN = 0.05
+
+# Side states with the same edge and moved outputs whose delays and slews at every screened
+# point lie this close are twins, and only the slowest of them is simulated between screened
+# points. On the same complete tables the delay so taken was at most 0.84 ps short of the slowest.
+TWIN_TOLERANCE = 0.005
 
 
 def slews(corner):
@@ -73,3 +97,34 @@ def contenders(candidates, margin=CONTENDER_MARGIN):
     worst = [max(delays[point] for delays in candidates.values()) for point in points]
     return sorted(key for key, delays in candidates.items()
                   if any(delays[point] >= worst[point] - margin * abs(worst[point]) for point in points))
+
+
+def twins(figures, tolerance=TWIN_TOLERANCE):
+    """Map each side state to the slowest twin that stands for it.
+
+    figures maps a key to its signature (the edge and the outputs it moves) and its delays and
+    slews at the screened points, in one order. A key joins the first representative, taken in
+    order of the greatest summed figures, with its signature and every figure within tolerance.
+    """
+    if not figures:
+        raise TableError("no side state to pair")
+    lengths = {}
+    for signature, values in figures.values():
+        lengths.setdefault(signature, set()).add(len(values))
+    if any(len(found) != 1 or 0 in found for found in lengths.values()):
+        raise TableError("side states of one edge were screened at different numbers of points")
+    order = sorted(figures, key=lambda key: (-sum(figures[key][1]), key))
+    standing = {}
+    representatives = []
+    for key in order:
+        signature, values = figures[key]
+        for other in representatives:
+            other_signature, other_values = figures[other]
+            if other_signature == signature and all(abs(value - mine) <= tolerance * abs(value)
+                                                    for value, mine in zip(other_values, values)):
+                standing[key] = other
+                break
+        else:
+            representatives.append(key)
+            standing[key] = key
+    return standing
