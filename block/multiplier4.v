@@ -2,7 +2,7 @@
 // Column compression block ahv_mult4_cc: columns 1, 2, 4, 8, 16, 32, 64
 // Identity, sum over outputs of bit x weight = sum over inputs of bit x weight:
 //   1*(w1_0 + w1_1) + 2*(w2_0 + w2_1) + 4*(w4_0 + w4_1) + 8*(w8_0 + w8_1) + 16*(w16_0 + w16_1) + 32*(w32_0 + w32_1) + 64*(w64_0 + w64_1) = 1*pp0_0 + 2*(pp0_1 + pp1_0) + 4*(pp0_2 + pp1_1 + pp2_0) + 8*(pp0_3 + pp1_2 + pp2_1 + pp3_0) + 16*(pp1_3 + pp2_2 + pp3_1) + 32*(pp2_3 + pp3_2) + 64*pp3_3
-// Cells: 4 ahv_inv_1, 6 ahv_inv_4, 2 ahv_cmp32_1, 2 ahv_fa_1, 2 ahv_ha_1, 12 ahv_buf_1, 2 ahv_buf_4, 1 ahv_conb_1
+// Cells: 7 ahv_inv_1, 11 ahv_inv_4, 2 ahv_cmp32_1, 1 ahv_fa_1, 1 ahv_ha_1, 1 ahv_cmp42_1, 9 ahv_buf_1, 5 ahv_buf_4, 1 ahv_conb_1
 // Tied to 0: w1_1, w4_1
 
 module ahv_mult4_cc (pp0_0, pp0_1, pp1_0, pp0_2, pp1_1, pp2_0, pp0_3, pp1_2, pp2_1, pp3_0, pp1_3, pp2_2, pp3_1, pp2_3, pp3_2, pp3_3, w1_0, w1_1, w2_0, w2_1, w4_0, w4_1, w8_0, w8_1, w16_0, w16_1, w32_0, w32_1, w64_0, w64_1, VPWR, VGND);
@@ -44,25 +44,32 @@ module ahv_mult4_cc (pp0_0, pp0_1, pp1_0, pp0_2, pp1_1, pp2_0, pp0_3, pp1_2, pp2
     wire pp2_0_n_x4;
     wire cmp0_sum_n;
     wire cmp0_carry_n;
-    wire fa1_sum;
-    wire fa1_carry;
-    wire cmp0_carry;
-    wire ha2_sum;
-    wire ha2_carry;
-    wire pp1_3_n_x4;
-    wire pp2_2_n_x4;
-    wire pp3_1_n_x4;
-    wire cmp3_sum_n;
-    wire cmp3_carry_n;
-    wire ha4_sum;
-    wire ha4_carry;
-    wire cmp3_carry;
-    wire fa5_sum;
-    wire fa5_carry;
+    wire pp0_3_n_x4;
+    wire pp1_2_n_x4;
+    wire pp2_1_n_x4;
+    wire pp3_0_n_x4;
     wire tie_hi;
     wire tie_lo;
+    wire c42_1_cin_x4;
+    wire c42_1_sum_n;
+    wire c42_1_carry_n;
+    wire c42_1_cout_n;
+    wire fa2_sum;
+    wire fa2_carry;
+    wire c42_1_carry;
+    wire c42_1_cout;
+    wire ha3_sum;
+    wire ha3_carry;
+    wire pp2_3_n_x4;
+    wire pp3_2_n_x4;
+    wire fa2_carry_n_x4;
+    wire cmp4_sum_n;
+    wire cmp4_carry_n;
     wire cmp0_sum;
-    wire cmp3_sum;
+    wire cmp0_carry;
+    wire c42_1_sum;
+    wire cmp4_sum;
+    wire cmp4_carry;
 
     // Tie
     ahv_conb_1 tie (.HI(tie_hi), .LO(tie_lo), .VPWR(VPWR), .VGND(VGND));
@@ -73,25 +80,27 @@ module ahv_mult4_cc (pp0_0, pp0_1, pp1_0, pp0_2, pp1_1, pp2_0, pp0_3, pp1_2, pp2
     ahv_inv_4 drv_pp2_0 (.A(pp2_0), .Y(pp2_0_n_x4), .VPWR(VPWR), .VGND(VGND));
     ahv_cmp32_1 cmp0 (.X1(pp0_2_n_x4), .X2(pp1_1_n_x4), .X3(pp2_0_n_x4), .SUM(cmp0_sum_n), .CARRY(cmp0_carry_n), .VPWR(VPWR), .VGND(VGND));
 
-    // fa1: column 8, bits pp0_3 pp1_2 pp2_1, taken true through 0 inverters
-    ahv_fa_1 fa1 (.A(pp0_3), .B(pp1_2), .CI(pp2_1), .SUM(fa1_sum), .COUT(fa1_carry), .VPWR(VPWR), .VGND(VGND));
+    // c42_1: column 8, bits pp0_3 pp1_2 pp2_1 pp3_0, CIN tied, taken inverted through 5 inverters
+    ahv_inv_4 drv_pp0_3 (.A(pp0_3), .Y(pp0_3_n_x4), .VPWR(VPWR), .VGND(VGND));
+    ahv_inv_4 drv_pp1_2 (.A(pp1_2), .Y(pp1_2_n_x4), .VPWR(VPWR), .VGND(VGND));
+    ahv_inv_4 drv_pp2_1 (.A(pp2_1), .Y(pp2_1_n_x4), .VPWR(VPWR), .VGND(VGND));
+    ahv_inv_4 drv_pp3_0 (.A(pp3_0), .Y(pp3_0_n_x4), .VPWR(VPWR), .VGND(VGND));
+    ahv_inv_4 drv_c42_1_cin (.A(tie_lo), .Y(c42_1_cin_x4), .VPWR(VPWR), .VGND(VGND));
+    ahv_cmp42_1 c42_1 (.X1(pp0_3_n_x4), .X2(pp1_2_n_x4), .X3(pp2_1_n_x4), .X4(pp3_0_n_x4), .CIN(c42_1_cin_x4), .SUM(c42_1_sum_n), .CARRY(c42_1_carry_n), .COUT(c42_1_cout_n), .VPWR(VPWR), .VGND(VGND));
 
-    // ha2: column 8, bits pp3_0 cmp0_carry, taken true through 1 inverters
-    ahv_inv_1 inv_cmp0_carry (.A(cmp0_carry_n), .Y(cmp0_carry), .VPWR(VPWR), .VGND(VGND));
-    ahv_ha_1 ha2 (.A(pp3_0), .B(cmp0_carry), .SUM(ha2_sum), .COUT(ha2_carry), .VPWR(VPWR), .VGND(VGND));
+    // fa2: column 16, bits pp1_3 pp2_2 pp3_1, taken true through 0 inverters
+    ahv_fa_1 fa2 (.A(pp1_3), .B(pp2_2), .CI(pp3_1), .SUM(fa2_sum), .COUT(fa2_carry), .VPWR(VPWR), .VGND(VGND));
 
-    // cmp3: column 16, bits pp1_3 pp2_2 pp3_1, taken inverted through 3 inverters
-    ahv_inv_4 drv_pp1_3 (.A(pp1_3), .Y(pp1_3_n_x4), .VPWR(VPWR), .VGND(VGND));
-    ahv_inv_4 drv_pp2_2 (.A(pp2_2), .Y(pp2_2_n_x4), .VPWR(VPWR), .VGND(VGND));
-    ahv_inv_4 drv_pp3_1 (.A(pp3_1), .Y(pp3_1_n_x4), .VPWR(VPWR), .VGND(VGND));
-    ahv_cmp32_1 cmp3 (.X1(pp1_3_n_x4), .X2(pp2_2_n_x4), .X3(pp3_1_n_x4), .SUM(cmp3_sum_n), .CARRY(cmp3_carry_n), .VPWR(VPWR), .VGND(VGND));
+    // ha3: column 16, bits c42_1_carry c42_1_cout, taken true through 2 inverters
+    ahv_inv_1 inv_c42_1_carry (.A(c42_1_carry_n), .Y(c42_1_carry), .VPWR(VPWR), .VGND(VGND));
+    ahv_inv_1 inv_c42_1_cout (.A(c42_1_cout_n), .Y(c42_1_cout), .VPWR(VPWR), .VGND(VGND));
+    ahv_ha_1 ha3 (.A(c42_1_carry), .B(c42_1_cout), .SUM(ha3_sum), .COUT(ha3_carry), .VPWR(VPWR), .VGND(VGND));
 
-    // ha4: column 16, bits fa1_carry ha2_carry, taken true through 0 inverters
-    ahv_ha_1 ha4 (.A(fa1_carry), .B(ha2_carry), .SUM(ha4_sum), .COUT(ha4_carry), .VPWR(VPWR), .VGND(VGND));
-
-    // fa5: column 32, bits pp2_3 pp3_2 cmp3_carry, taken true through 1 inverters
-    ahv_inv_1 inv_cmp3_carry (.A(cmp3_carry_n), .Y(cmp3_carry), .VPWR(VPWR), .VGND(VGND));
-    ahv_fa_1 fa5 (.A(pp2_3), .B(pp3_2), .CI(cmp3_carry), .SUM(fa5_sum), .COUT(fa5_carry), .VPWR(VPWR), .VGND(VGND));
+    // cmp4: column 32, bits pp2_3 pp3_2 fa2_carry, taken inverted through 3 inverters
+    ahv_inv_4 drv_pp2_3 (.A(pp2_3), .Y(pp2_3_n_x4), .VPWR(VPWR), .VGND(VGND));
+    ahv_inv_4 drv_pp3_2 (.A(pp3_2), .Y(pp3_2_n_x4), .VPWR(VPWR), .VGND(VGND));
+    ahv_inv_4 drv_fa2_carry (.A(fa2_carry), .Y(fa2_carry_n_x4), .VPWR(VPWR), .VGND(VGND));
+    ahv_cmp32_1 cmp4 (.X1(pp2_3_n_x4), .X2(pp3_2_n_x4), .X3(fa2_carry_n_x4), .SUM(cmp4_sum_n), .CARRY(cmp4_carry_n), .VPWR(VPWR), .VGND(VGND));
 
     // Outputs, each through a buffer
     ahv_buf_1 buf_w1_0 (.A(pp0_0), .X(w1_0), .VPWR(VPWR), .VGND(VGND));
@@ -101,13 +110,16 @@ module ahv_mult4_cc (pp0_0, pp0_1, pp1_0, pp0_2, pp1_1, pp2_0, pp0_3, pp1_2, pp2
     ahv_inv_1 inv_cmp0_sum (.A(cmp0_sum_n), .Y(cmp0_sum), .VPWR(VPWR), .VGND(VGND));
     ahv_buf_4 buf_w4_0 (.A(cmp0_sum), .X(w4_0), .VPWR(VPWR), .VGND(VGND));
     ahv_buf_1 buf_w4_1 (.A(tie_lo), .X(w4_1), .VPWR(VPWR), .VGND(VGND));
-    ahv_buf_1 buf_w8_0 (.A(fa1_sum), .X(w8_0), .VPWR(VPWR), .VGND(VGND));
-    ahv_buf_1 buf_w8_1 (.A(ha2_sum), .X(w8_1), .VPWR(VPWR), .VGND(VGND));
-    ahv_inv_1 inv_cmp3_sum (.A(cmp3_sum_n), .Y(cmp3_sum), .VPWR(VPWR), .VGND(VGND));
-    ahv_buf_4 buf_w16_0 (.A(cmp3_sum), .X(w16_0), .VPWR(VPWR), .VGND(VGND));
-    ahv_buf_1 buf_w16_1 (.A(ha4_sum), .X(w16_1), .VPWR(VPWR), .VGND(VGND));
-    ahv_buf_1 buf_w32_0 (.A(ha4_carry), .X(w32_0), .VPWR(VPWR), .VGND(VGND));
-    ahv_buf_1 buf_w32_1 (.A(fa5_sum), .X(w32_1), .VPWR(VPWR), .VGND(VGND));
+    ahv_inv_1 inv_cmp0_carry (.A(cmp0_carry_n), .Y(cmp0_carry), .VPWR(VPWR), .VGND(VGND));
+    ahv_buf_4 buf_w8_0 (.A(cmp0_carry), .X(w8_0), .VPWR(VPWR), .VGND(VGND));
+    ahv_inv_1 inv_c42_1_sum (.A(c42_1_sum_n), .Y(c42_1_sum), .VPWR(VPWR), .VGND(VGND));
+    ahv_buf_4 buf_w8_1 (.A(c42_1_sum), .X(w8_1), .VPWR(VPWR), .VGND(VGND));
+    ahv_buf_1 buf_w16_0 (.A(fa2_sum), .X(w16_0), .VPWR(VPWR), .VGND(VGND));
+    ahv_buf_1 buf_w16_1 (.A(ha3_sum), .X(w16_1), .VPWR(VPWR), .VGND(VGND));
+    ahv_buf_1 buf_w32_0 (.A(ha3_carry), .X(w32_0), .VPWR(VPWR), .VGND(VGND));
+    ahv_inv_1 inv_cmp4_sum (.A(cmp4_sum_n), .Y(cmp4_sum), .VPWR(VPWR), .VGND(VGND));
+    ahv_buf_4 buf_w32_1 (.A(cmp4_sum), .X(w32_1), .VPWR(VPWR), .VGND(VGND));
     ahv_buf_1 buf_w64_0 (.A(pp3_3), .X(w64_0), .VPWR(VPWR), .VGND(VGND));
-    ahv_buf_1 buf_w64_1 (.A(fa5_carry), .X(w64_1), .VPWR(VPWR), .VGND(VGND));
+    ahv_inv_1 inv_cmp4_carry (.A(cmp4_carry_n), .Y(cmp4_carry), .VPWR(VPWR), .VGND(VGND));
+    ahv_buf_4 buf_w64_1 (.A(cmp4_carry), .X(w64_1), .VPWR(VPWR), .VGND(VGND));
 endmodule

@@ -783,7 +783,7 @@ def test_block_section_figures(tmp_path):
     assert quantity(lines, "Cell area, taps and fill left out") == "8.6400 um2"
     assert quantity(lines, "Utilisation, taps and fill left out") == "22.5% (at most 30% by the floorplan)"
     assert quantity(lines, "Utilisation with taps") == "27.5%"
-    assert quantity(lines, "3-2 compressions") == "2 (ahv_cmp32_1, ahv_fa_1)"
+    assert quantity(lines, "3-2 compressions") == "2 (ahv_cmp32_1 x1, ahv_fa_1 x1, ahv_cmp42_1 x2)"
     assert quantity(lines, "Cell area per 3-2 compression") == "4.3200 um2"
 
     print("checking the cell rows: count, width in sites and area")
@@ -799,7 +799,16 @@ def test_block_with_one_kind_of_three_to_two_cell(tmp_path):
     lines = library_doc.block_section(write_block(tmp_path, text))
     print("checking three full adders and no compressor")
     assert quantity(lines, "Cell area per 3-2 compression") == "2.8800 um2"
-    assert quantity(lines, "3-2 compressions") == "3 (ahv_cmp32_1, ahv_fa_1)"
+    assert quantity(lines, "3-2 compressions") == "3 (ahv_cmp32_1 x1, ahv_fa_1 x1, ahv_cmp42_1 x2)"
+
+
+def test_block_counts_a_four_to_two_cell_as_two_compressions(tmp_path):
+    # One 3-2 cell, one full adder and one 4:2 cell of 4.8 um: 8.64 + 4.8 x 2 = 18.24 of logic over four
+    text = BLOCK_REPORT.replace("cell ahv_fa_1 1 1.44", "cell ahv_fa_1 1 1.44\ncell ahv_cmp42_1 1 4.8")
+    lines = library_doc.block_section(write_block(tmp_path, text))
+    print("checking a block with a 4:2 cell, which holds two 3-2 compressions")
+    assert quantity(lines, "3-2 compressions").startswith("4 (")
+    assert quantity(lines, "Cell area per 3-2 compression") == "4.5600 um2"
 
 
 def test_block_in_the_guide(tmp_path):

@@ -5,7 +5,8 @@ MODULE = "ahv_mult4_cc"
 
 # Cell of each role
 CELLS = {"inverter": "ahv_inv_1", "driver": "ahv_inv_4", "compressor": "ahv_cmp32_1", "full_adder": "ahv_fa_1",
-         "half_adder": "ahv_ha_1", "buffer": "ahv_buf_1", "strong_buffer": "ahv_buf_4", "tie": "ahv_conb_1"}
+         "half_adder": "ahv_ha_1", "compressor42": "ahv_cmp42_1", "buffer": "ahv_buf_1", "strong_buffer": "ahv_buf_4",
+         "tie": "ahv_conb_1"}
 
 # 3-2 cells taken in turn, so that the block uses both
 ORDER = ["compressor", "full_adder"]

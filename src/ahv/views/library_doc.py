@@ -74,7 +74,8 @@ def shown(path):
 # Routed block report, as block/flow.tcl writes it
 BLOCK_KEYS = ("plan", "module", "openroad", "core", "row_height", "utilisation_bound")
 FILL_CELL = "ahv_fill_1"
-THREE_TO_TWO = ("ahv_cmp32_1", "ahv_fa_1")
+# 3-2 compressions in each cell that holds them; the 4:2 compressor is two stages
+THREE_TO_TWO = {"ahv_cmp32_1": 1, "ahv_fa_1": 1, "ahv_cmp42_1": 2}
 
 
 # Report
@@ -542,7 +543,7 @@ def block_section(path):
     logic = {cell: entry for cell, entry in cells.items() if cell not in (tech.TAP_CELL, FILL_CELL)}
     logic_area = sum(count * width * height for count, width in logic.values())
     placed_area = sum(count * width * height for cell, (count, width) in cells.items() if cell != FILL_CELL)
-    compressions = sum(cells.get(cell, (0, 0))[0] for cell in THREE_TO_TWO)
+    compressions = sum(cells.get(cell, (0, 0))[0] * stages for cell, stages in THREE_TO_TWO.items())
     if compressions == 0:
         raise LibraryDocError(f"{path}: the block holds no 3-2 compression ({' or '.join(THREE_TO_TWO)})")
     rows = [[cell, str(count), f"{width / tech.SITE_WIDTH:g}", f"{count * width * height:.4f}"]
@@ -563,7 +564,7 @@ def block_section(path):
             ["Utilisation, taps and fill left out", f"{100 * logic_area / core_area:.1f}% "
                                                    f"(at most {100 * values['utilisation_bound']:g}% by the floorplan)"],
             ["Utilisation with taps", f"{100 * placed_area / core_area:.1f}%"],
-            ["3-2 compressions", f"{compressions} ({', '.join(THREE_TO_TWO)})"],
+            ["3-2 compressions", f"{compressions} ({', '.join(f'{cell} x{stages}' for cell, stages in THREE_TO_TWO.items())})"],
             ["Cell area per 3-2 compression", f"{logic_area / compressions:.4f} um2"],
         ]),
         "",
