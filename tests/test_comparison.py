@@ -390,7 +390,8 @@ def made_up_chain(folder, reversed_order=False, kit_changes=None, own_dropped=No
         figures = {**figures, **(kit_changes or {}).get(name, {})}
         figures = {key: value for key, value in figures.items() if value is not None}
         cells = [liberty_case.cell("sky130_fd_sc_hd__fa_1", KIT_AREA, 0.0041, arcs(figures)),
-                 liberty_case.cell("sky130_fd_sc_hd__ha_1", 12.51, 0.0034, {})]
+                 liberty_case.cell("sky130_fd_sc_hd__ha_1", 12.51, 0.0034, {}),
+                 *(liberty_case.cell(*other, {}) for other in KIT_OTHERS[1:])]
         (folder / f"{name}.lib").write_text(liberty_case.library(name, cells))
     own = {"name": "ahv", "version": "9.9z", "verdict": "OPEN", "not_run": [],
            "figures": {"ahv_cmp42_1.area_um2": QUAD_AREA},

@@ -111,16 +111,15 @@ The routed block reduces the 16 partial products of a 4 x 4 unsigned multiplier 
 
 | cell | count |
 |---|---|
-| `ahv_inv_1` | 4 |
-| `ahv_inv_4` | 6 |
+| `ahv_inv_1` | 7 |
+| `ahv_inv_4` | 11 |
 | `ahv_cmp32_1` | 2 |
-| `ahv_fa_1` | 2 |
-| `ahv_ha_1` | 2 |
-| `ahv_buf_1` | 12 |
-| `ahv_buf_4` | 2 |
+| `ahv_cmp42_1` | 1 |
+| `ahv_fa_1` | 1 |
+| `ahv_ha_1` | 1 |
+| `ahv_buf_1` | 9 |
+| `ahv_buf_4` | 5 |
 | `ahv_conb_1` | 1 |
-
-The library of this release is `ahv_inv_1`, `ahv_inv_4`, `ahv_cmp32_1`, `ahv_fa_1`, `ahv_ha_1`, `ahv_buf_1`, `ahv_buf_4`, `ahv_conb_1`, `ahv_tap_1` and `ahv_fill_1`, and "every cell of the library" means these ten. `ahv_cmp42_1` is held out, because its characterisation costs more than CI can spend for now, so the block has no 4:2 compressor.
 
 `block/generate.py` writes a block's structural Verilog and its testbench from a plan in `block/plans`, which names the module, the cell of each role, the columns of partial products and the height to reduce them to. The committed `block/PLAN.v` and `block/PLAN_tb.v` are its output for the plan `block/plans/PLAN.py`, and `make test` fails when they are older than the plan. You write them again with `.venv/bin/python block/generate.py block/plans/multiplier4.py block/multiplier4.v --testbench block/multiplier4_tb.v`, and `make block` writes them for a plan that has none.
 
@@ -178,12 +177,12 @@ The plan `block/plans/multiplier4.py` (module `ahv_mult4_cc`) takes every column
 | 1 | none | `pp0_0` (`w1_0`), and `w1_1` tied to 0 |
 | 2 | none | `pp0_1` and `pp1_0` (`w2_0`, `w2_1`) |
 | 4 | `ahv_cmp32_1` on the three partial products | its SUM (`w4_0`), and `w4_1` tied to 0 |
-| 8 | `ahv_fa_1` on three partial products, then `ahv_ha_1` on the fourth and the carry of column 4 | both SUMs (`w8_0`, `w8_1`) |
-| 16 | `ahv_cmp32_1` on the three partial products, then `ahv_ha_1` on the two carries of column 8 | both SUMs (`w16_0`, `w16_1`) |
-| 32 | `ahv_fa_1` on the two partial products and the carry of the compressor of column 16 | the carry of the half adder of column 16 and the SUM (`w32_0`, `w32_1`) |
+| 8 | `ahv_cmp42_1` on the four partial products, its CIN tied to 0 | the carry of column 4 (`w8_0`) and its SUM (`w8_1`) |
+| 16 | `ahv_fa_1` on the three partial products, then `ahv_ha_1` on CARRY and COUT of the 4:2 compressor | both SUMs (`w16_0`, `w16_1`) |
+| 32 | `ahv_cmp32_1` on the two partial products and the carry of the full adder of column 16 | the carry of the half adder of column 16 and the SUM (`w32_0`, `w32_1`) |
 | 64 | none | `pp3_3` and the carry of column 32 (`w64_0`, `w64_1`) |
 
-No 4:2 compressor is used, so no carry input is left unused and the block ties only output positions. Its testbench forms the partial products from a and b and applies all 256 pairs. The two rows, added with their weights, must equal a x b, and an unknown output counts as a mismatch.
+The CIN of the 4:2 compressor is left unused, so it takes the tie cell's LO through its own `ahv_inv_4`, in the polarity that the compressor is worked in. Its testbench forms the partial products from a and b and applies all 256 pairs. The two rows, added with their weights, must equal a x b, and an unknown output counts as a mismatch.
 
 ### The slice
 
@@ -243,10 +242,11 @@ The Liberty files `lib/ahv__CORNER.lib` come from the project's own characterise
 | delay | 50% of the input to the last 50% crossing of the output |
 | slew | 20 to 80% of the output's last edge |
 | tables | 7 slews by 7 loads; the loads end at each cell's `max_capacitance` (`ahv_inv_1` 50 fF, `ahv_inv_4` 150 fF, `ahv_cmp32_1` 30 fF, `ahv_cmp42_1` 30 fF, `ahv_fa_1` 50 fF, `ahv_ha_1` 50 fF, `ahv_buf_1` 50 fF, `ahv_buf_4` 150 fF), the slews at 1.5 ns at tt_025C_3v30, scaled for the other corners |
-| side states | every state is simulated at the table's four corners and its centre; each state that comes within 25% of the slowest at one of those points gets the full table |
-| table entries | at every point, the delay is that of the slowest of the states with full tables, and the energy goes with that state; the slew is the greatest over those states, which need not be the slowest one's |
+| side states | every state is simulated on a grid of the first, middle and last slews and loads (9 points). At each other point, a state is simulated where it comes within 5% of the slowest delay or the greatest output slew of its output edge at a corner of the grid cell around the point. Of two or more states with the same edge and moved outputs whose delays and slews lie within 0.5% of each other at all 9 grid points, only the slowest is simulated between grid points |
+| table entries | at every point, the delay is that of the slowest state simulated there, and the energy goes with that state; the slew is the greatest over those states, which need not be the slowest one's |
+| simulator | `trtol=0.3`, and a largest step of a quarter of the input ramp or 2% of the window, whichever is longer |
 | pin capacitance | charge over swing at the smallest load, the largest over every side state and edge |
-| energy | what VPWR gives beyond its static current, less C V2 of every rising load that VPWR charges, another output's load as well as the arc's own; a load that an input charges through a pass gate is left in. Which loads VPWR charges is told from how its charge grows between the smallest and the largest load, for the states that get full tables, because a point's energy always comes from one of them. VPWR may charge some of several rising loads while inputs charge the others (`ahv_cmp42_1`, X1 rising with X2 low, X3 and X4 high and CIN low, where COUT follows X3 and SUM comes from the inverter), and then that count is taken off, because every output at a point has the same load. Where the growth lies more than 0.3 from a whole count but within the rising loads, VPWR shares a load with an input through a pass gate while the select moves (`ahv_cmp32_1`, X2 rising with X1 low and X3 high), so the share measured at each slew row is taken off in place of a whole C V2. Where VPWR charges every rising load and its charge grows by more, up to one load for each output that the edge holds, the rest is a glitch on a held output that goes back to ground (the CARRY race of a stage at slow input slews, `ahv_cmp42_1`, X2 rising from all inputs low at tt_025C_1v80), so it stays in the energy |
+| energy | what VPWR gives beyond its static current, less C V2 of every rising load that VPWR charges, another output's load as well as the arc's own; a load that an input charges through a pass gate is left in. Which loads VPWR charges is told for every state from how its charge grows between the smallest and the largest load of the grid. VPWR may charge some of several rising loads while inputs charge the others (`ahv_cmp42_1`, X1 rising with X2 low, X3 and X4 high and CIN low, where COUT follows X3 and SUM comes from the inverter), and then that count is taken off, because every output at a point has the same load. Where the growth lies more than 0.3 from a whole count but within the rising loads, VPWR shares a load with an input through a pass gate while the select moves (`ahv_cmp32_1`, X2 rising with X1 low and X3 high), so the share measured at each slew row of the grid, and taken linearly between them, is taken off in place of a whole C V2. Where VPWR charges every rising load and its charge grows by more, up to one load for each output that the edge holds, the rest is a glitch on a held output that goes back to ground (the CARRY race of a stage at slow input slews, `ahv_cmp42_1`, X2 rising from all inputs low at tt_025C_1v80), so it stays in the energy |
 | leakage | power from every source in each input state, at the `gmin` of `signoff/ahv.toml` |
 
 Each output's `max_capacitance` is the last load of its tables. At that load and the smallest slew of the table, where the output's edge comes from its own drive and not from the input's ramp, no output's 20 to 80% slew exceeds the bound of its corner. CARRY of `ahv_cmp32_1` rising after X2 rises with X1 high comes closest at every corner, because CARRY then follows x2d through the multiplexer and the long second X2 inverter drives it. At 33 fF, 10% past its `max_capacitance`, it exceeds the bound (separate ngspice runs of the extracted netlist in `test_slew_bound_crossed_past_max_capacitance`):
