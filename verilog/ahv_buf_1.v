@@ -10,6 +10,6 @@ module ahv_buf_1 (A, X, VPWR, VGND);
 
     // Path delays in ns from ahv__tt_025C_3v30.lib, table entry 2,2; written by python -m ahv.views.verilog
     specify
-        (A => X) = (0.1599, 0.1711);
+        (A => X) = (0.1600, 0.1711);
     endspecify
 endmodule

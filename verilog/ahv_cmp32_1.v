@@ -16,10 +16,10 @@ module ahv_cmp32_1 (X1, X2, X3, SUM, CARRY, VPWR, VGND);
     // Path delays in ns from ahv__tt_025C_3v30.lib, table entry 2,2; written by python -m ahv.views.verilog
     specify
         (X1 => SUM) = (0.3972, 0.4160);
-        (X2 => SUM) = (0.4233, 0.5248);
+        (X2 => SUM) = (0.4234, 0.5248);
         (X3 => SUM) = (0.1420, 0.1214);
-        (X1 => CARRY) = (0.3814, 0.3153);
-        (X2 => CARRY) = (0.4951, 0.4103);
-        (X3 => CARRY) = (0.0378, 0.0453);
+        (X1 => CARRY) = (0.3814, 0.3154);
+        (X2 => CARRY) = (0.4952, 0.4104);
+        (X3 => CARRY) = (0.0378, 0.0452);
     endspecify
 endmodule

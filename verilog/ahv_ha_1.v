@@ -14,8 +14,8 @@ module ahv_ha_1 (A, B, SUM, COUT, VPWR, VGND);
     // Path delays in ns from ahv__tt_025C_3v30.lib, table entry 2,2; written by python -m ahv.views.verilog
     specify
         (A => SUM) = (0.3824, 0.4057);
-        (B => SUM) = (0.3986, 0.3987);
-        (A => COUT) = (0.2782, 0.2411);
-        (B => COUT) = (0.2721, 0.2275);
+        (B => SUM) = (0.3986, 0.3988);
+        (A => COUT) = (0.2783, 0.2411);
+        (B => COUT) = (0.2722, 0.2275);
     endspecify
 endmodule
