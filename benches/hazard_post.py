@@ -2,13 +2,14 @@
 
 import math
 import os
+import re
 import sys
 from bisect import bisect_left, bisect_right
 from itertools import product
 from pathlib import Path
 
 import truth_post
-from ahv.characterise.liberty import LibertyError, capacitance, read_library, slowest
+from ahv.characterise.liberty import LibertyError, capacitance, find_pin, read_library, slowest
 
 WAVES_FILE = "hazard_waves.txt"
 TABLE_FILE = "hazard_transitions.txt"
@@ -314,6 +315,14 @@ def pin_slew(times, values, supply, moment, rises):
     return crossing(times, values, end, late * supply) - crossing(times, values, start, early * supply)
 
 
+def depends(library, output, port):
+    """Return whether the Liberty function of an output names an input."""
+    function = find_pin(library, CELL, output)["function"]
+    if function is None:
+        raise LibertyError(f"{CELL} pin {output} has no function")
+    return port in re.findall(r"[A-Za-z_][A-Za-z0-9_]*", str(function))
+
+
 def timing_margins(waves, table, library, nominal_vdd=None, extra=0.0):
     """Slowest Liberty arc from the changing pin to each held output, less the output's return to half VDD.
 
@@ -327,6 +336,9 @@ def timing_margins(waves, table, library, nominal_vdd=None, extra=0.0):
     for before, port, rises, moment, _, end, held in held_changes(waves, table, supply):
         slew = pin_slew(times, waves[f"v({port.lower()})"], supply, moment, rises) * 1e9
         for output in held:
+            # An input outside the output's function has no arc, so only the crossing rows judge it
+            if not depends(library, output, port):
+                continue
             rail = table[before][output]
             back = half_return(times, waves[f"v({output.lower()})"], rail, supply, moment, end) * 1e9
             arc = slowest(library, CELL, output, port, ("cell_rise", "cell_fall"), slew, load)

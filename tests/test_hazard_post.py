@@ -1048,3 +1048,23 @@ def test_single_copy_file_reads_in_single_copy_form(tmp_path):
     records = hazard.measure(hazard.read_waves(path), truth_table())
     assert len(records) == 12
     assert records[((1, 1, 1), "X1", "CARRY")][0] == pytest.approx(70, abs=1e-4)
+
+
+def test_margin_only_where_the_output_names_the_input(tmp_path):
+    module = load_post()
+    module.configure("ahv_cmp42_1")
+    library = module.read_library(ROOT / "lib" / "ahv__tt_025C_3v30.lib")
+    print("checking which held outputs of ahv_cmp42_1 take a timing margin: COUT names X1 to X3, SUM every input")
+    assert [port for port in ("X1", "X2", "X3", "X4", "CIN") if module.depends(library, "COUT", port)] == ["X1", "X2", "X3"]
+    assert all(module.depends(library, "SUM", port) for port in ("X1", "X2", "X3", "X4", "CIN"))
+
+    print("checking an output with no function, which must fail")
+    text = (ROOT / "lib" / "ahv__tt_025C_3v30.lib").read_text()
+    start = text.index('cell ("ahv_cmp42_1")')
+    pin = text.index('pin ("COUT")', start)
+    function = text.index("function", pin)
+    end = text.index("\n", function)
+    path = tmp_path / "nofunction.lib"
+    path.write_text(text[:function] + text[end + 1:])
+    with pytest.raises(module.LibertyError, match="COUT has no function"):
+        module.depends(module.read_library(path), "COUT", "X4")

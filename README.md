@@ -71,6 +71,8 @@ The cell is 46 sites wide (89.8656 um2), against an area goal of 42 sites. Each 
 
 The `truth` bench applies all 32 input states to the cell from both power-up states, each state entered from two others. The expected outputs are worked out stage by stage from the table of "Low Power High Speed 3-2 Compressor", Section 1, Figure 1(b): the first stage maps X1, X2 and X3 to its sum and COUT, and the second maps X4, CIN and that sum to SUM and CARRY. Each stage and the whole cell must satisfy equation (1) of the paper, and COUT must not change with CIN anywhere in the table.
 
+The `hazard42` bench (`benches/hazard42.sp`, written by `python benches/hazard42_deck.py`) makes each of the 160 single-input changes once, on one walk through all 32 states, with the drivers and the two loads of the `hazard` bench and 6 ns between changes. It holds the cell to the binding rows of `ahv_cmp32_1` at tt_025C_3v30 only: no held output and no driven gate crosses half VDD (`hazard42_held_light`, `hazard42_held_heavy`, `hazard42_driven_light`, `hazard42_driven_heavy`), the deepest dip is at most 40% of VDD (`hazard42_dip_nominal`), and the timing margin is at least 0 (`hazard42_timing_margin`). The stages are the 3-2 cell's, whose rows bind at every corner and over mismatch. COUT does not depend on X4 or CIN, so no arc joins them, and a change of X4 or CIN is judged on COUT by the crossing rows alone. In the whole sign-off run of this release, the deepest dip was 28.7% (light load) and 13.2% (heavy), with no crossing, a margin of 0.046 ns, and 186 core-seconds of ngspice.
+
 ## The buffers and the tie cell
 
 `ahv_buf_1` is two inverters of `ahv_inv_1`'s devices (NMOS 0.75/0.5, PMOS 1.5/0.5) on one diffusion strip a row, which share the supply region between them. `ahv_buf_4` drives an output stage of four fingers, as in `ahv_inv_4`, from one finger of the same devices. Each gate is contacted on both sides at the 0.78 um pitch, so a strip of n gates spans (n - 1) x 0.78 + 0.5 + 2 x 0.265 um of diffusion, and 0.15 um to each side makes 2.11 um for `ahv_buf_1` (5 sites) and 4.45 um for `ahv_buf_4` (10 sites). A first stage of two fingers would take one more gate and 11 sites.
