@@ -132,7 +132,8 @@ foreach start 0 1
   echo "truth: run from all inputs $run"
   alterparam flip = $start
   reset
-  tran 0.5n 12800n 0 0.5n
+  * Steps of up to 5 ns: the edges are breakpoints, and the levels are read on flat tops
+  tran 0.5n 12800n 0 5n
   linearize
 
   * Write each vector's settled levels 2 ns before the next edge

@@ -264,3 +264,24 @@ def test_greatest_slew_over_side_states_in_a_fresh_run(tmp_path):
     print(f"checking fall_transition {entry:.4f} ns at {slew} ns and {load} pF against fresh runs {found}")
     assert max(found.values()) > 1.1 * min(found.values()), "the two side states give edges within 10%"
     assert entry == pytest.approx(max(found.values()), rel=AGREEMENT)
+
+
+@pytest.mark.parametrize("corner", sorted(CORNERS))
+def test_each_table_names_the_template_of_its_size(corner):
+    library = parse_liberty((LIBRARY / f"ahv__{corner}.lib").read_text())
+    sizes = {}
+    for kind in ("lu_table_template", "power_lut_template"):
+        for group in library.get_groups(kind):
+            sizes[str(group.args[0]).strip('"')] = len(group.get_array("index_1").flatten())
+    print(f"checking every table of {corner} against its template, of {sorted(sizes.items())}")
+    counted = 0
+    for cell in library.get_groups("cell"):
+        for pin in cell.get_groups("pin"):
+            for parent in pin.get_groups("timing") + pin.get_groups("internal_power"):
+                for table in parent.groups:
+                    name = str(table.args[0]).strip('"')
+                    rows = len(table.get_array("index_1").flatten())
+                    assert name in sizes, f"{name} is no template of {corner}"
+                    assert rows == sizes[name] == len(table.get_array("index_2").flatten())
+                    counted += 1
+    assert counted > 0

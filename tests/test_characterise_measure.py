@@ -230,3 +230,13 @@ def test_twins_need_the_same_signature():
         tables.twins({})
     with pytest.raises(tables.TableError, match="different numbers"):
         tables.twins({slow: (("rise", ()), [1.0]), near: (("rise", ()), [1.0, 2.0])})
+
+
+def test_four_to_two_takes_five_points():
+    print("checking the five slews and loads of ahv_cmp42_1 and the seven of ahv_cmp32_1 at tt_025C_3v30")
+    assert tables.slews("tt_025C_3v30", "ahv_cmp42_1") == pytest.approx([0.02, 0.05, 0.1, 0.4, 1.5])
+    assert tables.loads("ahv_cmp42_1") == pytest.approx([0.0003, 0.0009, 0.003, 0.012, 0.03])
+    assert tables.slews("tt_025C_3v30", "ahv_cmp32_1") == pytest.approx([0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.5])
+    assert len(tables.loads("ahv_cmp32_1")) == 7
+    print("checking the screen of a five-point table: rows and columns 0, 2 and 4")
+    assert tables.screen(5) == [(i, j) for i in (0, 2, 4) for j in (0, 2, 4)]

@@ -40,7 +40,7 @@ def indices_of(model, corner, reference):
     if not model.inputs:
         return None
     if reference is None:
-        return Indices(tables.slews(corner.name), tables.loads(model.name))
+        return Indices(tables.slews(corner.name, model.name), tables.loads(model.name))
     timings = find_pin(reference, model.name, model.outputs[0]).get_groups("timing")
     if not timings:
         raise LibertyError(f"{model.name}: the kit's Liberty has no arc to take indices from")

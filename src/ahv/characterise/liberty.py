@@ -32,6 +32,12 @@ def table(kind, template, slews, loads, rows, scale):
     ])
 
 
+def template_name(use, index):
+    """Return the template of a square table of this many points a side."""
+    size = len(index)
+    return f"{use}_{size}x{size}"
+
+
 def lef_area(path, cell):
     """Return a cell's area (um2) from its LEF SIZE line."""
     path = Path(path)
@@ -141,10 +147,10 @@ def cell_group(model, corner, area, pins, leakage, indices):
                     Attribute("timing_sense", part),
                     Attribute("timing_type", "combinational")])
                 timing.groups += [
-                    table("cell_rise", "delay_template", slews, loads, rise["delay"], 1e9),
-                    table("rise_transition", "delay_template", slews, loads, rise["slew"], 1e9),
-                    table("cell_fall", "delay_template", slews, loads, fall["delay"], 1e9),
-                    table("fall_transition", "delay_template", slews, loads, fall["slew"], 1e9)]
+                    table("cell_rise", template_name("delay", slews), slews, loads, rise["delay"], 1e9),
+                    table("rise_transition", template_name("delay", slews), slews, loads, rise["slew"], 1e9),
+                    table("cell_fall", template_name("delay", slews), slews, loads, fall["delay"], 1e9),
+                    table("fall_transition", template_name("delay", slews), slews, loads, fall["slew"], 1e9)]
                 group.groups.append(timing)
 
             # Energy of each output edge, the larger of the two senses where there are two
@@ -154,8 +160,8 @@ def cell_group(model, corner, area, pins, leakage, indices):
                 energies[edge] = [[max(values) for values in zip(*rows)] for rows in zip(*tables_of_edge)]
             power = Group("internal_power", [], attributes=[Attribute("related_pin", EscapedString(pin))])
             power.groups += [
-                table("rise_power", "energy_template", slews, loads, energies["rise"], 1e12),
-                table("fall_power", "energy_template", slews, loads, energies["fall"], 1e12)]
+                table("rise_power", template_name("energy", slews), slews, loads, energies["rise"], 1e12),
+                table("fall_power", template_name("energy", slews), slews, loads, energies["fall"], 1e12)]
             group.groups.append(power)
         cell.groups.append(group)
     return cell
@@ -170,16 +176,14 @@ def library(corner, command, name, cells):
     largest = max(max(indices.slews) for indices in timed) if timed else None
     top = header(corner, command, name, largest)
 
-    # Templates, which a library of tie cells alone does without
-    templates = ("delay_template", "energy_template") if timed else ()
-    for template in templates:
-        kind = "lu_table_template" if template == "delay_template" else "power_lut_template"
-        size = len(timed[0].slews)
-        top.groups.append(Group(kind, [template], attributes=[
-            Attribute("variable_1", "input_net_transition"),
-            Attribute("variable_2", "total_output_net_capacitance"),
-            Attribute("index_1", [text_list(range(1, size + 1))]),
-            Attribute("index_2", [text_list(range(1, size + 1))])]))
+    # Templates of every table size, which a library of tie cells alone does without
+    for size in sorted({len(indices.slews) for indices in timed}):
+        for use, kind in (("delay", "lu_table_template"), ("energy", "power_lut_template")):
+            top.groups.append(Group(kind, [template_name(use, range(size))], attributes=[
+                Attribute("variable_1", "input_net_transition"),
+                Attribute("variable_2", "total_output_net_capacitance"),
+                Attribute("index_1", [text_list(range(1, size + 1))]),
+                Attribute("index_2", [text_list(range(1, size + 1))])]))
     for model, area, pins, leakage, indices in cells:
         top.groups.append(cell_group(model, corner, area, pins, leakage, indices))
     text = str(top) + "\n"

@@ -13,6 +13,11 @@ LOAD_SHARES = [0.01, 0.03, 0.1, 0.2, 0.4, 0.7, 1.0]
 MAX_CAPACITANCE = {"ahv_inv_1": 0.05, "ahv_inv_4": 0.15, "ahv_cmp32_1": 0.03, "ahv_cmp42_1": 0.03, "ahv_fa_1": 0.05,
                    "ahv_ha_1": 0.05, "ahv_buf_1": 0.05, "ahv_buf_4": 0.15}
 
+# ahv_cmp42_1 takes five of the seven points, the first three, the fifth and the last, because
+# its 32 side states a pin make it the costliest cell to characterise
+POINTS = {"ahv_cmp42_1": (0, 1, 2, 4, 6)}
+
+
 class TableError(ValueError):
     """Indices or results that can't make a table."""
 
@@ -53,18 +58,22 @@ CONTENDER_MARGIN = 0.05
 TWIN_TOLERANCE = 0.005
 
 
-def slews(corner):
-    """Return the slew index (ns) of a corner."""
+def points(values, cell):
+    return [values[index] for index in POINTS[cell]] if cell in POINTS else list(values)
+
+
+def slews(corner, cell=None):
+    """Return the slew index (ns) of a corner, for a cell that takes fewer points than the rest."""
     if corner not in SLEW_SCALE:
         raise TableError(f"no slew scale for corner {corner}")
-    return [round(value * SLEW_SCALE[corner], 6) for value in SLEWS]
+    return [round(value * SLEW_SCALE[corner], 6) for value in points(SLEWS, cell)]
 
 
 def loads(cell):
     """Return the load index (pF) of a cell, ending at its max_capacitance."""
     if cell not in MAX_CAPACITANCE:
         raise TableError(f"no max_capacitance for cell {cell}")
-    return [round(share * MAX_CAPACITANCE[cell], 7) for share in LOAD_SHARES]
+    return [round(share * MAX_CAPACITANCE[cell], 7) for share in points(LOAD_SHARES, cell)]
 
 
 def slowest(candidates):
