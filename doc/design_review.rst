@@ -45,19 +45,23 @@ compressor, added cases R3-1 to R3-4, and a review of the changed plan added cas
      - Characterising ``ahv_cmp42_1`` over every side state in one process takes 12,000 to
        14,000 transients a corner, past the CI limit.
      - high
-     - Work split by cell, corner and input pin, one ngspice process a job. Side states are
-       screened at five table points, and every state within 25% of the slowest at one of them
-       gets the full table, because a single pick missed the slowest state by up to 20% at some
-       points. The largest step is a quarter of the input ramp.
-     - the characteriser's job count and core-seconds, printed by ``make lib`` in every CI log
-       (80 jobs for seven cells at four corners and 1,548 core-seconds in the pin jobs, 440 s
-       wall on 8 cores shared with other runs, in ``make`` on the branch that adds the buffers
-       and the tie cell), and the core-seconds of the whole CI run printed at its end. The fix is
-       not enough for ``ahv_cmp42_1`` itself: nearly every side state came within 25% of the
-       slowest, so each pin ran 1,572 transients, and with it the library took 9,622
-       core-seconds in the pin jobs at four corners (2,162 to 2,632 a corner, ``make`` on branch
-       i16-cmp42). The cell is kept out of the release and stands in ``signoff/pending`` until
-       the characteriser is cheaper
+     - Work split by cell, corner and input pin, one ngspice process a job. Every side state is
+       screened on a 3 x 3 grid of the table (the first, middle and last slews and loads). At
+       each other point, a state is simulated only where it comes within 5% of the slowest delay
+       or the greatest slew at a corner of its grid cell, and of states whose delays and slews
+       lie within 0.5% at all nine grid points only the slowest is simulated. ``ahv_cmp42_1``
+       takes tables of five points a side, the other cells seven. The transients run at
+       ``trtol=0.3``, with a largest step of a quarter of the ramp or 2% of the window.
+     - ``test_chosen_states_near_the_slowest_delay_or_slew``, ``test_twins_within_the_tolerance_in_both_orders``
+       and ``test_transient_options_against_the_resimulation_tolerance``, the ``arcs`` check of
+       every cell, and the characteriser's job count and core-seconds, printed by ``make lib`` in
+       every CI log. In ``make`` on branch i16-land the library took 104 jobs and 2,603
+       core-seconds in the pin jobs (1,787 of them for ``ahv_cmp42_1`` at four corners), 479 s
+       wall on 8 cores shared with other runs. Against the greatest delay over every state in a
+       run of the old characteriser, which gave nearly every state full tables at ``trtol=0.15``,
+       the delays lie within -0.56% and +0.16% for ``ahv_cmp42_1`` and within -0.82% and +0.35%
+       for ``ahv_cmp32_1``, ``ahv_fa_1`` and ``ahv_ha_1``, at every corner (a scratch comparison
+       of the two runs' tables, not committed)
    * - DR4
      - A cut XOR node floats near mid-rail, where a 50% threshold reports no mismatch, so the
        planted fault is missed.

@@ -243,7 +243,7 @@ The Liberty files `lib/ahv__CORNER.lib` come from the project's own characterise
 | input edge | a straight ramp; the table's slew is its 20 to 80% time |
 | delay | 50% of the input to the last 50% crossing of the output |
 | slew | 20 to 80% of the output's last edge |
-| tables | 7 slews by 7 loads; the loads end at each cell's `max_capacitance` (`ahv_inv_1` 50 fF, `ahv_inv_4` 150 fF, `ahv_cmp32_1` 30 fF, `ahv_cmp42_1` 30 fF, `ahv_fa_1` 50 fF, `ahv_ha_1` 50 fF, `ahv_buf_1` 50 fF, `ahv_buf_4` 150 fF), the slews at 1.5 ns at tt_025C_3v30, scaled for the other corners |
+| tables | 7 slews by 7 loads, and 5 by 5 for `ahv_cmp42_1` (the first three, the fifth and the last of each), whose 32 side states a pin make it the costliest cell to characterise; the loads end at each cell's `max_capacitance` (`ahv_inv_1` 50 fF, `ahv_inv_4` 150 fF, `ahv_cmp32_1` 30 fF, `ahv_cmp42_1` 30 fF, `ahv_fa_1` 50 fF, `ahv_ha_1` 50 fF, `ahv_buf_1` 50 fF, `ahv_buf_4` 150 fF), the slews at 1.5 ns at tt_025C_3v30, scaled for the other corners |
 | side states | every state is simulated on a grid of the first, middle and last slews and loads (9 points). At each other point, a state is simulated where it comes within 5% of the slowest delay or the greatest output slew of its output edge at a corner of the grid cell around the point. Of two or more states with the same edge and moved outputs whose delays and slews lie within 0.5% of each other at all 9 grid points, only the slowest is simulated between grid points |
 | table entries | at every point, the delay is that of the slowest state simulated there, and the energy goes with that state; the slew is the greatest over those states, which need not be the slowest one's |
 | simulator | `trtol=0.3`, and a largest step of a quarter of the input ramp or 2% of the window, whichever is longer |
