@@ -120,8 +120,8 @@ def test_multiplier_takes_every_column_and_every_row_cell():
               for cell in ("ahv_inv_1", "ahv_inv_4", "ahv_cmp32_1", "ahv_cmp42_1", "ahv_fa_1", "ahv_ha_1", "ahv_buf_1",
                            "ahv_buf_4", "ahv_conb_1")}
     print("cells:", counts)
-    assert counts == {"ahv_inv_1": 4, "ahv_inv_4": 6, "ahv_cmp32_1": 2, "ahv_cmp42_1": 0, "ahv_fa_1": 2, "ahv_ha_1": 2,
-                      "ahv_buf_1": 12, "ahv_buf_4": 2, "ahv_conb_1": 1}
+    assert counts == {"ahv_inv_1": 7, "ahv_inv_4": 11, "ahv_cmp32_1": 2, "ahv_cmp42_1": 1, "ahv_fa_1": 1, "ahv_ha_1": 1,
+                      "ahv_buf_1": 9, "ahv_buf_4": 5, "ahv_conb_1": 1}
     inputs = re.findall(r"^    input (pp\d_\d);  // weight (\d+)$", text, re.M)
     assert sorted(name for name, _weight in inputs) == [f"pp{i}_{j}" for i in range(4) for j in range(4)]
     assert all(int(weight) == 2 ** (int(name[2]) + int(name[4])) for name, weight in inputs)

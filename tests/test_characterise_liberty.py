@@ -1,6 +1,7 @@
 """Committed Liberty: slews at max_capacitance and against load"""
 
 import functools
+import itertools
 import re
 from pathlib import Path
 
@@ -17,10 +18,18 @@ EXTRACTED = ROOT / "build" / "extracted"
 LIBRARY = ROOT / "lib"
 README = ROOT / "README.md"
 
-# The compressor's outputs as functions of its inputs, written out for the second simulations
-COMPRESSOR = {"SUM": lambda x1, x2, x3: x1 ^ x2 ^ x3,
-              "CARRY": lambda x1, x2, x3: (x1 & x2) | (x1 & x3) | (x2 & x3)}
-COMPRESSOR_INPUTS = ("X1", "X2", "X3")
+# The compressors' inputs and outputs as functions of them, written out for the second simulations
+def majority(a, b, c):
+    return (a & b) | (a & c) | (b & c)
+
+
+COMPRESSORS = {
+    "ahv_cmp32_1": (("X1", "X2", "X3"), {"SUM": lambda x1, x2, x3: x1 ^ x2 ^ x3, "CARRY": majority}),
+    "ahv_cmp42_1": (("X1", "X2", "X3", "X4", "CIN"), {
+        "SUM": lambda x1, x2, x3, x4, cin: x1 ^ x2 ^ x3 ^ x4 ^ cin,
+        "CARRY": lambda x1, x2, x3, x4, cin: majority(x4, cin, x1 ^ x2 ^ x3),
+        "COUT": lambda x1, x2, x3, x4, cin: majority(x1, x2, x3)}),
+}
 
 # The fresh runs must agree with the table within this share
 AGREEMENT = 0.05
@@ -76,56 +85,55 @@ def ports(netlist, cell):
     raise AssertionError(f"{netlist} holds no subcircuit {cell}")
 
 
-def compressor_slews(tmp_path, corner, pin, edge, output, out_edge, slew, load, prefix):
+def compressor_slews(tmp_path, corner, pin, edge, output, out_edge, slew, load, prefix, cell="ahv_cmp32_1"):
     """Simulate every side state in which an edge of pin gives this edge of output.
 
     Each state is its own deck of the extracted netlist, with the input a straight ramp of this
-    20-80% slew and the same load on both outputs. Return the 20-80% slew (ns) of the output's
+    20-80% slew and the same load on every output. Return the 20-80% slew (ns) of the output's
     last edge and its level at the end (share of VDD), by state.
     """
-    cell = "ahv_cmp32_1"
+    inputs, functions = COMPRESSORS[cell]
     netlist = extracted(cell)
     vdd = corner.vdd
     start, stop = (0, 1) if edge == "rise" else (1, 0)
-    others = [other for other in COMPRESSOR_INPUTS if other != pin]
+    others = [other for other in inputs if other != pin]
     found = {}
     levels = {}
-    for first in (0, 1):
-        for second in (0, 1):
-            side = dict(zip(others, (first, second)))
-            before = COMPRESSOR[output](**{key.lower(): value for key, value in {**side, pin: start}.items()})
-            after = COMPRESSOR[output](**{key.lower(): value for key, value in {**side, pin: stop}.items()})
-            if (before, after) != ((0, 1) if out_edge == "rise" else (1, 0)):
-                continue
-            low, high = (0.2, 0.8) if out_edge == "rise" else (0.8, 0.2)
-            ramp = slew / 0.6
-            end = 15 + 3 * ramp
-            nodes = []
-            for port in ports(netlist, cell):
-                if port in ("VPWR", "VPB"):
-                    nodes.append("vpwr")
-                elif port in ("VGND", "VNB"):
-                    nodes.append("0")
-                else:
-                    nodes.append(port.lower())
-            sources = [f"v{other.lower()} {other.lower()} 0 {vdd * level:g}" for other, level in side.items()]
-            sources.append(f"v{pin.lower()} {pin.lower()} 0 pwl(0 {vdd * start:g} 0.2n {vdd * start:g} "
-                           f"{0.2 + ramp:.6g}n {vdd * stop:g})")
-            label = f"{prefix}_{''.join(str(value) for value in side.values())}"
-            deck = [f"{cell} {label}, second simulation"] + header(corner, spice_options(CONFIG))
-            deck += [f".include {netlist}", f"xdut {' '.join(nodes)} {cell}", f"vpwr vpwr 0 {vdd}", *sources,
-                     f"csum sum 0 {load}p", f"ccarry carry 0 {load}p",
-                     ".control", "set num_threads=1", f"tran 1p {end:.4g}n 0 5p",
-                     f"meas tran found trig v({output.lower()}) val={low * vdd} {out_edge}=last "
-                     f"targ v({output.lower()}) val={high * vdd} {out_edge}=last",
-                     f"meas tran level find v({output.lower()}) at={end:.4g}n",
-                     "print found level", ".endc", ".end", ""]
-            log = run_ngspice("\n".join(deck), tmp_path, label, f"second simulation {label}")
-            figures = dict(re.findall(r"^(found|level)\s*=\s*(\S+)", log, re.M))
-            assert sorted(figures) == ["found", "level"], f"the second simulation {label} printed {figures}"
-            state = " ".join(f"{key}={value}" for key, value in side.items())
-            found[state] = float(figures["found"]) * 1e9
-            levels[state] = float(figures["level"]) / vdd
+    for values in itertools.product((0, 1), repeat=len(others)):
+        side = dict(zip(others, values))
+        before = functions[output](**{key.lower(): value for key, value in {**side, pin: start}.items()})
+        after = functions[output](**{key.lower(): value for key, value in {**side, pin: stop}.items()})
+        if (before, after) != ((0, 1) if out_edge == "rise" else (1, 0)):
+            continue
+        low, high = (0.2, 0.8) if out_edge == "rise" else (0.8, 0.2)
+        ramp = slew / 0.6
+        end = 15 + 3 * ramp
+        nodes = []
+        for port in ports(netlist, cell):
+            if port in ("VPWR", "VPB"):
+                nodes.append("vpwr")
+            elif port in ("VGND", "VNB"):
+                nodes.append("0")
+            else:
+                nodes.append(port.lower())
+        sources = [f"v{other.lower()} {other.lower()} 0 {vdd * level:g}" for other, level in side.items()]
+        sources.append(f"v{pin.lower()} {pin.lower()} 0 pwl(0 {vdd * start:g} 0.2n {vdd * start:g} "
+                       f"{0.2 + ramp:.6g}n {vdd * stop:g})")
+        label = f"{prefix}_{''.join(str(value) for value in side.values())}"
+        deck = [f"{cell} {label}, second simulation"] + header(corner, spice_options(CONFIG))
+        deck += [f".include {netlist}", f"xdut {' '.join(nodes)} {cell}", f"vpwr vpwr 0 {vdd}", *sources,
+                 *(f"c{out.lower()} {out.lower()} 0 {load}p" for out in functions),
+                 ".control", "set num_threads=1", f"tran 1p {end:.4g}n 0 5p",
+                 f"meas tran found trig v({output.lower()}) val={low * vdd} {out_edge}=last "
+                 f"targ v({output.lower()}) val={high * vdd} {out_edge}=last",
+                 f"meas tran level find v({output.lower()}) at={end:.4g}n",
+                 "print found level", ".endc", ".end", ""]
+        log = run_ngspice("\n".join(deck), tmp_path, label, f"second simulation {label}")
+        figures = dict(re.findall(r"^(found|level)\s*=\s*(\S+)", log, re.M))
+        assert sorted(figures) == ["found", "level"], f"the second simulation {label} printed {figures}"
+        state = " ".join(f"{key}={value}" for key, value in side.items())
+        found[state] = float(figures["found"]) * 1e9
+        levels[state] = float(figures["level"]) / vdd
     assert found, f"no side state in which {pin} {edge} gives {output} {out_edge}"
     return found, levels
 
@@ -156,26 +164,26 @@ def test_stated_slew_bound_holds_at_max_capacitance():
 
 @pytest.mark.parametrize("corner_name", sorted(CORNERS))
 def test_slew_bound_crossed_past_max_capacitance(tmp_path, corner_name):
-    """Fresh runs of the compressor's binding arc at max_capacitance and 10% past it."""
+    """Fresh runs of the binding arc at max_capacitance and 10% past it."""
     corner = CORNERS[corner_name]
     bound = stated_slew_bounds()[corner.name]
     library = read_library(corner.name)
-    found = [entry for entry in slews_at_max_capacitance(library) if entry[1] == "ahv_cmp32_1"]
-    slew, _cell, output, related, sense, kind = max(found)
-    assert max(slews_at_max_capacitance(library))[0] == slew, "another cell comes closer to the bound"
+    slew, binding, output, related, sense, kind = max(slews_at_max_capacitance(library))
+    assert binding in COMPRESSORS, f"{binding} comes closest to the bound, and this test can't simulate it"
     (table,) = [table for cell, pin_name, _pin, other, other_sense, other_kind, table in transition_tables(library)
-                if (cell, pin_name, other, other_sense, other_kind) == ("ahv_cmp32_1", output, related, sense, kind)]
+                if (cell, pin_name, other, other_sense, other_kind) == (binding, output, related, sense, kind)]
     smallest = numbers(table, "index_1")[0]
-    (largest,) = [float(pin["max_capacitance"]) for cell in library.get_groups("cell") if name(cell) == "ahv_cmp32_1"
+    (largest,) = [float(pin["max_capacitance"]) for cell in library.get_groups("cell") if name(cell) == binding
                   for pin in cell.get_groups("pin") if name(pin) == output]
     out_edge = kind.split("_")[0]
     edge = out_edge if sense == "positive_unate" else {"rise": "fall", "fall": "rise"}[out_edge]
-    print(f"checking {related} {edge} to {output} {out_edge} at {corner.name} and {smallest} ns: table "
+    print(f"checking {related} {edge} to {output} {out_edge} of {binding} at {corner.name} and {smallest} ns: table "
           f"{slew:.4f} ns at {largest} pF, bound {bound} ns")
 
-    at_limit, levels = compressor_slews(tmp_path, corner, related, edge, output, out_edge, smallest, largest, "limit")
+    at_limit, levels = compressor_slews(tmp_path, corner, related, edge, output, out_edge, smallest, largest, "limit",
+                                        binding)
     past, _levels = compressor_slews(tmp_path, corner, related, edge, output, out_edge, smallest, 1.1 * largest,
-                                     "past")
+                                     "past", binding)
     print(f"fresh runs at {largest} pF: slews {at_limit} ns, levels at the end {levels} of VDD")
     print(f"fresh runs at {1.1 * largest:.4g} pF: slews {past} ns")
     assert max(at_limit.values()) == pytest.approx(slew, rel=AGREEMENT)

@@ -82,11 +82,11 @@ def deck_head(model, corner, options, netlist, prefix):
 def transient_deck(model, corner, options, netlist, transients, prefix):
     """Return the deck text that runs the transients and writes one data file each."""
     vdd = corner.vdd
+    lines = deck_head(model, corner, options, netlist, prefix)
     pins = {transient.pin for transient in transients}
     if len(pins) != 1:
         raise SimulationError(f"{model.name}: one deck must move one input pin, not {' '.join(sorted(pins)) or 'none'}")
     (moved,) = pins
-    lines = deck_head(model, corner, options, netlist, prefix)
     for pin in model.inputs:
         lines.append(f"{source_name(pin)} {pin.lower()} 0 pwl(0 0 1000 0)")
     for output in model.outputs:

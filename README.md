@@ -251,14 +251,14 @@ The Liberty files `lib/ahv__CORNER.lib` come from the project's own characterise
 | energy | what VPWR gives beyond its static current, less C V2 of every rising load that VPWR charges, another output's load as well as the arc's own; a load that an input charges through a pass gate is left in. Which loads VPWR charges is told for every state from how its charge grows between the smallest and the largest load of the grid. VPWR may charge some of several rising loads while inputs charge the others (`ahv_cmp42_1`, X1 rising with X2 low, X3 and X4 high and CIN low, where COUT follows X3 and SUM comes from the inverter), and then that count is taken off, because every output at a point has the same load. Where the growth lies more than 0.3 from a whole count but within the rising loads, VPWR shares a load with an input through a pass gate while the select moves (`ahv_cmp32_1`, X2 rising with X1 low and X3 high), so the share measured at each slew row of the grid, and taken linearly between them, is taken off in place of a whole C V2. Where VPWR charges every rising load and its charge grows by more, up to one load for each output that the edge holds, the rest is a glitch on a held output that goes back to ground (the CARRY race of a stage at slow input slews, `ahv_cmp42_1`, X2 rising from all inputs low at tt_025C_1v80), so it stays in the energy |
 | leakage | power from every source in each input state, at the `gmin` of `signoff/ahv.toml` |
 
-Each output's `max_capacitance` is the last load of its tables. At that load and the smallest slew of the table, where the output's edge comes from its own drive and not from the input's ramp, no output's 20 to 80% slew exceeds the bound of its corner. CARRY of `ahv_cmp32_1` rising after X2 rises with X1 high comes closest at every corner, because CARRY then follows x2d through the multiplexer and the long second X2 inverter drives it. At 33 fF, 10% past its `max_capacitance`, it exceeds the bound (separate ngspice runs of the extracted netlist in `test_slew_bound_crossed_past_max_capacitance`):
+Each output's `max_capacitance` is the last load of its tables. At that load and the smallest slew of the table, where the output's edge comes from its own drive and not from the input's ramp, no output's 20 to 80% slew exceeds the bound of its corner. COUT of `ahv_cmp42_1` rising after X2 rises with X1 high and X3 low comes closest at every corner, because COUT is its first stage's CARRY, which then follows x2d through the multiplexer while the long second X2 inverter drives it, as CARRY of `ahv_cmp32_1` does. At 33 fF, 10% past its `max_capacitance`, it exceeds the bound (separate ngspice runs of the extracted netlist in `test_slew_bound_crossed_past_max_capacitance`, which runs whichever arc comes closest):
 
-| corner | bound (ns) | greatest at `max_capacitance` (ns) | CARRY of `ahv_cmp32_1` at 33 fF (ns) |
+| corner | bound (ns) | greatest at `max_capacitance` (ns) | COUT of `ahv_cmp42_1` at 33 fF (ns) |
 |---|---|---|---|
-| tt_025C_3v30 | 0.88 | 0.851 | 0.924 |
-| ss_100C_3v00 | 1.26 | 1.215 | 1.319 |
-| ff_n40C_3v60 | 0.62 | 0.596 | 0.648 |
-| tt_025C_1v80 | 2.49 | 2.401 | 2.615 |
+| tt_025C_3v30 | 0.88 | 0.866 | 0.939 |
+| ss_100C_3v00 | 1.26 | 1.239 | 1.342 |
+| ff_n40C_3v60 | 0.62 | 0.606 | 0.658 |
+| tt_025C_1v80 | 2.49 | 2.439 | 2.653 |
 
 At the largest slew of the table, a pass-through output follows its input's ramp instead (X3 of `ahv_cmp32_1` gives 1.64 ns for a 1.5 ns input at tt_025C_3v30), so no bound is stated there. Every table entry, the ones at `max_capacitance` included, comes from a transient whose output ends within 10% of its rail, because the characteriser rejects any other.
 
