@@ -194,23 +194,18 @@ def test_table_point_takes_the_slowest_delay_and_the_greatest_slew():
     slow = ("fall", (("X1", 0), ("X3", 0)))
     fast = ("fall", (("X1", 1), ("X3", 1)))
     results = {slow: point_result(0.30e-9, 0.17e-9, 4e-13), fast: point_result(0.25e-9, 0.23e-9, 5e-13)}
-    supplied = {slow: 1, fast: 0}
-    load, vdd = 0.012, 3.3
-
-    # Energy of the slowest state less C V2 of its supplied load: 4e-13 - 0.012e-12 * 3.3 * 3.3
-    energy = 4e-13 - 1.3068e-13
     for order in ([slow, fast], [fast, slow]):
         print("checking a slower state with the faster edge, states in the order", [dict(key[1]) for key in order])
-        found = job.table_point({key: results[key] for key in order}, order, "SUM", supplied, load, vdd)
+        found = job.table_point({key: results[key] for key in order}, order, "SUM")
         assert found["delay"] == pytest.approx(0.30e-9)
         assert found["slew"] == pytest.approx(0.23e-9)
-        assert found["energy"] == pytest.approx(energy)
         assert found["states"] == job.describe(slow)
+        assert "energy" not in found
 
     print("checking a slower state that also has the slower edge")
     results[slow] = point_result(0.30e-9, 0.26e-9, 4e-13)
     for order in ([slow, fast], [fast, slow]):
-        found = job.table_point({key: results[key] for key in order}, order, "SUM", supplied, load, vdd)
+        found = job.table_point({key: results[key] for key in order}, order, "SUM")
         assert found["slew"] == pytest.approx(0.26e-9)
 
 
@@ -220,14 +215,63 @@ def test_table_point_slew_only_from_contenders():
     screened_only = ("fall", (("X1", 1),))
     results = {slow: point_result(0.30e-9, 0.10e-9, 1e-13), contender: point_result(0.28e-9, 0.12e-9, 1e-13),
                screened_only: point_result(0.10e-9, 0.40e-9, 1e-13)}
-    supplied = {key: 0 for key in results}
     print("checking a screened point where a state outside the contenders has the slowest edge")
-    found = job.table_point(results, [slow, contender], "SUM", supplied, 0.003, 3.3)
+    found = job.table_point(results, [slow, contender], "SUM")
     assert found["slew"] == pytest.approx(0.12e-9)
     assert found["delay"] == pytest.approx(0.30e-9)
     print("checking a contender with no result at the point")
     with pytest.raises(SimulationError, match="no result"):
-        job.table_point({slow: results[slow]}, [slow, contender], "SUM", supplied, 0.003, 3.3)
+        job.table_point({slow: results[slow]}, [slow, contender], "SUM")
+
+
+def flat(rows):
+    """Return a table's entries in fJ, row by row."""
+    return [value * 1e15 for row in rows for value in row]
+
+
+def test_energy_booked_on_the_first_output_moved():
+    model = read_model(ROOT / "verilog" / "ahv_fa_1.v", "ahv_fa_1")
+    loads = [0.0005, 0.001, 0.002, 0.005, 0.01, 0.02, 0.05]
+    vdd = 3.3
+    keys = sorted({key for members in job.groups(model, "A").values() for key in members})
+
+    # Made-up supply energy of each edge, flat over the grid: 100 fJ as A rises, 300 fJ as it
+    # falls, and 1000 fJ more with B and CI both high
+    def made_up(key):
+        side = dict(key[1])
+        return (100 if key[0] == "rise" else 300) * 1e-15 + (1000e-15 if side["B"] and side["CI"] else 0)
+    screened = {(key, i, j): {"supply_energy": made_up(key)} for key in keys for i in (0, 3, 6) for j in (0, 3, 6)}
+    supplied = {key: [0] * 7 for key in keys}
+
+    # SUM first: it moves in every edge of A, so it takes all the energy. SUM rises as A rises with
+    # B CI = 00 (100 fJ) and 11 (1100 fJ), and as A falls with 01 and 10 (300 fJ each), 450 fJ mean
+    print(f"checking the booked energy of A of ahv_fa_1 over its {len(keys)} edges, SUM first")
+    booked = job.booked_energies(model, "A", keys, screened, supplied, loads, vdd)
+    assert flat(booked[("SUM", "rise")]) == pytest.approx([450.0] * 9)
+    assert flat(booked[("SUM", "fall")]) == pytest.approx([(100 + 100 + 300 + 1300) / 4] * 9)
+    assert flat(booked[("COUT", "rise")]) == pytest.approx([0.0] * 9)
+    assert flat(booked[("COUT", "fall")]) == pytest.approx([0.0] * 9)
+
+    # COUT first: it takes its own four edges (A rising or falling with B CI = 01 or 10), and SUM
+    # keeps the rest over all four of its edges: (100 + 1100) / 4 as it rises, (300 + 1300) / 4 as it falls
+    print("checking the same edges booked with COUT first, so that SUM keeps only some of its edges")
+    swapped = read_model(ROOT / "tests" / "cases" / "characterise" / "carry_first.v", "carry_first")
+    assert swapped.outputs == ["COUT", "SUM"]
+    booked = job.booked_energies(swapped, "A", keys, screened, supplied, loads, vdd)
+    assert flat(booked[("COUT", "rise")]) == pytest.approx([100.0] * 9)
+    assert flat(booked[("COUT", "fall")]) == pytest.approx([300.0] * 9)
+    assert flat(booked[("SUM", "rise")]) == pytest.approx([300.0] * 9)
+    assert flat(booked[("SUM", "fall")]) == pytest.approx([400.0] * 9)
+
+    print("checking the rising load taken off where VPWR charges it, at the largest load")
+    supplied = {key: [1] * 7 for key in keys}
+    booked = job.booked_energies(model, "A", keys, screened, supplied, loads, vdd)
+    # 0.05 pF x 3.3 V x 3.3 V is 544.5 fJ
+    assert flat(booked[("SUM", "rise")])[8] == pytest.approx(450.0 - 544.5)
+
+    print("checking an edge that moves no output, which can't be booked")
+    with pytest.raises(SimulationError, match="moves no output"):
+        job.booking_output(model, {})
 
 
 def test_energy_takes_off_every_supplied_rising_load():

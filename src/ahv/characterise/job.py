@@ -220,11 +220,11 @@ def energy(result, supplied, load, vdd):
     return result["supply_energy"] - supplied * load * 1e-12 * vdd * vdd
 
 
-def table_point(results, contenders, output, supplied, load, vdd):
+def table_point(results, contenders, output):
     """Return one table point from the results of the states simulated there.
 
-    The delay is the slowest state's, and the energy goes with that state. The slew is the
-    greatest over the contenders, because a faster state can give the slower edge.
+    The delay is the slowest state's. The slew is the greatest over the contenders, because a
+    faster state can give the slower edge.
     """
     key = tables.slowest({key: [result["outputs"][output]["delay"]] for key, result in results.items()})
     missing = [describe(other) for other in contenders if other not in results]
@@ -232,8 +232,34 @@ def table_point(results, contenders, output, supplied, load, vdd):
         raise SimulationError(f"no result of {', '.join(missing)} at this point")
     return {"delay": results[key]["outputs"][output]["delay"],
             "slew": max(results[other]["outputs"][output]["slew"] for other in contenders),
-            "energy": energy(results[key], supplied[key], load, vdd),
             "states": describe(key)}
+
+
+def booking_output(model, moves):
+    """Return the output that an edge's energy is booked on: the first in the model that the edge moves."""
+    for output in model.outputs:
+        if output in moves:
+            return output
+    raise SimulationError(f"{model.name}: an edge that moves no output has no energy to book")
+
+
+def booked_energies(model, pin, keys, screened, supplied, loads, vdd):
+    """Return each output edge's energy on the screen grid: the mean over the edges that move it.
+
+    An edge's energy counts once, on its booking output, and as zero on every other output that
+    it moves, so that a power tool adding the tables of every output that toggles books it once.
+    """
+    axis = tables.screen_axis(len(loads))
+    found = {}
+    for output in model.outputs:
+        for edge in ("rise", "fall"):
+            events = [key for key in keys if moves_of(model, pin, key).get(output) == edge]
+            if not events:
+                continue
+            booked = [key for key in events if booking_output(model, moves_of(model, pin, key)) == output]
+            found[(output, edge)] = [[sum(energy(screened[(key, i, j)], supplied[key][i], loads[j], vdd)
+                                          for key in booked) / len(events) for j in axis] for i in axis]
+    return found
 
 
 def run_pin(model, corner, options, netlist, folder, pin, indices):
@@ -285,7 +311,7 @@ def run_pin(model, corner, options, netlist, folder, pin, indices):
     kept = {}
     for group, members in sorted(arc_groups.items()):
         output = group[0]
-        table = {"delay": [], "slew": [], "energy": [], "states": []}
+        table = {"delay": [], "slew": [], "states": []}
         simulated = set()
         for i in range(size):
             rows_found = {name: [] for name in table}
@@ -295,8 +321,7 @@ def run_pin(model, corner, options, netlist, folder, pin, indices):
                 else:
                     results = {key: full[(key, i, j)] for key in chosen[(i, j)] if key in members}
                 simulated |= set(results)
-                shares = {key: rows_of_key[i] for key, rows_of_key in supplied.items()}
-                found = table_point(results, sorted(results), output, shares, load_index[j], corner.vdd)
+                found = table_point(results, sorted(results), output)
                 for name in table:
                     rows_found[name].append(found[name])
             for name in table:
@@ -304,11 +329,14 @@ def run_pin(model, corner, options, netlist, folder, pin, indices):
         arcs[group] = table
         kept[group] = sorted(simulated)
 
+    # Book each edge's energy on one output
+    energies = booked_energies(model, pin, keys, screened, supplied, load_index, corner.vdd)
+
     # Pin capacitance: charge over swing at the smallest load, the worst state and edge
     charges = [abs(result["charge"]) for (key, i, j), result in screened.items() if j == 0]
     capacitance = max(charges) / corner.vdd
 
-    return {"pin": pin, "arcs": arcs, "picks": {" ".join(group): describe(k) for group, k in picks.items()},
+    return {"pin": pin, "arcs": arcs, "energy": energies, "picks": {" ".join(group): describe(k) for group, k in picks.items()},
             "kept": {" ".join(group): [describe(k) for k in keys] for group, keys in kept.items()},
             "capacitance": capacitance, "transients": len(screened) + len(full),
             "core_seconds": core_seconds() - began, "wall_seconds": time.time() - wall}

@@ -6,6 +6,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 from liberty.types import Attribute, EscapedString, Group
 
+from ahv.characterise import tables
 from ahv.characterise.function import sense
 
 
@@ -153,15 +154,17 @@ def cell_group(model, corner, area, pins, leakage, indices):
                     table("fall_transition", template_name("delay", slews), slews, loads, fall["slew"], 1e9)]
                 group.groups.append(timing)
 
-            # Energy of each output edge, the larger of the two senses where there are two
-            energies = {}
+            # Energy of each output edge on the screen grid, booked on one output an edge
+            energies = pins[pin]["energy"]
             for edge in ("rise", "fall"):
-                tables_of_edge = [arcs[(output, edge, part)]["energy"] for part in senses]
-                energies[edge] = [[max(values) for values in zip(*rows)] for rows in zip(*tables_of_edge)]
+                if (output, edge) not in energies:
+                    raise LibertyError(f"{model.name} {corner.name}: no {edge} energy of {pin} to {output}")
+            axis = tables.screen_axis(len(slews))
+            grid_slews, grid_loads = [slews[i] for i in axis], [loads[j] for j in axis]
             power = Group("internal_power", [], attributes=[Attribute("related_pin", EscapedString(pin))])
             power.groups += [
-                table("rise_power", template_name("energy", slews), slews, loads, energies["rise"], 1e12),
-                table("fall_power", template_name("energy", slews), slews, loads, energies["fall"], 1e12)]
+                table(f"{edge}_power", template_name("energy", grid_slews), grid_slews, grid_loads,
+                      energies[(output, edge)], 1e12) for edge in ("rise", "fall")]
             group.groups.append(power)
         cell.groups.append(group)
     return cell
@@ -177,13 +180,14 @@ def library(corner, command, name, cells):
     top = header(corner, command, name, largest)
 
     # Templates of every table size, which a library of tie cells alone does without
-    for size in sorted({len(indices.slews) for indices in timed}):
-        for use, kind in (("delay", "lu_table_template"), ("energy", "power_lut_template")):
-            top.groups.append(Group(kind, [template_name(use, range(size))], attributes=[
-                Attribute("variable_1", "input_net_transition"),
-                Attribute("variable_2", "total_output_net_capacitance"),
-                Attribute("index_1", [text_list(range(1, size + 1))]),
-                Attribute("index_2", [text_list(range(1, size + 1))])]))
+    sizes = {("delay", "lu_table_template", len(indices.slews)) for indices in timed}
+    sizes |= {("energy", "power_lut_template", len(tables.screen_axis(len(indices.slews)))) for indices in timed}
+    for use, kind, size in sorted(sizes):
+        top.groups.append(Group(kind, [template_name(use, range(size))], attributes=[
+            Attribute("variable_1", "input_net_transition"),
+            Attribute("variable_2", "total_output_net_capacitance"),
+            Attribute("index_1", [text_list(range(1, size + 1))]),
+            Attribute("index_2", [text_list(range(1, size + 1))])]))
     for model, area, pins, leakage, indices in cells:
         top.groups.append(cell_group(model, corner, area, pins, leakage, indices))
     text = str(top) + "\n"
