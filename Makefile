@@ -15,7 +15,7 @@ SOURCES = $(shell find src/ahv -type f -not -path '*/__pycache__/*')
 GDS_DONE = build/gds/.built
 LEF = $(CELLS:%=build/lef/%.lef) build/lef/$(SITE).lef
 
-.PHONY: all views lib reference report test check clean block block-check
+.PHONY: all views lib reference report test check clean block block-check block-compare
 
 all: $(GDS_DONE) $(LEF) build/verilog/.built
 
@@ -91,6 +91,7 @@ test: | $(VENV)
 check:
 	$(MAKE) all reference
 	$(MAKE) block-check
+	$(MAKE) block-compare
 	$(MAKE) test
 	status=0; signoff run signoff/ahv.toml || status=$$?; \
 	signoff run signoff/hd_reference.toml || status=$$?; \
@@ -141,6 +142,50 @@ block-check: block
 	    || { echo "error: the antenna check of $(BLOCK).odb failed or could not run"; exit 1; }
 	iverilog -g2012 -o $(BLOCK)_tb.vvp block/$(PLAN_NAME)_tb.v $(BLOCK).v $(CELLS:%=verilog/%.v)
 	vvp -n $(BLOCK)_tb.vvp
+
+# Routed block against ngspice on its extracted layout
+# OpenSTA times the block at each timing corner and reports its power at the power corner, from the committed
+# Liberty and OpenROAD's parasitics, and ngspice simulates the netlist that Magic extracts from the block's GDS.
+TIMING_CORNERS = tt_025C_3v30 tt_025C_1v80
+POWER_CORNER = tt_025C_3v30
+COMPARE = $(BLOCK)_compare
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+BLOCK_SOURCES = $(wildcard src/ahv/block/*.py) src/ahv/model.py src/ahv/characterise/setup.py \
+    src/ahv/characterise/tables.py src/ahv/characterise/simulate.py src/ahv/characterise/measure.py
+
+# Magic ends with status 0 after some errors, so the netlist is removed first and must be there after
+$(BLOCK)_extracted.spice: block/extract.tcl $(BLOCK).gds
+	@test -n "$(PDK_ROOT)" || { echo "error: PDK_ROOT is not set"; exit 1; }
+	rm -f $@
+	AHV_GDS=$(BLOCK).gds AHV_MODULE=$(MODULE) AHV_OUT=$@ \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) block/extract.tcl < /dev/null
+	test -s $@ || { echo "error: Magic wrote no $@"; exit 1; }
+
+$(COMPARE)/%.paths: $(BLOCK).odb block/timing.tcl lib/ahv__%.lib $(BLOCK_SOURCES) | $(VENV)
+	rm -f $@
+	$(PYTHON) -m ahv.block.bench settings $(MODULE) $* --folder $(COMPARE) --liberty lib/ahv__$*.lib
+	AHV_ODB=$(BLOCK).odb AHV_SETTINGS=$(COMPARE)/$*.tcl \
+	    openroad -exit -no_init -log $(COMPARE)/$*.log block/timing.tcl
+	test -s $@ || { echo "error: OpenSTA wrote no $@"; exit 1; }
+
+$(COMPARE)/power.sta: $(COMPARE)/$(POWER_CORNER).paths block/power.tcl $(BLOCK).v $(CELLS:%=verilog/%.v) \
+        $(BLOCK_SOURCES) | $(VENV)
+	rm -f $@
+	$(PYTHON) -m ahv.block.bench power-setup $(MODULE) $(POWER_CORNER) --netlist $(BLOCK).v --folder $(COMPARE) \
+	    --liberty lib/ahv__$(POWER_CORNER).lib
+	AHV_ODB=$(BLOCK).odb AHV_SETTINGS=$(COMPARE)/power.tcl \
+	    openroad -exit -no_init -log $(COMPARE)/power.log block/power.tcl
+	test -s $@ || { echo "error: OpenSTA wrote no $@"; exit 1; }
+
+$(COMPARE)/ngspice.json: $(BLOCK)_extracted.spice $(TIMING_CORNERS:%=$(COMPARE)/%.paths) \
+        $(COMPARE)/$(POWER_CORNER).paths $(BLOCK).v $(CELLS:%=verilog/%.v) $(BLOCK_SOURCES) signoff/ahv.toml | $(VENV)
+	rm -f $@
+	$(PYTHON) -m ahv.block.bench simulate --netlist $(BLOCK).v --extracted $< --folder $(COMPARE) \
+	    --timing $(TIMING_CORNERS) --power $(POWER_CORNER)
+
+# Fails on a bound that is missed and not listed in signoff/pending
+block-compare: $(COMPARE)/ngspice.json $(COMPARE)/power.sta
+	$(PYTHON) -m ahv.block.compare $(COMPARE) --corners $(TIMING_CORNERS) --netlist block/$(PLAN_NAME).v
 
 clean:
 	rm -rf build

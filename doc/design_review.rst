@@ -37,10 +37,12 @@ compressor, added cases R3-1 to R3-4, and a review of the changed plan added cas
        x4 restoring driver), ``max_capacitance`` on SUM and CARRY, and a one-sided ``chain``
        bound (OpenSTA at most 2% faster, at most 25% slower than ngspice).
      - the drive-rule netlist check (``src/ahv/block/drive_rule.py``), run on the routed block
-       by ``make block-check``; not built yet: ``library:bench:chain``. The Liberty capacitance of
-       a pass-through input is the sign-off's own measure, at the smallest load, with no
-       ``[models] differs`` entry, so until the ``chain`` bench exists the driver's extra load is
-       carried by the drive rule alone
+       by ``make block-check``, and the one-sided bound on the routed block's OpenSTA timing
+       against ngspice on its extracted layout, judged by ``make block-compare`` at
+       tt_025C_3v30 and tt_025C_1v80. There OpenSTA read up to 4.64% and 4.81% fast, on
+       buffer-only paths as much as on paths through a driver and a compressor, and both misses
+       stand in ``signoff/pending``. The Liberty capacitance of a pass-through input is the
+       sign-off's own measure, at the smallest load, with no ``[models] differs`` entry
    * - DR3
      - Characterising ``ahv_cmp42_1`` over every side state in one process takes 12,000 to
        14,000 transients a corner, past the CI limit.

@@ -843,3 +843,87 @@ def test_missing_block_report_fails(tmp_path):
     with pytest.raises(library_doc.LibraryDocError, match="lacks plan, module, openroad, core, row_height, "
                                                           "utilisation_bound, cell lines"):
         library_doc.block_section(write_block(tmp_path, "\n"))
+
+
+# Routed block against ngspice
+
+def compare_summary(minimum_sta=0.5):
+    """Return a made-up comparison summary: one corner, one output, and the power run."""
+    return {
+        "ngspice": "ngspice-0test",
+        "timing": {"tt_025C_3v30": {
+            "openroad": "0.0test", "input_transition_ns": 0.1, "load_pf": 0.01, "late_derate_pct": 22.5,
+            "outputs": [{"output": "p", "start": "a", "sta_ns": 1.0, "ngspice_ns": 1.25, "pairs": 3}],
+            "minimum": {"output": "p", "start": "b", "sta_ns": minimum_sta, "ngspice_ns": 0.4, "pairs": 2}}},
+        "power": {"corner": "tt_025C_3v30", "changes": 4, "seed": 7, "duration_ns": 10.0, "ngspice_pj": 50.0,
+                  "sta_pj": {"internal": 30.0, "switching": 19.0, "leakage": 0.0001, "total": 49.0001}},
+    }
+
+
+def write_compare(folder, summary=None):
+    path = folder / "summary.json"
+    path.write_text(json.dumps(compare_summary() if summary is None else summary))
+    return path
+
+
+def test_compare_section_figures(tmp_path):
+    print("checking the comparison section of a made-up summary")
+    lines = library_doc.compare_section(write_compare(tmp_path))
+    text = "\n".join(lines)
+    assert lines[:2] == ["Routed block against ngspice", "----------------------------"]
+    assert "with inputs that ramp over 100 ps (20 to 80%) and 10 fF on every output" in text
+
+    # 1.0 ns against 1.25 ns is 20% fast; the fastest path 0.5 against 0.4 ns is 25% high
+    assert re.search(r"^p\s+a\s+1\.000\s+1\.250\s+3\s+-20\.0$", text, re.M)
+    assert "takes 0.500 ns in OpenSTA's ``-path_delay min`` and 0.400 ns in the fastest of its 2 changes" in text
+    assert "so a hold check reads it 25.0% high" in text
+    assert "A late derate of 22.50% on every path" in text
+
+    # 49.0001 pJ against 50 pJ is 2% low; 10 ns over five vectors is 2 ns each
+    assert "applies 4 changes of the input vector, drawn with the fixed seed 7, each vector held 2 ns" in text
+    assert re.search(r"^OpenSTA, total\s+49\.00 \(-2\.0%\)$", text, re.M)
+    assert re.search(r"^ngspice, VPWR\s+50\.00$", text, re.M)
+    assert text.count("come from ``make block-compare`` (OpenROAD 0.0test, ngspice-0test), which wrote") == 2
+
+
+def test_compare_section_fastest_path_low(tmp_path):
+    print("checking a fastest path that OpenSTA reads low")
+    text = "\n".join(library_doc.compare_section(write_compare(tmp_path, compare_summary(minimum_sta=0.3))))
+    assert "so a hold check reads it 25.0% low" in text
+
+
+def test_compare_in_the_guide(tmp_path):
+    print("checking that the guide names the summary in its first line and ends with the comparison")
+    out = tmp_path / "library.rst"
+    summary = write_compare(tmp_path)
+    assert library_doc.main([str(write_report(tmp_path)), str(out), "--cells", str(SCHEMATICS),
+                             "--compare", str(summary)]) == 0
+    lines = out.read_text().splitlines()
+    assert lines[0].endswith(f" --compare {summary.name}, do not edit.")
+    assert "Routed block against ngspice" in lines
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda summary: summary.pop("ngspice"), "no power or no ngspice version"),
+    (lambda summary: summary["timing"].clear(), "holds no timing"),
+    (lambda summary: summary["timing"]["tt_025C_3v30"]["outputs"].clear(), "no outputs at tt_025C_3v30"),
+    (lambda summary: summary["timing"]["tt_025C_3v30"].pop("minimum"), "no fastest path"),
+    (lambda summary: summary["timing"]["tt_025C_3v30"]["outputs"][0].update(sta_ns="fast"), "sta_ns is 'fast'"),
+    (lambda summary: summary["power"]["sta_pj"].pop("switching"), "switching is None"),
+    (lambda summary: summary["power"].update(ngspice_pj=None), "ngspice_pj is None"),
+])
+def test_garbled_compare_summary_fails(tmp_path, damage, message):
+    print(f"checking that a damaged summary fails with {message!r}")
+    summary = compare_summary()
+    damage(summary)
+    with pytest.raises(library_doc.LibraryDocError, match=re.escape(message)):
+        library_doc.compare_section(write_compare(tmp_path, summary))
+
+
+def test_missing_or_unreadable_compare_summary_fails(tmp_path):
+    print("checking that a missing or unreadable summary fails")
+    with pytest.raises(library_doc.LibraryDocError, match="no comparison summary"):
+        library_doc.compare_section(tmp_path / "summary.json")
+    (tmp_path / "summary.json").write_text("{")
+    with pytest.raises(library_doc.LibraryDocError, match="can't read the comparison summary"):
+        library_doc.compare_section(tmp_path / "summary.json")

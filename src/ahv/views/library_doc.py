@@ -570,6 +570,116 @@ def block_section(path):
     ]
 
 
+# Routed block against ngspice, as python -m ahv.block.compare writes it
+COMPARE_COMMAND = "make block-compare"
+
+
+def compare_figure(entry, key, where):
+    """Return a finite number from a summary entry."""
+    value = entry.get(key) if isinstance(entry, dict) else None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise LibraryDocError(f"{where}: {key} is {value!r}, not a number")
+    return float(value)
+
+
+def read_compare(path):
+    """Read the comparison summary and check the fields the guide uses."""
+    path = Path(path)
+    if not path.is_file():
+        raise LibraryDocError(f"no comparison summary {path}; run {COMPARE_COMMAND}")
+    try:
+        summary = json.loads(path.read_text())
+    except (UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise LibraryDocError(f"can't read the comparison summary {path}: {error}") from None
+    if not isinstance(summary, dict) or not isinstance(summary.get("timing"), dict) or not summary["timing"]:
+        raise LibraryDocError(f"{path} holds no timing")
+    if not isinstance(summary.get("power"), dict) or not isinstance(summary.get("ngspice"), str):
+        raise LibraryDocError(f"{path} holds no power or no ngspice version")
+    for corner, found in summary["timing"].items():
+        if not isinstance(found, dict) or not isinstance(found.get("outputs"), list) or not found["outputs"]:
+            raise LibraryDocError(f"{path}: no outputs at {corner}")
+        if not isinstance(found.get("minimum"), dict) or not isinstance(found.get("openroad"), str):
+            raise LibraryDocError(f"{path}: no fastest path or OpenROAD version at {corner}")
+    return summary
+
+
+def compare_section(path):
+    """Return the lines of the routed block against ngspice: timing at each corner, and power."""
+    summary = read_compare(path)
+    timing = summary["timing"]
+    power = summary["power"]
+    openroad = sorted({found["openroad"] for found in timing.values()})
+    run = f"``{COMPARE_COMMAND}`` (OpenROAD {', '.join(openroad)}, {summary['ngspice']}), which wrote {shown(path)}"
+    lines = [
+        "Routed block against ngspice",
+        "----------------------------",
+        "",
+        "OpenSTA times the routed block from the committed Liberty and the parasitics that OpenROAD extracts "
+        "with the kit's sky130hd RC rules, and ngspice simulates the netlist that Magic extracts from the "
+        "block's GDS. For the slowest path to each output, every single-input change that moves each net of "
+        "the path with OpenSTA's edge, while the side inputs of its stages hold, is simulated, and the slowest "
+        "of them is set against OpenSTA's arrival. OpenSTA may be at most 2% faster and at most 25% slower "
+        "than ngspice.",
+        "",
+    ]
+    for corner, found in timing.items():
+        where = f"{path} at {corner}"
+        transition = compare_figure(found, "input_transition_ns", where)
+        load = compare_figure(found, "load_pf", where)
+        rows = []
+        for entry in found["outputs"]:
+            sta = compare_figure(entry, "sta_ns", where)
+            spice = compare_figure(entry, "ngspice_ns", where)
+            rows.append([str(entry.get("output")), str(entry.get("start")), f"{sta:.3f}", f"{spice:.3f}",
+                         str(entry.get("pairs")), f"{100 * (sta - spice) / spice:+.1f}"])
+        minimum = found["minimum"]
+        sta = compare_figure(minimum, "sta_ns", where)
+        spice = compare_figure(minimum, "ngspice_ns", where)
+        derate = compare_figure(found, "late_derate_pct", where)
+        lines += [
+            f"At {corner}, with inputs that ramp over {transition * 1000:g} ps (20 to 80%) and {load * 1000:g} fF "
+            "on every output:",
+            "",
+            *table(["Output", "From", "OpenSTA (ns)", "ngspice (ns)", "Changes", "OpenSTA against ngspice (%)"],
+                   rows),
+            "",
+            f"The fastest path to {minimum.get('output')} (from {minimum.get('start')}) takes {sta:.3f} ns in "
+            f"OpenSTA's ``-path_delay min`` and {spice:.3f} ns in the fastest of its {minimum.get('pairs')} changes "
+            f"in ngspice, so a hold check reads it {abs(100 * (sta - spice) / spice):.1f}% "
+            f"{'high' if sta > spice else 'low'}. A late derate of {derate:.2f}% on every path would bring "
+            "OpenSTA within 2% of ngspice's slowest.",
+            "",
+        ]
+    lines += [f"The timing figures come from {run}.", ""]
+    where = f"{path}, power"
+    energies = power.get("sta_pj") if isinstance(power.get("sta_pj"), dict) else {}
+    spice = compare_figure(power, "ngspice_pj", where)
+    total = compare_figure(energies, "total", where)
+    changes = compare_figure(power, "changes", where)
+    held = compare_figure(power, "duration_ns", where) / (changes + 1)
+    lines += [
+        f"The power run at {power.get('corner')} applies {changes:g} changes of the input vector, drawn with the "
+        f"fixed seed {compare_figure(power, 'seed', where):g}, each vector held {held:g} ns. ngspice gives the "
+        "energy that VPWR delivers over the whole run, leakage and glitches included. OpenSTA gives the "
+        "Liberty's internal energy of every output change, half C V2 for every change of a net that a cell "
+        "drives, and the Liberty's leakage, from a VCD of the settled levels of the same vectors, so it counts "
+        "no glitch. Neither side counts the charge that the sources of the inputs deliver. They may differ by "
+        "15%.",
+        "",
+        *table(["Quantity", "Energy (pJ)"], [
+            ["ngspice, VPWR", f"{spice:.2f}"],
+            ["OpenSTA, internal", f"{compare_figure(energies, 'internal', where):.2f}"],
+            ["OpenSTA, switching", f"{compare_figure(energies, 'switching', where):.2f}"],
+            ["OpenSTA, leakage", f"{compare_figure(energies, 'leakage', where):.4f}"],
+            ["OpenSTA, total", f"{total:.2f} ({100 * (total - spice) / spice:+.1f}%)"],
+        ]),
+        "",
+        f"The power figures come from {run}.",
+        "",
+    ]
+    return lines
+
+
 def table(header, rows):
     """Return an reStructuredText simple table."""
     widths = [max(len(str(row[column])) for row in [header] + rows) for column in range(len(header))]
@@ -633,16 +743,18 @@ def cell_rows(report, schematics):
     return rows
 
 
-def library_doc(report_path, out_path, schematics="cells", block=None):
-    """Return the text of the library guide, with the routed block where its report is given."""
+def library_doc(report_path, out_path, schematics="cells", block=None, compare=None):
+    """Return the text of the library guide, with the routed block and its comparison where they are given."""
     report = read_report(report_path)
     routed = block_section(block) if block is not None else []
+    compared = compare_section(compare) if compare is not None else []
     cells = cell_rows(report, schematics)
     hazard = hazard_section(report, Path(report_path).parent / "spec")
     tap_width = tech.TAP_SITES * tech.SITE_WIDTH
     lines = [
         f".. Generated by python -m ahv.views.library_doc {shown(report_path)} {shown(out_path)}"
-        f"{f' --block {shown(block)}' if block is not None else ''}, do not edit.",
+        f"{f' --block {shown(block)}' if block is not None else ''}"
+        f"{f' --compare {shown(compare)}' if compare is not None else ''}, do not edit.",
         "",
         "AssortedHvAdders library",
         "========================",
@@ -685,6 +797,7 @@ def library_doc(report_path, out_path, schematics="cells", block=None):
         *timing_section(report),
         *hazard,
         *routed,
+        *compared,
     ]
     return "\n".join(lines)
 
@@ -696,10 +809,12 @@ def main(arguments=None):
     parser.add_argument("out", help="reStructuredText file to write")
     parser.add_argument("--cells", default="cells", help="folder of the cell schematics")
     parser.add_argument("--block", help="routed block report that make block writes, build/block/MODULE.report")
+    parser.add_argument("--compare", help="comparison summary that make block-compare writes, "
+                                          "build/block/MODULE_compare/summary.json")
     options = parser.parse_args(arguments)
 
     try:
-        text = library_doc(options.report, options.out, options.cells, options.block)
+        text = library_doc(options.report, options.out, options.cells, options.block, options.compare)
     except LibraryDocError as error:
         print(f"library_doc: {error}", file=sys.stderr)
         return 1

@@ -76,8 +76,9 @@ At power-up LO starts low, so the PMOS is on from the first and HI follows VPWR.
 | `make views` | copies the LEF views, the Liberty files and the Verilog models from `build` into `lef`, `lib` and `verilog`, the committed views |
 | `make block` | places and routes the block of a plan with OpenROAD and streams its GDS, into `build/block/MODULE.*`. The default plan is the 4 x 4 multiplier (`block/plans/multiplier4.py`), and `make block PLAN=block/plans/slice.py` builds the slice |
 | `make block-check` | runs the drive-rule check, OpenROAD's `check_antennas` and the gate-level testbench on the routed block of the same `PLAN` |
+| `make block-compare` | extracts the routed block of the same `PLAN` with Magic, times it and reports its power with OpenSTA, simulates it in ngspice and judges the comparison's bounds |
 | `make test` | runs the tests |
-| `make check` | runs `make`, `make reference`, `make block-check` and `make test`, signs off both configurations, prints `signoff/pending`, and fails if `doc/comparison.rst` differs from a report written anew |
+| `make check` | runs `make`, `make reference`, `make block-check`, `make block-compare` and `make test`, signs off both configurations, prints `signoff/pending`, and fails if `doc/comparison.rst` differs from a report written anew |
 | `make clean` | removes `build` |
 
 `make` never writes into `lef`, `lib` or `verilog`: the sign-off compares the committed views with the ones just built, so you run `make views` when you mean to change them.
@@ -212,6 +213,46 @@ The flow writes `build/block/MODULE.odb`, `.def`, `.v` (the routed netlist), `.l
 
 The library guide gives the block's cells by type, core area, utilisation and cell area per 3-2 compression from `build/block/MODULE.report`.
 
+### Timing and power against ngspice
+
+`make block-compare` holds OpenSTA's timing and power of the routed block against ngspice on the block's own layout. Magic extracts `build/block/MODULE.gds` with the sky130A technology into a flat netlist with parasitic capacitance and no resistance (`block/extract.tcl`, which writes `build/block/MODULE_extracted.spice`), in which every transistor is a g5v0d10v5 device of the kit. OpenSTA reads the routed database, the committed Liberty of the corner and the parasitics that OpenROAD's `extract_parasitics` finds with `$FLOW_HOME/platforms/sky130hd/rcx_patterns.rules` (`block/timing.tcl`). Those are the kit's RC rules for sky130hd, and they serve for this block because it is routed on the same metal stack, taken from the kit's sky130hd technology LEF. The decks take the corner headers and model files of the characteriser, with the `[spice]` options of `signoff/ahv.toml`, and each ngspice run uses one thread.
+
+Both sides see the same edges and loads:
+
+| item | value |
+|---|---|
+| input edge | a straight ramp of 0.1 ns (20 to 80%) at tt_025C_3v30 and 0.2 ns at tt_025C_1v80, the third slew of the tables |
+| output load | 10 fF on every output |
+| timing | tt_025C_3v30 and tt_025C_1v80 |
+| power | tt_025C_3v30, 50 changes of the input vector drawn with the fixed seed 18 |
+
+For the slowest path to each output, `python -m ahv.block.bench` takes every single-input change that moves each net of the path with the edge that OpenSTA gives it while the side inputs of its stages hold, from the gate-level model of the routed netlist. Only the inputs that reach the stages of the path take both levels, and the rest stay at 0. ngspice runs every change of a corner in one transient, each in a step 2.5 times as long as OpenSTA's slowest path, and the run fails if an output is more than 10% of VDD from the level of the gate-level model at the end of a step. A delay runs from the input's 50% crossing to the output's last 50% crossing. The slowest change of a path is set against OpenSTA's arrival. The same is done for the fastest path to one output, the one whose fastest path has the most stages, with the fastest change set against OpenSTA's `-path_delay min`, because the Liberty holds only the slowest side state and a hold check would read that path's delay from it.
+
+For power, ngspice gives the energy that VPWR delivers over the whole run, leakage and glitches included. OpenSTA's `report_power` (`block/power.tcl`), multiplied by the length of the run, gives the Liberty's internal energy of every output change, half C V2 for every change of a net that a cell drives (the output loads included), and the Liberty's leakage. Its activities come from a VCD of the settled levels of the same vectors, which the bench writes from the gate-level model, so it counts no glitch. Neither side counts the charge that the sources of the block's inputs deliver. `report_power` stops with STA-0226 (unsupported table axes) on the committed Liberty, because its power template names the slew axis `input_net_transition`, the name of the delay templates, so OpenSTA reads a copy in `build` whose power template names it `input_transition_time`, every value unchanged.
+
+`python -m ahv.block.compare` judges three rows at their corners and prints each ngspice run's core-seconds:
+
+| row | what it measures | bound | where |
+|---|---|---|---|
+| `block_sta_fast_pct` | how much faster OpenSTA's slowest path to an output is than ngspice's slowest change, worst over the outputs | at most 2% (design review case DR2) | tt_025C_3v30, tt_025C_1v80 |
+| `block_sta_slow_pct` | how much slower it is, worst over the outputs | at most 25% (DR2) | tt_025C_3v30, tt_025C_1v80 |
+| `block_power_error_pct` | OpenSTA's energy against ngspice's, either way | at most 15% | tt_025C_3v30 |
+
+It fails on a row that misses its bound unless `signoff/pending` lists it as `library:block:ROW/CORNER`, and on a listed row that is met. It also fails on a missing or garbled input, and when OpenSTA finds no path to an output that the plan's netlist does not tie to 0. The comparison runs outside the sign-off, because a sign-off bench must hold a cell of the library. Its deck must instantiate one, or its command must read that cell's netlist, and this bench simulates the block's flat extraction.
+
+In `make block-compare` with OpenROAD 26Q2 and ngspice-45, which wrote `build/block/ahv_mult4_cc_compare/summary.json`, the block gave these figures:
+
+| corner | OpenSTA faster, worst | OpenSTA slower, worst | fastest path to `w4_0` in OpenSTA | late derate that would meet 2% |
+|---|---|---|---|---|
+| tt_025C_3v30 | 4.64% (`w1_0`, 0.2304 against 0.2416 ns) | 0.59% (`w32_0`) | 6.5% below ngspice (0.443 against 0.474 ns) | 2.77% |
+| tt_025C_1v80 | 4.81% (`w64_1`, 3.970 against 4.170 ns) | none, OpenSTA is faster on every output | 9.5% below ngspice (1.080 against 1.193 ns) | 2.95% |
+
+OpenSTA misses the fast bound at both corners, on seven of twelve outputs at tt_025C_3v30 and nine at tt_025C_1v80. The paths through a single `ahv_buf_1` miss by as much as those through an `ahv_inv_4` and a compressor, so a derate on the driver and pass-gate pairs alone would not meet the bound, and no derate is applied. In a comparison of the extracted netlist with OpenROAD's SPEF, made outside the bench, Magic gave the 30 port nets of the block a median 25% more wire capacitance than OpenROAD, once each cell's own capacitance on its pin was taken out of Magic's figure. Both misses stand in `signoff/pending`. The fastest path reads low, so a hold check on it errs on the safe side.
+
+The power run took 219.3 ns, 51 vectors of 4.3 ns. ngspice gave 133.76 pJ from VPWR and OpenSTA 128.26 pJ (78.54 internal, 49.72 switching, 0.0001 leakage), 4.1% below ngspice, within the bound. The three ngspice runs took 364 to 516 core-seconds in all in three runs of the bench on 8 cores shared with other work.
+
+The library guide gives the timing and power tables from `build/block/MODULE_compare/summary.json`.
+
 ## Timing views
 
 The Liberty files `lib/ahv__CORNER.lib` come from the project's own characteriser (`python -m ahv.characterise`), which simulates with ngspice the very netlists that `signoff extract` writes, with the kit's `libs.tech/combined` models and the `[spice]` options of `signoff/ahv.toml`. Each job is one input pin of one cell at one corner, in its own folder under `build/characterise`, and each ngspice run uses one thread. Liberty is read and written through the `liberty-parser` package.
@@ -241,7 +282,7 @@ At the largest slew of the table, a pass-through output follows its input's ramp
 
 The transition tables rise with load, except the positive_unate `fall_transition` of X3 of `ahv_cmp32_1` to SUM and CARRY, which falls by up to 1.8% between neighbouring loads at the fourth input slew of the table and above, and one entry of X1 to CARRY at ff_n40C_3v60 (0.1601 ns at 0.3 fF, 0.1597 ns at 0.9 fF).
 
-The capacitance of a pass-through input that reaches an output grows with the output load, because the input charges that load through a transmission gate: X3 of `ahv_cmp32_1` at tt_025C_3v30 takes 11.4 fF at the smallest load (`lib/ahv__tt_025C_3v30.lib`) and 41.1 fF with 30 fF on both outputs (charge over swing, 50 ps slew, X3 falling with X1 low and X2 high, printed by `test_pass_through_capacitance_against_load` in `tests/test_second_simulation.py`). X1 and X2 reach only xor12 inside the cell, so theirs stays at 19.9 and 25.9 fF at either load in the same test. The Liberty gives the smallest-load figure, as the sign-off measures it, so no `[models] differs` entry is used. The drive rule (an `ahv_inv_4` on every pass-through input) covers the rest, and the `chain` bench that will measure it is not built yet.
+The capacitance of a pass-through input that reaches an output grows with the output load, because the input charges that load through a transmission gate: X3 of `ahv_cmp32_1` at tt_025C_3v30 takes 11.4 fF at the smallest load (`lib/ahv__tt_025C_3v30.lib`) and 41.1 fF with 30 fF on both outputs (charge over swing, 50 ps slew, X3 falling with X1 low and X2 high, printed by `test_pass_through_capacitance_against_load` in `tests/test_second_simulation.py`). X1 and X2 reach only xor12 inside the cell, so theirs stays at 19.9 and 25.9 fF at either load in the same test. The Liberty gives the smallest-load figure, as the sign-off measures it, so no `[models] differs` entry is used. The drive rule (an `ahv_inv_4` on every pass-through input) covers the rest, and `make block-compare` measures its effect on the paths of the routed block.
 
 The characteriser is held to the kit's own tables by a second configuration, `signoff/hd_reference.toml` (kind `models`). It characterises the kit's `sky130_fd_sc_hd__inv_1`, `sky130_fd_sc_hd__fa_1`, `sky130_fd_sc_hd__ha_1`, `sky130_fd_sc_hd__buf_1` and `sky130_fd_sc_hd__buf_4`, extracted from the kit's layouts, at tt_025C_1v80 on the kit's own table indices, with their functions and areas from the kit's Liberty. The Liberty written for them stays in `build/reference`, because these cells are a yardstick and not part of the library. The sign-off bounds the median over the five cells together, which is 7.3%. Taken alone, `sky130_fd_sc_hd__buf_1` lies a median of 10.2% from the kit's tables, most of it in the rising output (16% in `rise_transition`, 12% in `cell_rise`).
 
@@ -257,7 +298,7 @@ You need the installed `signoff` command, which judges what the project has buil
 
 | document | what it holds |
 |---|---|
-| `doc/library.rst` | the row numbers as built, the cells with their width, area and transistor count, the typical timing of every arc, and the CARRY hazard at every corner, and the routed block, generated by `python -m ahv.views.library_doc build/signoff/ahv/report.json doc/library.rst --block build/block/ahv_mult4_cc.report` after a whole sign-off run and `make block` |
+| `doc/library.rst` | the row numbers as built, the cells with their width, area and transistor count, the typical timing of every arc, the CARRY hazard at every corner, the routed block, and OpenSTA's timing and power of the block against ngspice, generated by `python -m ahv.views.library_doc build/signoff/ahv/report.json doc/library.rst --block build/block/ahv_mult4_cc.report --compare build/block/ahv_mult4_cc_compare/summary.json` after a whole sign-off run and `make block-compare` |
 | `doc/comparison.rst` | area, delay, slew, energy and leakage of every adder and buffer against `sky130_fd_sc_hd__fa_1`, `sky130_fd_sc_hd__ha_1`, `sky130_fd_sc_hd__buf_1` or `sky130_fd_sc_hd__buf_4`, generated by `make report` after both sign-off runs |
 | `doc/design_review.rst` | the failing cases found in the plan, their fixes and the test or pending row that covers each |
 
