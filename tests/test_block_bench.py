@@ -60,28 +60,6 @@ def test_missing_extraction_fails(tmp_path):
 
 # Settings
 
-def test_power_liberty_renames_the_slew_axis_only(tmp_path):
-    print("renaming the slew axis of a made-up power template")
-    text = ("library (nokit) {\n  lu_table_template (delay_template) {\n    variable_1 : input_net_transition;\n  }\n"
-            "  power_lut_template (energy_template) {\n    variable_1 : input_net_transition;\n"
-            "    variable_2 : total_output_net_capacitance;\n  }\n  values (\"0.5, 0.25\");\n}\n")
-    (tmp_path / "nokit.lib").write_text(text)
-    assert bench.power_liberty(tmp_path / "nokit.lib", tmp_path / "out" / "nokit.lib") == 1
-    written = (tmp_path / "out" / "nokit.lib").read_text()
-    assert written.count("input_net_transition") == 1 and written.count("input_transition_time") == 1
-    assert written.index("input_net_transition") < written.index("power_lut_template")
-    assert written.replace("input_transition_time", "input_net_transition") == text
-
-
-def test_power_liberty_without_template_fails(tmp_path):
-    print("checking that a Liberty with no power template fails")
-    (tmp_path / "nokit.lib").write_text("library (nokit) {\n}\n")
-    with pytest.raises(bench.BenchError, match="no power_lut_template"):
-        bench.power_liberty(tmp_path / "nokit.lib", tmp_path / "out.lib")
-    with pytest.raises(bench.BenchError, match="no Liberty"):
-        bench.power_liberty(tmp_path / "missing.lib", tmp_path / "out.lib")
-
-
 def report_with(folder, arrival):
     text = ("corner tt_025C_3v30\nopenroad 26Q2\ninput_transition_ns 0.1\nload_pf 0.01\n"
             f"path max Y {arrival:.6f}\npin A fall 0.000000\npin drv/A fall 0.000000\npin drv/Y rise {arrival:.6f}\n"
@@ -219,8 +197,7 @@ def test_opensta_switching_power_is_half_c_v_squared_per_toggle(tmp_path):
         pytest.fail("OpenSTA (sta) is not installed")
     block = logic.read_block(CASES / "one_inverter.v", MODELS)
     vectors.write_vcd(block, [{"A": level} for level in (1, 0, 1, 0, 1)], 2000, tmp_path / "one.vcd")
-    bench.power_liberty(ROOT / "lib" / "ahv__tt_025C_3v30.lib", tmp_path / "power.lib")
-    script = "\n".join([f"read_liberty {tmp_path / 'power.lib'}", f"read_verilog {CASES / 'one_inverter.v'}",
+    script = "\n".join([f"read_liberty {ROOT / 'lib' / 'ahv__tt_025C_3v30.lib'}", f"read_verilog {CASES / 'one_inverter.v'}",
                         "link_design one_inverter", "create_clock -name virtual -period 10",
                         "set_input_transition 0.1 [all_inputs]", "set_load 0.01 [all_outputs]",
                         f"read_vcd -scope one_inverter {tmp_path / 'one.vcd'}",

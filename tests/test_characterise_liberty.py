@@ -281,6 +281,9 @@ def test_each_table_names_the_template_of_its_size(corner):
     for kind in ("lu_table_template", "power_lut_template"):
         for group in library.get_groups(kind):
             sizes[str(group.args[0]).strip('"')] = len(group.get_array("index_1").flatten())
+            # OpenSTA's report_power reads a power table's slew axis only under this name
+            axis = "input_net_transition" if kind == "lu_table_template" else "input_transition_time"
+            assert str(group["variable_1"]) == axis, f"{kind} {group.args[0]} takes {group['variable_1']}"
     print(f"checking every table of {corner} against its template, of {sorted(sizes.items())}")
     counted = 0
     for cell in library.get_groups("cell"):

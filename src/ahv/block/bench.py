@@ -73,34 +73,6 @@ def write_settings(module, corner, folder, liberty):
     return path
 
 
-def power_liberty(source, out):
-    """Copy a Liberty file with its power templates' slew axis named input_transition_time.
-
-    OpenSTA's report_power stops with STA-0226 (unsupported table axes) on a power template whose first
-    variable is input_net_transition, the name of the delay templates. The values are left as they are.
-    """
-    source = Path(source)
-    if not source.is_file():
-        raise BenchError(f"no Liberty {source}")
-    text = source.read_text()
-    templates = list(re.finditer(r"power_lut_template\s*\([^)]*\)\s*\{[^}]*\}", text))
-    if not templates:
-        raise BenchError(f"{source} holds no power_lut_template")
-    renamed = 0
-    pieces = []
-    position = 0
-    for template in templates:
-        body, count = re.subn(r"(variable_1\s*:\s*)input_net_transition\b", r"\1input_transition_time",
-                              template.group())
-        renamed += count
-        pieces += [text[position:template.start()], body]
-        position = template.end()
-    pieces.append(text[position:])
-    Path(out).parent.mkdir(parents=True, exist_ok=True)
-    Path(out).write_text("".join(pieces))
-    return renamed
-
-
 # Extracted netlist
 
 def extracted_ports(path, module):
@@ -418,15 +390,16 @@ def main(arguments=None):
         folder = Path(options.folder)
         block = read_block(options.netlist, options.models)
 
-        # Power sequence as a VCD of every net, and a Liberty copy that report_power reads
+        # Power sequence as a VCD of every net
         if options.command == "power-setup":
             report = read_paths(folder / f"{options.corner}.paths")
             length = step_length(report)
             vectors = power_sequence(block, POWER_CHANGES, POWER_SEED)
             vcd = folder / "power.vcd"
             nets = write_vcd(block, vectors, round(length * 1000), vcd)
-            liberty = folder / "power" / Path(options.liberty).name
-            renamed = power_liberty(options.liberty, liberty)
+            liberty = Path(options.liberty).resolve()
+            if not liberty.is_file():
+                raise BenchError(f"no Liberty {liberty}")
             (folder / "power.tcl").write_text("\n".join([
                 f"set corner {options.corner}", f"set liberty {liberty}",
                 f"set input_transition {input_transition(options.corner):g}", f"set load {LOAD_PF:g}",
@@ -434,7 +407,6 @@ def main(arguments=None):
                 f"set scope {block.module}", f"set period {length:g}", f"set power {folder / 'power.sta'}", ""]))
             print(f"bench: wrote {vcd}: {len(nets)} nets, {POWER_CHANGES} changes {length:g} ns apart, seed "
                   f"{POWER_SEED}", flush=True)
-            print(f"bench: wrote {liberty} with {renamed} power templates' slew axis renamed", flush=True)
             return 0
 
         # ngspice runs
