@@ -65,10 +65,23 @@ $(REFERENCE): build/reference/.extracted $(SOURCES) | $(VENV)
 	$(PYTHON) -m ahv.characterise signoff/hd_reference.toml build/reference --reference $(KIT_LIBERTY) \
 	    --work build/characterise/reference
 
-# Comparison with the kit's adders and buffers, from the last run of both configurations
-report: | $(VENV)
+# Documents from the last whole run of both configurations and the routed block
+# The comparison, the library guide and the datasheets go to DOC; make check writes them to build/report.
+DOC ?= doc
+PIN_LOAD = build/pin_load.json
+
+report: $(PIN_LOAD) | $(VENV)
+	mkdir -p $(DOC)/cells
 	$(PYTHON) -m ahv.views.comparison build/signoff/ahv/report.json build/signoff/hd_reference/report.json \
-	    $(REFERENCE) $(KIT_LIBERTY) doc/comparison.rst --cells $(COMPARED)
+	    $(REFERENCE) $(KIT_LIBERTY) $(DOC)/comparison.rst --cells $(COMPARED)
+	$(PYTHON) -m ahv.views.library_doc build/signoff/ahv/report.json $(DOC)/library.rst --block $(BLOCK).report
+	$(PYTHON) -m ahv.views.datasheet build/signoff/ahv/report.json $(DOC)/cells --comparison $(DOC)/comparison.rst \
+	    --pin-load $(PIN_LOAD)
+
+# Pass-through inputs with every output at its max_capacitance, for the datasheets
+$(PIN_LOAD): build/extracted/.built lib/ahv__$(TYPICAL).lib $(CELLS:%=cells/%.spice) $(CELLS:%=verilog/%.v) \
+    src/ahv/views/pin_load.py | $(VENV)
+	$(PYTHON) -m ahv.views.pin_load signoff/ahv.toml $@ --corner $(TYPICAL)
 
 # Verilog models with delays from the typical Liberty
 build/verilog/.built: build/lib/.built $(CELLS:%=verilog/%.v) | $(VENV)
@@ -87,7 +100,7 @@ test: | $(VENV)
 	$(PYTHON) -m pytest
 
 # Sign-off; the pending list is printed whatever the verdict
-# Both configurations are signed off whole; the committed report must equal a fresh one
+# Both configurations are signed off whole, and the committed documents must equal ones written anew by make report
 check:
 	$(MAKE) all reference
 	$(MAKE) block-check
@@ -96,11 +109,16 @@ check:
 	signoff run signoff/hd_reference.toml || status=$$?; \
 	echo "== signoff/pending"; \
 	if [ -f signoff/pending ]; then cat signoff/pending; else echo "no signoff/pending file"; fi; \
-	$(PYTHON) -m ahv.views.comparison build/signoff/ahv/report.json build/signoff/hd_reference/report.json \
-	    $(REFERENCE) $(KIT_LIBERTY) build/report/comparison.rst --cells $(COMPARED) || status=1; \
-	if ! cmp -s build/report/comparison.rst doc/comparison.rst; then \
-	    echo "error: doc/comparison.rst differs from the report just written (build/report/comparison.rst)"; \
-	    diff doc/comparison.rst build/report/comparison.rst || true; status=1; \
+	rm -rf build/report; \
+	$(MAKE) report DOC=build/report || status=1; \
+	for document in comparison.rst library.rst; do \
+	    if ! cmp -s build/report/$$document doc/$$document; then \
+	        echo "error: doc/$$document differs from the one just written (build/report/$$document)"; \
+	        diff doc/$$document build/report/$$document || true; status=1; \
+	    fi; \
+	done; \
+	if ! diff -r doc/cells build/report/cells; then \
+	    echo "error: the datasheets in doc/cells differ from the ones just written (build/report/cells)"; status=1; \
 	fi; \
 	exit $$status
 
