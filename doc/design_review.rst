@@ -3,10 +3,15 @@ Design review
 
 Before any design work, readers who had no part in the plan were given only the requirements
 and the plan, and asked to break it. Each finding below names a failing case, the fix taken
-into the plan and the test or run that covers it. Where the part does not exist yet, the row of
-``signoff/pending`` that stands for it is named instead. A second reading of the plan added
-case R2-1, a review of the revised plan, worked on the extracted netlists of the 21-site
-compressor, added cases R3-1 to R3-4, and a review of the changed plan added case R4-1.
+into the plan and the test or run that covers it as of this release. Where nothing covers a
+part yet, the entry says not covered and names the row of ``signoff/pending`` that stands for
+it. A second reading of the plan added case R2-1, a review of the revised plan, worked on the
+extracted netlists of the 21-site compressor, added cases R3-1 to R3-4, and a review of the
+changed plan added case R4-1.
+
+The figures of the last column come from the whole runs of ``signoff run signoff/ahv.toml``
+and ``signoff run signoff/hd_reference.toml`` (signoff 1.6c) that the datasheets of this
+release were generated from, unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -26,8 +31,12 @@ compressor, added cases R3-1 to R3-4, and a review of the changed plan added cas
        passing X1, and a pair fed from X2 and its complement) with an inverter for XNOR, so every
        level is passed by a complementary pair or restored. The schematic was simulated at all
        four corners before layout.
-     - ``swing`` bench rows ``swing_high`` and ``swing_low`` at every corner, on the schematic
-       (``signoff sim ... --schematic``) and on the extracted layout (``signoff run``)
+     - ``swing`` bench rows ``swing_high`` and ``swing_low`` at every corner on the extracted
+       layout, in every ``signoff run signoff/ahv.toml`` (100% and 0% of VDD at all four
+       corners), and ``test_operating_point_matches_benches`` in
+       ``tests/test_second_simulation.py``, which holds the levels of the ``truth`` bench and the
+       supply current of the ``swing`` bench at one input state against an operating point of its
+       own. The simulation of the schematic before layout is not repeated in CI
    * - DR2
      - ``ahv_inv_1`` driving X1 of ``ahv_cmp32_1`` with 10 fF on CARRY. CARRY is charged by the
        driver of X1 through the transmission gate, which tables made with ideal side inputs
@@ -36,11 +45,14 @@ compressor, added cases R3-1 to R3-4, and a review of the changed plan added cas
      - Drive rule taken from the schematic (every input that reaches a source or drain needs an
        x4 restoring driver), ``max_capacitance`` on SUM and CARRY, and a one-sided ``chain``
        bound (OpenSTA at most 2% faster, at most 25% slower than ngspice).
-     - the drive-rule netlist check (``src/ahv/block/drive_rule.py``), run on the routed block
-       by ``make block-check``; not built yet: ``library:bench:chain``. The Liberty capacitance of
-       a pass-through input is the sign-off's own measure, at the smallest load, with no
-       ``[models] differs`` entry, so until the ``chain`` bench exists the driver's extra load is
-       carried by the drive rule alone
+     - the drive-rule netlist check (``python -m ahv.block.drive_rule``, with its cases in
+       ``tests/test_drive_rule.py``), run on the routed block by ``make block-check``. The
+       ``chain`` bound is not covered: the bench is not built and stands in ``signoff/pending``
+       as ``library:bench:chain``. The Liberty capacitance of a pass-through input is the
+       sign-off's own measure, at the smallest load, with no ``[models] differs`` entry, so the
+       driver's extra load is carried by the drive rule alone. The datasheet of
+       ``ahv_cmp32_1`` gives each input's capacitance with 30 fF on both outputs as well
+       (``python -m ahv.views.pin_load``, X3 11.41 fF against 41.12 fF)
    * - DR3
      - Characterising ``ahv_cmp42_1`` over every side state in one process takes 12,000 to
        14,000 transients a corner, past the CI limit.
@@ -48,57 +60,63 @@ compressor, added cases R3-1 to R3-4, and a review of the changed plan added cas
      - Work split by cell, corner and input pin, one ngspice process a job. Side states are
        screened at five table points, and every state within 25% of the slowest at one of them
        gets the full table, because a single pick missed the slowest state by up to 20% at some
-       points. The largest step is a quarter of the input ramp.
-     - the characteriser's job count and core-seconds, printed by ``make lib`` in every CI log
-       (80 jobs for seven cells at four corners and 1,548 core-seconds in the pin jobs, 440 s
-       wall on 8 cores shared with other runs, in ``make`` on the branch that adds the buffers
-       and the tie cell), and the core-seconds of the whole CI run printed at its end. The fix is
-       not enough for ``ahv_cmp42_1`` itself: nearly every side state came within 25% of the
-       slowest, so each pin ran 1,572 transients, and with it the library took 9,622
-       core-seconds in the pin jobs at four corners (2,162 to 2,632 a corner, ``make`` on branch
-       i16-cmp42). The cell is kept out of the release and stands in ``signoff/pending`` until
-       the characteriser is cheaper
+       points. The largest step is a quarter of the input ramp. The fix is not enough for
+       ``ahv_cmp42_1`` itself: nearly every side state came within 25% of the slowest, so each
+       pin ran 1,572 transients, and with it the library took 9,622 core-seconds in the pin
+       jobs at four corners (2,162 to 2,632 a corner, ``make`` on branch i16-cmp42).
+     - the characteriser's job count and core-seconds, which ``make lib`` prints in every CI log,
+       and the core-seconds of the whole CI run, which ``.ci/run`` prints at its end. For
+       ``ahv_cmp42_1``, not covered: the cell is kept out of this release and stands in
+       ``signoff/pending`` as ``library:cell:ahv_cmp42_1`` until the characteriser is cheaper
    * - DR4
      - A cut XOR node floats near mid-rail, where a 50% threshold reports no mismatch, so the
        planted fault is missed.
      - medium
      - ``truth`` counts any output settling outside 10% of a rail as a mismatch and runs from two
        power-up states.
-     - ``truth`` bench row ``truth_ahv_cmp32_1`` at every corner, and the ``[[fault]]``
-       ``xor_cut_design``, which fails that row (42 to 55 mismatches over the four corners in
-       the faults check of ``signoff run signoff/ahv.toml`` on commit ea16f85)
+     - ``truth`` bench row ``truth_ahv_cmp32_1`` at every corner (0 mismatches), and the
+       ``[[fault]]`` ``xor_cut_design`` of the faults check of ``signoff run
+       signoff/ahv.toml``, which fails that row (42 to 55 mismatches over the four corners)
    * - DR5
      - ngspice's default gmin of 1e-12 S puts thousands of times the device leakage across every
        junction.
      - medium
      - gmin is set once, to 1e-15 S, in ``[spice] options`` of ``signoff/ahv.toml``, and the
        characteriser reads it from there.
-     - ``test_stated_leakage_is_the_devices`` in ``tests/test_characterise_runs.py`` (``ahv_cmp32_1``
-       with all inputs low at ff_n40C_3v60, within a factor of 2 at gmin 1e-16); a listed miss,
-       ``test_inverter_high_state_leakage_is_the_devices``, shows ``ahv_inv_1`` with A high at that
-       corner stated at 1.33e-5 nW against 1.76e-6 nW at gmin 1e-16, 7.5 times, in the pytest run
-       of ``.ci/run`` on commit c939044
+     - ``test_stated_leakage_is_the_devices`` in ``tests/test_characterise_runs.py``
+       (``ahv_cmp32_1`` with all inputs low at ff_n40C_3v60, within a factor of 2 at gmin
+       1e-16), in every ``make test``. A listed miss of the same file,
+       ``test_inverter_high_state_leakage_is_the_devices``, shows ``ahv_inv_1`` with A high at
+       that corner stated at 1.33e-5 nW against 1.76e-6 nW at gmin 1e-16, 7.5 times (pytest run
+       of ``.ci/run`` on commit c939044), and the datasheet of ``ahv_inv_1`` lists it
    * - DR6
      - ``tapcell -distance 28`` gives a tap every 55.68 um, and a block narrower than 28.32 um
        gets none, so latch-up rules fail in the routed GDS.
      - medium
      - ``tapcell -distance 14``, stated in ``src/ahv/tech.py``. The tap cell is two sites
        wide, so the tap positions differ from the plan's by up to one site.
-     - ``routed`` DRC of the 4 x 4 block (core 26.88 um wide, 56 sites by 8 rows, from the plan's
-       cell area and the utilisation bound of ``src/ahv/tech.py``), whose Magic rules
-       include the latch-up distances LU.2 and LU.3
+     - ``routed`` check of ``signoff run signoff/ahv.toml``, whose Magic and KLayout DRC of the
+       4 x 4 block (core 26.88 um wide, 56 sites by 8 rows, from the plan's cell area and the
+       utilisation bound of ``src/ahv/tech.py``) found no violation. The Magic rules include the
+       latch-up distances LU.2 and LU.3
    * - DR7
      - With met1 rails only, a block of five rows has three VPWR pieces, which LVS rejects.
      - medium
      - Vertical straps with vias to every rail, and VPWR and VGND block pins, pitch in
        ``src/ahv/tech.py``.
-     - ``routed`` LVS of the 4 x 4 block
+     - ``routed`` check of ``signoff run signoff/ahv.toml``, whose LVS of the 4 x 4 block
+       matched its 250 devices
    * - DR8
      - Datasheets generated before any bench values exist, or left stale after a resize, would
        pass CI.
      - medium
      - Datasheets generated after ``signoff run`` from that run's report, and compared in CI.
-     - not built yet: ``library:view:datasheets``
+     - the comparison step of ``make check``, which writes the datasheets, the library guide
+       and the comparison anew with ``make report DOC=build/report`` from the run just made
+       and fails on any difference from ``doc/cells``, ``doc/library.rst`` and
+       ``doc/comparison.rst``. The writer refuses a partial run and holds each area to the
+       cell's width in its LEF. ``tests/test_datasheet.py`` holds the figures of a made-up
+       library against its Liberty and report, and fails on a missing or garbled input
    * - R2-1
      - One ``ahv_inv_4`` drives X1 of four ``ahv_cmp32_1`` cells (a sign-extension bit) with
        10 fF on each CARRY, and X2 switches in all four. The driver then charges four loads
@@ -110,9 +128,9 @@ compressor, added cases R3-1 to R3-4, and a review of the changed plan added cas
        nothing else that reaches a source or drain, and the block's netlist check must enforce
        that count. A larger count may only be stated together with a ``chain`` case that
        switches that many cells at once.
-     - ``tests/test_drive_rule.py`` (an x4 output on two pass-through inputs, and on one
-       pass-through input and an inverter gate, each fail the check), and ``make block-check``,
-       which runs the check on the routed block
+     - ``test_x4_driver_on_two_pass_through_inputs_fails`` and
+       ``test_x4_driver_on_pass_through_and_gate_fails`` in ``tests/test_drive_rule.py``, and
+       ``make block-check``, which runs the check on the routed block
    * - R3-1
      - X1 falls from 111 (111 to 011) on ``ahv_cmp32_1`` with every input driven through
        ``ahv_inv_4`` and CARRY loading one ``ahv_inv_4``. CARRY follows X1 through the multiplexer
@@ -132,12 +150,13 @@ compressor, added cases R3-1 to R3-4, and a review of the changed plan added cas
        across half VDD, must not be negative. No circuit change was made. Of five variants
        simulated on scratch schematics outside the project's benches, only a mirror majority
        gate in place of the CARRY multiplexer removed the dip, at 8 more transistors and a slower
-       fastest arc.
+       fastest arc. On the 17-site cell the binding row failed at every corner (-0.074 ns at
+       tt_025C_3v30, -0.294 ns at tt_025C_1v80 in ``signoff run signoff/ahv.toml`` on commit
+       19ac4be), and the circuit change of R4-1 removed the crossing.
      - the stretch rows and the binding row ``hazard_timing_margin`` of the ``hazard`` bench at
-       every corner, and its second simulation in ``tests/test_second_simulation.py``. On the
-       17-site cell the binding row failed at every corner (-0.074 ns at tt_025C_3v30, -0.294 ns
-       at tt_025C_1v80 in ``signoff run signoff/ahv.toml`` on commit 19ac4be). The circuit change
-       of R4-1 removed the crossing, and the row gives 0.035 to 0.140 ns in ``signoff run signoff/ahv.toml`` on commit ea16f85
+       every corner, which gives 0.035 to 0.140 ns, and ``test_hazard_matches_bench`` in
+       ``tests/test_second_simulation.py``. The datasheet of ``ahv_cmp32_1`` gives the worst
+       figures at each corner
    * - R3-2
      - The area goals sat below what can be drawn. 31.3 um2 for ``ahv_cmp32_1`` allows 16 sites,
        against a floor of 17 (33.2112 um2), and 5.86 um2 for ``ahv_inv_1`` is three sites
@@ -146,9 +165,10 @@ compressor, added cases R3-1 to R3-4, and a review of the changed plan added cas
      - medium
      - Each goal is a whole number of sites with its bound just above: ``ahv_inv_1`` 5.87 um2
        (3 sites), ``ahv_cmp32_1`` 33.22 um2 (17 sites).
-     - signoff ``goals`` in ``signoff/ahv.limits.toml``. Since R4-1 the compressor is 19 sites
-       (37.1184 um2), its floor with the new CARRY arrangement, so its goal fails and stands in
-       ``signoff/pending`` with that floor
+     - the ``goals`` check of ``signoff run signoff/ahv.toml`` on the goals of
+       ``signoff/ahv.limits.toml``. Since R4-1 the compressor is 19 sites (37.1184 um2), its floor
+       with the new CARRY arrangement, so its goal fails and stands in ``signoff/pending`` as
+       ``ahv:goals:ahv_cmp32_1.area_um2``, which stops a release
    * - R3-3
      - A comparison report that sets the kit's Liberty energy and leakage beside the library's
        compares unlike figures. For ``sky130_fd_sc_hd__fa_1``, COUT from A, the kit's Liberty
@@ -161,10 +181,9 @@ compressor, added cases R3-1 to R3-4, and a review of the changed plan added cas
        cell that still misses the reference bar after its cause is fixed in the characteriser is
        left out of the reference configuration and listed.
      - ``signoff run signoff/hd_reference.toml``, whose reference check holds the characteriser's
-       tables of the three kit cells a median of 7.8% from the kit's own (at most 10%) on
-       commit 19ac4be, and
-       ``test_delay_in_a_fresh_run`` in ``tests/test_comparison.py``, which holds one delay of
-       ``doc/comparison.rst`` against a fresh ngspice run
+       tables of the five kit cells a median of 7.3% from the kit's own (at most 10%), and
+       ``test_delay_in_a_fresh_run`` in ``tests/test_comparison.py``, which holds one delay of the
+       comparison against a fresh ngspice run
    * - R3-4
      - The polarity tracking of the block generator assumed that every cell is self-dual. A half
        adder is not: with both inputs inverted its SUM is unchanged and its carry becomes
@@ -173,7 +192,7 @@ compressor, added cases R3-1 to R3-4, and a review of the changed plan added cas
      - The generator restores true polarity in front of every cell that is not self-dual.
      - ``test_cell_that_is_not_self_dual_takes_true_inputs`` and
        ``test_half_adder_block_restores_its_inputs`` in ``tests/test_block_generate.py``, and the
-       gate-level testbench of the routed block over every a, b pair (``make block-check``)
+       gate-level testbench of the routed block over all 256 a, b pairs (``make block-check``)
    * - R4-1
      - 000 to 100 on a cell whose module forms xnor12 first, with the X1 pass devices of the
        CARRY multiplexer narrowed: the worst dip was 42 to 47% of VDD with an ``ahv_inv_4`` on
@@ -196,4 +215,4 @@ compressor, added cases R3-1 to R3-4, and a review of the changed plan added cas
        ``hazard_driven_heavy``, ``hazard_dip_nominal`` (worst 32.95% at tt_025C_1v80),
        ``hazard_unsampled`` and ``hazard_timing_margin``, and ``hazard_mc`` rows
        ``hazard_mismatch_held`` and ``hazard_mismatch_driven`` (deepest dip over 60 samples
-       36.8%), all passing in ``signoff run signoff/ahv.toml`` on commit ea16f85
+       36.8%), all passing in ``signoff run signoff/ahv.toml``

@@ -4,6 +4,17 @@ AssortedHvAdders is a SKY130 standard-cell library of adders and compressors for
 
 The central cell is the 3-2 compressor of "Low Power High Speed 3-2 Compressor", whose equations (4) and (5) give its sum and carry.
 
+## First use
+
+On a fresh machine, two commands are enough. Each installs what it uses (python3, python3-venv and make through apt-get where they are missing, then a new `.venv` with the project's packages) before it runs:
+
+| command | what it does |
+|---|---|
+| `tools/build` | sets up and builds the library with `make` |
+| `tools/test` | sets up, then builds, tests and signs off the library with `make check` |
+
+Both need the EDA tools on PATH (ngspice, magic, netgen, klayout, openroad, iverilog, vvp and signoff) and `PDK_ROOT` set to the folder that holds `sky130A`, and stop with a message when one is missing. Continuous integration (`.ci/run`) runs `tools/test` with an empty HOME.
+
 ## Cells
 
 | cell | ports | function |
@@ -72,12 +83,12 @@ At power-up LO starts low, so the PMOS is on from the first and HI follows VPWR.
 | `make` | creates `.venv` if it is missing, then writes the layouts to `build/gds`, the LEF views to `build/lef`, the extracted netlists to `build/extracted`, the Liberty files to `build/lib` and the Verilog models with delays to `build/verilog` |
 | `make lib` | extracts the cells with `signoff extract` and characterises them at every corner into `build/lib` |
 | `make reference` | extracts the kit's `sky130_fd_sc_hd__inv_1`, `sky130_fd_sc_hd__fa_1`, `sky130_fd_sc_hd__ha_1`, `sky130_fd_sc_hd__buf_1` and `sky130_fd_sc_hd__buf_4` and characterises them at tt_025C_1v80 into `build/reference` |
-| `make report` | writes `doc/comparison.rst` from the Liberty files and the last runs of both sign-off configurations |
+| `make report` | writes `doc/comparison.rst`, the library guide `doc/library.rst` and the datasheets in `doc/cells` from the Liberty files, the last whole runs of both sign-off configurations and the routed block's report. `make report DOC=build/report` writes them to `build/report` instead |
 | `make views` | copies the LEF views, the Liberty files and the Verilog models from `build` into `lef`, `lib` and `verilog`, the committed views |
 | `make block` | places and routes the block of a plan with OpenROAD and streams its GDS, into `build/block/MODULE.*`. The default plan is the 4 x 4 multiplier (`block/plans/multiplier4.py`), and `make block PLAN=block/plans/slice.py` builds the slice |
 | `make block-check` | runs the drive-rule check, OpenROAD's `check_antennas` and the gate-level testbench on the routed block of the same `PLAN` |
 | `make test` | runs the tests |
-| `make check` | runs `make`, `make reference`, `make block-check` and `make test`, signs off both configurations, prints `signoff/pending`, and fails if `doc/comparison.rst` differs from a report written anew |
+| `make check` | runs `make`, `make reference`, `make block-check` and `make test`, signs off both configurations, prints `signoff/pending`, then runs `make report DOC=build/report` and fails if `doc/comparison.rst`, `doc/library.rst` or any file of `doc/cells` differs from the one just written |
 | `make clean` | removes `build` |
 
 `make` never writes into `lef`, `lib` or `verilog`: the sign-off compares the committed views with the ones just built, so you run `make views` when you mean to change them.
@@ -241,7 +252,7 @@ At the largest slew of the table, a pass-through output follows its input's ramp
 
 The transition tables rise with load, except the positive_unate `fall_transition` of X3 of `ahv_cmp32_1` to SUM and CARRY, which falls by up to 1.8% between neighbouring loads at the fourth input slew of the table and above, and one entry of X1 to CARRY at ff_n40C_3v60 (0.1601 ns at 0.3 fF, 0.1597 ns at 0.9 fF).
 
-The capacitance of a pass-through input that reaches an output grows with the output load, because the input charges that load through a transmission gate: X3 of `ahv_cmp32_1` at tt_025C_3v30 takes 11.4 fF at the smallest load (`lib/ahv__tt_025C_3v30.lib`) and 41.1 fF with 30 fF on both outputs (charge over swing, 50 ps slew, X3 falling with X1 low and X2 high, printed by `test_pass_through_capacitance_against_load` in `tests/test_second_simulation.py`). X1 and X2 reach only xor12 inside the cell, so theirs stays at 19.9 and 25.9 fF at either load in the same test. The Liberty gives the smallest-load figure, as the sign-off measures it, so no `[models] differs` entry is used. The drive rule (an `ahv_inv_4` on every pass-through input) covers the rest, and the `chain` bench that will measure it is not built yet.
+The capacitance of a pass-through input that reaches an output grows with the output load, because the input charges that load through a transmission gate: X3 of `ahv_cmp32_1` at tt_025C_3v30 takes 11.4 fF at the smallest load (`lib/ahv__tt_025C_3v30.lib`) and 41.1 fF with 30 fF on both outputs (charge over swing, 50 ps slew, X3 falling with X1 low and X2 high, printed by `test_pass_through_capacitance_against_load` in `tests/test_second_simulation.py`). X1 and X2 reach only xor12 inside the cell, so theirs stays at 19.9 and 25.9 fF at either load in the same test. The Liberty gives the smallest-load figure, as the sign-off measures it, so no `[models] differs` entry is used. The drive rule (an `ahv_inv_4` on every pass-through input) covers the rest, and the `chain` bench that will measure it is not built yet. The datasheet of `ahv_cmp32_1` gives both figures of each of its inputs.
 
 The characteriser is held to the kit's own tables by a second configuration, `signoff/hd_reference.toml` (kind `models`). It characterises the kit's `sky130_fd_sc_hd__inv_1`, `sky130_fd_sc_hd__fa_1`, `sky130_fd_sc_hd__ha_1`, `sky130_fd_sc_hd__buf_1` and `sky130_fd_sc_hd__buf_4`, extracted from the kit's layouts, at tt_025C_1v80 on the kit's own table indices, with their functions and areas from the kit's Liberty. The Liberty written for them stays in `build/reference`, because these cells are a yardstick and not part of the library. The sign-off bounds the median over the five cells together, which is 7.3%. Taken alone, `sky130_fd_sc_hd__buf_1` lies a median of 10.2% from the kit's tables, most of it in the rising output (16% in `rise_transition`, 12% in `cell_rise`).
 
@@ -253,13 +264,43 @@ The Verilog models get a `specify` delay for every arc from the typical Liberty 
 
 You need the installed `signoff` command, which judges what the project has built. Only a run whose last line reads SIGNOFF PASS counts as signed off. SIGNOFF OPEN means that every check that failed is an open item listed in `signoff/pending`.
 
+### Release
+
+A release is cut only when `signoff run signoff/ahv.toml --release` prints SIGNOFF PASS and `signoff/pending` is empty. Every row of `signoff/pending` therefore stops a release. A row that stands for a failing check of the sign-off (`ahv:goals:...`) fails the `--release` run itself, because nothing may be open there. A row of the project's own (`library:...`) names work that the release still lacks and that the sign-off does not judge. The list holds only the rows that this release cannot close:
+
+| row | why it is still open |
+|---|---|
+| `ahv:goals:ahv_cmp32_1.area_um2` | `ahv_cmp32_1` takes 19 sites against its goal of 17, because the CARRY arrangement that keeps a held CARRY short of half VDD needs the second, long X2 inverter. The goal stands until the specification is reviewed |
+| `library:cell:ahv_cmp42_1` | the 4:2 compressor is held out until the characteriser is cheap enough for CI |
+| `library:bench:chain` | the bench that holds a driver, a pass-gate cell and its load against OpenSTA is not built, so the drive rule alone carries the driver's extra load |
+
+In this release `signoff run signoff/ahv.toml --release` ends with SIGNOFF FAIL. Its goals check fails on `ahv_cmp32_1.area_um2` (37.118 um2 against at most 33.22), and every other check passes but lock, which has nothing to judge.
+
 ## Documents
 
 | document | what it holds |
 |---|---|
-| `doc/library.rst` | the row numbers as built, the cells with their width, area and transistor count, the typical timing of every arc, and the CARRY hazard at every corner, and the routed block, generated by `python -m ahv.views.library_doc build/signoff/ahv/report.json doc/library.rst --block build/block/ahv_mult4_cc.report` after a whole sign-off run and `make block` |
+| `doc/library.rst` | the row numbers as built, the cells with their width, area and transistor count, the typical timing of every arc, and the CARRY hazard at every corner, and the routed block, generated by `make report` (`python -m ahv.views.library_doc build/signoff/ahv/report.json doc/library.rst --block build/block/ahv_mult4_cc.report`) after a whole sign-off run and `make block` |
 | `doc/comparison.rst` | area, delay, slew, energy and leakage of every adder and buffer against `sky130_fd_sc_hd__fa_1`, `sky130_fd_sc_hd__ha_1`, `sky130_fd_sc_hd__buf_1` or `sky130_fd_sc_hd__buf_4`, generated by `make report` after both sign-off runs |
-| `doc/design_review.rst` | the failing cases found in the plan, their fixes and the test or pending row that covers each |
+| `doc/cells/CELL.rst` | the datasheet of each `[library]` cell of `signoff/ahv.toml`, with its layout picture `doc/cells/CELL.svg`, generated by `make report` after both sign-off runs |
+| `doc/design_review.rst` | the failing cases found in the plan, their fixes and the test or run that covers each |
+
+### Datasheets
+
+`python -m ahv.views.datasheet` writes a page for every cell that `[library]` of `signoff/ahv.toml` lists, so a new cell gets its datasheet as soon as it is listed there. The pages are written from the report of a whole `signoff run signoff/ahv.toml`, and a partial run is refused. Each page gives, in this order:
+
+1. what the cell does and where you use it,
+2. its pins, with direction and function from the Verilog model and the Liberty,
+3. a picture of its layout, drawn from `build/gds/CELL.gds` through gdstk on nwell, diff, tap, poly, li1 and met1, with the width in sites and the area,
+4. the capacitance of each input at tt_025C_3v30,
+5. each arc's delays and output slew at tt_025C_3v30 and tt_025C_1v80 for 100 ps and 10 fF, and at the slowest of the four corners,
+6. the energy of each arc and the leakage of each input state at tt_025C_3v30,
+7. its limits: `max_capacitance`, the drive rule, the rows of the specification and the goals that name the cell, the CARRY hazard where it applies, and the open items of `signoff/pending` and the listed misses that name the cell,
+8. its ratios beside the kit cell of the comparison, where it has one.
+
+A part that does not apply, such as the timing of a tap cell, says so and why. Every figure names the run or the file that it comes from.
+
+The capacitance of a pass-through input with every output at its `max_capacitance` comes from `python -m ahv.views.pin_load`, which runs the characteriser's own transients on the extracted netlist at tt_025C_3v30, over every side state and edge and at both ends of the slew index, and writes `build/pin_load.json`. It fails unless its figure at the smallest load lies within 2% of the Liberty's, because the extracted netlist and the committed Liberty would then come from different builds. The listed misses are the strict xfail cases of `tests`, which the writer collects with pytest. A non-strict xfail fails the writer, because it could pass unseen.
 
 ## Planted faults
 
