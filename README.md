@@ -303,7 +303,7 @@ The Liberty files `lib/ahv__CORNER.lib` come from the project's own characterise
 | energy | an input edge's energy is what VPWR gives beyond its static current, less C V2 of every rising load that VPWR charges, another output's load as well as the arc's own; a load that an input charges through a pass gate is left in. Each edge's energy is booked once, on the first output of the cell's model that it moves (SUM of every adder, because SUM moves with every input edge), and every other output that the edge moves takes nothing from it. An output's `rise_power` from a pin is then the mean, over every side state in which that pin's edge makes the output rise, of the energy booked on it, and likewise `fall_power`, so a power tool that adds the tables of every output that toggles counts each edge once. The energy tables hold the 3 x 3 grid of screened points (first, middle and last slew and load), where every side state is simulated. Which loads VPWR charges is told for every state from how its charge grows between the smallest and the largest load of the grid. VPWR may charge some of several rising loads while inputs charge the others (`ahv_cmp42_1`, X1 rising with X2 low, X3 and X4 high and CIN low, where COUT follows X3 and SUM comes from the inverter), and then that count is taken off, because every output at a point has the same load. Where the growth lies more than 0.3 from a whole count but within the rising loads, VPWR shares a load with an input through a pass gate while the select moves (`ahv_cmp32_1`, X2 rising with X1 low and X3 high), so the share measured at each slew row of the grid is taken off in place of a whole C V2. Where VPWR charges every rising load and its charge grows by more, up to one load for each output that the edge holds, the rest is a glitch on a held output that goes back to ground (the CARRY race of a stage at slow input slews, `ahv_cmp42_1`, X2 rising from all inputs low at tt_025C_1v80), so it stays in the energy |
 | leakage | power from every source in each input state, at the `gmin` of `signoff/ahv.toml` |
 
-The energy rule is held to ngspice on a sequence, not on one arc: `tests/test_energy_sequence.py` makes all 24 single-input changes of `ahv_fa_1` in one run at tt_025C_3v30, 0.2 ns and 10 fF, and adds the Liberty's energy of every output that toggles and C V2 of every rising load. The sum must come within 5% of VPWR's energy in the run. With the energy of every edge on every output it moves, the rule before this one, the sum was 9,943 fJ against 5,374 fJ in ngspice. Sign-off's own energy comparison takes one side state's rise plus fall energy of each arc, which this rule does not give, so `signoff/ahv.toml` and `signoff/hd_reference.toml` name energy in `[models] differs` with that reason.
+The energy rule is held to ngspice on a sequence, not on one arc: `tests/test_energy_sequence.py` makes all 24 single-input changes of `ahv_fa_1` in one run at tt_025C_3v30, 0.2 ns and 10 fF, and adds the Liberty's energy of every output that toggles and C V2 of every rising load. The sum must come within 5% of VPWR's energy in the run. With the Liberty of this release it is 5,367 fJ against 5,374 fJ in ngspice, and with the energy of every edge on every output that it moves, the rule before this one, it was 9,943 fJ. Sign-off's own energy comparison takes one side state's rise plus fall energy of each arc, which this rule does not give, so `signoff/ahv.toml` and `signoff/hd_reference.toml` name energy in `[models] differs` with that reason.
 
 Each output's `max_capacitance` is the last load of its tables. At that load and the smallest slew of the table, where the output's edge comes from its own drive and not from the input's ramp, no output's 20 to 80% slew exceeds the bound of its corner. COUT of `ahv_cmp42_1` rising after X2 rises with X1 high and X3 low comes closest at every corner, because COUT is its first stage's CARRY, which then follows x2d through the multiplexer while the long second X2 inverter drives it, as CARRY of `ahv_cmp32_1` does. At 33 fF, 10% past its `max_capacitance`, it exceeds the bound (separate ngspice runs of the extracted netlist in `test_slew_bound_crossed_past_max_capacitance`, which runs whichever arc comes closest):
 
