@@ -38,14 +38,24 @@ set_output_delay 0 -clock virtual [all_outputs]
 set_input_transition $input_transition [all_inputs]
 set_load $load [all_outputs]
 
-# Path of each output
+# Paths of each output
+# The slowest path to an output may need side states that no single input change gives, so up to
+# this many of the slowest paths are written, slowest first, and the bench takes the first it can excite.
+set max_paths 40
 proc write_path {channel kind output} {
-    set ends [find_timing_paths -path_delay $kind -to [get_ports $output]]
+    set count [expr {$kind eq "max" ? $::max_paths : 1}]
+    set ends [find_timing_paths -path_delay $kind -to [get_ports $output] -group_path_count $count \
+                  -endpoint_path_count $count]
     if {[llength $ends] == 0} {
         puts $channel "none $kind $output"
         return
     }
-    set end [lindex $ends 0]
+    foreach end $ends {
+        write_one $channel $kind $output $end
+    }
+}
+
+proc write_one {channel kind output end} {
     set points {}
     foreach point [get_property $end points] {
         set edge [expr {[$point edge] eq "^" ? "rise" : "fall"}]

@@ -54,7 +54,7 @@ def write_case(folder, sta=None, spice=None, power_w=5e-4, energy_pj=50.0, pendi
     spice = {"p": [1.0, 0.9], "q": [2.0], **(spice or {})}
     fastest = {"p": 0.5, "q": 0.6}
     for corner in CORNERS:
-        (folder / f"{corner}.paths").write_text(paths_text(corner, sta, fastest, order))
+        (folder / f"{corner}.excited.paths").write_text(paths_text(corner, sta, fastest, order))
     results = {"ngspice": "ngspice-45",
                "timing": [timing_run(corner, spice, [0.45, 0.4]) for corner in CORNERS],
                "power": {"corner": "tt_025C_3v30", "changes": 50, "seed": 18, "duration_ns": 100.0,
@@ -186,7 +186,7 @@ def test_listed_row_that_is_met_fails(tmp_path, capsys):
 
 # Missing and garbled inputs
 
-@pytest.mark.parametrize("name", ["ngspice.json", "power.sta", "tt_025C_1v80.paths", "tiny.v"])
+@pytest.mark.parametrize("name", ["ngspice.json", "power.sta", "tt_025C_1v80.excited.paths", "tiny.v"])
 def test_missing_input_fails(tmp_path, capsys, name):
     print(f"checking that a missing {name} fails")
     folder = write_case(tmp_path)
@@ -207,7 +207,7 @@ GARBLED = [
     ("power.sta", lambda text: text.replace("Total ", "Totals"), "one Total row"),
     ("power.sta", lambda text: text + text.splitlines()[-1] + "\n", "found 2"),
     ("power.sta", lambda text: re.sub(r"^(Total\s+)\S+", r"\g<1>9.9e-03", text, flags=re.M), "add up"),
-    ("tt_025C_3v30.paths", lambda text: text.replace("pin a rise", "pin a rose"), "unparsed line"),
+    ("tt_025C_3v30.excited.paths", lambda text: text.replace("pin a rise", "pin a rose"), "unparsed line"),
     ("tiny.v", lambda text: text.replace("// Tied to 0: t", "// Tied to 0: u"), "where the netlist ties u"),
 ]
 

@@ -216,3 +216,67 @@ def test_vcd_counts_each_change_and_aliases_pins(chain, tmp_path):
     assert re.findall(r"^#(\d+)$", body, re.M) == ["0", "2500", "5000", "7500"]
     cmp_scope = header.split("$scope module cmp $end")[1].split("$upscope")[0]
     assert f"$var wire 1 {codes['an']} X1 $end" in cmp_scope
+
+
+# Several slowest paths to one output
+
+def test_several_slowest_paths_kept_slowest_first(tmp_path):
+    wrong = [(pin, "rise" if pin in ("inv_s/Y", "s") else edge, time * 0.9 / 0.701) for pin, edge, time in SUM_PATH]
+    text = report_text(path_block("max", "s", wrong), path_block("max", "s", SUM_PATH),
+                       path_block("min", "s", SUM_PATH), path_block("max", "co", CARRY_PATH),
+                       path_block("min", "co", CARRY_PATH))
+    (tmp_path / "two.paths").write_text(text)
+    print("checking two max paths to s, 0.9 ns then 0.701 ns")
+    report = paths.read_paths(tmp_path / "two.paths")
+    assert [timed.arrival for timed in report.choices[("max", "s")]] == pytest.approx([0.9, 0.701])
+    assert report.paths[("max", "s")].arrival == pytest.approx(0.9)
+
+    print("checking the same two paths in the other order, which must fail")
+    text = report_text(path_block("max", "s", SUM_PATH), path_block("max", "s", wrong),
+                       path_block("min", "s", SUM_PATH), path_block("max", "co", CARRY_PATH),
+                       path_block("min", "co", CARRY_PATH))
+    (tmp_path / "two.paths").write_text(text)
+    with pytest.raises(paths.PathError, match="slower than the one before it"):
+        paths.read_paths(tmp_path / "two.paths")
+
+    print("checking that a second min path to s fails")
+    text = report_text(path_block("max", "s", SUM_PATH), path_block("min", "s", SUM_PATH),
+                       path_block("min", "s", SUM_PATH), path_block("max", "co", CARRY_PATH),
+                       path_block("min", "co", CARRY_PATH))
+    (tmp_path / "two.paths").write_text(text)
+    with pytest.raises(paths.PathError, match="a second min path to s"):
+        paths.read_paths(tmp_path / "two.paths")
+
+
+def test_excited_path_is_the_slowest_that_one_change_excites(chain, tmp_path):
+    from ahv.block import bench
+    wrong = [(pin, "rise" if pin in ("inv_s/Y", "s") else edge, time * 0.9 / 0.701) for pin, edge, time in SUM_PATH]
+    text = report_text(path_block("max", "s", wrong), path_block("max", "s", SUM_PATH),
+                       path_block("min", "s", SUM_PATH), path_block("max", "co", CARRY_PATH),
+                       path_block("min", "co", CARRY_PATH))
+    (tmp_path / "two.paths").write_text(text)
+    print("checking that the slower path of impossible edges gives way to the 0.701 ns one")
+    report = bench.excitable(chain, paths.read_paths(tmp_path / "two.paths"))
+    assert report.paths[("max", "s")].arrival == pytest.approx(0.701)
+    assert report.paths[("max", "co")].arrival == pytest.approx(0.801)
+
+    print("checking that two excitable paths give the slower one")
+    slower = [(pin, edge, time * 1.1) for pin, edge, time in SUM_PATH]
+    text = report_text(path_block("max", "s", slower), path_block("max", "s", SUM_PATH),
+                       path_block("min", "s", SUM_PATH), path_block("max", "co", CARRY_PATH),
+                       path_block("min", "co", CARRY_PATH))
+    (tmp_path / "two.paths").write_text(text)
+    report = bench.excitable(chain, paths.read_paths(tmp_path / "two.paths"))
+    assert report.paths[("max", "s")].arrival == pytest.approx(0.701 * 1.1)
+
+    print("checking that written and read again, the report keeps its paths")
+    paths.write_paths(report, tmp_path / "again.paths")
+    again = paths.read_paths(tmp_path / "again.paths")
+    assert again.paths == report.paths and again.unreached == report.unreached
+
+    print("checking an output with no excitable path, which must fail")
+    text = report_text(path_block("max", "s", wrong), path_block("min", "s", SUM_PATH),
+                       path_block("max", "co", CARRY_PATH), path_block("min", "co", CARRY_PATH))
+    (tmp_path / "two.paths").write_text(text)
+    with pytest.raises(bench.BenchError, match="none of the 1 slowest paths to s"):
+        bench.excitable(chain, paths.read_paths(tmp_path / "two.paths"))

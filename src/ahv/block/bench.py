@@ -10,7 +10,7 @@ from collections import namedtuple
 from pathlib import Path
 
 from ahv.block.logic import LogicError, evaluate, read_block
-from ahv.block.paths import PathError, read_paths
+from ahv.block.paths import PathError, read_paths, write_paths
 from ahv.block.vectors import VectorError, exciting_pairs, power_sequence, write_vcd
 from ahv.characterise import tables
 from ahv.characterise.measure import MeasureError, crossing, integral, last_crossing
@@ -310,6 +310,32 @@ def simulate(block, ports, extracted, corner, options, steps, length, transition
     return data, seconds
 
 
+def excitable(block, report):
+    """Return the report with each output's slowest path that a single input change excites.
+
+    OpenSTA's slowest path to an output may need side states that conflict, so each output's paths
+    are tried slowest first. An output with no excitable path fails.
+    """
+    chosen = dict(report.paths)
+    for key, candidates in sorted((report.choices or {}).items()):
+        if key[0] != "max":
+            continue
+        for rank, candidate in enumerate(candidates):
+            try:
+                exciting_pairs(block, candidate)
+            except VectorError:
+                continue
+            chosen[key] = candidate
+            if rank:
+                print(f"bench: {key[1]}: the slowest path that one input change excites is number {rank + 1} of "
+                      f"{len(candidates)}, {candidate.arrival:.4f} ns against {candidates[0].arrival:.4f} ns",
+                      flush=True)
+            break
+        else:
+            raise BenchError(f"none of the {len(candidates)} slowest paths to {key[1]} is excited by one input change")
+    return report._replace(paths=chosen)
+
+
 def run_timing(block, ports, extracted, corner, options, report, folder):
     if report.corner != corner.name:
         raise BenchError(f"the path report is of {report.corner}, not {corner.name}")
@@ -417,7 +443,8 @@ def main(arguments=None):
         results = {"ngspice": ngspice_version(), "timing": [], "power": None}
         for name in options.timing:
             corner = find_corner(config, name)
-            report = read_paths(folder / f"{name}.paths")
+            report = excitable(block, read_paths(folder / f"{name}.paths"))
+            write_paths(report, folder / f"{name}.excited.paths")
             results["timing"].append(run_timing(block, ports, options.extracted, corner, spice, report,
                                                 folder / name))
         corner = find_corner(config, options.power)

@@ -243,10 +243,10 @@ def main(arguments=None):
     folder = Path(options.folder)
     try:
         print(f"compare: reading OpenSTA's paths at {', '.join(options.corners)}", flush=True)
-        reports = [read_paths(folder / f"{corner}.paths") for corner in options.corners]
+        reports = [read_paths(folder / f"{corner}.excited.paths") for corner in options.corners]
         for corner, report in zip(options.corners, reports):
             if report.corner != corner:
-                raise CompareError(f"{folder / (corner + '.paths')} is a report of {report.corner}")
+                raise CompareError(f"{folder / (corner + '.excited.paths')} is a report of {report.corner}")
         print("compare: reading ngspice's results and OpenSTA's power", flush=True)
         results = read_json(folder / "ngspice.json")
         power = read_power(folder / "power.sta")

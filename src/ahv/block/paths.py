@@ -7,7 +7,7 @@ from pathlib import Path
 
 Point = namedtuple("Point", "pin edge arrival")
 TimedPath = namedtuple("TimedPath", "kind output arrival points")
-Report = namedtuple("Report", "corner openroad input_transition load paths unreached")
+Report = namedtuple("Report", "corner openroad input_transition load paths unreached choices", defaults=(None,))
 
 KINDS = ("max", "min")
 EDGES = ("rise", "fall")
@@ -39,6 +39,7 @@ def read_paths(path):
         raise PathError(f"no path report {path}")
     settings = {}
     paths = {}
+    choices = {}
     unreached = set()
     current = None
     for line_number, line in enumerate(path.read_text().splitlines(), 1):
@@ -52,7 +53,9 @@ def read_paths(path):
                 current["points"].append(Point(point.group(1), point.group(2), number(point.group(3), where)))
                 continue
             if words == ["end"]:
-                paths[(current["kind"], current["output"])] = finish(current, where)
+                key = (current["kind"], current["output"])
+                choices.setdefault(key, []).append(finish(current, where))
+                paths.setdefault(key, choices[key][0])
                 current = None
                 continue
             raise PathError(f"{where}: unparsed line inside a path: {line.strip()!r}")
@@ -66,8 +69,10 @@ def read_paths(path):
             settings[key] = setting.group(2) if setting.group(1) else number(setting.group(4), where)
         elif start:
             kind, output = start.group(1), start.group(2)
-            if (kind, output) in paths or (kind, output) in unreached:
+            if (kind, output) in unreached or (kind == "min" and (kind, output) in paths):
                 raise PathError(f"{where}: a second {kind} path to {output}")
+            if (kind, output) in choices and number(start.group(3), where) > choices[(kind, output)][-1].arrival:
+                raise PathError(f"{where}: a {kind} path to {output} slower than the one before it")
             current = {"kind": kind, "output": output, "arrival": number(start.group(3), where), "points": []}
         elif none:
             key = (none.group(1), none.group(2))
@@ -91,7 +96,19 @@ def read_paths(path):
     if not paths:
         raise PathError(f"{path}: no path at all")
     return Report(settings["corner"], settings["openroad"], settings["input_transition_ns"], settings["load_pf"],
-                  paths, unreached)
+                  paths, unreached, choices)
+
+
+def write_paths(report, path):
+    """Write a report in the form that block/timing.tcl writes, one path for each kind and output."""
+    lines = [f"corner {report.corner}", f"openroad {report.openroad}",
+             f"input_transition_ns {report.input_transition:g}", f"load_pf {report.load:g}"]
+    for (kind, output), timed in sorted(report.paths.items()):
+        lines.append(f"path {kind} {output} {timed.arrival:.6f}")
+        lines += [f"pin {point.pin} {point.edge} {point.arrival:.6f}" for point in timed.points]
+        lines.append("end")
+    lines += [f"none {kind} {output}" for kind, output in sorted(report.unreached)]
+    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def finish(current, where):
