@@ -231,13 +231,14 @@ def test_several_slowest_paths_kept_slowest_first(tmp_path):
     assert [timed.arrival for timed in report.choices[("max", "s")]] == pytest.approx([0.9, 0.701])
     assert report.paths[("max", "s")].arrival == pytest.approx(0.9)
 
-    print("checking the same two paths in the other order, which must fail")
+    print("checking the same two paths in the other order, which are taken slowest first all the same")
     text = report_text(path_block("max", "s", SUM_PATH), path_block("max", "s", wrong),
                        path_block("min", "s", SUM_PATH), path_block("max", "co", CARRY_PATH),
                        path_block("min", "co", CARRY_PATH))
     (tmp_path / "two.paths").write_text(text)
-    with pytest.raises(paths.PathError, match="slower than the one before it"):
-        paths.read_paths(tmp_path / "two.paths")
+    report = paths.read_paths(tmp_path / "two.paths")
+    assert [timed.arrival for timed in report.choices[("max", "s")]] == pytest.approx([0.9, 0.701])
+    assert report.paths[("max", "s")].arrival == pytest.approx(0.9)
 
     print("checking that a second min path to s fails")
     text = report_text(path_block("max", "s", SUM_PATH), path_block("min", "s", SUM_PATH),

@@ -35,6 +35,9 @@ SETTLED_SHARE = 0.1
 # Ramp start within a step (ns), and the largest transient step as a share of the ramp
 RAMP_START_NS = 0.1
 STEP_SHARE = 0.25
+
+# The ramps are breakpoints, so between them the step may grow to this share of a step's length
+LENGTH_STEP_SHARE = 0.05
 DEVICES = ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5")
 SUPPLIES = ("VPWR", "VGND")
 
@@ -183,7 +186,7 @@ def deck(block, ports, extracted, corner, options, steps, length, transition, na
     if extra:
         raise BenchError(f"the extracted {block.module} has ports {' '.join(extra)} that the netlist lacks")
     ramp = transition / SLEW_SHARE
-    largest = ramp * STEP_SHARE
+    largest = max(ramp * STEP_SHARE, length * LENGTH_STEP_SHARE)
     vectors = [column(port) for port in block.inputs + block.outputs] + ["i(vvpwr)"]
     lines = [f"{block.module} {name} at {corner.name}", *header(corner, options),
              f".include {Path(extracted).resolve()}",

@@ -55,7 +55,6 @@ def read_paths(path):
             if words == ["end"]:
                 key = (current["kind"], current["output"])
                 choices.setdefault(key, []).append(finish(current, where))
-                paths.setdefault(key, choices[key][0])
                 current = None
                 continue
             raise PathError(f"{where}: unparsed line inside a path: {line.strip()!r}")
@@ -69,20 +68,23 @@ def read_paths(path):
             settings[key] = setting.group(2) if setting.group(1) else number(setting.group(4), where)
         elif start:
             kind, output = start.group(1), start.group(2)
-            if (kind, output) in unreached or (kind == "min" and (kind, output) in paths):
+            if (kind, output) in unreached or (kind == "min" and (kind, output) in choices):
                 raise PathError(f"{where}: a second {kind} path to {output}")
-            if (kind, output) in choices and number(start.group(3), where) > choices[(kind, output)][-1].arrival:
-                raise PathError(f"{where}: a {kind} path to {output} slower than the one before it")
             current = {"kind": kind, "output": output, "arrival": number(start.group(3), where), "points": []}
         elif none:
             key = (none.group(1), none.group(2))
-            if key in paths or key in unreached:
+            if key in choices or key in unreached:
                 raise PathError(f"{where}: a second {key[0]} path to {key[1]}")
             unreached.add(key)
         else:
             raise PathError(f"{where}: unparsed line: {line.strip()!r}")
     if current is not None:
         raise PathError(f"{path}: the {current['kind']} path to {current['output']} has no end line")
+
+    # OpenSTA orders an output's paths by slack, which may differ from arrival in the last digits
+    for key, found in choices.items():
+        found.sort(key=lambda timed: -timed.arrival)
+        paths[key] = found[0]
     missing = [key for key in ("corner", "openroad", "input_transition_ns", "load_pf") if key not in settings]
     if missing:
         raise PathError(f"{path}: no {' or '.join(missing)} line")
