@@ -259,9 +259,9 @@ Both sides see the same edges and loads:
 | timing | tt_025C_3v30 and tt_025C_1v80 |
 | power | tt_025C_3v30, 50 changes of the input vector drawn with the fixed seed 18 |
 
-For the slowest path to each output, `python -m ahv.block.bench` takes every single-input change that moves each net of the path with the edge that OpenSTA gives it while the side inputs of its stages hold, from the gate-level model of the routed netlist. Only the inputs that reach the stages of the path take both levels, and the rest stay at 0. ngspice runs every change of a corner in one transient, each in a step 2.5 times as long as OpenSTA's slowest path, and the run fails if an output is more than 10% of VDD from the level of the gate-level model at the end of a step. A delay runs from the input's 50% crossing to the output's last 50% crossing. The slowest change of a path is set against OpenSTA's arrival. The same is done for the fastest path to one output, the one whose fastest path has the most stages, with the fastest change set against OpenSTA's `-path_delay min`, because the Liberty holds only the slowest side state and a hold check would read that path's delay from it.
+OpenSTA writes up to 40 of the slowest paths to each output. The slowest of them may need side states that conflict (through `ahv_cmp42_1`, X2 to CARRY falling as X2 rises needs X1 and X3 apart, which moves COUT, the other input of the half adder that follows), so `python -m ahv.block.bench` takes, slowest first, the first path for which a single-input change moves each net with the edge that OpenSTA gives it while the side inputs of its stages hold, from the gate-level model of the routed netlist, and compares that path. Only the inputs that reach the stages of the path take both levels, and the rest stay at 0. ngspice runs every change of a corner in one transient, each in a step 2.5 times as long as OpenSTA's slowest path, and the run fails if an output is more than 10% of VDD from the level of the gate-level model at the end of a step. A delay runs from the input's 50% crossing to the output's last 50% crossing. The slowest change of a path is set against OpenSTA's arrival. The same is done for the fastest path to one output, the one whose fastest path has the most stages, with the fastest change set against OpenSTA's `-path_delay min`, because the Liberty holds only the slowest side state and a hold check would read that path's delay from it.
 
-For power, ngspice gives the energy that VPWR delivers over the whole run, leakage and glitches included. OpenSTA's `report_power` (`block/power.tcl`), multiplied by the length of the run, gives the Liberty's internal energy of every output change, half C V2 for every change of a net that a cell drives (the output loads included), and the Liberty's leakage. Its activities come from a VCD of the settled levels of the same vectors, which the bench writes from the gate-level model, so it counts no glitch. Neither side counts the charge that the sources of the block's inputs deliver. `report_power` stops with STA-0226 (unsupported table axes) on the committed Liberty, because its power template names the slew axis `input_net_transition`, the name of the delay templates, so OpenSTA reads a copy in `build` whose power template names it `input_transition_time`, every value unchanged.
+For power, ngspice gives the energy that VPWR delivers over the whole run, leakage and glitches included. OpenSTA's `report_power` (`block/power.tcl`), multiplied by the length of the run, gives the Liberty's internal energy of every output change, half C V2 for every change of a net that a cell drives (the output loads included), and the Liberty's leakage. Its activities come from a VCD of the settled levels of the same vectors, which the bench writes from the gate-level model, so it counts no glitch. Neither side counts the charge that the sources of the block's inputs deliver. The Liberty's power templates name their slew axis `input_transition_time`, because `report_power` stops with STA-0226 (unsupported table axes) on `input_net_transition`, the name of the delay templates.
 
 `python -m ahv.block.compare` judges three rows at their corners and prints each ngspice run's core-seconds:
 
@@ -273,16 +273,16 @@ For power, ngspice gives the energy that VPWR delivers over the whole run, leaka
 
 It fails on a row that misses its bound unless `signoff/pending` lists it as `library:block:ROW/CORNER`, and on a listed row that is met. It also fails on a missing or garbled input, and when OpenSTA finds no path to an output that the plan's netlist does not tie to 0. The comparison runs outside the sign-off, because a sign-off bench must hold a cell of the library. Its deck must instantiate one, or its command must read that cell's netlist, and this bench simulates the block's flat extraction.
 
-In `make block-compare` with OpenROAD 26Q2 and ngspice-45, which wrote `build/block/ahv_mult4_cc_compare/summary.json`, the block gave these figures:
+In `make block-compare` with OpenROAD 26Q2 and ngspice-45 in the whole check of branch integrate, which wrote `build/block/ahv_mult4_cc_compare/summary.json`, the block gave these figures:
 
-| corner | OpenSTA faster, worst | OpenSTA slower, worst | fastest path to `w4_0` in OpenSTA | late derate that would meet 2% |
+| corner | OpenSTA faster, worst | OpenSTA slower, worst | fastest path to `w16_1` in OpenSTA | late derate that would meet 2% |
 |---|---|---|---|---|
-| tt_025C_3v30 | 4.64% (`w1_0`, 0.2304 against 0.2416 ns) | 0.59% (`w32_0`) | 6.5% below ngspice (0.443 against 0.474 ns) | 2.77% |
-| tt_025C_1v80 | 4.81% (`w64_1`, 3.970 against 4.170 ns) | none, OpenSTA is faster on every output | 9.5% below ngspice (1.080 against 1.193 ns) | 2.95% |
+| tt_025C_3v30 | 3.55% (`w64_0`, 0.2159 against 0.2239 ns) | 22.2% (`w32_0`, 1.5773 against 1.2910 ns) | 2.5% below ngspice (0.7656 against 0.7850 ns) | 1.61% |
+| tt_025C_1v80 | 3.48% (`w64_0`, 0.5306 against 0.5498 ns) | 24.2% (`w32_0`, 4.1550 against 3.3452 ns) | 6.0% below ngspice (1.968 against 2.093 ns) | 1.53% |
 
-OpenSTA misses the fast bound at both corners, on seven of twelve outputs at tt_025C_3v30 and nine at tt_025C_1v80. The paths through a single `ahv_buf_1` miss by as much as those through an `ahv_inv_4` and a compressor, so a derate on the driver and pass-gate pairs alone would not meet the bound, and no derate is applied. In a comparison of the extracted netlist with OpenROAD's SPEF, made outside the bench, Magic gave the 30 port nets of the block a median 25% more wire capacitance than OpenROAD, once each cell's own capacitance on its pin was taken out of Magic's figure. Both misses stand in `signoff/pending`. The fastest path reads low, so a hold check on it errs on the safe side.
+OpenSTA misses the fast bound at both corners, on three of twelve outputs at tt_025C_3v30 and five at tt_025C_1v80. The paths through a single `ahv_buf_1` (`w1_0`, `w2_0`, `w64_0`) miss by as much as those through an `ahv_inv_4` and a compressor, so a derate on the driver and pass-gate pairs alone would not meet the bound. A derate on every path would, but at tt_025C_1v80 it would carry `w32_0` past the 25% slow bound, so no derate is applied. In a comparison of the extracted netlist with OpenROAD's SPEF, made outside the bench on the block without `ahv_cmp42_1`, Magic gave the 30 port nets of the block a median 25% more wire capacitance than OpenROAD, once each cell's own capacitance on its pin was taken out of Magic's figure. Both misses stand in `signoff/pending`. The fastest path reads low, so a hold check on it errs on the safe side.
 
-The power run took 219.3 ns, 51 vectors of 4.3 ns. ngspice gave 133.76 pJ from VPWR and OpenSTA 128.26 pJ (78.54 internal, 49.72 switching, 0.0001 leakage), 4.1% below ngspice, within the bound. The three ngspice runs took 364 to 516 core-seconds in all in three runs of the bench on 8 cores shared with other work.
+The power run took 229.5 ns, 51 vectors of 4.5 ns. ngspice gave 157.76 pJ from VPWR and OpenSTA 134.31 pJ (68.40 internal, 65.91 switching, 0.00 leakage), 14.9% below ngspice, just within the bound. OpenSTA counts no glitch, and no charge that an input takes through a pass gate from its driver to the load beyond it. The three ngspice runs took 69, 66 and 151 core-seconds.
 
 The library guide gives the timing and power tables from `build/block/MODULE_compare/summary.json`.
 
