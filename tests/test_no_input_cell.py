@@ -65,9 +65,11 @@ def inverter(folder, name="case_gate"):
 
 def inverter_pins():
     """Return made-up results of the inverter's one input: 1 fF, and flat tables of 0.1 ns and 1 fJ."""
-    table = {"delay": [[0.1e-9] * 3] * 3, "slew": [[0.05e-9] * 3] * 3, "energy": [[1e-15] * 3] * 3}
+    table = {"delay": [[0.1e-9] * 3] * 3, "slew": [[0.05e-9] * 3] * 3}
+    energy = [[1e-15] * 3] * 3
     return {"A": {"capacitance": 1e-15, "arcs": {("Y", "rise", "negative_unate"): table,
-                                                 ("Y", "fall", "negative_unate"): table}}}
+                                                 ("Y", "fall", "negative_unate"): table},
+                  "energy": {("Y", "rise"): energy, ("Y", "fall"): energy}}}
 
 
 def cell_of(text, name):
