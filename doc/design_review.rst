@@ -49,7 +49,7 @@ release were generated from, unless another run is named.
        ``tests/test_drive_rule.py``), run on the routed block by ``make block-check``, and the
        one-sided bound on the routed block's OpenSTA timing against ngspice on its extracted
        layout, judged by ``make block-compare`` at tt_025C_3v30 and tt_025C_1v80. There OpenSTA
-       read up to 3.55% and 3.48% fast, on buffer-only paths as much as on paths through a
+       read up to 3.55% and 3.46% fast, on buffer-only paths as much as on paths through a
        driver and a compressor, and both misses stand in ``signoff/pending``. The Liberty
        capacitance of a pass-through input is the sign-off's own measure, at the smallest load,
        with no ``[models] differs`` entry. The datasheet of ``ahv_cmp32_1`` gives each input's

@@ -273,16 +273,16 @@ For power, ngspice gives the energy that VPWR delivers over the whole run, leaka
 
 It fails on a row that misses its bound unless `signoff/pending` lists it as `library:block:ROW/CORNER`, and on a listed row that is met. It also fails on a missing or garbled input, and when OpenSTA finds no path to an output that the plan's netlist does not tie to 0. The comparison runs outside the sign-off, because a sign-off bench must hold a cell of the library. Its deck must instantiate one, or its command must read that cell's netlist, and this bench simulates the block's flat extraction.
 
-In `make block-compare` with OpenROAD 26Q2 and ngspice-45 in the whole check of branch integrate, which wrote `build/block/ahv_mult4_cc_compare/summary.json`, the block gave these figures:
+In `make block-compare` with OpenROAD 26Q2 and ngspice-45 in the CI run of branch integrate, which wrote `build/block/ahv_mult4_cc_compare/summary.json`, the block gave these figures:
 
 | corner | OpenSTA faster, worst | OpenSTA slower, worst | fastest path to `w16_1` in OpenSTA | late derate that would meet 2% |
 |---|---|---|---|---|
 | tt_025C_3v30 | 3.55% (`w64_0`, 0.2159 against 0.2239 ns) | 22.2% (`w32_0`, 1.5773 against 1.2910 ns) | 2.5% below ngspice (0.7656 against 0.7850 ns) | 1.61% |
-| tt_025C_1v80 | 3.48% (`w64_0`, 0.5306 against 0.5498 ns) | 24.2% (`w32_0`, 4.1550 against 3.3452 ns) | 6.0% below ngspice (1.968 against 2.093 ns) | 1.53% |
+| tt_025C_1v80 | 3.46% (`w64_0`, 0.5306 against 0.5497 ns) | 24.2% (`w32_0`, 4.1550 against 3.3452 ns) | 6.0% below ngspice (1.968 against 2.093 ns) | 1.52% |
 
 OpenSTA misses the fast bound at both corners, on three of twelve outputs at tt_025C_3v30 and five at tt_025C_1v80. The paths through a single `ahv_buf_1` (`w1_0`, `w2_0`, `w64_0`) miss by as much as those through an `ahv_inv_4` and a compressor, so a derate on the driver and pass-gate pairs alone would not meet the bound. A derate on every path would, but at tt_025C_1v80 it would carry `w32_0` past the 25% slow bound, so no derate is applied. In a comparison of the extracted netlist with OpenROAD's SPEF, made outside the bench on the block without `ahv_cmp42_1`, Magic gave the 30 port nets of the block a median 25% more wire capacitance than OpenROAD, once each cell's own capacitance on its pin was taken out of Magic's figure. Both misses stand in `signoff/pending`. The fastest path reads low, so a hold check on it errs on the safe side.
 
-The power run took 229.5 ns, 51 vectors of 4.5 ns. ngspice gave 157.76 pJ from VPWR and OpenSTA 134.31 pJ (68.40 internal, 65.91 switching, 0.00 leakage), 14.9% below ngspice, just within the bound. OpenSTA counts no glitch, and no charge that an input takes through a pass gate from its driver to the load beyond it. The three ngspice runs took 69, 66 and 151 core-seconds.
+The power run took 229.5 ns, 51 vectors of 4.5 ns. ngspice gave 157.76 pJ from VPWR and OpenSTA 134.31 pJ (68.40 internal, 65.91 switching, 0.00 leakage), 14.9% below ngspice, just within the bound. OpenSTA counts no glitch, and no charge that an input takes through a pass gate from its driver to the load beyond it. The three ngspice runs took 99, 90 and 161 core-seconds in that run.
 
 The library guide gives the timing and power tables from `build/block/MODULE_compare/summary.json`.
 
