@@ -182,9 +182,11 @@ def library(corner, command, name, cells):
     # Templates of every table size, which a library of tie cells alone does without
     sizes = {("delay", "lu_table_template", len(indices.slews)) for indices in timed}
     sizes |= {("energy", "power_lut_template", len(tables.screen_axis(len(indices.slews)))) for indices in timed}
+    # OpenSTA reads a power table's slew axis only as input_transition_time
     for use, kind, size in sorted(sizes):
+        slew_axis = "input_net_transition" if use == "delay" else "input_transition_time"
         top.groups.append(Group(kind, [template_name(use, range(size))], attributes=[
-            Attribute("variable_1", "input_net_transition"),
+            Attribute("variable_1", slew_axis),
             Attribute("variable_2", "total_output_net_capacitance"),
             Attribute("index_1", [text_list(range(1, size + 1))]),
             Attribute("index_2", [text_list(range(1, size + 1))])]))
