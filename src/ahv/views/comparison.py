@@ -273,7 +273,8 @@ def comparison(report_path, reference_path, library_folder, reference_liberty, k
         f"Every figure is taken at an input slew of {SLEW * 1000:g} ps (20 to 80%) and a load of "
         f"{LOAD * 1000:g} fF, interpolated in the Liberty tables. A delay is the slowest over every side "
         "state, the output slew the slower edge, and the energy the arc's rise plus fall internal energy, "
-        "taken from VPWR beyond leakage, less the load's C V2 where VPWR charges the load.",
+        "taken from VPWR beyond leakage, less the load's C V2 where VPWR charges the load. "
+        "Each input edge's energy is booked once, on the first output of the cell that it moves (SUM of every adder), as the mean over the side states that move that output the same way, so the other outputs' arcs carry none. The kit cells are characterised by the same rule.",
         "",
         "Area",
         "----",

@@ -482,7 +482,9 @@ def power_part(cell, libraries, paths):
                 for (related, output), entry in arcs_at(libraries, corner, cell).items()]
         lines += [f"The energy of each arc at {corner}, {SLEW * 1000:g} ps and {LOAD * 1000:g} fF is its rise plus "
                   "fall internal energy, taken from VPWR beyond leakage, less the load's C V2 where VPWR charges "
-                  "the load.", "", *table(["Arc", "Energy (fJ)"], rows), ""]
+                  "the load. Each input edge's energy is booked once, on the first output of the cell that it moves, "
+                  "as the mean over the side states that move that output the same way, so an arc to another "
+                  "output that moves with it carries none.", "", *table(["Arc", "Energy (fJ)"], rows), ""]
     else:
         lines += [f"{cell.name} has no input, so no arc energy applies.", ""]
     mean, states = leakage(group, cell, corner)

@@ -446,7 +446,8 @@ def timing_section(report):
         f"The table gives each arc at {TIMING_CORNER}, for an input slew of {TIMING_SLEW * 1000:g} ps "
         f"(20 to 80%) and a load of {TIMING_LOAD * 1000:g} fF, interpolated in the typical Liberty. "
         "Delays run from 50% of the input to 50% of the output. The energy is the arc's rise plus fall "
-        "internal energy, taken from VPWR beyond leakage, less the load's C V2 where VPWR charges the load.",
+        "internal energy, taken from VPWR beyond leakage, less the load's C V2 where VPWR charges the load. "
+        "Each input edge's energy is booked once, on the first output of the cell that it moves (SUM of every adder), as the mean over the side states that move that output the same way, so the other outputs' arcs carry none.",
         "",
         *table(["Cell", "Arc", "Rise (ns)", "Fall (ns)", "Energy (fJ)"], timing_rows(path)),
         "",
