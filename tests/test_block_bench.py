@@ -211,3 +211,26 @@ def test_opensta_switching_power_is_half_c_v_squared_per_toggle(tmp_path):
     # Four toggles of 10 fF at 3.3 V in the VCD's 10 ns
     assert power["switching"] == pytest.approx(0.5 * 10e-15 * 3.3 ** 2 * 4 / 10e-9, rel=1e-4)
     assert power["total"] == pytest.approx(power["internal"] + power["switching"] + power["leakage"], rel=1e-6)
+
+
+def test_capacitors_in_one_order_whatever_magic_wrote(tmp_path):
+    head = ".subckt two a b y VPWR VGND\nX0 y a VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5\n"
+    first = head + "C0 y a 0.5f\nC1 b VPWR 0.2f\nC2 a VGND 0.1f\n.ends\n"
+    second = head + "C0 VGND a 0.1f $ **FLOATING\nC1 a y 0.5f\nC2 VPWR b 0.2f\n.ends\n"
+    print("checking two orders of the same three capacitors, nodes swapped in two of them")
+    (tmp_path / "first.spice").write_text(first)
+    (tmp_path / "second.spice").write_text(second)
+    assert bench.canonical_netlist(tmp_path / "first.spice", tmp_path / "one.spice") == 3
+    assert bench.canonical_netlist(tmp_path / "second.spice", tmp_path / "other.spice") == 3
+    written = (tmp_path / "one.spice").read_text()
+    assert written == (tmp_path / "other.spice").read_text()
+    # Upper-case node names sort before lower-case ones
+    assert written.splitlines()[2:5] == ["C0 VGND a 0.1f", "C1 VPWR b 0.2f", "C2 a y 0.5f"]
+    assert written.splitlines()[1].startswith("X0 y a VGND")
+
+    print("checking a capacitor line with a parameter and a missing netlist, which must fail")
+    (tmp_path / "bad.spice").write_text(head + "C0 a y 0.5f m=2\n.ends\n")
+    with pytest.raises(bench.BenchError, match="not name, two nodes and a value"):
+        bench.canonical_netlist(tmp_path / "bad.spice", tmp_path / "out.spice")
+    with pytest.raises(bench.BenchError, match="no extracted netlist"):
+        bench.canonical_netlist(tmp_path / "missing.spice", tmp_path / "out.spice")

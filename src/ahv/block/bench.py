@@ -78,6 +78,37 @@ def write_settings(module, corner, folder, liberty):
 
 # Extracted netlist
 
+def canonical_netlist(source, out):
+    """Write an extracted netlist with its capacitors in one order: nodes sorted within each, then by line.
+
+    Magic writes the same capacitors in another order, and with their nodes swapped, from run to
+    run, and ngspice sums the matrix in the order that it reads, which moved delays by 0.1 ps.
+    """
+    source = Path(source)
+    if not source.is_file():
+        raise BenchError(f"no extracted netlist {source}; run make block-compare")
+    lines = source.read_text().splitlines()
+    capacitors = []
+    first = None
+    kept = []
+    for line in lines:
+        # Drop Magic's trailing comment, such as $ **FLOATING
+        words = line.split("$", 1)[0].split()
+        if words and words[0][0] in "Cc":
+            if len(words) != 4:
+                raise BenchError(f"{source}: a capacitor line that is not name, two nodes and a value: {line!r}")
+            if first is None:
+                first = len(kept)
+            capacitors.append((*sorted(words[1:3]), words[3]))
+        else:
+            kept.append(line)
+    block = [f"C{index} {a} {b} {value}" for index, (a, b, value) in enumerate(sorted(capacitors))]
+    if first is not None:
+        kept[first:first] = block
+    Path(out).write_text("\n".join(kept) + "\n")
+    return len(capacitors)
+
+
 def extracted_ports(path, module):
     """Return the port order of module in an extracted netlist, and check that its devices are the kit's."""
     path = Path(path)
@@ -441,18 +472,21 @@ def main(arguments=None):
         # ngspice runs
         config = read_config(options.config)
         spice = spice_options(config)
-        ports, devices = extracted_ports(options.extracted, block.module)
-        print(f"bench: {options.extracted}: {devices} g5v0d10v5 transistors, {len(ports)} ports", flush=True)
+        extracted = folder / "extracted.spice"
+        count = canonical_netlist(options.extracted, extracted)
+        print(f"bench: wrote {extracted} with its {count} capacitors in one order", flush=True)
+        ports, devices = extracted_ports(extracted, block.module)
+        print(f"bench: {extracted}: {devices} g5v0d10v5 transistors, {len(ports)} ports", flush=True)
         results = {"ngspice": ngspice_version(), "timing": [], "power": None}
         for name in options.timing:
             corner = find_corner(config, name)
             report = excitable(block, read_paths(folder / f"{name}.paths"))
             write_paths(report, folder / f"{name}.excited.paths")
-            results["timing"].append(run_timing(block, ports, options.extracted, corner, spice, report,
+            results["timing"].append(run_timing(block, ports, extracted, corner, spice, report,
                                                 folder / name))
         corner = find_corner(config, options.power)
         length = step_length(read_paths(folder / f"{options.power}.paths"))
-        results["power"] = run_power(block, ports, options.extracted, corner, spice, length,
+        results["power"] = run_power(block, ports, extracted, corner, spice, length,
                                      folder / f"{options.power}_power")
         out = folder / "ngspice.json"
         out.write_text(json.dumps(results, indent=1) + "\n")
