@@ -82,7 +82,7 @@ The cell is 46 sites wide (89.8656 um2), against an area goal of 42 sites. Each 
 
 The `truth` bench applies all 32 input states to the cell from both power-up states, each state entered from two others. The expected outputs are worked out stage by stage from the table of "Low Power High Speed 3-2 Compressor", Section 1, Figure 1(b): the first stage maps X1, X2 and X3 to its sum and COUT, and the second maps X4, CIN and that sum to SUM and CARRY. Each stage and the whole cell must satisfy equation (1) of the paper, and COUT must not change with CIN anywhere in the table.
 
-The `hazard42` bench (`benches/hazard42.sp`, written by `python benches/hazard42_deck.py`) makes each of the 160 single-input changes once, on one walk through all 32 states, with the drivers and the two loads of the `hazard` bench and 6 ns between changes. It holds the cell to the binding rows of `ahv_cmp32_1` at tt_025C_3v30 only: no held output and no driven gate crosses half VDD (`hazard42_held_light`, `hazard42_held_heavy`, `hazard42_driven_light`, `hazard42_driven_heavy`), the deepest dip is at most 40% of VDD (`hazard42_dip_nominal`), and the timing margin is at least 0 (`hazard42_timing_margin`). The stages are the 3-2 cell's, whose rows bind at every corner and over mismatch. COUT does not depend on X4 or CIN, so no arc joins them, and a change of X4 or CIN is judged on COUT by the crossing rows alone. In the whole sign-off run of this release, the deepest dip was 28.7% (light load) and 13.2% (heavy), with no crossing, a margin of 0.046 ns, and 186 core-seconds of ngspice.
+The `hazard42` bench (`benches/hazard42.sp`, written by `python benches/hazard42_deck.py`) makes each of the 160 single-input changes once, on one walk through all 32 states, with the drivers and the two loads of the `hazard` bench and 6 ns between changes. It holds the cell to the binding rows of `ahv_cmp32_1` at tt_025C_3v30 only: no held output and no driven gate crosses half VDD (`hazard42_held_light`, `hazard42_held_heavy`, `hazard42_driven_light`, `hazard42_driven_heavy`), the deepest dip is at most 40% of VDD (`hazard42_dip_nominal`), and the timing margin is at least 0 (`hazard42_timing_margin`). The stages are the 3-2 cell's, whose rows bind at every corner and over mismatch. COUT does not depend on X4 or CIN, so no arc joins them, and a change of X4 or CIN is judged on COUT by the crossing rows alone. In the sign-off run of the CI run of this release (commit 9a9ad4c), the deepest dip was 28.7% (light load) and 13.2% (heavy), with no crossing, a margin of 0.046 ns, and 232 core-seconds of ngspice.
 
 ## The buffers and the tie cell
 
@@ -273,16 +273,16 @@ For power, ngspice gives the energy that VPWR delivers over the whole run, leaka
 
 It fails on a row that misses its bound unless `signoff/pending` lists it as `library:block:ROW/CORNER`, and on a listed row that is met. It also fails on a missing or garbled input, and when OpenSTA finds no path to an output that the plan's netlist does not tie to 0. The comparison runs outside the sign-off, because a sign-off bench must hold a cell of the library. Its deck must instantiate one, or its command must read that cell's netlist, and this bench simulates the block's flat extraction.
 
-In `make block-compare` with OpenROAD 26Q2 and ngspice-45 in the CI run of branch integrate, which wrote `build/block/ahv_mult4_cc_compare/summary.json`, the block gave these figures:
+In `make block-compare` with OpenROAD 26Q2 and ngspice-45 on commit c7be5c0, in the clone of the CI run of 9a9ad4c, which wrote `build/block/ahv_mult4_cc_compare/summary.json`, the block gave these figures:
 
 | corner | OpenSTA faster, worst | OpenSTA slower, worst | fastest path to `w16_1` in OpenSTA | late derate that would meet 2% |
 |---|---|---|---|---|
 | tt_025C_3v30 | 3.55% (`w64_0`, 0.2159 against 0.2239 ns) | 22.2% (`w32_0`, 1.5773 against 1.2910 ns) | 2.5% below ngspice (0.7656 against 0.7850 ns) | 1.61% |
-| tt_025C_1v80 | 3.46% (`w64_0`, 0.5306 against 0.5497 ns) | 24.2% (`w32_0`, 4.1550 against 3.3452 ns) | 6.0% below ngspice (1.968 against 2.093 ns) | 1.52% |
+| tt_025C_1v80 | 3.46% (`w64_0`, 0.5306 against 0.5496 ns) | 24.2% (`w32_0`, 4.1550 against 3.3452 ns) | 6.0% below ngspice (1.968 against 2.093 ns) | 1.52% |
 
 OpenSTA misses the fast bound at both corners, on three of twelve outputs at tt_025C_3v30 and five at tt_025C_1v80. The paths through a single `ahv_buf_1` (`w1_0`, `w2_0`, `w64_0`) miss by as much as those through an `ahv_inv_4` and a compressor, so a derate on the driver and pass-gate pairs alone would not meet the bound. A derate on every path would, but at tt_025C_1v80 it would carry `w32_0` past the 25% slow bound, so no derate is applied. In a comparison of the extracted netlist with OpenROAD's SPEF, made outside the bench on the block without `ahv_cmp42_1`, Magic gave the 30 port nets of the block a median 25% more wire capacitance than OpenROAD, once each cell's own capacitance on its pin was taken out of Magic's figure. Both misses stand in `signoff/pending`. The fastest path reads low, so a hold check on it errs on the safe side.
 
-The power run took 229.5 ns, 51 vectors of 4.5 ns. ngspice gave 157.76 pJ from VPWR and OpenSTA 134.31 pJ (68.40 internal, 65.91 switching, 0.00 leakage), 14.9% below ngspice, just within the bound. OpenSTA counts no glitch, and no charge that an input takes through a pass gate from its driver to the load beyond it. The three ngspice runs took 99, 90 and 161 core-seconds in that run.
+The power run took 229.5 ns, 51 vectors of 4.5 ns. ngspice gave 157.76 pJ from VPWR and OpenSTA 134.31 pJ (68.40 internal, 65.91 switching, 0.00 leakage), 14.9% below ngspice, just within the bound. OpenSTA counts no glitch, and no charge that an input takes through a pass gate from its driver to the load beyond it. The three ngspice runs took 72, 94 and 167 core-seconds in that run.
 
 The library guide gives the timing and power tables from `build/block/MODULE_compare/summary.json`.
 
