@@ -235,14 +235,14 @@ The core is 56 sites (26.88 um) wide, narrower than 28 um as in design review ca
 
 | plan | module | core | cells, taps and fill left out | utilisation |
 |---|---|---|---|---|
-| `block/plans/multiplier4.py` | `ahv_mult4_cc` | 56 sites x 8 rows, 26.88 x 32.56 um | 505.98 um2 | 57.8% |
+| `block/plans/multiplier4.py` | `ahv_mult4_cc` | 56 sites x 10 rows, 26.88 x 40.70 um | 644.69 um2 | 58.9% |
 | `block/plans/slice.py` | `ahv_slice_c2_c4` | 56 sites x 6 rows, 26.88 x 24.42 um | 408.30 um2 | 62.2% |
 
-The figures of the table come from `make block` and `make block PLAN=block/plans/slice.py` with OpenROAD 26Q2, which wrote `build/block/ahv_mult4_cc.report` and `build/block/ahv_slice_c2_c4.report`. With its 5 taps the multiplier fills 60.0% of its core of 875.21 um2. Its four 3-2 compressions (two `ahv_cmp32_1` and two `ahv_fa_1`) cost 126.50 um2 of cell area each, the cell area of the block over their count.
+The figures of the table come from `make block` and `make block PLAN=block/plans/slice.py` with OpenROAD 26Q2, which wrote `build/block/ahv_mult4_cc.report` and `build/block/ahv_slice_c2_c4.report`. With its 6 taps the multiplier fills 61.1% of its core of 1094.02 um2. Its five 3-2 compressions (two `ahv_cmp32_1`, one `ahv_fa_1` and the two stages of `ahv_cmp42_1`) cost 128.94 um2 of cell area each, the cell area of the block over their count.
 
-The flow writes `build/block/MODULE.odb`, `.def`, `.v` (the routed netlist), `.log`, `_drc.rpt` and `.report`, a line for each figure of the library guide, and the stream script writes `build/block/MODULE.gds`. The `[routed]` block of `signoff/ahv.toml` is the multiplier's. In `make block` of the multiplier, detailed routing ended with 0 violations, and `signoff run signoff/ahv.toml --only routed -j 2` passed 13 of 13 items.
+The flow writes `build/block/MODULE.odb`, `.def`, `.v` (the routed netlist), `.log`, `_drc.rpt` and `.report`, a line for each figure of the library guide, and the stream script writes `build/block/MODULE.gds`. The `[routed]` block of `signoff/ahv.toml` is the multiplier's. In `make block` of the multiplier, detailed routing ended with 0 violations, and the whole `signoff run signoff/ahv.toml` of the CI run of 64fd094 passed `routed` with 14 of 14 items.
 
-`make block-check` holds the routed netlist to the drive rule (`python -m ahv.block.drive_rule`), in which `ahv_inv_4` and `ahv_buf_4` are the restoring x4 outputs. It runs `check_antennas` on the routed database (`block/antenna.tcl`) and fails on any violation, and also when no input pin of the block carries a gate area, because the check would then judge nothing. It then runs the gate-level testbench on the routed netlist. On the multiplier, `check_antennas` judged 40 input pins and found 0 net and 0 pin violations, so the flow has no `repair_antennas` step, and the testbench gave 256 of 256 products right.
+`make block-check` holds the routed netlist to the drive rule (`python -m ahv.block.drive_rule`), in which `ahv_inv_4` and `ahv_buf_4` are the restoring x4 outputs. It runs `check_antennas` on the routed database (`block/antenna.tcl`) and fails on any violation, and also when no input pin of the block carries a gate area, because the check would then judge nothing. It then runs the gate-level testbench on the routed netlist. On the multiplier, `check_antennas` judged 48 input pins and found 0 net and 0 pin violations, so the flow has no `repair_antennas` step, and the testbench gave 256 of 256 products right.
 
 The library guide gives the block's cells by type, core area, utilisation and cell area per 3-2 compression from `build/block/MODULE.report`.
 
