@@ -96,6 +96,17 @@ def kit_root(kit="sky130A"):
     return path
 
 
+def kit_init(kit="sky130A"):
+    """Return the kit's own ngspice start-up file, which sets the models' compatibility mode."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SetupError("PDK_ROOT is not set")
+    path = Path(root) / kit / "libs.tech" / "ngspice" / "spinit"
+    if not path.is_file():
+        raise SetupError(f"no ngspice start-up file {path}")
+    return path.read_text()
+
+
 def header(corner, options, models=None):
     """Return the model and corner lines of a deck."""
     models = Path(models) if models else kit_root()

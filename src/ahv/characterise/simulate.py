@@ -1,13 +1,14 @@
 """ngspice decks and runs"""
 
 import math
+import os
 import re
 import subprocess
 from collections import namedtuple
 from pathlib import Path
 
 from ahv.characterise.measure import MeasureError, crossing, delay, integral, slew
-from ahv.characterise.setup import TRANSIENT_OPTIONS, header
+from ahv.characterise.setup import TRANSIENT_OPTIONS, header, kit_init
 
 # Ramp start and share of a 20-80% slew in the whole ramp
 RAMP_START = 0.1e-9
@@ -136,15 +137,23 @@ def leakage_deck(model, corner, options, netlist, states, prefix):
     return "\n".join(lines)
 
 
+def ngspice_environment(folder):
+    """Put the kit's start-up file in a run folder; return the environment that reads that one alone."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(kit_init())
+    return {**os.environ, "SPICE_USERINIT_DIR": str(folder)}
+
+
 def run_ngspice(deck, folder, name, what):
     """Run one deck in batch mode in its own folder; fail with what it was for."""
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+    environment = ngspice_environment(folder)
     path = folder / f"{name}.sp"
     path.write_text(deck)
     try:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                                timeout=3600)
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, capture_output=True,
+                                text=True, timeout=3600)
     except FileNotFoundError:
         raise SimulationError(f"{what}: ngspice is not installed") from None
     log = result.stdout + result.stderr
