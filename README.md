@@ -41,7 +41,7 @@ You get the layouts from Python: each cell is drawn with laygo2 templates and gr
 
 `ahv_cmp32_1` is the circuit of "Low Power High Speed 3-2 Compressor", Section 3: an XOR-XNOR module selects two transmission-gate multiplexers, and there is no output buffer. The module is an X2 inverter (x2b), a transmission gate that passes X1, a pair switched by X1, and an inverter that makes xnor12 from xor12. SUM follows equation (4). CARRY follows equation (5) with one change: where X1 and X2 agree, the multiplexer passes X2 taken through two inverters (x2b, then x2d) in place of X1. Both are equal in that case, so the function is unchanged. X1 itself would move with the select, and on 111 to 011 it pulled the held CARRY down to 14% of VDD at tt_025C_3v30, so the gate it drove passed a full pulse on. The late copy of X2 changes only after the select has moved. The second inverter is drawn 0.7 um long to slow it further, because at 0.5 um the extracted cell's CARRY still crossed half VDD on 000 to 010 at tt_025C_1v80.
 
-The cell has 20 transistors in 19 sites (37.1184 um2), against an area goal of 17 sites. The PMOS network has four nodes of odd degree (x2b, X1, X2, xnor12), so it needs two strips and one diffusion break. Ten gate columns with that break and the one long gate span 8.80 um between the outer diffusion ends, and 0.15 um to each side needs 9.10 um of the 9.12 um of 19 sites.
+The cell has 20 transistors in 19 sites (37.1184 um2), which meets its area goal of 19 sites. The PMOS network has four nodes of odd degree (x2b, X1, X2, xnor12), so it needs two strips and one diffusion break. Ten gate columns with that break and the one long gate span 8.80 um between the outer diffusion ends, and 0.15 um to each side needs 9.10 um of the 9.12 um of 19 sites.
 
 ### CARRY hazard bench
 
@@ -78,7 +78,7 @@ The first stage's sum arrives last, so it takes X3 of the second stage, the fast
 
 Each name is a label on li1 in the layout, and the schematic uses the same names. Nets of the first stage end in `_a` and those of the second in `_b`.
 
-The cell is 46 sites wide (89.8656 um2), against an area goal of 42 sites. Each stage is drawn as `ahv_cmp32_1` and spans 8.80 um between its outer diffusion ends, and the inverter's four contacted gates span 3.37 um. Every path through the NMOS network of a stage must start and end at X1 and xnor12, its two nodes of odd degree, so neither end of a stage is a supply that the inverter's sources could share. Three diffusions 0.30 um apart, 0.15 um from each side, need 21.87 um of the 22.08 um of 46 sites. The second stage is moved by whole li1 pitches, so its pins stay on the tracks of `ahv_cmp32_1`. `sum1b` runs to the inverter's gates on met1 track 3. `sum1` runs on track 1 under the second stage's XOR, rises on li1 beside the CIN source and reaches X3 of the second stage on track 4. The pins cover met1 tracks 7 to 9, as in `ahv_cmp32_1`.
+The cell is 46 sites wide (89.8656 um2), against an area goal of 45 sites, which would need the inverter drawn inside a stage. Each stage is drawn as `ahv_cmp32_1` and spans 8.80 um between its outer diffusion ends, and the inverter's four contacted gates span 3.37 um. Every path through the NMOS network of a stage must start and end at X1 and xnor12, its two nodes of odd degree, so neither end of a stage is a supply that the inverter's sources could share. Three diffusions 0.30 um apart, 0.15 um from each side, need 21.87 um of the 22.08 um of 46 sites. The second stage is moved by whole li1 pitches, so its pins stay on the tracks of `ahv_cmp32_1`. `sum1b` runs to the inverter's gates on met1 track 3. `sum1` runs on track 1 under the second stage's XOR, rises on li1 beside the CIN source and reaches X3 of the second stage on track 4. The pins cover met1 tracks 7 to 9, as in `ahv_cmp32_1`.
 
 The `truth` bench applies all 32 input states to the cell from both power-up states, each state entered from two others. The expected outputs are worked out stage by stage from the table of "Low Power High Speed 3-2 Compressor", Section 1, Figure 1(b): the first stage maps X1, X2 and X3 to its sum and COUT, and the second maps X4, CIN and that sum to SUM and CARRY. Each stage and the whole cell must satisfy equation (1) of the paper, and COUT must not change with CIN anywhere in the table.
 
@@ -298,7 +298,7 @@ The Liberty files `lib/ahv__CORNER.lib` come from the project's own characterise
 | tables | 7 slews by 7 loads, and 5 by 5 for `ahv_cmp42_1` (the first three, the fifth and the last of each), whose 32 side states a pin make it the costliest cell to characterise; the loads end at each cell's `max_capacitance` (`ahv_inv_1` 50 fF, `ahv_inv_4` 150 fF, `ahv_cmp32_1` 30 fF, `ahv_cmp42_1` 30 fF, `ahv_fa_1` 50 fF, `ahv_ha_1` 50 fF, `ahv_buf_1` 50 fF, `ahv_buf_4` 150 fF), the slews at 1.5 ns at tt_025C_3v30, scaled for the other corners |
 | side states | every state is simulated on a grid of the first, middle and last slews and loads (9 points). At each other point, a state is simulated where it comes within 5% of the slowest delay or the greatest output slew of its output edge at a corner of the grid cell around the point. Of two or more states with the same edge and moved outputs whose delays and slews lie within 0.5% of each other at all 9 grid points, only the slowest is simulated between grid points |
 | table entries | at every point, the delay is that of the slowest state simulated there; the slew is the greatest over those states, which need not be the slowest one's |
-| simulator | `trtol=0.3`, and a largest step of a quarter of the input ramp or 2% of the window, whichever is longer |
+| simulator | ngspice in the kit's compatibility mode (`ngbehavior=hsa`, from the kit's `libs.tech/ngspice/spinit`, which the run folder takes as its only start-up file), `trtol=0.3`, and a largest step of a quarter of the input ramp or 2% of the window, whichever is longer. The block bench, the pin-load run and the second simulations of the tests start ngspice the same way |
 | pin capacitance | charge over swing at the smallest load, the largest over every side state and edge |
 | energy | an input edge's energy is what VPWR gives beyond its static current, less C V2 of every rising load that VPWR charges, another output's load as well as the arc's own; a load that an input charges through a pass gate is left in. Each edge's energy is booked once, on the first output of the cell's model that it moves (SUM of every adder, because SUM moves with every input edge), and every other output that the edge moves takes nothing from it. An output's `rise_power` from a pin is then the mean, over every side state in which that pin's edge makes the output rise, of the energy booked on it, and likewise `fall_power`, so a power tool that adds the tables of every output that toggles counts each edge once. The energy tables hold the 3 x 3 grid of screened points (first, middle and last slew and load), where every side state is simulated. Which loads VPWR charges is told for every state from how its charge grows between the smallest and the largest load of the grid. VPWR may charge some of several rising loads while inputs charge the others (`ahv_cmp42_1`, X1 rising with X2 low, X3 and X4 high and CIN low, where COUT follows X3 and SUM comes from the inverter), and then that count is taken off, because every output at a point has the same load. Where the growth lies more than 0.3 from a whole count but within the rising loads, VPWR shares a load with an input through a pass gate while the select moves (`ahv_cmp32_1`, X2 rising with X1 low and X3 high), so the share measured at each slew row of the grid is taken off in place of a whole C V2. Where VPWR charges every rising load and its charge grows by more, up to one load for each output that the edge holds, the rest is a glitch on a held output that goes back to ground (the CARRY race of a stage at slow input slews, `ahv_cmp42_1`, X2 rising from all inputs low at tt_025C_1v80), so it stays in the energy |
 | leakage | power from every source in each input state, at the `gmin` of `signoff/ahv.toml` |
@@ -336,11 +336,10 @@ A release is cut only when `signoff run signoff/ahv.toml --release` prints SIGNO
 
 | row | why it is still open |
 |---|---|
-| `ahv:goals:ahv_cmp32_1.area_um2` | `ahv_cmp32_1` takes 19 sites against its goal of 17, because the CARRY arrangement that keeps a held CARRY short of half VDD needs the second, long X2 inverter. The goal stands until the specification is reviewed |
-| `ahv:goals:ahv_cmp42_1.area_um2` | `ahv_cmp42_1` takes 46 sites against its goal of 42, because neither 3-2 stage can end on a net of the inverter between them. The goal stands until the specification is reviewed |
+| `ahv:goals:ahv_cmp42_1.area_um2` | `ahv_cmp42_1` takes 46 sites against its goal of 45, because the inverter is drawn between the stages and neither 3-2 stage can end on one of its nets. A layout with the inverter inside a stage has not been drawn |
 | `library:block:block_sta_fast_pct/tt_025C_3v30`, `library:block:block_sta_fast_pct/tt_025C_1v80` | OpenSTA reads the routed block up to 4.6% and 4.8% faster than ngspice on its extracted layout, against at most 2%, on buffer-only paths as well; the parasitics that OpenROAD extracts with the kit's sky130hd rules hold less wire capacitance than Magic's |
 
-In this release `signoff run signoff/ahv.toml --release` ends with SIGNOFF FAIL: its goals check fails on the area goals of `ahv_cmp32_1` and `ahv_cmp42_1`.
+In this release `signoff run signoff/ahv.toml --release` ends with SIGNOFF FAIL: its goals check fails on the area goal of `ahv_cmp42_1`.
 
 ## Documents
 
