@@ -7,7 +7,7 @@ into the plan and the test or run that covers it as of this release. Where nothi
 part yet, the entry says not covered and names the row of ``signoff/pending`` that stands for
 it. A second reading of the plan added case R2-1, a review of the revised plan, worked on the
 extracted netlists of the 21-site compressor, added cases R3-1 to R3-4, and a review of the
-changed plan added case R4-1. Case R5-1 was found in the characterised library.
+changed plan added case R4-1. Cases R5-1 and R5-2 were found in the characterised library.
 
 The figures of the last column come from the whole runs of ``signoff run signoff/ahv.toml``
 and ``signoff run signoff/hd_reference.toml`` (signoff 1.6c) that the datasheets of this
@@ -229,3 +229,9 @@ release were generated from, unless another run is named.
      - high
      - Every ngspice run of the project takes the kit's start-up file.
      - ``tests/test_kit_init.py``
+   * - R5-2
+     - The documents called a hold check on the block's fastest path safe, but at tt_025C_3v30
+       pp2_1 rising reaches ``w16_1`` in 0.749 ns, before OpenSTA's minimum of 0.766 ns.
+     - medium
+     - The documents state that a hold check with this Liberty is not conservative.
+     - not covered by a check

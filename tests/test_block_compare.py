@@ -22,7 +22,8 @@ def paths_text(corner, slowest, fastest, order=("p", "q")):
     for output in order:
         start = {"p": "a", "q": "b"}[output]
         for kind, arrival in (("max", slowest[output]), ("min", fastest[output])):
-            lines += [f"path {kind} {output} {arrival:.6f}", f"pin {start} rise 0.000000",
+            edge = "rise" if kind == "max" else "fall"
+            lines += [f"path {kind} {output} {arrival:.6f}", f"pin {start} {edge} 0.000000",
                       f"pin {output} rise {arrival:.6f}", "end"]
     lines += ["none max t", "none min t"]
     return "\n".join(lines) + "\n"
@@ -96,6 +97,8 @@ def test_met_case_passes_with_its_figures(tmp_path, capsys):
     assert figures["core_seconds"] == 10.0 + 10.0 + 20.0
     summary = json.loads((tmp_path / "summary.json").read_text())
     assert summary["power"]["sta_pj"]["total"] == printed(50.0)
+    # the fastest path starts with a fall of a, its output rising
+    assert summary["timing"]["tt_025C_3v30"]["minimum"]["edge"] == "fall"
 
 
 @pytest.mark.parametrize("delays", [[1.2, 1.0], [1.0, 1.2]])

@@ -865,7 +865,8 @@ def compare_summary(minimum_sta=0.5):
         "timing": {"tt_025C_3v30": {
             "openroad": "0.0test", "input_transition_ns": 0.1, "load_pf": 0.01, "late_derate_pct": 22.5,
             "outputs": [{"output": "p", "start": "a", "sta_ns": 1.0, "ngspice_ns": 1.25, "pairs": 3}],
-            "minimum": {"output": "p", "start": "b", "sta_ns": minimum_sta, "ngspice_ns": 0.4, "pairs": 2}}},
+            "minimum": {"output": "p", "start": "b", "edge": "fall", "sta_ns": minimum_sta, "ngspice_ns": 0.4,
+                        "pairs": 2}}},
         "power": {"corner": "tt_025C_3v30", "changes": 4, "seed": 7, "duration_ns": 10.0, "ngspice_pj": 50.0,
                   "sta_pj": {"internal": 30.0, "switching": 19.0, "leakage": 0.0001, "total": 49.0001}},
     }
@@ -886,8 +887,9 @@ def test_compare_section_figures(tmp_path):
 
     # 1.0 ns against 1.25 ns is 20% fast; the fastest path 0.5 against 0.4 ns is 25% high
     assert re.search(r"^p\s+a\s+1\.000\s+1\.250\s+3\s+-20\.0$", text, re.M)
-    assert "takes 0.500 ns in OpenSTA's ``-path_delay min`` and 0.400 ns in the fastest of its 2 changes" in text
-    assert "so a hold check reads it 25.0% high" in text
+    assert ("takes 0.500 ns in OpenSTA's ``-path_delay min`` and 0.400 ns in the fastest of its 2 changes in "
+            "ngspice, which time b falling only.") in text
+    assert "hold check" not in text
     assert "A late derate of 22.50% on every path" in text
 
     # 49.0001 pJ against 50 pJ is 2% low; 10 ns over five vectors is 2 ns each
@@ -897,10 +899,13 @@ def test_compare_section_figures(tmp_path):
     assert text.count("come from ``make block-compare`` (OpenROAD 0.0test, ngspice-0test), which wrote") == 2
 
 
-def test_compare_section_fastest_path_low(tmp_path):
-    print("checking a fastest path that OpenSTA reads low")
-    text = "\n".join(library_doc.compare_section(write_compare(tmp_path, compare_summary(minimum_sta=0.3))))
-    assert "so a hold check reads it 25.0% low" in text
+def test_compare_section_fastest_path_rising(tmp_path):
+    print("checking a fastest path that starts with a rising edge")
+    summary = compare_summary(minimum_sta=0.3)
+    summary["timing"]["tt_025C_3v30"]["minimum"]["edge"] = "rise"
+    text = "\n".join(library_doc.compare_section(write_compare(tmp_path, summary)))
+    assert "takes 0.300 ns in OpenSTA's ``-path_delay min``" in text
+    assert "which time b rising only." in text
 
 
 def test_compare_in_the_guide(tmp_path):
@@ -919,6 +924,8 @@ def test_compare_in_the_guide(tmp_path):
     (lambda summary: summary["timing"].clear(), "holds no timing"),
     (lambda summary: summary["timing"]["tt_025C_3v30"]["outputs"].clear(), "no outputs at tt_025C_3v30"),
     (lambda summary: summary["timing"]["tt_025C_3v30"].pop("minimum"), "no fastest path"),
+    (lambda summary: summary["timing"]["tt_025C_3v30"]["minimum"].pop("edge"), "starts with no rise or fall"),
+    (lambda summary: summary["timing"]["tt_025C_3v30"]["minimum"].update(edge="r"), "starts with no rise or fall"),
     (lambda summary: summary["timing"]["tt_025C_3v30"]["outputs"][0].update(sta_ns="fast"), "sta_ns is 'fast'"),
     (lambda summary: summary["power"]["sta_pj"].pop("switching"), "switching is None"),
     (lambda summary: summary["power"].update(ngspice_pj=None), "ngspice_pj is None"),

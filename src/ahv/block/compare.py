@@ -140,7 +140,8 @@ def timing_figures(report, delays, tied):
     sta = report.paths[key].arrival
     spice = min(delays[key])
     minimum = {"output": key[1], "sta_ns": sta, "ngspice_ns": spice, "pairs": len(delays[key]),
-               "start": report.paths[key].points[0].pin, "high_pct": 100 * (sta - spice) / spice}
+               "start": report.paths[key].points[0].pin, "edge": report.paths[key].points[0].edge,
+               "high_pct": 100 * (sta - spice) / spice}
     return outputs, minimum
 
 

@@ -580,6 +580,7 @@ def block_section(path):
 
 # Routed block against ngspice, as python -m ahv.block.compare writes it
 COMPARE_COMMAND = "make block-compare"
+EDGE_WORDS = {"rise": "rising", "fall": "falling"}
 
 
 def compare_figure(entry, key, where):
@@ -608,6 +609,8 @@ def read_compare(path):
             raise LibraryDocError(f"{path}: no outputs at {corner}")
         if not isinstance(found.get("minimum"), dict) or not isinstance(found.get("openroad"), str):
             raise LibraryDocError(f"{path}: no fastest path or OpenROAD version at {corner}")
+        if found["minimum"].get("edge") not in EDGE_WORDS:
+            raise LibraryDocError(f"{path}: the fastest path at {corner} starts with no rise or fall")
     return summary
 
 
@@ -653,9 +656,8 @@ def compare_section(path):
             "",
             f"The fastest path to {minimum.get('output')} (from {minimum.get('start')}) takes {sta:.3f} ns in "
             f"OpenSTA's ``-path_delay min`` and {spice:.3f} ns in the fastest of its {minimum.get('pairs')} changes "
-            f"in ngspice, so a hold check reads it {abs(100 * (sta - spice) / spice):.1f}% "
-            f"{'high' if sta > spice else 'low'}. A late derate of {derate:.2f}% on every path would bring "
-            "OpenSTA within 2% of ngspice's slowest.",
+            f"in ngspice, which time {minimum.get('start')} {EDGE_WORDS[minimum['edge']]} only. A late derate of "
+            f"{derate:.2f}% on every path would bring OpenSTA within 2% of ngspice's slowest.",
             "",
         ]
     lines += [f"The timing figures come from {run}.", ""]

@@ -275,12 +275,12 @@ It fails on a row that misses its bound unless `signoff/pending` lists it as `li
 
 In `make block-compare` with OpenROAD 26Q2 and ngspice-45 on commit c7be5c0, in the clone of the CI run of 9a9ad4c, which wrote `build/block/ahv_mult4_cc_compare/summary.json`, the block gave these figures:
 
-| corner | OpenSTA faster, worst | OpenSTA slower, worst | fastest path to `w16_1` in OpenSTA | late derate that would meet 2% |
+| corner | OpenSTA faster, worst | OpenSTA slower, worst | fastest path to `w16_1` in OpenSTA, against ngspice with pp2_1 falling only | late derate that would meet 2% |
 |---|---|---|---|---|
 | tt_025C_3v30 | 3.55% (`w64_0`, 0.2159 against 0.2239 ns) | 22.2% (`w32_0`, 1.5773 against 1.2910 ns) | 2.5% below ngspice (0.7656 against 0.7850 ns) | 1.61% |
 | tt_025C_1v80 | 3.46% (`w64_0`, 0.5306 against 0.5496 ns) | 24.2% (`w32_0`, 4.1550 against 3.3452 ns) | 6.0% below ngspice (1.968 against 2.093 ns) | 1.52% |
 
-OpenSTA misses the fast bound at both corners, on three of twelve outputs at tt_025C_3v30 and five at tt_025C_1v80. The paths through a single `ahv_buf_1` (`w1_0`, `w2_0`, `w64_0`) miss by as much as those through an `ahv_inv_4` and a compressor, so a derate on the driver and pass-gate pairs alone would not meet the bound. A derate on every path would, but at tt_025C_1v80 it would carry `w32_0` past the 25% slow bound, so no derate is applied. In a comparison of the extracted netlist with OpenROAD's SPEF, made outside the bench on the block without `ahv_cmp42_1`, Magic gave the 30 port nets of the block a median 25% more wire capacitance than OpenROAD, once each cell's own capacitance on its pin was taken out of Magic's figure. Both misses stand in `signoff/pending`. The fastest path reads low, so a hold check on it errs on the safe side.
+OpenSTA misses the fast bound at both corners, on three of twelve outputs at tt_025C_3v30 and five at tt_025C_1v80. The paths through a single `ahv_buf_1` (`w1_0`, `w2_0`, `w64_0`) miss by as much as those through an `ahv_inv_4` and a compressor, so a derate on the driver and pass-gate pairs alone would not meet the bound. A derate on every path would, but at tt_025C_1v80 it would carry `w32_0` past the 25% slow bound, so no derate is applied. In a comparison of the extracted netlist with OpenROAD's SPEF, made outside the bench on the block without `ahv_cmp42_1`, Magic gave the 30 port nets of the block a median 25% more wire capacitance than OpenROAD, once each cell's own capacitance on its pin was taken out of Magic's figure. Both misses stand in `signoff/pending`. The tables hold the slowest side state, so OpenSTA's minimum delays can be later than a real change: at tt_025C_3v30, pp2_1 rising reaches `w16_1` before OpenSTA's minimum, so a hold check with this Liberty is not conservative.
 
 The power run took 229.5 ns, 51 vectors of 4.5 ns. ngspice gave 157.76 pJ from VPWR and OpenSTA 134.31 pJ (68.40 internal, 65.91 switching, 0.00 leakage), 14.9% below ngspice, just within the bound. OpenSTA counts no glitch, and no charge that an input takes through a pass gate from its driver to the load beyond it. The three ngspice runs took 72, 94 and 167 core-seconds in that run.
 
@@ -297,7 +297,7 @@ The Liberty files `lib/ahv__CORNER.lib` come from the project's own characterise
 | slew | 20 to 80% of the output's last edge |
 | tables | 7 slews by 7 loads, and 5 by 5 for `ahv_cmp42_1` (the first three, the fifth and the last of each), whose 32 side states a pin make it the costliest cell to characterise; the loads end at each cell's `max_capacitance` (`ahv_inv_1` 50 fF, `ahv_inv_4` 150 fF, `ahv_cmp32_1` 30 fF, `ahv_cmp42_1` 30 fF, `ahv_fa_1` 50 fF, `ahv_ha_1` 50 fF, `ahv_buf_1` 50 fF, `ahv_buf_4` 150 fF), the slews at 1.5 ns at tt_025C_3v30, scaled for the other corners |
 | side states | every state is simulated on a grid of the first, middle and last slews and loads (9 points). At each other point, a state is simulated where it comes within 5% of the slowest delay or the greatest output slew of its output edge at a corner of the grid cell around the point. Of two or more states with the same edge and moved outputs whose delays and slews lie within 0.5% of each other at all 9 grid points, only the slowest is simulated between grid points |
-| table entries | at every point, the delay is that of the slowest state simulated there; the slew is the greatest over those states, which need not be the slowest one's |
+| table entries | at every point, the delay is that of the slowest state simulated there, so a min-delay (hold) check reads each arc at its slowest side state and is not conservative; the slew is the greatest over those states, which need not be the slowest one's |
 | simulator | ngspice in the kit's compatibility mode (`ngbehavior=hsa`, from the kit's `libs.tech/ngspice/spinit`, which the run folder takes as its only start-up file), `trtol=0.3`, and a largest step of a quarter of the input ramp or 2% of the window, whichever is longer. The block bench, the pin-load run and the second simulations of the tests start ngspice the same way |
 | pin capacitance | charge over swing at the smallest load, the largest over every side state and edge |
 | energy | an input edge's energy is what VPWR gives beyond its static current, less C V2 of every rising load that VPWR charges, another output's load as well as the arc's own; a load that an input charges through a pass gate is left in. Each edge's energy is booked once, on the first output of the cell's model that it moves (SUM of every adder, because SUM moves with every input edge), and every other output that the edge moves takes nothing from it. An output's `rise_power` from a pin is then the mean, over every side state in which that pin's edge makes the output rise, of the energy booked on it, and likewise `fall_power`, so a power tool that adds the tables of every output that toggles counts each edge once. The energy tables hold the 3 x 3 grid of screened points (first, middle and last slew and load), where every side state is simulated. Which loads VPWR charges is told for every state from how its charge grows between the smallest and the largest load of the grid. VPWR may charge some of several rising loads while inputs charge the others (`ahv_cmp42_1`, X1 rising with X2 low, X3 and X4 high and CIN low, where COUT follows X3 and SUM comes from the inverter), and then that count is taken off, because every output at a point has the same load. Where the growth lies more than 0.3 from a whole count but within the rising loads, VPWR shares a load with an input through a pass gate while the select moves (`ahv_cmp32_1`, X2 rising with X1 low and X3 high), so the share measured at each slew row of the grid is taken off in place of a whole C V2. Where VPWR charges every rising load and its charge grows by more, up to one load for each output that the edge holds, the rest is a glitch on a held output that goes back to ground (the CARRY race of a stage at slow input slews, `ahv_cmp42_1`, X2 rising from all inputs low at tt_025C_1v80), so it stays in the energy |
@@ -337,7 +337,7 @@ A release is cut only when `signoff run signoff/ahv.toml --release` prints SIGNO
 | row | why it is still open |
 |---|---|
 | `ahv:goals:ahv_cmp42_1.area_um2` | `ahv_cmp42_1` takes 46 sites against its goal of 45, because the inverter is drawn between the stages and neither 3-2 stage can end on one of its nets. A layout with the inverter inside a stage has not been drawn |
-| `library:block:block_sta_fast_pct/tt_025C_3v30`, `library:block:block_sta_fast_pct/tt_025C_1v80` | OpenSTA reads the routed block up to 4.6% and 4.8% faster than ngspice on its extracted layout, against at most 2%, on buffer-only paths as well; the parasitics that OpenROAD extracts with the kit's sky130hd rules hold less wire capacitance than Magic's |
+| `library:block:block_sta_fast_pct/tt_025C_3v30`, `library:block:block_sta_fast_pct/tt_025C_1v80` | OpenSTA reads the routed block up to 3.55% and 3.46% faster than ngspice on its extracted layout, against at most 2%, on buffer-only paths as well; the parasitics that OpenROAD extracts with the kit's sky130hd rules hold less wire capacitance than Magic's |
 
 In this release `signoff run signoff/ahv.toml --release` ends with SIGNOFF FAIL: its goals check fails on the area goal of `ahv_cmp42_1`.
 
