@@ -230,8 +230,8 @@ release were generated from, unless another run is named.
      - Every ngspice run of the project takes the kit's start-up file.
      - ``tests/test_kit_init.py``
    * - R5-2
-     - The documents called a hold check on the block's fastest path safe, but at tt_025C_3v30
-       pp2_1 rising reaches ``w16_1`` in 0.749 ns, before OpenSTA's minimum of 0.766 ns.
+     - The documents called a hold check on the block's fastest path safe, but the Liberty keeps
+       each arc's slowest side state, and the bench times only OpenSTA's edge (pp2_1 rising).
      - medium
      - The documents state that a hold check with this Liberty is not conservative.
      - not covered by a check

@@ -56,7 +56,7 @@ The `hazard` bench (`benches/hazard.sp`) applies every single-input change from 
 | `hazard_mismatch_held`, `hazard_mismatch_driven` | crossings of half VDD in the mismatch runs | 0 in every sample | tt_025C_3v30, tt_025C_1v80 |
 | `hazard_timing_margin` | least margin of the Liberty's slowest arc over a held output's return across half VDD | at least 0 | every corner |
 
-The dip, the time past half VDD, the recovery (back within 10% of VDD) and the driven gate's excursion are stretch rows, printed for the datasheet.
+The dip, the time past half VDD, the recovery (back within 10% of VDD) and the driven gate's excursion are stretch rows, printed for the datasheet, which gate nothing. The dip (32.95% of VDD at tt_025C_1v80), the recovery (1.063 ns at tt_025C_1v80) and the dip over mismatch (36.84%) miss the bounds that `signoff/ahv.limits.toml` gives them in `signoff run signoff/ahv.toml` on commit 0aa2e32, and stand in `signoff/pending`.
 
 `hazard_timing_margin` takes, for every change in which an output must hold, the Liberty's slowest arc from the changing input to that output at the pin's measured slew and the load's capacitance, and subtracts the time after the input's 50% crossing at which the output last comes back across half VDD. An output that never passes half VDD returns at once, so its return time is zero and its margin is the slowest arc itself. With no crossing left, the row therefore reports the fastest of those slowest arcs.
 
@@ -273,16 +273,16 @@ For power, ngspice gives the energy that VPWR delivers over the whole run, leaka
 
 It fails on a row that misses its bound unless `signoff/pending` lists it as `library:block:ROW/CORNER`, and on a listed row that is met. It also fails on a missing or garbled input, and when OpenSTA finds no path to an output that the plan's netlist does not tie to 0. The comparison runs outside the sign-off, because a sign-off bench must hold a cell of the library. Its deck must instantiate one, or its command must read that cell's netlist, and this bench simulates the block's flat extraction.
 
-In `make block-compare` with OpenROAD 26Q2 and ngspice-45 on commit c7be5c0, in the clone of the CI run of 9a9ad4c, which wrote `build/block/ahv_mult4_cc_compare/summary.json`, the block gave these figures:
+In `make block-compare` with OpenROAD 26Q2 and ngspice-45 on commit 0aa2e32, which wrote `build/block/ahv_mult4_cc_compare/summary.json`, the block gave these figures:
 
-| corner | OpenSTA faster, worst | OpenSTA slower, worst | fastest path to `w16_1` in OpenSTA, against ngspice with pp2_1 falling only | late derate that would meet 2% |
+| corner | OpenSTA faster, worst | OpenSTA slower, worst | fastest path to `w16_1` in OpenSTA, against ngspice with pp2_1 rising only | late derate that would meet 2% |
 |---|---|---|---|---|
 | tt_025C_3v30 | 3.55% (`w64_0`, 0.2159 against 0.2239 ns) | 22.2% (`w32_0`, 1.5773 against 1.2910 ns) | 2.5% below ngspice (0.7656 against 0.7850 ns) | 1.61% |
-| tt_025C_1v80 | 3.46% (`w64_0`, 0.5306 against 0.5496 ns) | 24.2% (`w32_0`, 4.1550 against 3.3452 ns) | 6.0% below ngspice (1.968 against 2.093 ns) | 1.52% |
+| tt_025C_1v80 | 3.47% (`w64_0`, 0.5306 against 0.5497 ns) | 24.2% (`w32_0`, 4.1550 against 3.3452 ns) | 6.0% below ngspice (1.968 against 2.093 ns) | 1.52% |
 
-OpenSTA misses the fast bound at both corners, on three of twelve outputs at tt_025C_3v30 and five at tt_025C_1v80. The paths through a single `ahv_buf_1` (`w1_0`, `w2_0`, `w64_0`) miss by as much as those through an `ahv_inv_4` and a compressor, so a derate on the driver and pass-gate pairs alone would not meet the bound. A derate on every path would, but at tt_025C_1v80 it would carry `w32_0` past the 25% slow bound, so no derate is applied. In a comparison of the extracted netlist with OpenROAD's SPEF, made outside the bench on the block without `ahv_cmp42_1`, Magic gave the 30 port nets of the block a median 25% more wire capacitance than OpenROAD, once each cell's own capacitance on its pin was taken out of Magic's figure. Both misses stand in `signoff/pending`. The tables hold the slowest side state, so OpenSTA's minimum delays can be later than a real change: at tt_025C_3v30, pp2_1 rising reaches `w16_1` before OpenSTA's minimum, so a hold check with this Liberty is not conservative.
+OpenSTA misses the fast bound at both corners, on three of twelve outputs at tt_025C_3v30 and five at tt_025C_1v80. The paths through a single `ahv_buf_1` (`w1_0`, `w2_0`, `w64_0`) miss by as much as those through an `ahv_inv_4` and a compressor, so a derate on the driver and pass-gate pairs alone would not meet the bound. A derate on every path would, but at tt_025C_1v80 it would carry `w32_0` past the 25% slow bound, so no derate is applied. In a comparison of the extracted netlist with OpenROAD's SPEF, made outside the bench on the block without `ahv_cmp42_1`, Magic gave the 30 port nets of the block a median 25% more wire capacitance than OpenROAD, once each cell's own capacitance on its pin was taken out of Magic's figure. Both misses stand in `signoff/pending`. The tables hold the slowest side state, so OpenSTA's minimum delays can be later than a real change, and a hold check with this Liberty is not conservative. The bench times the fastest path only with the edge that OpenSTA's path takes (pp2_1 rising), in the side states that carry it, so its figure does not bound the earliest change.
 
-The power run took 229.5 ns, 51 vectors of 4.5 ns. ngspice gave 157.76 pJ from VPWR and OpenSTA 134.31 pJ (68.40 internal, 65.91 switching, 0.00 leakage), 14.9% below ngspice, just within the bound. OpenSTA counts no glitch, and no charge that an input takes through a pass gate from its driver to the load beyond it. The three ngspice runs took 72, 94 and 167 core-seconds in that run.
+The power run took 229.5 ns, 51 vectors of 4.5 ns. ngspice gave 157.76 pJ from VPWR and OpenSTA 134.31 pJ (68.40 internal, 65.91 switching, 0.00 leakage), 14.9% below ngspice, just within the bound. OpenSTA counts no glitch, and no charge that an input takes through a pass gate from its driver to the load beyond it. The three ngspice runs took 98, 101 and 163 core-seconds in that run.
 
 The library guide gives the timing and power tables from `build/block/MODULE_compare/summary.json`.
 
@@ -337,7 +337,8 @@ A release is cut only when `signoff run signoff/ahv.toml --release` prints SIGNO
 | row | why it is still open |
 |---|---|
 | `ahv:goals:ahv_cmp42_1.area_um2` | `ahv_cmp42_1` takes 46 sites against its goal of 45, because the inverter is drawn between the stages and neither 3-2 stage can end on one of its nets. A layout with the inverter inside a stage has not been drawn |
-| `library:block:block_sta_fast_pct/tt_025C_3v30`, `library:block:block_sta_fast_pct/tt_025C_1v80` | OpenSTA reads the routed block up to 3.55% and 3.46% faster than ngspice on its extracted layout, against at most 2%, on buffer-only paths as well; the parasitics that OpenROAD extracts with the kit's sky130hd rules hold less wire capacitance than Magic's |
+| `library:stretch:hazard_dip`, `library:stretch:hazard_recovery`, `library:stretch:hazard_mismatch_dip` | the CARRY hazard of `ahv_cmp32_1` misses the stretch bounds of the specification on its dip, its recovery and its dip over mismatch; the sign-off prints these rows and gates nothing on them |
+| `library:block:block_sta_fast_pct/tt_025C_3v30`, `library:block:block_sta_fast_pct/tt_025C_1v80` | OpenSTA reads the routed block up to 3.55% and 3.47% faster than ngspice on its extracted layout, against at most 2%, on buffer-only paths as well; the parasitics that OpenROAD extracts with the kit's sky130hd rules hold less wire capacitance than Magic's |
 
 In this release `signoff run signoff/ahv.toml --release` ends with SIGNOFF FAIL: its goals check fails on the area goal of `ahv_cmp42_1`.
 
