@@ -8,7 +8,8 @@ from ahv.characterise.setup import SetupError
 from ahv.characterise.simulate import run_ngspice
 
 # A deck that prints the compatibility mode ngspice runs in
-PROBE = "\n".join(["ngbehavior probe", "v1 a 0 1", "r1 a 0 1k", ".control", "op", 'echo "ngbehavior is $ngbehavior"', ".endc", ".end", ""])
+PROBE = "\n".join(["ngbehavior probe", "v1 a 0 1", "r1 a 0 1k", ".control", "op", 'echo "ngbehavior is $ngbehavior"',
+                   ".endc", ".end", ""])
 
 
 def mode(log):
@@ -23,19 +24,29 @@ def test_run_takes_the_kit_compatibility_mode(tmp_path):
     assert mode(log) == "hsa"
 
 
-def test_home_start_up_file_is_not_read(tmp_path, monkeypatch):
-    home = tmp_path / "home"
-    home.mkdir()
-    (home / ".spiceinit").write_text("set ngbehavior=ps\n")
-    monkeypatch.setenv("HOME", str(home))
-    print("checking that a start-up file in HOME does not change the mode")
+@pytest.mark.parametrize("variable", ["HOME", "SPICE_USERINIT_DIR"])
+def test_user_start_up_file_is_not_read(tmp_path, monkeypatch, variable):
+    user = tmp_path / "user"
+    user.mkdir()
+    (user / ".spiceinit").write_text("set ngbehavior=ps\n")
+    monkeypatch.setenv(variable, str(user))
+    print(f"checking that a start-up file in {variable} does not change the mode")
     log = run_ngspice(PROBE, tmp_path / "run", "probe", "ngbehavior probe")
     assert mode(log) == "hsa"
 
 
 def test_missing_kit_start_up_file_fails(tmp_path, monkeypatch):
-    (tmp_path / "nokit" / "sky130A" / "libs.tech" / "ngspice").mkdir(parents=True)
+    for folder in ("combined", "ngspice"):
+        (tmp_path / "nokit" / "sky130A" / "libs.tech" / folder).mkdir(parents=True)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     print("checking a kit without its ngspice start-up file")
-    with pytest.raises(SetupError, match="start-up file"):
+    with pytest.raises(SetupError, match="no ngspice start-up file"):
+        run_ngspice(PROBE, tmp_path / "run", "probe", "ngbehavior probe")
+    assert not (tmp_path / "run" / "probe.sp").exists()
+
+
+def test_unset_kit_root_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    print("checking a run with no PDK_ROOT")
+    with pytest.raises(SetupError, match="PDK_ROOT is not set"):
         run_ngspice(PROBE, tmp_path / "run", "probe", "ngbehavior probe")

@@ -8,7 +8,7 @@ import subprocess
 from pathlib import Path
 
 from ahv.characterise.setup import corners, header, read_config, spice_options
-from ahv.characterise.simulate import ngspice_environment
+from ahv.characterise.simulate import start_up_file
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/ahv.toml"
@@ -53,13 +53,13 @@ def need_tool(name):
     return path
 
 
-def run(command, cwd, ran=None, environment=None):
+def run(command, cwd, ran=None):
     """Run a command; with ran, a non-zero exit passes only if the output shows that line's prefix.
 
     signoff sim exits 1 when a row it prints is missed, which says nothing of the bench's figures.
     """
     print(f"second simulation: running {' '.join(command)}")
-    result = subprocess.run(command, cwd=cwd, env=environment, capture_output=True, text=True, timeout=TIMEOUT)
+    result = subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=TIMEOUT)
     bench_ran = ran is not None and any(line.startswith(ran) for line in result.stdout.splitlines())
     assert result.returncode == 0 or (bench_ran and "error" not in (result.stdout + result.stderr).lower()), \
         f"{' '.join(command)} exited {result.returncode}:\n{result.stdout}\n{result.stderr}"
@@ -138,8 +138,8 @@ def test_operating_point_matches_benches(tmp_path):
     # Operating point at one vector
     deck = tmp_path / "operating_point.sp"
     deck.write_text(operating_point_deck(netlist, models))
-    environment = ngspice_environment(tmp_path)
-    point = operating_point_figures(run(["ngspice", "-b", str(deck)], tmp_path, environment=environment))
+    start_up_file(tmp_path)
+    point = operating_point_figures(run(["ngspice", "-b", str(deck)], tmp_path))
     assert abs(point["point_vpwr"] - VDD) < 1e-6
     sum_pct = 100 * point["point_sum"] / point["point_vpwr"]
     carry_pct = 100 * point["point_carry"] / point["point_vpwr"]
@@ -257,7 +257,8 @@ def test_hazard_matches_bench(tmp_path):
     # Simulate the one change with ngspice's own measures
     deck = tmp_path / "hazard.sp"
     deck.write_text(hazard_deck(netlists, models))
-    output = run(["ngspice", "-b", str(deck)], tmp_path, environment=ngspice_environment(tmp_path))
+    start_up_file(tmp_path)
+    output = run(["ngspice", "-b", str(deck)], tmp_path)
     point = {}
     for match in re.finditer(r"^point_(\w+) = (\S+)$", output, re.MULTILINE):
         point[match.group(1)] = float(match.group(2))
@@ -327,6 +328,7 @@ def test_pass_through_capacitance_against_load(tmp_path):
     assert netlist.is_file(), f"no {netlist}: run make first"
     liberty = (ROOT / "lib" / f"ahv__{CORNER}.lib").read_text()
     cell = liberty[liberty.index(f'cell ("{CELL}")'):]
+    start_up_file(tmp_path)
     print("second simulation: charge over swing of each pass-through pin at the smallest and the largest load")
     for pin, (edge, sides) in PIN_CASES.items():
         stated = 1000 * float(re.search(rf'pin \("{pin}"\) {{[^}}]*?capacitance : ([0-9.e-]+);', cell).group(1))
@@ -334,7 +336,7 @@ def test_pass_through_capacitance_against_load(tmp_path):
         for load in (SMALLEST_LOAD, LARGEST_LOAD):
             deck = tmp_path / f"{pin}_{load}.sp"
             deck.write_text(pin_charge_deck(netlist, head, pin, edge, sides, load))
-            output = run(["ngspice", "-b", str(deck)], tmp_path, environment=ngspice_environment(tmp_path))
+            output = run(["ngspice", "-b", str(deck)], tmp_path)
             match = re.search(r"^point_capacitance_ff = (\S+)$", output, re.MULTILINE)
             assert match, f"the run printed no capacitance:\n{output}"
             found[load] = float(match.group(1))

@@ -98,10 +98,7 @@ def kit_root(kit="sky130A"):
 
 def kit_init(kit="sky130A"):
     """Return the kit's own ngspice start-up file, which sets the models' compatibility mode."""
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SetupError("PDK_ROOT is not set")
-    path = Path(root) / kit / "libs.tech" / "ngspice" / "spinit"
+    path = kit_root(kit).parent / "ngspice" / "spinit"
     if not path.is_file():
         raise SetupError(f"no ngspice start-up file {path}")
     return path.read_text()

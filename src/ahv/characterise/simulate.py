@@ -1,7 +1,6 @@
 """ngspice decks and runs"""
 
 import math
-import os
 import re
 import subprocess
 from collections import namedtuple
@@ -137,23 +136,22 @@ def leakage_deck(model, corner, options, netlist, states, prefix):
     return "\n".join(lines)
 
 
-def ngspice_environment(folder):
-    """Put the kit's start-up file in a run folder; return the environment that reads that one alone."""
-    folder = Path(folder).resolve()
+def start_up_file(folder):
+    """Put the kit's start-up file in a run folder; ngspice reads it there before HOME's or SPICE_USERINIT_DIR's."""
+    folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(kit_init())
-    return {**os.environ, "SPICE_USERINIT_DIR": str(folder)}
 
 
 def run_ngspice(deck, folder, name, what):
     """Run one deck in batch mode in its own folder; fail with what it was for."""
     folder = Path(folder)
-    environment = ngspice_environment(folder)
+    start_up_file(folder)
     path = folder / f"{name}.sp"
     path.write_text(deck)
     try:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, capture_output=True,
-                                text=True, timeout=3600)
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                                timeout=3600)
     except FileNotFoundError:
         raise SimulationError(f"{what}: ngspice is not installed") from None
     log = result.stdout + result.stderr
