@@ -298,7 +298,7 @@ The Liberty files `lib/ahv__CORNER.lib` come from the project's own characterise
 | tables | 7 slews by 7 loads, and 5 by 5 for `ahv_cmp42_1` (the first three, the fifth and the last of each), whose 32 side states a pin make it the costliest cell to characterise; the loads end at each cell's `max_capacitance` (`ahv_inv_1` 50 fF, `ahv_inv_4` 150 fF, `ahv_cmp32_1` 30 fF, `ahv_cmp42_1` 30 fF, `ahv_fa_1` 50 fF, `ahv_ha_1` 50 fF, `ahv_buf_1` 50 fF, `ahv_buf_4` 150 fF), the slews at 1.5 ns at tt_025C_3v30, scaled for the other corners |
 | side states | every state is simulated on a grid of the first, middle and last slews and loads (9 points). At each other point, a state is simulated where it comes within 5% of the slowest delay or the greatest output slew of its output edge at a corner of the grid cell around the point. Of two or more states with the same edge and moved outputs whose delays and slews lie within 0.5% of each other at all 9 grid points, only the slowest is simulated between grid points |
 | table entries | at every point, the delay is that of the slowest state simulated there, so a min-delay (hold) check reads each arc at its slowest side state and is not conservative; the slew is the greatest over those states, which need not be the slowest one's |
-| simulator | ngspice in the kit's compatibility mode (`ngbehavior=hsa`, from the kit's `libs.tech/ngspice/spinit`, which the run folder takes as its only start-up file), `trtol=0.3`, and a largest step of a quarter of the input ramp or 2% of the window, whichever is longer. The block bench, the pin-load run and the second simulations of the tests start ngspice the same way |
+| simulator | ngspice in the kit's compatibility mode (`ngbehavior=hsa`, from the kit's `libs.tech/ngspice/spinit`, which is copied into each run folder as `.spiceinit`, so ngspice reads it in place of one in HOME), `trtol=0.3`, and a largest step of a quarter of the input ramp or 2% of the window, whichever is longer. The block bench, the pin-load run and the second simulations of the tests start ngspice the same way |
 | pin capacitance | charge over swing at the smallest load, the largest over every side state and edge |
 | energy | an input edge's energy is what VPWR gives beyond its static current, less C V2 of every rising load that VPWR charges, another output's load as well as the arc's own; a load that an input charges through a pass gate is left in. Each edge's energy is booked once, on the first output of the cell's model that it moves (SUM of every adder, because SUM moves with every input edge), and every other output that the edge moves takes nothing from it. An output's `rise_power` from a pin is then the mean, over every side state in which that pin's edge makes the output rise, of the energy booked on it, and likewise `fall_power`, so a power tool that adds the tables of every output that toggles counts each edge once. The energy tables hold the 3 x 3 grid of screened points (first, middle and last slew and load), where every side state is simulated. Which loads VPWR charges is told for every state from how its charge grows between the smallest and the largest load of the grid. VPWR may charge some of several rising loads while inputs charge the others (`ahv_cmp42_1`, X1 rising with X2 low, X3 and X4 high and CIN low, where COUT follows X3 and SUM comes from the inverter), and then that count is taken off, because every output at a point has the same load. Where the growth lies more than 0.3 from a whole count but within the rising loads, VPWR shares a load with an input through a pass gate while the select moves (`ahv_cmp32_1`, X2 rising with X1 low and X3 high), so the share measured at each slew row of the grid is taken off in place of a whole C V2. Where VPWR charges every rising load and its charge grows by more, up to one load for each output that the edge holds, the rest is a glitch on a held output that goes back to ground (the CARRY race of a stage at slow input slews, `ahv_cmp42_1`, X2 rising from all inputs low at tt_025C_1v80), so it stays in the energy |
 | leakage | power from every source in each input state, at the `gmin` of `signoff/ahv.toml` |
