@@ -338,6 +338,7 @@ A release is cut only when `signoff run signoff/ahv.toml --release` prints SIGNO
 |---|---|
 | `ahv:goals:ahv_cmp42_1.area_um2` | `ahv_cmp42_1` takes 46 sites against its goal of 45, because the inverter is drawn between the stages and neither 3-2 stage can end on one of its nets. A layout with the inverter inside a stage has not been drawn |
 | `library:stretch:hazard_dip`, `library:stretch:hazard_recovery`, `library:stretch:hazard_mismatch_dip` | the CARRY hazard of `ahv_cmp32_1` misses the stretch bounds of the specification on its dip, its recovery and its dip over mismatch; the sign-off prints these rows and gates nothing on them |
+| `library:ci:core_seconds` | `.ci/run` took 6,123 core-seconds on a clean clone of commit b3558be, past the budget of 6,000 that keeps CI within 60 minutes on 2 cores; the characteriser's pin jobs take 2,586 of them |
 | `library:block:block_sta_fast_pct/tt_025C_3v30`, `library:block:block_sta_fast_pct/tt_025C_1v80` | OpenSTA reads the routed block up to 3.55% and 3.47% faster than ngspice on its extracted layout, against at most 2%, on buffer-only paths as well; the parasitics that OpenROAD extracts with the kit's sky130hd rules hold less wire capacitance than Magic's |
 
 In this release `signoff run signoff/ahv.toml --release` ends with SIGNOFF FAIL: its goals check fails on the area goal of `ahv_cmp42_1`.
