@@ -15,7 +15,7 @@ SOURCES = $(shell find src/ahv -type f -not -path '*/__pycache__/*')
 GDS_DONE = build/gds/.built
 LEF = $(CELLS:%=build/lef/%.lef) build/lef/$(SITE).lef
 
-.PHONY: all views lib reference report test check clean block block-check block-compare
+.PHONY: all views lib reference report test check clean block block-check block-compare hvi-check
 
 all: $(GDS_DONE) $(LEF) build/verilog/.built
 
@@ -105,6 +105,7 @@ test: | $(VENV)
 check:
 	$(MAKE) all reference
 	$(MAKE) block-check
+	$(MAKE) hvi-check
 	$(MAKE) block-compare
 	$(MAKE) test
 	status=0; signoff run signoff/ahv.toml || status=$$?; \
@@ -161,6 +162,12 @@ block-check: block
 	    || { echo "error: the antenna check of $(BLOCK).odb failed or could not run"; exit 1; }
 	iverilog -g2012 -o $(BLOCK)_tb.vvp block/$(PLAN_NAME)_tb.v $(BLOCK).v $(CELLS:%=verilog/%.v)
 	vvp -n $(BLOCK)_tb.vvp
+
+# hvi enclosure of every diffusion and tap (diff/tap.22), which the kit's KLayout deck leaves out
+# Each cell is checked alone and in three abutted rows, the middle one flipped, and so is the routed block.
+hvi-check: $(GDS_DONE) $(BLOCK).gds
+	klayout -b -r rules/hvi_enclosure.py -rd gds="$(CELLS:%=build/gds/%.gds) $(BLOCK).gds" \
+	    -rd rows="$(CELLS:%=build/gds/%.gds)"
 
 # Routed block against ngspice on its extracted layout
 # OpenSTA times the block at each timing corner and reports its power at the power corner, from the committed

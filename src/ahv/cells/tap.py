@@ -4,12 +4,13 @@ from ahv import tech
 from ahv.layout.cell import CellLayout
 from ahv.layout.templates import nm, tap
 
-# Taps sit 0.135 um off the row edges, so taps in neighbouring rows keep
-# 0.27 um apart whatever their offset, and the well tap's n-implant stays
-# an island that cannot notch against the p-implant of the row above.
+# The substrate tap sits 0.18 um above the bottom edge, because hvi must
+# enclose it by 0.18 um where the row is the last one and no hvi lies
+# below (diff/tap.22). The well tap's n-implant stays an island that
+# cannot notch against the p-implant of the row above.
 TAP_LEFT = 300
 TAP_RIGHT = 660
-PTAP = (135, 545)
+PTAP = (180, 590)
 NTAP = (3070, 3480)
 IMPLANT_PAST_TAP = 125
 

@@ -110,9 +110,10 @@ At power-up LO starts low, so the PMOS is on from the first and HI follows VPWR.
 | `make views` | copies the LEF views, the Liberty files and the Verilog models from `build` into `lef`, `lib` and `verilog`, the committed views |
 | `make block` | places and routes the block of a plan with OpenROAD and streams its GDS, into `build/block/MODULE.*`. The default plan is the 4 x 4 multiplier (`block/plans/multiplier4.py`), and `make block PLAN=block/plans/slice.py` builds the slice |
 | `make block-check` | runs the drive-rule check, OpenROAD's `check_antennas` and the gate-level testbench on the routed block of the same `PLAN` |
+| `make hvi-check` | holds every diffusion and tap to its hvi enclosure of 0.18 um (diff/tap.22) with `rules/hvi_enclosure.py`, in each cell of `build/gds` alone, in the cells abutted in three rows, and in the routed block of the same `PLAN` |
 | `make block-compare` | extracts the routed block of the same `PLAN` with Magic, times it and reports its power with OpenSTA, simulates it in ngspice and judges the comparison's bounds |
 | `make test` | runs the tests |
-| `make check` | runs `make`, `make reference`, `make block-check`, `make block-compare` and `make test`, signs off both configurations, prints `signoff/pending`, then runs `make report DOC=build/report` and fails if `doc/comparison.rst`, `doc/library.rst` or any file of `doc/cells` differs from the one just written |
+| `make check` | runs `make`, `make reference`, `make block-check`, `make hvi-check`, `make block-compare` and `make test`, signs off both configurations, prints `signoff/pending`, then runs `make report DOC=build/report` and fails if `doc/comparison.rst`, `doc/library.rst` or any file of `doc/cells` differs from the one just written |
 | `make clean` | removes `build` |
 
 `make` never writes into `lef`, `lib` or `verilog`: the sign-off compares the committed views with the ones just built, so you run `make views` when you mean to change them.
@@ -329,6 +330,8 @@ The Verilog models get a `specify` delay for every arc from the typical Liberty 
 ## Sign-off
 
 You need the installed `signoff` command, which judges what the project has built. Only a run whose last line reads SIGNOFF PASS counts as signed off. SIGNOFF OPEN means that every check that failed is an open item listed in `signoff/pending`.
+
+The sign-off's drc, abutment and routed checks do not judge the rule that hvi must enclose every thick-oxide diffusion and tap by 0.18 um (diff/tap.22), which the kit's KLayout deck does not hold. A cell meets it inside the row through its own hvi, which spans the row and reaches 0.18 um past each side, but on the outer row of a block nothing lies beyond the rail. Every diffusion and tap is therefore drawn at least 0.18 um inside the row's edges, and the substrate tap of `ahv_tap_1` sits 0.18 um above VGND. `make hvi-check` runs the project's own rule, `rules/hvi_enclosure.py`, with KLayout on each cell alone, on all cells side by side in three abutted rows with the middle one flipped, and on the routed block, and `make check` stops if it finds a marker.
 
 ### Release
 
