@@ -1,14 +1,20 @@
 # hvi enclosure of diffusion and taps
 
+import os
 import sys
 
 import pya
 
+# Layer numbers from the project's own map
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir, "src"))
+from ahv.layout.layers import LAYERS
+
 RULE = "diff/tap.22"
-TEXT = "min. enclosure by layer 75/20 of what it marks: 0.18 um"
 ENCLOSURE_UM = 0.18
-HVI = (75, 20)
-DIFFUSIONS = [(65, 20), (65, 44)]
+HVI = LAYERS["hvi"]
+DIFFUSIONS = [LAYERS["diff"], LAYERS["tap"]]
+BOUNDARY = LAYERS["prboundary"]
+TEXT = f"min. enclosure by layer {HVI[0]}/{HVI[1]} of what it marks: {ENCLOSURE_UM} um"
 MARKERS_SHOWN = 5
 
 
@@ -47,8 +53,6 @@ def markers(layout, top):
     """Return the places (um) where hvi encloses diffusion or tap by less than the rule."""
     hvi = region(layout, top, [HVI])
     diffusion = region(layout, top, DIFFUSIONS)
-    if diffusion.is_empty():
-        return []
     dbu = layout.dbu
     distance = int(round(ENCLOSURE_UM / dbu))
     places = []
@@ -79,18 +83,19 @@ def stack(paths):
     cells = []
     for path in paths:
         part, part_top = read(path)
-        if layout.dbu != part.dbu and cells:
+        if not cells:
+            layout.dbu = part.dbu
+        elif part.dbu != layout.dbu:
             fail(f"{path} has a database unit of {part.dbu}, not {layout.dbu}")
-        layout.dbu = part.dbu
         cell = layout.create_cell(part_top.name)
         cell.copy_tree(part_top)
         cells.append(cell)
     height = None
     x = 0
     for cell in cells:
-        boundary = cell.bbox_per_layer(layout.layer(235, 4))
+        boundary = cell.bbox_per_layer(layout.layer(*BOUNDARY))
         if boundary.empty():
-            fail(f"{cell.name} has no boundary (235/4)")
+            fail(f"{cell.name} has no boundary ({BOUNDARY[0]}/{BOUNDARY[1]})")
         if height not in (None, boundary.height()):
             fail(f"{cell.name} is {boundary.height() * layout.dbu} um high, not {height * layout.dbu}")
         height = boundary.height()
